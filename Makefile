@@ -1,0 +1,33 @@
+PYTHON ?= python3.11
+VENV := .venv
+BIN := $(VENV)/bin
+LIBRARIES := hd hdll
+
+# The fault builds run `python -m ciwave` in signoff's copy of the project
+export PATH := $(abspath $(BIN)):$(PATH)
+
+.PHONY: all build test unit signoff clean
+
+all: build
+
+$(BIN)/ciwave: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e ".[test]"
+	touch $@
+
+build: $(BIN)/ciwave
+	$(BIN)/ciwave build
+
+unit: $(BIN)/ciwave
+	$(BIN)/python -m pytest -q
+
+signoff:
+	@status=0; for library in $(LIBRARIES); do \
+	  signoff run signoff/$$library.toml || status=1; \
+	done; exit $$status
+
+test: build unit signoff
+
+clean:
+	rm -rf build

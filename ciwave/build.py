@@ -1,0 +1,250 @@
+import pickle
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from . import csm, engine, extract, kits, liberty, logic, measure, nldm, spice
+from .netlist import SUPPLIES
+
+# The embedded default: the libraries, corners and cells built so far
+DEFAULT_LIBRARIES = ("hd", "hdll")
+DEFAULT_CORNERS = ("tt_025C_1v80",)
+DEFAULT_CELLS = ("inv_2",)
+
+# A cell whose engine run fails is left out of the Liberty and listed
+MODEL_FAILURES = (nldm.ArcError, engine.EngineError, measure.MeasureError, liberty.LibertyError)
+
+
+class BuildError(Exception):
+    pass
+
+
+def library_name(kit, corner):
+    return f"ciwave_{kit.library}__{corner}"
+
+
+def stage_count(netlist):
+    """Channel-connected components of the cell, joined through sources and drains."""
+    parent = {}
+
+    def find(net):
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    for device in netlist.devices:
+        ends = [n for n in (device.drain, device.source) if n not in SUPPLIES]
+        for net in ends:
+            find(net)
+        for a, b in zip(ends, ends[1:]):
+            parent[find(a)] = find(b)
+    return len({find(net) for net in parent})
+
+
+def write_netlists(build, library, netlists):
+    folder = Path(build) / "extracted" / library
+    folder.mkdir(parents=True, exist_ok=True)
+    for cell, netlist in netlists.items():
+        (folder / f"{cell}.spice").write_text(netlist.text())
+
+
+def nldm_path(build, library, cell, corner):
+    return Path(build) / "nldm" / library / f"{cell}__{corner}.pickle"
+
+
+def characterise(request):
+    """Run in a worker: the liberty.Cell of one cell and corner, or the reason it was left out."""
+    started = time.process_time()
+    try:
+        cell = nldm.characterise_cell(request)
+        miss = None
+    except MODEL_FAILURES as error:
+        lines = str(error).splitlines()
+        more = f" (and {len(lines) - 1} more lines)" if len(lines) > 1 else ""
+        cell, miss = None, lines[0] + more
+    return cell, miss, time.process_time() - started
+
+
+def run(root, libraries, corners, cells, build="build", log=print):
+    root = Path(root)
+    build = root / build
+    started = time.time()
+    timings = {}
+    specifications = {
+        library: kits.read_specification(root / "signoff" / f"{library}.limits.toml")
+        for library in libraries
+    }
+
+    # EXTRACTION
+    clock = time.time()
+    plan = []
+    netlists = {}
+    for library, specification in specifications.items():
+        names = [specification.cell(cell) for cell in cells]
+        chosen = [specification.corner(corner) for corner in corners]
+        try:
+            extracted = extract.extract(specification.kit, names)
+        except extract.ExtractError as error:
+            raise BuildError(str(error)) from None
+        for name, netlist in extracted.items():
+            stages = stage_count(netlist)
+            if stages != 1:
+                raise BuildError(f"{name}: {stages} stages; ciwave builds single-stage cells so far")
+        write_netlists(build, library, extracted)
+        netlists[library] = extracted
+        plan += [(library, corner, name) for corner in chosen for name in names]
+    timings["extract"] = time.time() - clock
+    log(f"extracted {sum(len(n) for n in netlists.values())} cells in {timings['extract']:.0f} s")
+
+    # KIT FACTS
+    kit_cells = {}
+    for library, corner, name in plan:
+        path = specifications[library].kit.liberty_path(corner.name)
+        try:
+            kit_cells[library, corner.name, name] = liberty.read_kit(path, name)
+        except liberty.LibertyError as error:
+            raise BuildError(str(error)) from None
+
+    # FUNCTION
+    clock = time.time()
+    jobs, pins = [], []
+    for library, corner, name in plan:
+        directions = kit_cells[library, corner.name, name].cell.pins
+        inputs = sorted(p for p, d in directions.items() if d == "input")
+        outputs = [p for p, d in directions.items() if d == "output"]
+        if len(outputs) != 1:
+            raise BuildError(f"{name}: {len(outputs)} outputs; ciwave builds cells with one")
+        pins.append((inputs, outputs[0]))
+        jobs.append(logic.truth_table_job(netlists[library][name], corner, inputs, outputs[0],
+                                          f"{name} {corner.name} truth table"))
+    results = spice.run_all(jobs)
+    functions = {}
+    for (library, corner, name), (inputs, output), result in zip(plan, pins, results):
+        table = logic.read_truth_table(result, inputs, corner.vdd, f"{name} {corner.name}")
+        functions[library, corner.name, name] = (logic.minimise(inputs, table), logic.arcs(inputs, table), output)
+    timings["function"] = time.time() - clock
+
+    # TABULATION
+    clock = time.time()
+    requests, owners = [], []
+    for library, corner, name in plan:
+        _, senses, output = functions[library, corner.name, name]
+        for pin, (_, sides) in senses.items():
+            for side in sides:
+                requests.append(csm.Request(netlists[library][name], csm.Arc(pin, output, side), corner,
+                                            f"{library} {name} {corner.name}"))
+                owners.append((library, corner.name, name))
+    tables = csm.tabulate(requests)
+    timings["tabulate"] = time.time() - clock
+    log(f"tabulated {len(tables)} stage tables in {timings['tabulate']:.0f} s")
+
+    by_cell = {}
+    for owner, table in zip(owners, tables):
+        by_cell.setdefault(owner, []).append(table)
+    for (library, corner_name, name), cell_tables in by_cell.items():
+        netlist = netlists[library][name]
+        corner = specifications[library].corner(corner_name)
+        csm.write_tables(csm.table_path(build, library, name, corner_name), name, corner,
+                         netlist, netlist.nets, cell_tables)
+
+    # NLDM
+    clock = time.time()
+    cell_requests = []
+    for library, corner, name in plan:
+        netlist = netlists[library][name]
+        function, senses, _ = functions[library, corner.name, name]
+        cell_requests.append(nldm.CellRequest(
+            library=library, cell=name, corner=corner, tables=by_cell[library, corner.name, name],
+            wiring_nets=netlist.nets, wiring=netlist.wiring_matrix(netlist.nets),
+            kit=kit_cells[library, corner.name, name], function=function, senses=senses,
+            label=f"{library} {name} {corner.name}",
+        ))
+    if len(cell_requests) > 1 and spice.workers() > 1:
+        with ProcessPoolExecutor(max_workers=min(spice.workers(), len(cell_requests))) as pool:
+            outcomes = list(pool.map(characterise, cell_requests))
+    else:
+        outcomes = [characterise(r) for r in cell_requests]
+    for request, outcome in zip(cell_requests, outcomes):
+        path = nldm_path(build, request.library, request.cell, request.corner.name)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_bytes(pickle.dumps(outcome))
+    timings["nldm"] = time.time() - clock
+
+    # LIBERTY
+    rows = []
+    for library, specification in specifications.items():
+        for corner_name in corners:
+            corner = specification.corner(corner_name)
+            cells_in, header = [], None
+            for name in specification.cells:
+                path = nldm_path(build, library, name, corner_name)
+                if not path.exists():
+                    continue
+                cell, miss, seconds = pickle.loads(path.read_bytes())
+                key = (library, corner_name, name)
+                if key in kit_cells:
+                    header = kit_cells[key].header
+                if cell is not None:
+                    cells_in.append(cell)
+                rows.append(summary_row(library, corner_name, name, build, cell, miss, seconds))
+            if header is None:
+                header = liberty.read_kit(specification.kit.liberty_path(corner_name),
+                                          specification.cells[0]).header
+            target = build / "lib" / f"{library_name(specification.kit, corner_name)}.lib"
+            target.parent.mkdir(parents=True, exist_ok=True)
+            conditions = liberty.OperatingConditions(
+                corner_name, header.operating_conditions.process, corner.vdd, corner.temp)
+            liberty.write_library(target, liberty.Library(library_name(specification.kit, corner_name),
+                                                          header, conditions, cells_in))
+            log(f"wrote {target.relative_to(root)} with {len(cells_in)} cells")
+
+    timings["total"] = time.time() - started
+    write_summary(build / "summary.md", rows, timings)
+    return rows, timings
+
+
+def summary_row(library, corner, name, build, cell, miss, seconds):
+    _, tables, _, _ = csm.read_tables(csm.table_path(build, library, name, corner))
+    grids = sorted({t.quality["grid"] for t in tables})
+    runs = sum(t.quality["ngspice_runs"] for t in tables)
+    referred = max(t.quality["held_out"][-1]["referred_inside_v"] for t in tables)
+    residual = max(max(t.quality["output_charge_residual"], t.quality["miller_charge_residual"]) for t in tables)
+    row = {
+        "library": library, "corner": corner, "cell": name,
+        "status": "in Liberty" if cell is not None else f"left out: {miss}",
+        "grid": "/".join(str(g) for g in grids), "ngspice_runs": runs,
+        "held_out_mv": referred * 1e3, "charge_residual_pct": residual * 100,
+        "indexes": "", "pin_capacitance_ff": "", "engine_s": seconds,
+    }
+    if cell is not None:
+        output = [p for p in cell.pins if p.direction == "output"][0]
+        sizes = sorted({(len(getattr(a, t).index_1), len(getattr(a, t).index_2))
+                        for a in output.timing for t in ("cell_rise", "cell_fall")})
+        row["indexes"] = " ".join(f"{a}x{b}" for a, b in sizes)
+        row["pin_capacitance_ff"] = " ".join(
+            f"{p.name} {p.capacitance * 1e15:.3f}" for p in cell.pins if p.direction == "input")
+    return row
+
+
+def write_summary(path, rows, timings):
+    lines = [
+        "| library | corner | cell | status | grid | ngspice runs | held-out (mV) | charge residual (%) "
+        "| NLDM indexes | pin capacitance (fF) | engine (s) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for r in rows:
+        lines.append(
+            f"| {r['library']} | {r['corner']} | {r['cell']} | {r['status']} | {r['grid']} | {r['ngspice_runs']} "
+            f"| {r['held_out_mv']:.3f} | {r['charge_residual_pct']:.2f} | {r['indexes']} "
+            f"| {r['pin_capacitance_ff']} | {r['engine_s']:.1f} |"
+        )
+    lines.append("")
+    lines.append("| step | seconds |")
+    lines.append("|---|---|")
+    lines += [f"| {step} | {seconds:.0f} |" for step, seconds in timings.items()]
+    text = "\n".join(lines) + "\n"
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(text)
+    return text

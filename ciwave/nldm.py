@@ -1,0 +1,284 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import engine, measure
+from .csm import StageModel
+
+SETTLE_TIME_CONSTANTS = 12.0
+
+
+class ArcError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Thresholds:
+    input_rise: float
+    input_fall: float
+    output_rise: float
+    output_fall: float
+    lower_rise: float
+    upper_rise: float
+    lower_fall: float
+    upper_fall: float
+    derate: float
+
+
+class ArcSystem:
+    """One stage driven by an ideal piecewise-linear input into a lumped load.
+
+    The unknown is the output voltage. Its charge is the stage's output_charge
+    plus the wiring capacitance matrix's row of the output net and the load.
+    """
+
+    size = 1
+
+    def __init__(self, model, wiring_nets, wiring, arc, levels, load, times, volts):
+        self.model = model
+        output = wiring_nets.index(arc.output)
+        self.output_output = wiring[output, output]
+        self.output_input = wiring[output, wiring_nets.index(arc.input)]
+        self.load = np.asarray(load, float)
+        self.times = np.asarray(times, float)
+        self.volts = np.asarray(volts, float)
+
+    def input(self, t, cases):
+        times, volts = self.times[cases], self.volts[cases]
+        v = np.where(t <= times[:, 0], volts[:, 0], volts[:, -1])
+        for k in range(times.shape[1] - 1):
+            start, stop = times[:, k], times[:, k + 1]
+            within = (t > start) & (t < stop)
+            share = (t - start) / np.where(stop > start, stop - start, 1.0)
+            v = np.where(within, volts[:, k] + share * (volts[:, k + 1] - volts[:, k]), v)
+        return v
+
+    def evaluate(self, x, t, cases):
+        v_in = self.input(t, cases)
+        v_out = x[:, 0]
+        points = np.stack([v_in, v_out], axis=1)
+        current = self.model.current(points)
+        current_slope = self.model.current(points, nu=(0, 1))
+        charge = self.model.output_charge(points)
+        charge_slope = self.model.output_charge(points, nu=(0, 1))
+        linear = self.output_output + self.load[cases]
+        q = charge + linear * v_out + self.output_input * v_in
+        dq = charge_slope + linear
+        return q[:, None], dq[:, None, None], current[:, None], current_slope[:, None, None]
+
+
+def thresholds(header):
+    def fraction(name):
+        if name not in header:
+            raise ArcError(f"kit library has no {name}")
+        return float(header[name]) / 100.0
+
+    return Thresholds(
+        input_rise=fraction("input_threshold_pct_rise"),
+        input_fall=fraction("input_threshold_pct_fall"),
+        output_rise=fraction("output_threshold_pct_rise"),
+        output_fall=fraction("output_threshold_pct_fall"),
+        lower_rise=fraction("slew_lower_threshold_pct_rise"),
+        upper_rise=fraction("slew_upper_threshold_pct_rise"),
+        lower_fall=fraction("slew_lower_threshold_pct_fall"),
+        upper_fall=fraction("slew_upper_threshold_pct_fall"),
+        derate=float(header.get("slew_derate_from_library", 1.0)),
+    )
+
+
+def settled_output(model, system, level, guess, vdd):
+    """Output voltage where the stage's current is zero with the input held at `level`."""
+    times = np.array([[0.0, 1.0]])
+    volts = np.array([[level, level]])
+    fixed = ArcSystem(model, *system, load=np.zeros(1), times=times, volts=volts)
+    return engine.operating_point(fixed, np.array([[guess * vdd]]))[0, 0]
+
+
+class ArcCharacteriser:
+    """Delay and transition of one arc of a single-stage cell, batched over (slew, load)."""
+
+    def __init__(self, table, wiring_nets, wiring, vdd, limits, label):
+        self.model = StageModel(table)
+        self.arc = table.arc
+        self.nets = wiring_nets
+        self.wiring = wiring
+        self.vdd = vdd
+        self.limits = limits
+        self.label = label
+
+    def run(self, slews, loads, input_rising, output_rising):
+        slews = np.asarray(slews, float)
+        loads = np.asarray(loads, float)
+        limits = self.limits
+        lower, upper = (limits.lower_rise, limits.upper_rise) if input_rising else (limits.lower_fall, limits.upper_fall)
+        times, volts = measure.ramp(slews, self.vdd, lower, upper, limits.derate, input_rising)
+
+        system = ArcSystem(self.model, self.nets, self.wiring, self.arc, None, loads, times, volts)
+        start = 0.0 if output_rising else 1.0
+        guess = np.full((len(slews), 1), start * self.vdd)
+        x0 = engine.operating_point(system, guess)
+
+        # Settling time from the drive at mid-swing
+        final_input = volts[:, -1]
+        drive = np.abs(self.model.current(np.stack([final_input, np.full_like(final_input, self.vdd / 2)], axis=1)))
+        if np.any(drive <= 0):
+            raise ArcError(f"{self.label}: the stage drives no current at mid-swing")
+        self_capacitance = self.wiring[self.nets.index(self.arc.output)].max() + np.abs(
+            self.model.output_charge(np.stack([final_input, np.full_like(final_input, self.vdd / 2)], axis=1), nu=(0, 1)))
+        time_constant = (loads + self_capacitance) * self.vdd / drive
+        t_stop = times[:, -1] + SETTLE_TIME_CONSTANTS * time_constant
+
+        try:
+            result = engine.simulate(system, x0, t_stop, breakpoints=times)
+        except engine.EngineError as error:
+            raise ArcError(f"{self.label}: {error}") from None
+        _, output = result.waveform(0)
+        low, high = self.model.low[1], self.model.high[1]
+        if np.nanmin(output) < low or np.nanmax(output) > high:
+            raise ArcError(f"{self.label}: output left the table grid ({np.nanmin(output):.3f} "
+                           f"to {np.nanmax(output):.3f} V against {low:.3f} to {high:.3f} V)")
+
+        out_lower, out_upper = (limits.lower_rise, limits.upper_rise) if output_rising else (limits.lower_fall, limits.upper_fall)
+        try:
+            delay, transition = measure.delay_and_slew(
+                times.T, volts.T, result.t, output,
+                vdd=self.vdd, input_rising=input_rising, output_rising=output_rising,
+                input_threshold=limits.input_rise if input_rising else limits.input_fall,
+                output_threshold=limits.output_rise if output_rising else limits.output_fall,
+                lower=out_lower, upper=out_upper, derate=limits.derate,
+            )
+        except measure.MeasureError as error:
+            raise ArcError(f"{self.label}: {error}") from None
+        return delay, transition
+
+
+def pin_capacitance(table, wiring_nets, wiring, vdd):
+    """Charge into the input pin over a full input swing, divided by the swing.
+
+    The stage's miller_charge and the wiring capacitances of the input net are
+    counted between the settled states before and after the swing, so that
+    rising and falling inputs give the same figure for a single stage.
+    """
+    model = StageModel(table)
+    arc = table.arc
+    system = (wiring_nets, wiring, arc, None)
+    low_out = settled_output(model, system, 0.0, 1.0, vdd)
+    high_out = settled_output(model, system, vdd, 0.0, vdd)
+    if abs(low_out - high_out) < 0.5 * vdd:
+        raise ArcError(f"{arc.name}: the output does not swing ({low_out:.3f} V to {high_out:.3f} V)")
+
+    row = wiring[wiring_nets.index(arc.input)]
+    input_position = wiring_nets.index(arc.input)
+    output_position = wiring_nets.index(arc.output)
+
+    def charge(v_in, v_out):
+        device = model.miller_charge(np.array([[v_in, v_out]]))[0]
+        return device + row[input_position] * v_in + row[output_position] * v_out
+
+    return (charge(vdd, high_out) - charge(0.0, low_out)) / vdd
+
+
+# CELL
+
+@dataclass
+class CellRequest:
+    library: str
+    cell: str
+    corner: object
+    tables: list
+    wiring_nets: list
+    wiring: np.ndarray
+    kit: object
+    function: str
+    senses: dict
+    label: str
+
+
+EDGES = {
+    ("negative_unate", True): (False,),
+    ("negative_unate", False): (True,),
+    ("positive_unate", True): (True,),
+    ("positive_unate", False): (False,),
+    ("non_unate", True): (True, False),
+    ("non_unate", False): (True, False),
+}
+
+
+def slowest(cases):
+    """Per point, the delay and transition of the case with the largest delay.
+
+    cases is a list of (delay, transition) pairs of equal shape.
+    """
+    delays = np.stack([delay for delay, _ in cases])
+    transitions = np.stack([transition for _, transition in cases])
+    pick = np.argmax(delays, axis=0)
+    columns = np.arange(delays.shape[1])
+    return delays[pick, columns], transitions[pick, columns]
+
+
+def characterise_cell(request):
+    """NLDM tables and pin capacitances of a single-stage cell, as a liberty.Cell."""
+    from . import liberty
+
+    limits = thresholds(vars(request.kit.header))
+    kit_cell = request.kit.cell
+    vdd = request.corner.vdd
+    outputs = [pin for pin, direction in kit_cell.pins.items() if direction == "output"]
+    if len(outputs) != 1:
+        raise ArcError(f"{request.label}: {len(outputs)} outputs; ciwave handles cells with one")
+    output = outputs[0]
+
+    pins = []
+    timing = []
+    for pin, (sense, _) in sorted(request.senses.items()):
+        tables = [t for t in request.tables if t.arc.input == pin and t.arc.output == output]
+        if not tables:
+            raise ArcError(f"{request.label}: no tables for {pin} to {output}")
+        kit_arcs = [a for a in kit_cell.arcs if a.related_pin == pin and a.pin == output]
+        if not kit_arcs:
+            raise ArcError(f"{request.label}: the kit ships no table for {pin} to {output}")
+        characterisers = [
+            ArcCharacteriser(t, request.wiring_nets, request.wiring, vdd, limits,
+                             f"{request.label} {t.arc.name}")
+            for t in tables
+        ]
+        arc = liberty.Arc(related_pin=pin, timing_sense=sense)
+        for output_rising, delay_name, transition_name in (
+            (True, "cell_rise", "rise_transition"), (False, "cell_fall", "fall_transition"),
+        ):
+            def evaluate(slews, loads):
+                cases = [c.run(slews, loads, input_rising, output_rising)
+                         for c in characterisers for input_rising in EDGES[sense, output_rising]]
+                delay, transition = slowest(cases)
+                return {delay_name: delay, transition_name: transition}
+
+            index_1, index_2 = kit_arcs[0].indexes[delay_name]
+            index_1, index_2, values = liberty.refine(evaluate, index_1, index_2)
+            setattr(arc, delay_name, liberty.Table(index_1, index_2, values[delay_name]))
+            setattr(arc, transition_name, liberty.Table(index_1, index_2, values[transition_name]))
+        timing.append(arc)
+
+        capacitance = max(pin_capacitance(t, request.wiring_nets, request.wiring, vdd) for t in tables)
+        pins.append(liberty.Pin(
+            name=pin, direction="input", capacitance=capacitance,
+            rise_capacitance=capacitance, fall_capacitance=capacitance,
+            max_transition=max(a.cell_rise.index_1[-1] for a in timing if a.related_pin == pin),
+            related_power_pin=power_pin(kit_cell, "primary_power"),
+            related_ground_pin=power_pin(kit_cell, "primary_ground"),
+        ))
+
+    pins.append(liberty.Pin(
+        name=output, direction="output", function=request.function,
+        max_capacitance=min(min(a.cell_rise.index_2[-1], a.cell_fall.index_2[-1]) for a in timing),
+        related_power_pin=power_pin(kit_cell, "primary_power"),
+        related_ground_pin=power_pin(kit_cell, "primary_ground"),
+        timing=timing,
+    ))
+    return liberty.Cell(name=request.cell, area=kit_cell.area, pg_pins=kit_cell.pg_pins, pins=pins)
+
+
+def power_pin(kit_cell, kind):
+    for pg_pin in kit_cell.pg_pins:
+        if pg_pin.pg_type == kind:
+            return pg_pin.name
+    raise ArcError(f"{kit_cell.name}: no {kind} pin")

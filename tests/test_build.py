@@ -1,0 +1,107 @@
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ciwave import build, csm, kits, logic, nldm, spice
+from ciwave.netlist import Device, Netlist, parse
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILT = ROOT / "build"
+CELL = "sky130_fd_sc_hd__inv_2"
+CORNER = "tt_025C_1v80"
+
+# These tests read what `ciwave build` wrote, so `make test` runs them after the build
+TRANSIENT = """* pin charge over the swing
+.lib {models} tt
+.temp 25
+{cell}
+x1 {ports} {name}
+v_a A 0 pwl(0 0 100p 0 200p {vdd} 2n {vdd} 2.1n 0 4n 0)
+v_vpwr VPWR 0 {vdd}
+v_vpb VPB 0 {vdd}
+v_vgnd VGND 0 0
+v_vnb VNB 0 0
+c_load Y 0 2f
+.options reltol=1e-5 abstol=1e-15
+.control
+tran 0.1p 4n
+write pin.raw i(v_a)
+.endc
+.end
+"""
+
+
+def built(path):
+    if not path.exists():
+        pytest.fail(f"{path} is missing: run `ciwave build` first")
+    return path
+
+
+@pytest.mark.ngspice
+def test_pin_capacitance_against_transient():
+    _, tables, nets, wiring = csm.read_tables(built(csm.table_path(BUILT, "hd", CELL, CORNER)))
+    netlist = parse(built(BUILT / "extracted" / "hd" / f"{CELL}.spice").read_text(), CELL)
+    vdd = 1.8
+    ours = nldm.pin_capacitance(tables[0], nets, wiring, vdd)
+
+    deck = TRANSIENT.format(models=kits.model_library(), cell=netlist.text(), name=CELL,
+                            ports=" ".join(netlist.ports), vdd=vdd)
+    result = spice.run(spice.Job("inv_2 pin charge", deck, ("pin.raw",)))
+    time = result.arrays["pin.raw"]["time"]
+    into_pin = -result.arrays["pin.raw"]["i(v_a)"]
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * (into_pin[1:] + into_pin[:-1]) / 2)])
+    rise = np.interp(2e-9, time, charge) - np.interp(50e-12, time, charge)
+    fall = np.interp(3.9e-9, time, charge) - np.interp(2e-9, time, charge)
+
+    assert rise / vdd == pytest.approx(ours, rel=0.01)
+    assert -fall / vdd == pytest.approx(ours, rel=0.01)
+
+
+@pytest.mark.ngspice
+def test_function_of_inv_2_from_its_transistors():
+    netlist = parse(built(BUILT / "extracted" / "hd" / f"{CELL}.spice").read_text(), CELL)
+    corner = kits.read_specification(ROOT / "signoff" / "hd.limits.toml").corner(CORNER)
+    table = logic.truth_table(netlist, corner, ["A"], "Y", "inv_2")
+    assert logic.minimise(["A"], table) == "(!A)"
+
+
+def copy_specifications(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    for name in ("hd.limits.toml", "hdll.limits.toml"):
+        shutil.copy(ROOT / "signoff" / name, tmp_path / "signoff" / name)
+
+
+@pytest.mark.parametrize("library, corner, cell, error", [
+    ("nokit", CORNER, "inv_2", kits.KitError),
+    ("hd", "nokit_corner", "inv_2", kits.KitError),
+    ("hd", CORNER, "nokit_2", kits.KitError),
+])
+def test_wrong_input_fails_and_writes_nothing(tmp_path, library, corner, cell, error):
+    copy_specifications(tmp_path)
+    with pytest.raises(error):
+        build.run(tmp_path, [library], [corner], [cell])
+    assert not (tmp_path / "build").exists()
+
+
+def test_wrong_kit_name_in_specification_fails(tmp_path):
+    copy_specifications(tmp_path)
+    path = tmp_path / "signoff" / "hd.limits.toml"
+    path.write_text(path.read_text().replace('kit = "sky130hd"', 'kit = "nokit"'))
+    with pytest.raises(kits.KitError, match="nokit"):
+        build.run(tmp_path, ["hd"], [CORNER], ["inv_2"])
+    assert not (tmp_path / "build").exists()
+
+
+def test_stage_count():
+    inverter = Netlist("inv", ["A", "Y", "VPWR", "VGND"], [
+        Device("X0", "Y", "A", "VPWR", "VPWR", "p", 1, 0.15, ()),
+        Device("X1", "Y", "A", "VGND", "VGND", "n", 1, 0.15, ()),
+    ])
+    buffer = Netlist("buf", ["A", "X", "VPWR", "VGND"], inverter.devices + [
+        Device("X2", "X", "Y", "VPWR", "VPWR", "p", 1, 0.15, ()),
+        Device("X3", "X", "Y", "VGND", "VGND", "n", 1, 0.15, ()),
+    ])
+    assert build.stage_count(inverter) == 1
+    assert build.stage_count(buffer) == 2

@@ -1,0 +1,59 @@
+# ciwave
+
+ciwave characterises standard cells as current-source models and writes Liberty from them. Each stage of a cell is tabulated in ngspice as a static output current I(v_in, v_out) with its output charge and Miller charge, on cells that Magic extracts from the kit's layout. A batched TR-BDF2 engine drives a lumped load from those tables, and the NLDM delay and transition tables come from the engine. The design is in doc/ and in the architecture notes the project started from.
+
+This release builds inv_2 of sky130_fd_sc_hd and sky130_fd_sc_hdll at tt_025C_1v80. signoff/pending lists everything else.
+
+## Set-up
+
+On a fresh machine, from the project root:
+
+```
+make            # both libraries at tt for the cells built so far: build/lib/ and build/summary.md
+make test       # the build, the unit tests, then signoff on both libraries
+```
+
+`make` creates `.venv` with Python 3.11 and installs the package into it. The `ciwave` command is then `.venv/bin/ciwave`.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| Python 3.11 | the package, with numpy, scipy, spicelib, liberty-parser, tqdm and matplotlib |
+| ngspice | every current, capacitance, truth table and check in the project |
+| Magic | flat C-only extraction of each cell from the kit's GDS |
+| sky130A in `$PDK_ROOT` (default /opt/pdk) | models (libs.tech/combined), GDS, netlists and Liberty of both libraries |
+| signoff | the project's sign-off |
+
+signoff is the sign-off. Its configurations are signoff/hd.toml and signoff/hdll.toml, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in signoff/pending.
+
+## Commands
+
+| Command | Does |
+|---|---|
+| `ciwave build` | extract, take the function from a DC truth table, tabulate, write tables and Liberty |
+| `ciwave build --library hd --corner tt_025C_1v80 --cell inv_2` | the same for a chosen part |
+
+Corners and cells are read from signoff/hd.limits.toml and signoff/hdll.limits.toml, which are locked copies of the specification.
+
+## Outputs
+
+| Path | Contents |
+|---|---|
+| build/extracted/LIBRARY/CELL.spice | Magic netlist, flat, C only, in the kit's port order |
+| build/csm/LIBRARY/CELL__CORNER.json | dc_current, output_charge, miller_charge and the capacitance matrix of each arc, with the wiring capacitance matrix |
+| build/lib/ciwave_LIBRARY__CORNER.lib | Liberty NLDM |
+| build/summary.md | grid, run counts, held-out error, indexes and pin capacitance of each cell |
+| lib/ | committed Liberty samples, see lib/README.md |
+| reports/ | committed short reports |
+
+A cell whose model fails in the engine is left out of the Liberty, and its row in build/summary.md says why.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| ciwave/ | kits, spice (runner), decks (ngspice templates), magic (extraction script), extract, netlist, logic, csm, engine, measure, nldm, liberty, build, cli |
+| signoff/ | sign-off configurations, locked limits, pending |
+| tests/ | unit tests, tests/cases, tests/fixtures, tests/faults |
+| doc/ | method notes and doc/design_review.rst |
