@@ -117,7 +117,7 @@ def run(job):
 
 
 def workers():
-    return int(os.environ.get("CIWAVE_JOBS", os.cpu_count() or 1))
+    return int(os.environ.get("CIWAVE_JOBS", len(os.sched_getaffinity(0))))
 
 
 def run_all(jobs, executor=None):

@@ -1,0 +1,64 @@
+Design review
+=============
+
+The architecture was reviewed once before any design work, and the review gave ten findings. This is our table of them: what failed, how bad it was, what we changed and what covers it now. Where the part is not built yet, the last column names its row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 24 6 27 40
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The axis-swap patch makes the table gate refuse the table, so the fault's build fails and signoff counts no catch.
+     - high
+     - The quality checks are a step of their own (``ciwave check``), never part of the Liberty build. A cell whose engine run fails is left out of the Liberty and named in build/summary.md, and the build still ends normally.
+     - The [[fault]] entry in signoff/hd.toml, run by signoff in CI. The swapped table never switches the output, so inv_2 is left out and the catch is signoff's liberty item for that cell, not the arcs items of the arc (ciwave:fault:swap_current_axes). The checks themselves are ciwave:check.
+   * - 2
+     - Without ``parasitics = "c"`` signoff simulates the plain kit netlist, judges the kit median at 25% and compares our tables with a netlist that has no wiring capacitance.
+     - high
+     - The locked limits set ``parasitics = "c"``. Our Magic script extracts flat, C only, cthresh 0.
+     - tests/test_extract.py holds our netlist of each of the twelve cells to ``signoff extract``'s: same devices and sizes, and every net's total capacitance within 1%. signoff refuses the hdll a21oi_2 layout, so that case is a listed miss (ciwave:extract:sky130_fd_sc_hdll__a21oi_2) and a width check against the kit schematic stands in.
+   * - 3
+     - A full rebuild with AC at every point and unbatched engine runs takes 82 to 147 minutes on 2 cores.
+     - high
+     - The engine is batched over all points of a table. Three-axis grids start at 21 points. CharLib, the gcd route and the whole proof study run outside CI.
+     - The CI time per step, measured on each issue's machine, in reports/inv_2_tt.md.
+   * - 4
+     - PRIMA of order 4 to 8 with five ports cannot hold its zeroth block moment.
+     - medium
+     - PRIMA is driven from the driver alone, of order 6 to 10, with the loads as outputs.
+     - Not built yet (ciwave:nets).
+   * - 5
+     - A one-way transient ramp cannot confirm the charges to 2%, because the DC current swamps the charging current.
+     - medium
+     - The ramp runs up and then down at the same rate, and half the difference of the two currents cancels the DC current.
+     - Not built yet (ciwave:check).
+   * - 6
+     - Cells and corners not built are listed under ciwave: keys, which signoff does not match.
+     - high
+     - They stand under signoff's own keys, NAME:liberty:CELL/CORNER/present and NAME:liberty:CORNER/present.
+     - signoff run in CI, which ends OPEN on both libraries.
+   * - 7
+     - At ff a grid edge at -0.4 VDD forward-biases the drain junctions, and the 2% derivative check refuses every ff table.
+     - high
+     - The grid runs from -0.25 to 1.25 VDD, and an output that leaves the grid is an error.
+     - tests/test_csm.py::test_output_off_the_grid_fails. The ff corner is not built yet (hd:liberty:ff_100C_1v95/present, hdll:liberty:ff_100C_1v95/present).
+   * - 8
+     - Percent-only criteria do not close: delays cross zero at slow slews, and 0.5% of the current range moves the switching threshold 13 mV.
+     - high
+     - Index points are added where a midpoint misses by more than 1% or 0.4 ps, up to 24 points. The DC grid is refined until the held-out error referred to the input is below 0.5 mV inside the rails.
+     - tests/test_liberty.py (refinement across a zero crossing, each tolerance just past its edge, the 24-point error) and tests/test_csm.py::test_held_out_limits. The held-out slow-slew transients are part of the proof (ciwave:proof:hd, ciwave:proof:hdll).
+   * - 9
+     - The kit median starts at its limit at tt, and a geometric index makes signoff interpolate the kit's tables.
+     - high
+     - Every index starts from the kit's breakpoints for the arc. The tt median of the first cells is reported, and a corner that misses is dropped and listed with its median.
+     - The tt medians of inv_2 in reports/inv_2_tt.md, from signoff's report.json.
+   * - 10
+     - Under Dask a job's files sit on another host, and a runner that changes directory races with other tasks.
+     - medium
+     - A job takes its deck as text and returns arrays and logs, ngspice starts in the job's own folder, and only the calling process writes build/.
+     - ciwave/spice.py runs every deck this way. The test on a local Dask cluster is not built yet (ciwave:dask).

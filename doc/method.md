@@ -1,0 +1,45 @@
+# Method
+
+We model each stage of a cell by what it does quasi-statically: the current it drives into its output and the charges its devices hold at its input and output, all as functions of the two node voltages. A load integrates that current. Liberty's NLDM tables are then one use of the model among others.
+
+## Steps
+
+| Step | Module | Tool | Result |
+|---|---|---|---|
+| extract | extract, magic/extract.tcl | Magic | flat netlist, devices and wiring capacitors, kit port order |
+| function | logic, decks/truth_table.sp | ngspice | Liberty function, sense and side states of every input |
+| tabulate | csm, decks/dc_sweep.sp, decks/ac_grid.sp | ngspice | dc_current, capacitance matrix, output_charge, miller_charge |
+| engine | nldm, engine, measure | ciwave | delay and transition at the library's thresholds |
+| views | liberty | ciwave | Liberty with indexes refined from the kit's breakpoints |
+
+Each ngspice run is a job. It takes the deck as text, runs in a fresh folder whose .spiceinit sets one thread, and returns its raw files as arrays. Jobs run on a process pool with one worker per core, and only the calling process writes under build/.
+
+## Extraction
+
+Magic reads the kit's GDS, then the kit's netlist with `readspice` so that every port label becomes a port in the kit's order. The hdll layouts need this, because Magic takes some of their li1 labels as plain labels. Each cell is flattened and extracted with coupling capacitance, no resistance and cthresh 0, which is the extraction that signoff simulates.
+
+## Tables
+
+- The stage netlist is the cell's devices alone. The wiring capacitors stay in a Maxwell matrix over the cell's nets, so no capacitance is counted twice.
+- The grid runs from -0.25 VDD to 1.25 VDD on both axes and starts at 33 points.
+- dc_current is one nested DC sweep. A second sweep at the centres of the grid cells is never used in the fit. Where the current error at any centre, referred to the input, reaches 0.5 mV inside the rails, or 0.5% of the current range outside them, the grid is doubled (33, 65, 129, 257) and both sweeps run again.
+- The capacitance matrix comes from AC analyses at 1 MHz at every grid point, one excitation per forced pin, in one ngspice process per table.
+- output_charge and miller_charge are least-squares potentials of the output and input rows of that matrix. Each is a cubic spline in the same space as the interpolant, anchored at zero at the first grid corner. The relative residual of the fit is kept in the table file.
+- The interpolant is scipy's NdBSpline, cubic and not-a-knot on both axes, so its analytic derivatives give the Newton Jacobian.
+
+## Engine
+
+The engine integrates d/dt q(x, t) = f(x, t) with TR-BDF2, local truncation error control and Newton iteration on the analytic Jacobian, batched over all points of a table. For one stage driven by an ideal input, x is the output voltage, q is output_charge plus the wiring row of the output net plus the load, and f is dc_current. Limits are counts: 50 Newton iterations a step and 200,000 steps a run. Crossings are interpolated by a quadratic through each step and its TR stage point. An output that leaves the table's grid is an error.
+
+## Liberty
+
+- The input is a straight ramp whose time between the slew thresholds is the table slew times slew_derate_from_library, as the kit library defines them.
+- Each index starts from the kit's breakpoints for that arc. A round probes every interval midpoint on both axes and every cell centre, and splits an interval where the engine differs from bilinear interpolation by more than 1% or 0.4 ps, whichever is larger. An index that reaches 24 points is an error.
+- Where a side state is free, each point holds the side state with the largest delay, and its transition.
+- Pin capacitance is the change of the input net's charge between the settled states before and after a full swing, divided by the swing. For a single stage the rising and falling figures are equal.
+- A cell whose engine run fails is left out of its Liberty, and build/summary.md names it with the error.
+
+## Limits of this release
+
+- Only single-stage cells are built. A cell with more than one channel-connected component is refused.
+- Where the kit ships no table for an arc, the geometric index of the design is not built, and the arc is refused.
