@@ -82,6 +82,8 @@ def run(root, libraries, corners, cells, build="build", log=print):
     plan = []
     netlists = {}
     for library, specification in specifications.items():
+        if specification.parasitics != "c":
+            raise BuildError(f"{library}: parasitics = {specification.parasitics!r}; ciwave extracts C only")
         names = [specification.cell(cell) for cell in cells]
         chosen = [specification.corner(corner) for corner in corners]
         try:

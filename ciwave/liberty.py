@@ -389,7 +389,7 @@ def read_kit(path, cell):
         raise LibertyError(f"no kit Liberty at {path}") from None
     content = _kit_text(path, status.st_mtime_ns, status.st_size)
 
-    # Check the character before by hand since a leading \b makes the search thirty times slower
+    # Test the character before each match in Python, since a leading \b makes the search thirty times slower
     pattern = re.compile(rf'cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{')
     found = [
         match for match in pattern.finditer(content)

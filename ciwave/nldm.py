@@ -34,7 +34,7 @@ class ArcSystem:
 
     size = 1
 
-    def __init__(self, model, wiring_nets, wiring, arc, levels, load, times, volts):
+    def __init__(self, model, wiring_nets, wiring, arc, load, times, volts):
         self.model = model
         output = wiring_nets.index(arc.output)
         self.output_output = wiring[output, output]
@@ -86,12 +86,11 @@ def thresholds(header):
     )
 
 
-def settled_output(model, system, level, guess, vdd):
+def settled_output(model, wiring_nets, wiring, arc, level, guess):
     """Output voltage where the stage's current is zero with the input held at `level`."""
-    times = np.array([[0.0, 1.0]])
-    volts = np.array([[level, level]])
-    fixed = ArcSystem(model, *system, load=np.zeros(1), times=times, volts=volts)
-    return engine.operating_point(fixed, np.array([[guess * vdd]]))[0, 0]
+    held = ArcSystem(model, wiring_nets, wiring, arc, np.zeros(1),
+                     np.array([[0.0, 1.0]]), np.array([[level, level]]))
+    return engine.operating_point(held, np.array([[guess]]))[0, 0]
 
 
 class ArcCharacteriser:
@@ -113,7 +112,7 @@ class ArcCharacteriser:
         lower, upper = (limits.lower_rise, limits.upper_rise) if input_rising else (limits.lower_fall, limits.upper_fall)
         times, volts = measure.ramp(slews, self.vdd, lower, upper, limits.derate, input_rising)
 
-        system = ArcSystem(self.model, self.nets, self.wiring, self.arc, None, loads, times, volts)
+        system = ArcSystem(self.model, self.nets, self.wiring, self.arc, loads, times, volts)
         start = 0.0 if output_rising else 1.0
         guess = np.full((len(slews), 1), start * self.vdd)
         x0 = engine.operating_point(system, guess)
@@ -161,11 +160,10 @@ def pin_capacitance(table, wiring_nets, wiring, vdd):
     """
     model = StageModel(table)
     arc = table.arc
-    system = (wiring_nets, wiring, arc, None)
-    low_out = settled_output(model, system, 0.0, 1.0, vdd)
-    high_out = settled_output(model, system, vdd, 0.0, vdd)
-    if abs(low_out - high_out) < 0.5 * vdd:
-        raise ArcError(f"{arc.name}: the output does not swing ({low_out:.3f} V to {high_out:.3f} V)")
+    before = settled_output(model, wiring_nets, wiring, arc, 0.0, vdd)
+    after = settled_output(model, wiring_nets, wiring, arc, vdd, 0.0)
+    if abs(before - after) < 0.5 * vdd:
+        raise ArcError(f"{arc.name}: the output does not swing ({before:.3f} V to {after:.3f} V)")
 
     row = wiring[wiring_nets.index(arc.input)]
     input_position = wiring_nets.index(arc.input)
@@ -175,7 +173,7 @@ def pin_capacitance(table, wiring_nets, wiring, vdd):
         device = model.miller_charge(np.array([[v_in, v_out]]))[0]
         return device + row[input_position] * v_in + row[output_position] * v_out
 
-    return (charge(vdd, high_out) - charge(0.0, low_out)) / vdd
+    return (charge(vdd, after) - charge(0.0, before)) / vdd
 
 
 # CELL

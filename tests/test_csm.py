@@ -161,7 +161,7 @@ def test_input_waveform_off_its_corners():
     table = linear_stage(10e3, 2e-15)
     times = np.array([[0.0, 10e-12, 30e-12, 60e-12], [0.0, 5e-12, 25e-12, 45e-12]])
     volts = np.array([[0.0, 0.3, 1.5, 1.8], [1.8, 1.0, 0.2, 0.0]])
-    system = nldm.ArcSystem(csm.StageModel(table), ["A", "Y"], np.zeros((2, 2)), table.arc, None,
+    system = nldm.ArcSystem(csm.StageModel(table), ["A", "Y"], np.zeros((2, 2)), table.arc,
                             np.zeros(2), times, volts)
     t = np.array([4e-12, 20e-12, 50e-12, 70e-12, 35e-12, 2e-12])
     cases = np.array([0, 0, 0, 0, 1, 1])
