@@ -13,7 +13,7 @@ make            # both libraries at tt for the cells built so far: build/lib/ an
 make test       # the build, the unit tests, then signoff on both libraries
 ```
 
-`make` creates `.venv` with Python 3.11 and installs the package into it. The `ciwave` command is then `.venv/bin/ciwave`.
+`make` creates `.venv` with Python 3.11 and installs the package into it. The `ciwave` command is then `.venv/bin/ciwave`. `make test` builds first, because some tests read the netlists and tables that the build wrote.
 
 ## Tools
 
