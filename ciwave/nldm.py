@@ -122,7 +122,8 @@ class ArcCharacteriser:
         drive = np.abs(self.model.current(np.stack([final_input, np.full_like(final_input, self.vdd / 2)], axis=1)))
         if np.any(drive <= 0):
             raise ArcError(f"{self.label}: the stage drives no current at mid-swing")
-        self_capacitance = self.wiring[self.nets.index(self.arc.output)].max() + np.abs(
+        output = self.nets.index(self.arc.output)
+        self_capacitance = self.wiring[output, output] + np.abs(
             self.model.output_charge(np.stack([final_input, np.full_like(final_input, self.vdd / 2)], axis=1), nu=(0, 1)))
         time_constant = (loads + self_capacitance) * self.vdd / drive
         t_stop = times[:, -1] + SETTLE_TIME_CONSTANTS * time_constant
@@ -151,23 +152,22 @@ class ArcCharacteriser:
         return delay, transition
 
 
-def pin_capacitance(table, wiring_nets, wiring, vdd):
+def pin_capacitance(model, wiring_nets, wiring, vdd):
     """Charge into the input pin over a full input swing, divided by the swing.
 
     The stage's miller_charge and the wiring capacitances of the input net are
     counted between the settled states before and after the swing, so that
     rising and falling inputs give the same figure for a single stage.
     """
-    model = StageModel(table)
-    arc = table.arc
+    arc = model.table.arc
     before = settled_output(model, wiring_nets, wiring, arc, 0.0, vdd)
     after = settled_output(model, wiring_nets, wiring, arc, vdd, 0.0)
     if abs(before - after) < 0.5 * vdd:
         raise ArcError(f"{arc.name}: the output does not swing ({before:.3f} V to {after:.3f} V)")
 
-    row = wiring[wiring_nets.index(arc.input)]
     input_position = wiring_nets.index(arc.input)
     output_position = wiring_nets.index(arc.output)
+    row = wiring[input_position]
 
     def charge(v_in, v_out):
         device = model.miller_charge(np.array([[v_in, v_out]]))[0]
@@ -256,7 +256,8 @@ def characterise_cell(request):
             setattr(arc, transition_name, liberty.Table(index_1, index_2, values[transition_name]))
         timing.append(arc)
 
-        capacitance = max(pin_capacitance(t, request.wiring_nets, request.wiring, vdd) for t in tables)
+        capacitance = max(pin_capacitance(c.model, request.wiring_nets, request.wiring, vdd)
+                          for c in characterisers)
         pins.append(liberty.Pin(
             name=pin, direction="input", capacitance=capacitance,
             rise_capacitance=capacitance, fall_capacitance=capacitance,

@@ -44,7 +44,7 @@ def test_pin_capacitance_against_transient():
     _, tables, nets, wiring = csm.read_tables(built(csm.table_path(BUILT, "hd", CELL, CORNER)))
     netlist = parse(built(BUILT / "extracted" / "hd" / f"{CELL}.spice").read_text(), CELL)
     vdd = 1.8
-    ours = nldm.pin_capacitance(tables[0], nets, wiring, vdd)
+    ours = nldm.pin_capacitance(csm.StageModel(tables[0]), nets, wiring, vdd)
 
     deck = TRANSIENT.format(models=kits.model_library(), cell=netlist.text(), name=CELL,
                             ports=" ".join(netlist.ports), vdd=vdd)
@@ -90,6 +90,15 @@ def test_wrong_kit_name_in_specification_fails(tmp_path):
     path = tmp_path / "signoff" / "hd.limits.toml"
     path.write_text(path.read_text().replace('kit = "sky130hd"', 'kit = "nokit"'))
     with pytest.raises(kits.KitError, match="nokit"):
+        build.run(tmp_path, ["hd"], [CORNER], ["inv_2"])
+    assert not (tmp_path / "build").exists()
+
+
+def test_specification_not_c_only_fails(tmp_path):
+    copy_specifications(tmp_path)
+    path = tmp_path / "signoff" / "hd.limits.toml"
+    path.write_text(path.read_text().replace('parasitics = "c"', 'parasitics = "rc"'))
+    with pytest.raises(build.BuildError, match="C only"):
         build.run(tmp_path, ["hd"], [CORNER], ["inv_2"])
     assert not (tmp_path / "build").exists()
 
