@@ -43,6 +43,12 @@ def stage_count(netlist):
     return len({find(net) for net in parent})
 
 
+def internal_nodes(netlist):
+    """Channel nets that are not ports: the stack nodes of a stacked stage."""
+    ends = {net for device in netlist.devices for net in (device.drain, device.source)}
+    return sorted(ends - set(netlist.ports))
+
+
 def write_netlists(build, library, netlists):
     folder = Path(build) / "extracted" / library
     folder.mkdir(parents=True, exist_ok=True)
@@ -94,6 +100,13 @@ def run(root, libraries, corners, cells, build="build", log=print):
             stages = stage_count(netlist)
             if stages != 1:
                 raise BuildError(f"{name}: {stages} stages; ciwave builds single-stage cells so far")
+
+            # A stacked stage has no conserved output charge over (v_in, v_out), so its
+            # internal nodes must be solved nodes of the engine, which is not built yet.
+            stack = internal_nodes(netlist)
+            if stack:
+                raise BuildError(f"{name}: internal nodes {', '.join(stack)}; ciwave builds stages "
+                                 "without internal nodes so far")
         write_netlists(build, library, extracted)
         netlists[library] = extracted
         plan += [(library, corner, name) for corner in chosen for name in names]

@@ -62,3 +62,38 @@ The architecture was reviewed once before any design work, and the review gave t
      - medium
      - A job takes its deck as text and returns arrays and logs, ngspice starts in the job's own folder, and only the calling process writes build/.
      - ciwave/spice.py runs every deck this way. The test on a local Dask cluster is not built yet (ciwave:dask).
+
+Second round
+------------
+
+A second reading of the plan gave four cases, and we ran the shortest probe of each that the landed code allows (reports/probes.md). Each held for the plan. Numbers follow the architecture's review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 24 6 27 40
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - A stacked stage has no conserved output charge over (v_in, v_out), because its stack nodes empty partly through the output and partly through a rail in a share that both voltages set. The 2-D tables of nand3_1 give output_charge residuals of 1.6 to 4.1% against the check's 1%.
+     - high
+     - Stack nodes become solved nodes of the engine, with current and charge tables for each branch between them. Until then the build refuses a stage with internal nodes.
+     - tests/test_build.py::test_stacked_stage_is_refused_and_writes_nothing. The branches are not built yet (ciwave:branches and the nand3_1, a21oi_2 and o21ai_2 rows).
+   * - 12
+     - Pin capacitance taken from miller_charge alone leaves out the wiring of the pin's net. On inv_2 at tt that is 12.5% of the pin's charge in both libraries.
+     - medium
+     - Pin capacitance is the whole charge of the pin's net over the swing, the wiring capacitance matrix included.
+     - tests/test_build.py::test_pin_capacitance_against_transient (an ngspice transient of the extracted cell, within 1%) and signoff's capacitance item of inv_2. The S pin of mux2_1, which drives two stages, is not built yet (the mux2_1 rows).
+   * - 13
+     - The proof allowed a missed bound to be doubled for a class of arcs with a measured reason, so an arc missing by 8% would stay in the Liberty and off the list.
+     - high
+     - The wider bound is gone. An arc that misses 5% or 2 ps is left out of the Liberty and listed with its error.
+     - Not built yet (ciwave:proof:hd, ciwave:proof:hdll carry the rule).
+   * - 14
+     - Nets extracted down to the transistor terminals carry the wiring inside the driver and the receivers, which the cell netlists carry again.
+     - medium
+     - Each net ends at the cell pins, with the cells' own wiring taken out.
+     - Not built yet (ciwave:nets carries the rule and its test against one flat extraction).

@@ -114,3 +114,22 @@ def test_stage_count():
     ])
     assert build.stage_count(inverter) == 1
     assert build.stage_count(buffer) == 2
+
+
+def test_internal_nodes():
+    nand = Netlist("nand2", ["A", "B", "Y", "VPWR", "VGND"], [
+        Device("X0", "Y", "A", "VPWR", "VPWR", "p", 1, 0.15, ()),
+        Device("X1", "Y", "B", "VPWR", "VPWR", "p", 1, 0.15, ()),
+        Device("X2", "Y", "A", "middle", "VGND", "n", 1, 0.15, ()),
+        Device("X3", "middle", "B", "VGND", "VGND", "n", 1, 0.15, ()),
+    ])
+    assert build.internal_nodes(nand) == ["middle"]
+    assert build.stage_count(nand) == 1
+
+
+@pytest.mark.magic
+def test_stacked_stage_is_refused_and_writes_nothing(tmp_path):
+    copy_specifications(tmp_path)
+    with pytest.raises(build.BuildError, match="internal nodes"):
+        build.run(tmp_path, ["hd"], [CORNER], ["nand3_1"])
+    assert not (tmp_path / "build").exists()

@@ -41,5 +41,6 @@ The engine integrates d/dt q(x, t) = f(x, t) with TR-BDF2, local truncation erro
 
 ## Limits of this release
 
-- Only single-stage cells are built. A cell with more than one channel-connected component is refused.
+- Only single-stage cells without internal nodes are built. A cell with more than one channel-connected component, or with a stack node between its transistors, is refused.
 - Where the kit ships no table for an arc, the geometric index of the design is not built, and the arc is refused.
+- The measured misses of this release, at interior corners of a piecewise-linear input and in the output capacitance between grid points, stand in signoff/pending with their figures.
