@@ -1,0 +1,192 @@
+import math
+import subprocess
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+from ciwave import csm, extract, kits, logic, netlist, nldm, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build"
+CORNER = "tt_025C_1v80"
+LIBRARIES = ("hd", "hdll")
+PROBE_INPUT = 0.394
+
+
+def specification(library):
+    return kits.read_specification(ROOT / "signoff" / f"{library}.limits.toml")
+
+
+def inv_2(library):
+    name = f"sky130_fd_sc_{library}__inv_2"
+    path = csm.table_path(BUILD, library, name, CORNER)
+    if not path.exists():
+        sys.exit(f"{path} is missing: run `ciwave build` first")
+    _, tables, nets, wiring = csm.read_tables(path)
+    cell = netlist.parse((BUILD / "extracted" / library / f"{name}.spice").read_text(), name)
+    return cell, tables[0], nets, wiring
+
+
+# STACKED STAGES
+
+def stack_residuals(library):
+    spec = specification(library)
+    name = spec.cell("nand3_1")
+    corner = spec.corner(CORNER)
+    cell = extract.extract(spec.kit, [name])[name]
+    inputs = ["A", "B", "C"]
+    senses = logic.arcs(inputs, logic.truth_table(cell, corner, inputs, "Y", name))
+    requests = [csm.Request(cell, csm.Arc(pin, "Y", side), corner, f"{library} {name}")
+                for pin, (_, sides) in senses.items() for side in sides]
+    rows = []
+    for table in csm.tabulate(requests):
+        quality = table.quality
+        rows.append(f"| {library} | {table.arc.name} | {quality['grid']} "
+                    f"| {quality['output_charge_residual'] * 100:.2f} | {quality['miller_charge_residual'] * 100:.2f} |")
+    return rows
+
+
+# PIN CAPACITANCE
+
+def pin_capacitance(library):
+    _, table, nets, wiring = inv_2(library)
+    model = csm.StageModel(table)
+    whole = nldm.pin_capacitance(model, nets, wiring, 1.8)
+    devices = nldm.pin_capacitance(model, nets, np.zeros_like(wiring), 1.8)
+    return f"| {library} | {whole * 1e15:.3f} | {devices * 1e15:.3f} | {(whole - devices) / whole * 100:.1f} |"
+
+
+# CHARGE BETWEEN GRID POINTS
+
+def output_capacitance(cell, table, corner, v_in, start, step, count):
+    fields = csm.stage_fields(cell, table.arc, corner, f"output capacitance probe {cell.name}")
+    excite = [f"    alter {csm.source_name(table.arc.input)} ac = 0",
+              f"    alter {csm.source_name(table.arc.output)} ac = 1",
+              f"    ac lin 1 {csm.FREQUENCY:g} {csm.FREQUENCY:g}",
+              f"    let c_out[k] = imag(i({csm.source_name(table.arc.output)}))",
+              "    destroy all"]
+    fields.update(input_count=1, output_count=count, input_start=f"{v_in:.12g}", input_step="0",
+                  output_start=f"{start:.12g}", output_step=f"{step:.12g}",
+                  allocate="let c_out = vector(points)", excite="\n".join(excite), vectors="c_out")
+    deck = spice.template("ac_grid.sp").substitute(fields)
+    arrays = spice.run(spice.Job(f"output capacitance probe {cell.name}", deck, ("ac.raw",))).arrays["ac.raw"]
+    return -arrays["c_out"] / (2 * math.pi * csm.FREQUENCY)
+
+
+def charge_slope(library):
+    cell, table, _, _ = inv_2(library)
+    corner = specification(library).corner(CORNER)
+    index = table.index_2
+    step = index[1] - index[0]
+    v_in = table.index_1[np.argmin(abs(table.index_1 - PROBE_INPUT))]
+    first = int(np.argmin(abs(index - 0.6)))
+    count = 2 * 10 + 1
+    points = index[first] + step / 2 * np.arange(count)
+    simulated = output_capacitance(cell, table, corner, v_in, points[0], step / 2, count)
+    fitted = csm.StageModel(table).output_charge(
+        np.stack([np.full_like(points, v_in), points], axis=1), nu=(0, 1))
+    on_grid = np.arange(count) % 2 == 0
+
+    def spread(values):
+        return f"{values.min() * 1e15:.3f} to {values.max() * 1e15:.3f}"
+
+    return (f"| {library} | {v_in:.4f} | {points[0]:.3f} to {points[-1]:.3f} | {spread(simulated)} "
+            f"| {spread(fitted[on_grid])} | {spread(fitted[~on_grid])} |")
+
+
+# INPUT AT INTERIOR CORNERS
+
+def input_corners():
+    times = np.array([[0.0, 10e-12, 30e-12, 60e-12, 100e-12]])
+    volts = np.array([[1.8, 1.5, 1.0, 0.6, 0.0]])
+    _, table, nets, wiring = inv_2("hd")
+    system = nldm.ArcSystem(None, nets, wiring, table.arc, np.zeros(1), times, volts)
+    read = system.input(times[0], np.zeros(5, dtype=int))
+    return [f"| {t * 1e12:.0f} | {v:.3f} | {r:.3f} |" for t, v, r in zip(times[0], volts[0], read)]
+
+
+# AXIS-SWAP FAULT
+
+def swapped_settling():
+    _, table, _, _ = inv_2("hd")
+    model = csm.StageModel(replace(table, dc_current=table.dc_current.T))
+    grid = np.linspace(table.index_2[0], table.index_2[-1], 2701)
+    rows = []
+    for v_in in (0.0, 1.8):
+        current = model.current(np.stack([np.full_like(grid, v_in), grid], axis=1))
+        changes = np.flatnonzero(np.sign(current[:-1]) != np.sign(current[1:]))
+        roots = [brentq(lambda v: float(model.current(np.array([[v_in, v]]))[0]), grid[k], grid[k + 1])
+                 for k in changes]
+        rows.append(f"| {v_in:.1f} | {', '.join(f'{root:.3f}' for root in roots)} |")
+    return rows
+
+
+def main():
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                            capture_output=True, text=True).stdout.strip()
+    lines = [
+        "# Probes of the landed model",
+        "",
+        f"Generated by `python reports/probes.py` at commit {commit}, after `make build`, on the tables and "
+        "netlists that build wrote. Each section is one probe of a case from the project's issues.",
+        "",
+        "## Output charge of a stacked stage",
+        "",
+        "nand3_1 tabulated with the 2-D stage tables of this release, side inputs at 1. "
+        "The charge check of the design allows a residual of 1%.",
+        "",
+        "| Library | Arc | Grid | output_charge residual (%) | miller_charge residual (%) |",
+        "|---|---|---|---|---|",
+    ]
+    for library in LIBRARIES:
+        lines += stack_residuals(library)
+    lines += [
+        "",
+        "## Pin capacitance and the input wiring",
+        "",
+        "inv_2 pin A at tt, from the charge over the swing with the wiring capacitance matrix and from miller_charge alone.",
+        "",
+        "| Library | With wiring (fF) | Devices alone (fF) | Wiring share (%) |",
+        "|---|---|---|---|",
+    ]
+    lines += [pin_capacitance(library) for library in LIBRARIES]
+    lines += [
+        "",
+        "## Output capacitance between grid points",
+        "",
+        "inv_2 at tt along one grid line of v_in, ngspice AC at 1 MHz at every grid point and midpoint "
+        "against the slope of output_charge.",
+        "",
+        "| Library | v_in (V) | v_out (V) | ngspice (fF) | Slope at grid points (fF) | Slope at midpoints (fF) |",
+        "|---|---|---|---|---|---|",
+    ]
+    lines += [charge_slope(library) for library in LIBRARIES]
+    lines += [
+        "",
+        "## Piecewise-linear input at its corners",
+        "",
+        "`nldm.ArcSystem.input` of a five-corner falling input, read at each corner.",
+        "",
+        "| Corner (ps) | Waveform (V) | Read (V) |",
+        "|---|---|---|",
+    ]
+    lines += input_corners()
+    lines += [
+        "",
+        "## Settling of the axis-swap fault's model",
+        "",
+        "inv_2 of hd with its dc_current transposed, as tests/faults/swap_current_axes.patch builds it. "
+        "Output voltages where the current is zero with the input held at each rail.",
+        "",
+        "| v_in (V) | Settled v_out (V) |",
+        "|---|---|",
+    ]
+    lines += swapped_settling()
+    (ROOT / "reports" / "probes.md").write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    main()
