@@ -54,8 +54,9 @@ def stack_residuals(library):
 def pin_capacitance(library):
     _, table, nets, wiring = inv_2(library)
     model = csm.StageModel(table)
-    whole = nldm.pin_capacitance(model, nets, wiring, 1.8)
-    devices = nldm.pin_capacitance(model, nets, np.zeros_like(wiring), 1.8)
+    vdd = specification(library).corner(CORNER).vdd
+    whole = nldm.pin_capacitance(model, nets, wiring, vdd)
+    devices = nldm.pin_capacitance(model, nets, np.zeros_like(wiring), vdd)
     return f"| {library} | {whole * 1e15:.3f} | {devices * 1e15:.3f} | {(whole - devices) / whole * 100:.1f} |"
 
 

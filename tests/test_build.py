@@ -85,20 +85,17 @@ def test_wrong_input_fails_and_writes_nothing(tmp_path, library, corner, cell, e
     assert not (tmp_path / "build").exists()
 
 
-def test_wrong_kit_name_in_specification_fails(tmp_path):
+@pytest.mark.parametrize("entry, changed, error, message", [
+    ('kit = "sky130hd"', 'kit = "nokit"', kits.KitError, "nokit"),
+    ('parasitics = "c"', 'parasitics = "rc"', build.BuildError, "C only"),
+])
+def test_wrong_specification_fails_and_writes_nothing(tmp_path, entry, changed, error, message):
     copy_specifications(tmp_path)
     path = tmp_path / "signoff" / "hd.limits.toml"
-    path.write_text(path.read_text().replace('kit = "sky130hd"', 'kit = "nokit"'))
-    with pytest.raises(kits.KitError, match="nokit"):
-        build.run(tmp_path, ["hd"], [CORNER], ["inv_2"])
-    assert not (tmp_path / "build").exists()
-
-
-def test_specification_not_c_only_fails(tmp_path):
-    copy_specifications(tmp_path)
-    path = tmp_path / "signoff" / "hd.limits.toml"
-    path.write_text(path.read_text().replace('parasitics = "c"', 'parasitics = "rc"'))
-    with pytest.raises(build.BuildError, match="C only"):
+    text = path.read_text()
+    assert entry in text
+    path.write_text(text.replace(entry, changed))
+    with pytest.raises(error, match=message):
         build.run(tmp_path, ["hd"], [CORNER], ["inv_2"])
     assert not (tmp_path / "build").exists()
 
