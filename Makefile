@@ -6,7 +6,7 @@ LIBRARIES := hd hdll
 # The fault builds run `python -m ciwave` in signoff's copy of the project
 export PATH := $(abspath $(BIN)):$(PATH)
 
-.PHONY: all build test unit signoff clean
+.PHONY: all build nets test unit signoff clean
 
 all: build
 
@@ -19,6 +19,9 @@ $(BIN)/ciwave: pyproject.toml
 build: $(BIN)/ciwave
 	$(BIN)/ciwave build
 
+nets: $(BIN)/ciwave
+	$(BIN)/ciwave nets
+
 unit: $(BIN)/ciwave
 	$(BIN)/python -m pytest -q
 
@@ -27,7 +30,7 @@ signoff:
 	  signoff run signoff/$$library.toml || status=1; \
 	done; exit $$status
 
-test: build unit signoff
+test: build nets unit signoff
 
 clean:
 	rm -rf build

@@ -2,10 +2,14 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import build, csm, extract, kits, liberty, logic, nldm, spice
+import time
+
+from . import build, csm, engine, extract, kits, liberty, logic, measure, nldm, spice
+from .nets import opensta, rc, study
 
 ERRORS = (build.BuildError, kits.KitError, extract.ExtractError, spice.SpiceError, csm.TableError,
-          logic.LogicError, liberty.LibertyError, nldm.ArcError)
+          logic.LogicError, liberty.LibertyError, nldm.ArcError, study.StudyError, rc.NetError,
+          opensta.ReadError, engine.EngineError, measure.MeasureError)
 
 
 def main(argv=None):
@@ -21,8 +25,15 @@ def main(argv=None):
     run.add_argument("--build", default="build", help="build folder under the project root")
     run.add_argument("--root", default=".", help="project root holding signoff/")
 
+    nets = commands.add_parser("nets", help="extract, reduce and compare nets, write SPEF and read it with OpenSTA")
+    nets.add_argument("--report", help="also write the report to this path, as for reports/nets.md")
+    nets.add_argument("--build", default="build", help="build folder under the project root")
+    nets.add_argument("--root", default=".", help="project root holding signoff/ and tests/cases/")
+
     arguments = parser.parse_args(argv)
     try:
+        if arguments.command == "nets":
+            return run_nets(arguments)
         rows, _ = build.run(Path(arguments.root), arguments.library, arguments.corner,
                             arguments.cell, arguments.build)
     except ERRORS as error:
@@ -30,3 +41,29 @@ def main(argv=None):
         return 1
     print((Path(arguments.root) / arguments.build / "summary.md").read_text())
     return 0
+
+
+def run_nets(arguments):
+    root = Path(arguments.root)
+    started = time.time()
+    sets = study.generated_sets(root, arguments.build) + [study.routed_set(root)]
+    outcomes = study.study(root, arguments.build, sets)
+
+    command = "ciwave nets" + (f" --report {arguments.report}" if arguments.report else "")
+    text = study.report(outcomes, command, time.time() - started, study.revision(root))
+    (root / arguments.build / "nets" / "report.md").write_text(text)
+    if arguments.report:
+        Path(arguments.report).write_text(text)
+    print(text)
+
+    pending = root / "signoff" / "pending"
+    if not pending.exists():
+        print(f"ciwave: no {pending}", file=sys.stderr)
+        return 1
+    found = study.misses(outcomes)
+    for key, figure in sorted(found.items()):
+        print(f"listed miss ciwave:nets:{key}: {figure}")
+    problems = study.judge(found, pending.read_text())
+    for problem in problems:
+        print(f"ciwave: {problem}", file=sys.stderr)
+    return 1 if problems else 0

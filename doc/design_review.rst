@@ -31,7 +31,7 @@ The architecture was reviewed once before any design work, and the review gave t
      - PRIMA of order 4 to 8 with five ports cannot hold its zeroth block moment.
      - medium
      - PRIMA is driven from the driver alone, of order 6 to 10, with the loads as outputs.
-     - Not built yet (ciwave:nets).
+     - tests/test_net_moments.py: an RC ladder whose admittance, transfer and pi figures are computed by hand, PRIMA of order one by hand, and a random RC tree on which PRIMA of order 2, 6, 8 and 10 holds y0 to y(2q-1) and q transfer moments of each load. ``ciwave nets`` in CI holds every net's PRIMA response to 1% or 0.4 ps of ngspice's (reports/nets.md).
    * - 5
      - A one-way transient ramp cannot confirm the charges to 2%, because the DC current swamps the charging current.
      - medium
@@ -96,4 +96,4 @@ A second reading of the plan gave four cases, and we ran the shortest probe of e
      - Nets extracted down to the transistor terminals carry the wiring inside the driver and the receivers, which the cell netlists carry again.
      - medium
      - Each net ends at the cell pins, with the cells' own wiring taken out.
-     - Not built yet (ciwave:nets carries the rule and its test against one flat extraction).
+     - tests/test_net_extract.py::test_net_holds_to_flat_extraction on all 14 generated nets. It first missed on 8 of them by up to 17.5%, because Magic's hierarchical extraction dropped the substrate capacitance of route squares of its 7 um step. The step now covers the whole net, and all 14 are within 0.02%.

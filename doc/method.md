@@ -11,6 +11,10 @@ We model each stage of a cell by what it does quasi-statically: the current it d
 | tabulate | csm, decks/dc_sweep.sp, decks/ac_grid.sp | ngspice | dc_current, capacitance matrix, output_charge, miller_charge |
 | engine | nldm, engine, measure | ciwave | delay and transition at the library's thresholds |
 | views | liberty | ciwave | Liberty with indexes refined from the kit's breakpoints |
+| nets | nets.layout, nets.extract, magic/net.tcl | KLayout, Magic | generated nets laid out and extracted, RC from the driver pin to each load pin |
+| reduce | nets.rc, nets.reduce | ciwave | moments, pi with Elmore loads, PRIMA |
+| compare | nets.compare, nets.drive, decks/net_ramp.sp | ngspice, ciwave | delay and slew of each reduction against the full RC |
+| SPEF | nets.spef, nets.opensta, tcl/read_nets.tcl | OpenSTA | *D_NET and *R_NET files, read back by OpenSTA |
 
 Each ngspice run is a job. It takes the deck as text, runs in a fresh folder whose .spiceinit sets one thread, and returns its raw files as arrays. Jobs run on a process pool with one worker per core, and only the calling process writes under build/.
 
@@ -38,6 +42,29 @@ The engine integrates d/dt q(x, t) = f(x, t) with TR-BDF2, local truncation erro
 - Where a side state is free, each point holds the side state with the largest delay, and its transition.
 - Pin capacitance is the change of the input net's charge between the settled states before and after a full swing, divided by the swing. For a single stage the rising and falling figures are equal.
 - A cell whose engine run fails is left out of its Liberty, and build/summary.md names it with the error.
+
+## Nets
+
+A net runs from its driver's output pin to its receivers' input pins. The wiring inside the cells belongs to the cells' own netlists, so the net ends at the pins.
+
+- Generated nets (tests/cases/nets.toml) are laid out with klayout.db between real cells from the kit's GDS. A trunk on met1 or met2 runs 20 um to 2 mm, and risers on met2 cross the cells' met1 rails to an mcon on each pin. Labels on li1 mark each pin's mcon, and labels every 20 um along the trunk give extresist a node there.
+- Magic runs once per library. A flat extresist run gives the resistor network, which we cut at the pin labels, keeping the one part that joins them all. A hierarchical C-only run with the cells as subcells gives the route's own capacitance, coupling grounded, which we spread over the resistor nodes in extresist's shares. An open, a short to another pin or a device terminal on the route side of a pin is an error.
+- The hierarchical run sets Magic's extraction step to the net's whole size. With the default 7 um step, a square that holds only route, with cells in reach on both sides, lost that route's substrate capacitance.
+- extresist gives each node an area share of the capacitance, so our spread puts too much on wide shapes and too little on thin wire. The total is Magic's.
+- Routed nets (tests/cases/gcd) come from the flow's gcd design on sky130hd, placed and routed outside CI. tests/cases/gcd/README.md gives the commands and the selection.
+
+Each net is read into nodal matrices with the driver node as the input. One sparse LU of the conductance matrix of the other nodes gives the moments of the driving-point admittance Y(s) and of the transfer function H(s) to every load.
+
+| Reduction | Built from | Matches |
+|---|---|---|
+| pi with Elmore loads | y1, y2 and y3 (O'Brien and Savarino) | three admittance moments, and each load's first transfer moment as a single pole |
+| PRIMA, order q | Arnoldi on G^-1 C from the driver alone, congruence on G and C | y0 to y(2q-1) and the first q transfer moments of every load |
+
+q is the least order from 6 to 10 at which the first unmatched transfer moment is within 1% at every load. A net with fewer inner nodes than that is kept whole. The engine drives all three loads (full RC, PRIMA, pi) from an ideal source or from a stage's output node.
+
+The comparison drives each net with ramps of 20 and 200 ps from 0 to VDD at tt. ngspice runs the full RC and the engine runs PRIMA, the pi and the full RC. Delays run from the driver's 50% to each load's 50%, and slews are each load's 20% to 80%. PRIMA must hold every load within 1% or 0.4 ps, whichever is larger, and a net that misses stands in signoff/pending as ciwave:nets:prima:NET with its figure. The pi is reported and not bounded.
+
+Two SPEF files per set are written, *D_NET with the full RC and *R_NET with the pi and the Elmore delays. OpenSTA reads each with a Verilog module of the set's cells, and a warning or error fails. Against *D_NET we compare OpenSTA's wire capacitance and its Elmore delays, which include the Liberty's pin loads, with ours on the same loaded net. Against *R_NET we compare the pi and Elmore delays it read back. Cells that ciwave has not characterised yet are linked from the kit's Liberty.
 
 ## Limits of this release
 
