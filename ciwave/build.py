@@ -226,11 +226,14 @@ def summary_row(library, corner, name, build, cell, miss, seconds):
     runs = sum(t.quality["ngspice_runs"] for t in tables)
     referred = max(t.quality["held_out"][-1]["referred_inside_v"] for t in tables)
     residual = max(max(t.quality["output_charge_residual"], t.quality["miller_charge_residual"]) for t in tables)
+    charge_grids = sorted({t.quality["charge_grid"] for t in tables})
+    between = max(max(t.quality["between_points"].values()) for t in tables)
     row = {
         "library": library, "corner": corner, "cell": name,
         "status": "in Liberty" if cell is not None else f"left out: {miss}",
         "grid": "/".join(str(g) for g in grids), "ngspice_runs": runs,
         "held_out_mv": referred * 1e3, "charge_residual_pct": residual * 100,
+        "charge_grid": "/".join(str(g) for g in charge_grids), "between_pct": between * 100,
         "indexes": "", "pin_capacitance_ff": "", "engine_s": seconds,
     }
     if cell is not None:
@@ -245,14 +248,15 @@ def summary_row(library, corner, name, build, cell, miss, seconds):
 
 def write_summary(path, rows, timings):
     lines = [
-        "| library | corner | cell | status | grid | ngspice runs | held-out (mV) | charge residual (%) "
-        "| NLDM indexes | pin capacitance (fF) | engine (s) |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "| library | corner | cell | status | grid | ngspice runs | held-out (mV) | charge grid "
+        "| charge residual (%) | between points (%) | NLDM indexes | pin capacitance (fF) | engine (s) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for r in rows:
         lines.append(
             f"| {r['library']} | {r['corner']} | {r['cell']} | {r['status']} | {r['grid']} | {r['ngspice_runs']} "
-            f"| {r['held_out_mv']:.3f} | {r['charge_residual_pct']:.2f} | {r['indexes']} "
+            f"| {r['held_out_mv']:.3f} | {r['charge_grid']} | {r['charge_residual_pct']:.2f} "
+            f"| {r['between_pct']:.2f} | {r['indexes']} "
             f"| {r['pin_capacitance_ff']} | {r['engine_s']:.1f} |"
         )
     lines.append("")

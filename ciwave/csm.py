@@ -10,16 +10,27 @@ from scipy.interpolate import BSpline, NdBSpline, make_interp_spline
 from scipy.sparse.linalg import spsolve
 
 from . import kits, spice
-from .netlist import SUPPLIES
 
 FREQUENCY = 1e6
 DEGREE = 3
+
+# Slope of a charge table against AC between grid points, as a share of that capacitance's range
+BETWEEN_LIMIT = 0.02
 
 # Grid and held-out limits of the architecture
 GRID_LOW = -0.25
 GRID_HIGH = 1.25
 FIRST_COUNT = 33
 COUNT_LIMIT = 257
+
+# Charge grids of N points with N - 1 divisible by 6 have lines at 0 and VDD
+CHARGE_FIRST_COUNT = 25
+CHARGE_COUNT_LIMIT = 193
+CENTRES = 256
+CENTRE_SEED = 1
+
+# One-sided capacitances are taken this far either side of a rail
+RAIL_OFFSET = 1e-5
 REFERRED_LIMIT = 0.5e-3
 OUTSIDE_LIMIT = 0.005
 
@@ -50,6 +61,14 @@ class Table:
     output_charge: np.ndarray
     miller_charge: np.ndarray
     quality: dict = field(default_factory=dict)
+    rails: tuple = ()
+    charge_index_1: np.ndarray = None
+    charge_index_2: np.ndarray = None
+
+    def __post_init__(self):
+        # Charges share the current grid unless they have their own
+        if self.charge_index_1 is None:
+            self.charge_index_1, self.charge_index_2 = self.index_1, self.index_2
 
 
 # SPLINES
@@ -61,41 +80,96 @@ def interpolant(index_1, index_2, values):
     return NdBSpline((along_1.t, along_2.t), along_2.c.T, DEGREE)
 
 
-def collocation(points):
-    knots = make_interp_spline(points, np.zeros_like(points), k=DEGREE).t
-    basis = BSpline(knots, np.eye(len(points)), DEGREE, extrapolate=False)
-    value = basis(points)
-    slope = basis.derivative()(points)
-    value[np.abs(value) < 1e-14] = 0.0
-    slope[np.abs(slope) < 1e-14 * np.abs(slope).max()] = 0.0
-    return sparse.csr_matrix(value), sparse.csr_matrix(slope)
+def railed_along(points, values, rails):
+    """Cubic splines along axis 0 between the rails, joined into one B-spline.
 
-
-def potential(index_1, index_2, slope_1, slope_2):
-    """Least-squares potential Q with dQ/dv1 = slope_1 and dQ/dv2 = slope_2.
-
-    Q is a cubic spline in the interpolant's own space, anchored at zero at
-    the first grid corner. Returns Q at the grid points and the residual
-    relative to the norm of the field.
+    Each rail is a grid point and a knot of full multiplicity, where both
+    pieces take the grid value, so the spline is continuous and its slope
+    may step. Returns the knots and the coefficients.
     """
-    value_1, slope_matrix_1 = collocation(index_1)
-    value_2, slope_matrix_2 = collocation(index_2)
-    size = len(index_1) * len(index_2)
-    anchor = sparse.csr_matrix(([1.0], ([0], [0])), shape=(1, size))
+    breaks = [0] + rail_positions(points, rails)
+    breaks.append(len(points) - 1)
+    knots, coefficients = [], []
+    for start, stop in zip(breaks, breaks[1:]):
+        if stop - start < DEGREE:
+            raise TableError(f"{stop - start + 1} grid points between rails, a cubic piece needs {DEGREE + 1}")
+        piece = make_interp_spline(points[start:stop + 1], values[start:stop + 1], k=DEGREE, axis=0)
+        knots.append(piece.t if not knots else piece.t[DEGREE + 1:])
+        coefficients.append(piece.c)
+    return np.concatenate(knots), np.concatenate(coefficients, axis=0)
+
+
+def charge_interpolant(index_1, index_2, values, rails):
+    """Tensor-product cubic B-spline through gridded charges, broken at the rails on both axes."""
+    knots_1, along_1 = railed_along(index_1, values, rails)
+    knots_2, along_2 = railed_along(index_2, along_1.T, rails)
+    return NdBSpline((knots_1, knots_2), along_2.T, DEGREE)
+
+
+def rail_positions(points, rails):
+    """Grid positions of the rails inside the grid; a rail off the grid lines is an error."""
+    positions = []
+    for rail in rails:
+        if points[0] < rail < points[-1]:
+            hit = np.flatnonzero(np.isclose(points, rail, rtol=0.0, atol=1e-9 * (points[-1] - points[0])))
+            if not hit.size:
+                raise TableError(f"no grid line at the rail {rail:g} V")
+            positions.append(int(hit[0]))
+    return positions
+
+
+def trapezoids(points, slope, sides):
+    """Trapezoid integrals of slope along axis 0, with one-sided values at the rails.
+
+    A junction capacitance steps at zero bias, and the AC value on the rail
+    may be either side's or their mean. sides maps the grid position of each
+    rail to the values measured just below and just above it, and each
+    interval next to the rail takes its own side's value there.
+    """
+    start, stop = slope[:-1].copy(), slope[1:].copy()
+    for position, (below, above) in sides.items():
+        if not 0 < position < len(points) - 1:
+            raise TableError(f"rail at grid position {position} is not inside the grid")
+        stop[position - 1] = below
+        start[position] = above
+    return np.diff(points).reshape((-1,) + (1,) * (slope.ndim - 1)) * (start + stop) / 2
+
+
+def potential(index_1, index_2, slope_1, slope_2, sides_1=None, sides_2=None):
+    """Least-squares charge Q on the grid with dQ/dv1 = slope_1 and dQ/dv2 = slope_2.
+
+    Each grid interval along either axis gives one equation, the difference
+    of Q across it against the trapezoid integral of the slope, one-sided at
+    the rails that sides_1 and sides_2 give (see trapezoids). Q is anchored at
+    zero at the first grid corner. Returns Q at the grid points and the
+    residual relative to the norm of the integrals.
+    """
+    n_1, n_2 = len(index_1), len(index_2)
     scale = float(np.abs(np.concatenate([slope_1.ravel(), slope_2.ravel()])).max())
     if not np.isfinite(scale) or scale == 0.0:
         raise TableError("capacitance field is zero or not finite")
+    number = np.arange(n_1 * n_2).reshape(n_1, n_2)
+
+    def differences(low, high):
+        count = low.size
+        rows = np.repeat(np.arange(count), 2)
+        columns = np.stack([high.ravel(), low.ravel()], axis=1).ravel()
+        values = np.tile([1.0, -1.0], count)
+        return sparse.csr_matrix((values, (rows, columns)), shape=(count, n_1 * n_2))
+
+    integral_1 = trapezoids(index_1, slope_1, sides_1 or {})
+    integral_2 = trapezoids(index_2, slope_2.T, sides_2 or {}).T
+    anchor = sparse.csr_matrix(([1.0], ([0], [0])), shape=(1, n_1 * n_2))
     system = sparse.vstack([
-        sparse.kron(slope_matrix_1, value_2),
-        sparse.kron(value_1, slope_matrix_2),
+        differences(number[:-1, :], number[1:, :]),
+        differences(number[:, :-1], number[:, 1:]),
         anchor,
     ]).tocsr()
-    target = np.concatenate([slope_1.ravel(), slope_2.ravel(), [0.0]]) / scale
-    coefficients = spsolve((system.T @ system).tocsc(), system.T @ target)
-    residual = system @ coefficients - target
+    target = np.concatenate([integral_1.ravel(), integral_2.ravel(), [0.0]]) / scale
+    solution = spsolve((system.T @ system).tocsc(), system.T @ target)
+    residual = system @ solution - target
     relative = float(np.linalg.norm(residual[:-1]) / np.linalg.norm(target[:-1]))
-    grid = (sparse.kron(value_1, value_2) @ coefficients).reshape(len(index_1), len(index_2))
-    return grid * scale, relative
+    return solution.reshape(n_1, n_2) * scale, relative
 
 
 # DECKS
@@ -123,8 +197,7 @@ def stage_fields(netlist, arc, corner, title):
     )
     return {
         "title": title,
-        "models": kits.model_library(),
-        "process": corner.process,
+        "models": kits.fet_models(corner.process),
         "temp": f"{corner.temp:g}",
         "stage": netlist.devices_subckt("stage"),
         "ports": " ".join(netlist.ports),
@@ -136,6 +209,16 @@ def stage_fields(netlist, arc, corner, title):
 
 def axis(corner, count):
     return np.linspace(GRID_LOW * corner.vdd, GRID_HIGH * corner.vdd, count)
+
+
+def charge_axis(corner, count):
+    """Charge grid from GRID_LOW to GRID_HIGH times VDD, with 0 and VDD exactly on it."""
+    if (count - 1) % 6:
+        raise TableError(f"a grid of {count} points has no lines at 0 and VDD; N - 1 must be divisible by 6")
+    grid = np.linspace(GRID_LOW * corner.vdd, GRID_HIGH * corner.vdd, count)
+    grid[(count - 1) // 6] = 0.0
+    grid[5 * (count - 1) // 6] = corner.vdd
+    return grid
 
 
 def sweep(start, step, count):
@@ -159,20 +242,27 @@ def dc_job(netlist, arc, corner, count, label):
     return spice.Job(label, deck, ("dc.raw", "centres.raw"))
 
 
-def ac_job(netlist, arc, corner, count, label):
-    grid = axis(corner, count)
-    fields = stage_fields(netlist, arc, corner, f"capacitance {label}")
-    excited = (arc.input, arc.output)
-    names = [f"c_{pin.lower()}_{exc.lower()}" for exc in excited for pin in netlist.ports]
-    allocate = "\n".join(f"let {name} = vector(points)" for name in names)
-    excite = []
-    for exc in excited:
-        for pin in excited:
-            excite.append(f"    alter {source_name(pin)} ac = {1 if pin == exc else 0}")
-        excite.append(f"    ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
+def excitations(netlist, arc, indent):
+    """Control lines that force the input and then the output with 1 V AC and record every pin's current."""
+    lines = []
+    for exc in (arc.input, arc.output):
+        for pin in (arc.input, arc.output):
+            lines.append(f"{indent}alter {source_name(pin)} ac = {1 if pin == exc else 0}")
+        lines.append(f"{indent}ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
         for pin in netlist.ports:
-            excite.append(f"    let c_{pin.lower()}_{exc.lower()}[k] = imag(i({source_name(pin)}))")
-        excite.append("    destroy all")
+            lines.append(f"{indent}let c_{pin.lower()}_{exc.lower()}[k] = imag(i({source_name(pin)}))")
+        lines.append(f"{indent}destroy all")
+    return lines
+
+
+def capacitance_names(netlist, arc):
+    return [f"c_{pin.lower()}_{exc.lower()}" for exc in (arc.input, arc.output) for pin in netlist.ports]
+
+
+def ac_job(netlist, arc, corner, count, label):
+    grid = charge_axis(corner, count)
+    fields = stage_fields(netlist, arc, corner, f"capacitance {label}")
+    names = capacitance_names(netlist, arc)
     fields.update(
         input_count=count,
         output_count=count,
@@ -180,12 +270,116 @@ def ac_job(netlist, arc, corner, count, label):
         output_start=f"{grid[0]:.12g}",
         input_step=f"{grid[1] - grid[0]:.12g}",
         output_step=f"{grid[1] - grid[0]:.12g}",
-        allocate=allocate,
-        excite="\n".join(excite),
+        allocate="\n".join(f"let {name} = vector(points)" for name in names),
+        excite="\n".join(excitations(netlist, arc, "    ")),
         vectors=" ".join(names),
     )
     deck = spice.template("ac_grid.sp").substitute(fields)
     return spice.Job(label, deck, ("ac.raw",))
+
+
+def ac_points_job(netlist, arc, corner, points, label):
+    """AC at a list of (v_in, v_out) points, for the check between grid points."""
+    fields = stage_fields(netlist, arc, corner, f"capacitance between grid points {label}")
+    names = capacitance_names(netlist, arc)
+    lines = []
+    for v_in, v_out in points:
+        lines.append(f"alter {source_name(arc.input)} dc = {v_in:.12g}")
+        lines.append(f"alter {source_name(arc.output)} dc = {v_out:.12g}")
+        lines += excitations(netlist, arc, "")
+        lines.append("let k = k + 1")
+    fields.update(
+        count=len(points),
+        allocate="\n".join(f"let {name} = vector(points)" for name in names),
+        points="\n".join(lines),
+        vectors=" ".join(names),
+    )
+    deck = spice.template("ac_points.sp").substitute(fields)
+    return spice.Job(label, deck, ("ac.raw",))
+
+
+def unpack_capacitance(arrays, netlist, arc, count, label):
+    """Capacitance matrix rows {pin: {excited pin: values}} from an AC run of count points."""
+    capacitance = {}
+    for exc in (arc.input, arc.output):
+        for pin in netlist.ports:
+            name = f"c_{pin.lower()}_{exc.lower()}"
+            if name not in arrays or arrays[name].size != count:
+                raise TableError(f"{label}: AC result {name} missing or short")
+            values = -arrays[name].real / (2 * math.pi * FREQUENCY)
+            if not np.all(np.isfinite(values)):
+                raise TableError(f"{label}: AC result {name} is not finite")
+            capacitance.setdefault(pin, {})[exc] = values
+    return capacitance
+
+
+# CHECK BETWEEN GRID POINTS
+
+@dataclass
+class ChargeModel:
+    output_charge: object
+    miller_charge: object
+
+
+def centre_sample(index_1, index_2, count, seed):
+    """A fixed draw of grid-cell centres, inside the grid, never on a grid line."""
+    generator = np.random.default_rng(seed)
+    cells = len(index_1) - 1, len(index_2) - 1
+    chosen = generator.choice(cells[0] * cells[1], size=min(count, cells[0] * cells[1]), replace=False)
+    rows, columns = np.divmod(np.sort(chosen), cells[1])
+    return np.stack([(index_1[rows] + index_1[rows + 1]) / 2, (index_2[columns] + index_2[columns + 1]) / 2], axis=1)
+
+
+def rail_points(grid, rails):
+    """Points just below and just above each rail line of both axes, every grid point along it."""
+    points = []
+    for position in rail_positions(grid, rails):
+        for offset in (-RAIL_OFFSET, RAIL_OFFSET):
+            line = np.full_like(grid, grid[position] + offset)
+            points.append(np.stack([line, grid], axis=1))
+            points.append(np.stack([grid, line], axis=1))
+    return np.concatenate(points)
+
+
+def rail_sides(grid, rails, values):
+    """From values at rail_points, the one-sided values of each axis: {position: (below, above)} twice."""
+    count = len(grid)
+    sides_1, sides_2 = {}, {}
+    blocks = iter(values.reshape(-1, count))
+    for position in rail_positions(grid, rails):
+        below_1, below_2, above_1, above_2 = next(blocks), next(blocks), next(blocks), next(blocks)
+        sides_1[position] = (below_1, above_1)
+        sides_2[position] = (below_2, above_2)
+    return sides_1, sides_2
+
+
+def charge_slopes(model, arc, points):
+    """The capacitances that the charge tables give: {pin: {excited pin: values}} at points."""
+    slopes = {}
+    for pin, charge in ((arc.output, model.output_charge), (arc.input, model.miller_charge)):
+        slopes[pin] = {arc.input: charge(points, nu=(1, 0)), arc.output: charge(points, nu=(0, 1))}
+    return slopes
+
+
+def between_points(capacitance, arc, model, points, simulated):
+    """Each charge table's slope against simulated capacitances, as a share of that capacitance's range.
+
+    The range is taken over the grid values of that entry, or
+    their largest magnitude where the entry is constant.
+    Returns {(pin, excited pin): worst share} and the share at every point.
+    """
+    slopes = charge_slopes(model, arc, points)
+    worst, shares = {}, {}
+    for pin in (arc.output, arc.input):
+        for exc in (arc.input, arc.output):
+            grid = capacitance[pin][exc]
+            span = float(grid.max() - grid.min()) or float(np.abs(grid).max())
+            if not span > 0.0:
+                raise TableError(f"{arc.name}: capacitance {pin}/{exc} is zero on the whole grid")
+            share = np.abs(slopes[pin][exc] - simulated[pin][exc]) / span
+            shares[pin, exc] = share
+            worst[pin, exc] = float(share.max())
+    return worst, shares
 
 
 # TABULATION
@@ -249,6 +443,7 @@ def tabulate(requests, executor=None):
             count = counts[r]
             v_in, v_out, current = unpack_dc(result.arrays["dc.raw"], r.arc, count, job.label)
             centres = unpack_dc(result.arrays["centres.raw"], r.arc, count - 1, job.label)
+
             check = held_out(v_in, current, centres, r.corner.vdd)
             check["count"] = count
             history[r].append(check)
@@ -264,38 +459,87 @@ def tabulate(requests, executor=None):
                 again.append(r)
         pending = again
 
-    jobs = [ac_job(r.netlist, r.arc, r.corner, counts[r], f"{r.label} {r.arc.name} ac {counts[r]}")
-            for r in requests]
-    results = spice.run_all(jobs, executor)
+    # CAPACITANCE
+    charge_counts = {r: CHARGE_FIRST_COUNT for r in requests}
+    charge_history = {r: [] for r in requests}
+    charges = {}
+    pending = list(requests)
+    while pending:
+        jobs = []
+        for r in pending:
+            count = charge_counts[r]
+            grid = charge_axis(r.corner, count)
+            label = f"{r.label} {r.arc.name} ac {count}"
+            jobs.append(ac_job(r.netlist, r.arc, r.corner, count, label))
+            jobs.append(ac_points_job(r.netlist, r.arc, r.corner, centre_sample(grid, grid, CENTRES, CENTRE_SEED),
+                                      f"{label} centres"))
+            jobs.append(ac_points_job(r.netlist, r.arc, r.corner, rail_points(grid, (0.0, r.corner.vdd)),
+                                      f"{label} rails"))
+        results = spice.run_all(jobs, executor)
+        again = []
+        for number, r in enumerate(pending):
+            runs[r] += 3
+            count = charge_counts[r]
+            grid = charge_axis(r.corner, count)
+            fitted = charge_tables(r, grid, *results[3 * number:3 * number + 3], jobs[3 * number].label)
+            worst = max(fitted["between"].values())
+            charge_history[r].append({"count": count, "between_points": worst})
+            if worst <= BETWEEN_LIMIT:
+                charges[r] = fitted
+            elif 2 * count - 1 > CHARGE_COUNT_LIMIT:
+                raise TableError(f"{r.label} {r.arc.name}: a charge slope still misses AC between grid points "
+                                 f"by {100 * worst:.3g}% of its range at {count} points")
+            else:
+                charge_counts[r] = 2 * count - 1
+                again.append(r)
+        pending = again
+
     tables = []
-    for r, job, result in zip(requests, jobs, results):
-        runs[r] += 1
-        arc, count = r.arc, counts[r]
+    for r in requests:
         v_in, v_out, current = finished[r]
-        arrays = result.arrays["ac.raw"]
-        capacitance = {}
-        for exc in (arc.input, arc.output):
-            for pin in r.netlist.ports:
-                name = f"c_{pin.lower()}_{exc.lower()}"
-                if name not in arrays or arrays[name].size != count * count:
-                    raise TableError(f"{job.label}: AC result {name} missing or short")
-                values = -arrays[name].reshape(count, count) / (2 * math.pi * FREQUENCY)
-                if not np.all(np.isfinite(values)):
-                    raise TableError(f"{job.label}: AC result {name} is not finite")
-                capacitance.setdefault(pin, {})[exc] = values
-        output_charge, output_residual = potential(
-            v_in, v_out, capacitance[arc.output][arc.input], capacitance[arc.output][arc.output])
-        miller_charge, miller_residual = potential(
-            v_in, v_out, capacitance[arc.input][arc.input], capacitance[arc.input][arc.output])
+        fitted = charges[r]
         quality = {
-            "grid": count,
+            "grid": counts[r],
+            "charge_grid": charge_counts[r],
             "ngspice_runs": runs[r],
             "held_out": history[r],
-            "output_charge_residual": output_residual,
-            "miller_charge_residual": miller_residual,
+            "output_charge_residual": fitted["output_residual"],
+            "miller_charge_residual": fitted["miller_residual"],
+            "between_points": {f"{pin}/{exc}": share for (pin, exc), share in fitted["between"].items()},
+            "charge_rounds": charge_history[r],
         }
-        tables.append(Table(arc, v_in, v_out, current, capacitance, output_charge, miller_charge, quality))
+        grid = charge_axis(r.corner, charge_counts[r])
+        tables.append(Table(r.arc, v_in, v_out, current, fitted["capacitance"], fitted["output_charge"],
+                            fitted["miller_charge"], quality, (0.0, r.corner.vdd), grid, grid.copy()))
     return tables
+
+
+def charge_tables(request, grid, grid_result, centre_result, rail_result, label):
+    """Capacitance field, charges and their check between grid points from one AC round."""
+    arc, count = request.arc, len(grid)
+    flat = unpack_capacitance(grid_result.arrays["ac.raw"], request.netlist, arc, count * count, label)
+    capacitance = {pin: {exc: values.reshape(count, count) for exc, values in row.items()}
+                   for pin, row in flat.items()}
+    rails = (0.0, request.corner.vdd)
+    on_rails = unpack_capacitance(rail_result.arrays["ac.raw"], request.netlist, arc,
+                                  len(rail_points(grid, rails)), label)
+
+    def charge(pin):
+        sides_1, _ = rail_sides(grid, rails, on_rails[pin][arc.input])
+        _, sides_2 = rail_sides(grid, rails, on_rails[pin][arc.output])
+        return potential(grid, grid, capacitance[pin][arc.input], capacitance[pin][arc.output], sides_1, sides_2)
+
+    output_charge, output_residual = charge(arc.output)
+    miller_charge, miller_residual = charge(arc.input)
+    model = ChargeModel(charge_interpolant(grid, grid, output_charge, rails),
+                        charge_interpolant(grid, grid, miller_charge, rails))
+    points = centre_sample(grid, grid, CENTRES, CENTRE_SEED)
+    simulated = unpack_capacitance(centre_result.arrays["ac.raw"], request.netlist, arc, len(points), label)
+    between, _ = between_points(capacitance, arc, model, points, simulated)
+    return {
+        "capacitance": capacitance, "output_charge": output_charge, "miller_charge": miller_charge,
+        "output_residual": output_residual, "miller_residual": miller_residual, "between": between,
+    }
 
 
 # TABLE FILES
@@ -323,6 +567,9 @@ def write_tables(path, cell, corner, netlist, nets, tables):
                 "capacitance": {pin: {exc: v.tolist() for exc, v in row.items()}
                                 for pin, row in t.capacitance.items()},
                 "quality": t.quality,
+                "rails": list(t.rails),
+                "charge_index_1": t.charge_index_1.tolist(),
+                "charge_index_2": t.charge_index_2.tolist(),
             }
             for t in tables
         ],
@@ -353,6 +600,9 @@ def read_tables(path):
                 np.asarray(stage["output_charge"], float),
                 np.asarray(stage["miller_charge"], float),
                 stage["quality"],
+                tuple(float(rail) for rail in stage["rails"]),
+                np.asarray(stage["charge_index_1"], float),
+                np.asarray(stage["charge_index_2"], float),
             ))
         wiring = data["wiring_capacitance"]
         return data, tables, wiring["nets"], np.asarray(wiring["values"], float)
@@ -370,5 +620,7 @@ class StageModel:
         self.low = np.array([table.index_1[0], table.index_2[0]])
         self.high = np.array([table.index_1[-1], table.index_2[-1]])
         self.current = interpolant(table.index_1, table.index_2, table.dc_current)
-        self.output_charge = interpolant(table.index_1, table.index_2, table.output_charge)
-        self.miller_charge = interpolant(table.index_1, table.index_2, table.miller_charge)
+        self.output_charge = charge_interpolant(table.charge_index_1, table.charge_index_2, table.output_charge,
+                                                table.rails)
+        self.miller_charge = charge_interpolant(table.charge_index_1, table.charge_index_2, table.miller_charge,
+                                                table.rails)

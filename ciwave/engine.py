@@ -159,6 +159,20 @@ def _newton(system, guess, t, cases, terms, tolerance, max_iterations):
     return x, q, dq_dx, f, iterations, pending, update, residual
 
 
+# INPUT WAVEFORMS
+
+def piecewise_linear(times, volts, t, cases):
+    """Value at t of each case's piecewise-linear waveform, corners included, flat outside."""
+    times, volts = times[cases], volts[cases]
+    segment = np.clip((times <= t[:, None]).sum(axis=1) - 1, 0, times.shape[1] - 2)
+    rows = np.arange(len(t))
+    start, stop = times[rows, segment], times[rows, segment + 1]
+    width = stop - start
+    share = np.clip((t - start) / np.where(width > 0.0, width, 1.0), 0.0, 1.0)
+    share = np.where(width > 0.0, share, 1.0 * (t >= stop))
+    return volts[rows, segment] + share * (volts[rows, segment + 1] - volts[rows, segment])
+
+
 # OPERATING POINT
 
 def operating_point(system, x_guess, t=0.0, cases=None, max_iterations=50, tolerance=1e-9):

@@ -1,4 +1,5 @@
 import os
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -61,6 +62,63 @@ def pdk_root():
 
 def model_library():
     return pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+# The files of a section that the MOSFETs need
+FET_FILES = re.compile(r"^(parameters_\w+|models_global|models_fet)\.spice$")
+REQUIRED_FILES = (re.compile(r"^parameters_fet_\w+\.spice$"), re.compile(r"^models_global\.spice$"),
+                  re.compile(r"^models_fet\.spice$"))
+
+
+def model_section(process, library=None):
+    library = Path(library or model_library())
+    if not library.exists():
+        raise KitError(f"no model library at {library}")
+    lines = None
+    for raw in library.read_text().splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        head = words[0].lower()
+        if head == ".lib" and words[1:] == [process]:
+            lines = []
+        elif lines is not None and head == ".endl":
+            return lines
+        elif lines is not None:
+            lines.append(line)
+    if lines is not None:
+        raise KitError(f"{library}: section {process} has no .endl")
+    raise KitError(f"{library}: no section {process}")
+
+
+def fet_models(process, library=None):
+    """Deck lines that load the MOSFETs of a model section: its parameters and its FET files.
+
+    Loading the whole section takes several seconds per ngspice process, most of
+    it in device files that standard cells never use.
+    """
+    library = Path(library or model_library())
+    kept = [f"* MOSFET models of section {process} of {library}"]
+    names = []
+    for line in model_section(process, library):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".param":
+            kept.append(line)
+        elif head == ".include" and len(words) == 2:
+            path = library.parent / words[1].strip('"')
+            if FET_FILES.match(path.name):
+                if not path.exists():
+                    raise KitError(f"{library}: section {process} includes {path}, which is missing")
+                kept.append(f".include {path}")
+                names.append(path.name)
+        else:
+            raise KitError(f"{library}: section {process} has a line not understood: {line}")
+    missing = [rule.pattern for rule in REQUIRED_FILES if not any(rule.match(name) for name in names)]
+    if missing:
+        raise KitError(f"{library}: section {process} includes no file matching {', '.join(missing)}")
+    return "\n".join(kept)
 
 
 def magic_rc():

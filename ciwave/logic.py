@@ -29,8 +29,7 @@ def truth_table_job(netlist, corner, inputs, output, label):
         lines.append("destroy all")
     deck = spice.template("truth_table.sp").substitute(
         title=f"truth table {label}",
-        models=kits.model_library(),
-        process=corner.process,
+        models=kits.fet_models(corner.process),
         temp=f"{corner.temp:g}",
         cell=netlist.text(),
         name=netlist.name,

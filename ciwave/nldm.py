@@ -44,14 +44,7 @@ class ArcSystem:
         self.volts = np.asarray(volts, float)
 
     def input(self, t, cases):
-        times, volts = self.times[cases], self.volts[cases]
-        v = np.where(t <= times[:, 0], volts[:, 0], volts[:, -1])
-        for k in range(times.shape[1] - 1):
-            start, stop = times[:, k], times[:, k + 1]
-            within = (t > start) & (t < stop)
-            share = (t - start) / np.where(stop > start, stop - start, 1.0)
-            v = np.where(within, volts[:, k] + share * (volts[:, k + 1] - volts[:, k]), v)
-        return v
+        return engine.piecewise_linear(self.times, self.volts, t, cases)
 
     def evaluate(self, x, t, cases):
         v_in = self.input(t, cases)

@@ -14,6 +14,7 @@ BUILD = ROOT / "build"
 CORNER = "tt_025C_1v80"
 LIBRARIES = ("hd", "hdll")
 PROBE_INPUT = 0.394
+STACK_GRID = 49
 
 
 def specification(library):
@@ -39,13 +40,27 @@ def stack_residuals(library):
     cell = extract.extract(spec.kit, [name])[name]
     inputs = ["A", "B", "C"]
     senses = logic.arcs(inputs, logic.truth_table(cell, corner, inputs, "Y", name))
-    requests = [csm.Request(cell, csm.Arc(pin, "Y", side), corner, f"{library} {name}")
-                for pin, (_, sides) in senses.items() for side in sides]
+    arcs = [csm.Arc(pin, "Y", side) for pin, (_, sides) in senses.items() for side in sides]
+    grid = csm.charge_axis(corner, STACK_GRID)
+    rails = (0.0, corner.vdd)
+    jobs = []
+    for arc in arcs:
+        jobs.append(csm.ac_job(cell, arc, corner, STACK_GRID, f"{library} {name} {arc.name}"))
+        jobs.append(csm.ac_points_job(cell, arc, corner, csm.rail_points(grid, rails), f"{library} {name} {arc.name}"))
+    results = spice.run_all(jobs)
     rows = []
-    for table in csm.tabulate(requests):
-        quality = table.quality
-        rows.append(f"| {library} | {table.arc.name} | {quality['grid']} "
-                    f"| {quality['output_charge_residual'] * 100:.2f} | {quality['miller_charge_residual'] * 100:.2f} |")
+    for number, arc in enumerate(arcs):
+        label = f"{library} {name} {arc.name}"
+        flat = csm.unpack_capacitance(results[2 * number].arrays["ac.raw"], cell, arc, STACK_GRID**2, label)
+        on_rails = csm.unpack_capacitance(results[2 * number + 1].arrays["ac.raw"], cell, arc,
+                                          len(csm.rail_points(grid, rails)), label)
+        residuals = []
+        for pin in ("Y", arc.input):
+            sides_1, _ = csm.rail_sides(grid, rails, on_rails[pin][arc.input])
+            _, sides_2 = csm.rail_sides(grid, rails, on_rails[pin]["Y"])
+            field = [flat[pin][exc].reshape(STACK_GRID, STACK_GRID) for exc in (arc.input, "Y")]
+            residuals.append(csm.potential(grid, grid, *field, sides_1, sides_2)[1])
+        rows.append(f"| {library} | {arc.name} | {STACK_GRID} | {residuals[0] * 100:.2f} | {residuals[1] * 100:.2f} |")
     return rows
 
 
@@ -80,9 +95,9 @@ def output_capacitance(cell, table, corner, v_in, start, step, count):
 def charge_slope(library):
     cell, table, _, _ = inv_2(library)
     corner = specification(library).corner(CORNER)
-    index = table.index_2
+    index = table.charge_index_2
     step = index[1] - index[0]
-    v_in = table.index_1[np.argmin(abs(table.index_1 - PROBE_INPUT))]
+    v_in = table.charge_index_1[np.argmin(abs(table.charge_index_1 - PROBE_INPUT))]
     first = int(np.argmin(abs(index - 0.6)))
     count = 2 * 10 + 1
     points = index[first] + step / 2 * np.arange(count)
@@ -141,8 +156,8 @@ def main():
     ]
     lines += section(
         "Output charge of a stacked stage",
-        "nand3_1 tabulated with the 2-D stage tables of this release, side inputs at 1. "
-        "The charge check of the design allows a residual of 1%.",
+        "nand3_1 with side inputs at 1, its 2-D capacitance fields taken by AC on a charge grid of 49 points "
+        "and integrated as the tables of this release are. The charge check of the design allows a residual of 1%.",
         ["Library", "Arc", "Grid", "output_charge residual (%)", "miller_charge residual (%)"],
         [row for library in LIBRARIES for row in stack_residuals(library)])
     lines += section(
@@ -153,8 +168,8 @@ def main():
         [pin_capacitance(library) for library in LIBRARIES])
     lines += section(
         "Output capacitance between grid points",
-        "inv_2 at tt along one grid line of v_in, ngspice AC at 1 MHz at every grid point and midpoint "
-        "against the slope of output_charge.",
+        "inv_2 at tt along one line of v_in of its charge grid, ngspice AC at 1 MHz at every grid point and "
+        "midpoint against the slope of output_charge.",
         ["Library", "v_in (V)", "v_out (V)", "ngspice (fF)", "Slope at grid points (fF)", "Slope at midpoints (fF)"],
         [charge_slope(library) for library in LIBRARIES])
     lines += section(

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ciwave import build, csm, kits, logic, nldm, spice
+from ciwave import build, csm, engine, kits, logic, nldm, spice
 from ciwave.netlist import Device, Netlist, parse
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -130,3 +130,42 @@ def test_stacked_stage_is_refused_and_writes_nothing(tmp_path):
     with pytest.raises(build.BuildError, match="internal nodes"):
         build.run(tmp_path, ["hd"], [CORNER], ["nand3_1"])
     assert not (tmp_path / "build").exists()
+
+
+@pytest.mark.ngspice
+def test_monotone_input_of_many_corners_gives_a_monotone_output():
+    _, tables, nets, wiring = csm.read_tables(built(csm.table_path(BUILT, "hd", CELL, CORNER)))
+    times = np.array([[0.0, 40e-12, 90e-12, 110e-12, 125e-12, 160e-12, 300e-12]])
+    volts = np.array([[1.8, 1.3, 0.9, 0.75, 0.6, 0.4, 0.0]])
+    system = nldm.ArcSystem(csm.StageModel(tables[0]), nets, wiring, tables[0].arc, np.array([2e-15]),
+                            times, volts)
+    start = engine.operating_point(system, np.array([[0.0]]))
+    result = engine.simulate(system, start, 600e-12, breakpoints=times)
+    _, rows = result.accepted(0)
+    output = rows[:, 0]
+
+    # The Miller charge first pulls the output below its rail, so the test starts at its lowest row
+    rising = output[np.argmin(output):np.argmax(output > 0.99 * 1.8) + 1]
+    assert len(rising) > 20
+    assert np.all(np.diff(rising) >= 0.0)
+
+
+# A fixed sample of grid-cell centres apart from the one that refines the charge grid
+CENTRES = 256
+SEED = 20261220
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("library", ["hd", "hdll"])
+def test_charge_slopes_follow_ac_between_grid_points(library):
+    specification = kits.read_specification(ROOT / "signoff" / f"{library}.limits.toml")
+    cell = specification.cell("inv_2")
+    corner = specification.corner(CORNER)
+    _, tables, _, _ = csm.read_tables(built(csm.table_path(BUILT, library, cell, CORNER)))
+    netlist = parse(built(BUILT / "extracted" / library / f"{cell}.spice").read_text(), cell)
+    for table in tables:
+        points = csm.centre_sample(table.charge_index_1, table.charge_index_2, CENTRES, SEED)
+        result = spice.run(csm.ac_points_job(netlist, table.arc, corner, points, f"{cell} {table.arc.name}"))
+        simulated = csm.unpack_capacitance(result.arrays["ac.raw"], netlist, table.arc, len(points), cell)
+        worst, _ = csm.between_points(table.capacitance, table.arc, csm.StageModel(table), points, simulated)
+        assert max(worst.values()) <= csm.BETWEEN_LIMIT, {key: f"{100 * share:.2f}%" for key, share in worst.items()}

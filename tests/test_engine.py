@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 from scipy.linalg import expm
 
-from ciwave.engine import EngineError, operating_point, simulate
+from ciwave.engine import EngineError, operating_point, piecewise_linear, simulate
 from ciwave.measure import delay_and_slew, ramp
 
 VDD = 1.8
@@ -201,3 +201,16 @@ def test_operating_point_without_solution_raises():
     message = r"not converged within max_iterations=50 for 2 of 2 cases.*case 0 residual"
     with pytest.raises(EngineError, match=message):
         operating_point(system, np.zeros((2, 1)))
+
+
+# PIECEWISE-LINEAR INPUT
+
+def test_piecewise_linear_at_corners_and_between():
+    times = np.array([[1.0, 2.0, 2.5, 4.0, 7.0, 7.2]])
+    volts = np.array([[0.0, 1.5, 1.0, 0.6, 1.8, 0.2]])
+    probes = np.concatenate([
+        times[0], times[0] - 1e-9, times[0] + 1e-9,
+        0.5 * (times[0, 1:] + times[0, :-1]), [0.0, 9.0],
+    ])
+    values = piecewise_linear(times, volts, probes, np.zeros(len(probes), dtype=int))
+    assert values == pytest.approx(np.interp(probes, times[0], volts[0]), abs=1e-12)

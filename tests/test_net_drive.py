@@ -20,19 +20,6 @@ def ramp_run(load, duration, t_stop, vdd=1.8):
     return t, v, load.load_volts(z, v)
 
 
-# PIECEWISE-LINEAR INPUT
-
-def test_piecewise_linear_at_corners_and_between():
-    times = np.array([[1.0, 2.0, 2.5, 4.0, 7.0, 7.2]])
-    volts = np.array([[0.0, 1.5, 1.0, 0.6, 1.8, 0.2]])
-    probes = np.concatenate([
-        times[0], times[0] - 1e-9, times[0] + 1e-9,
-        0.5 * (times[0, 1:] + times[0, :-1]), [0.0, 9.0],
-    ])
-    values = drive.piecewise_linear(times, volts, probes, np.zeros(len(probes), dtype=int))
-    assert values == pytest.approx(np.interp(probes, times[0], volts[0]), abs=1e-12)
-
-
 # IDEAL RAMP INTO LOADS
 
 def test_ramp_into_single_rc_matches_closed_form():
@@ -85,7 +72,7 @@ class TheveninStage:
         self.volts = volts
 
     def evaluate(self, x, t, cases):
-        source = drive.piecewise_linear(self.times, self.volts, t, cases)
+        source = engine.piecewise_linear(self.times, self.volts, t, cases)
         rows = len(x)
         q = self.capacitance * x
         f = (source[:, None] - x) / self.resistance

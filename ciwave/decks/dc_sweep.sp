@@ -1,5 +1,5 @@
 * ${title}
-.lib ${models} ${process}
+${models}
 .temp ${temp}
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9
 ${stage}

@@ -1,5 +1,5 @@
 * ${title}
-.lib ${models} ${process}
+${models}
 .temp ${temp}
 ${cell}
 x1 ${ports} ${name}

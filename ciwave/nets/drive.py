@@ -2,6 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .. import engine
 from ..nldm import ArcSystem
 from .rc import Matrices, NetError
 from .reduce import Pi, Prima
@@ -95,18 +96,6 @@ def pi_load(pi: Pi):
     return LinearLoad("pi", C, G, g_in, zero, g_out, zero, g, pi.c_near, outputs, np.zeros(count))
 
 
-def piecewise_linear(times, volts, t, cases):
-    """Value at t of each case's piecewise-linear waveform, corners included, flat outside."""
-    times, volts = times[cases], volts[cases]
-    segment = np.clip((times <= t[:, None]).sum(axis=1) - 1, 0, times.shape[1] - 2)
-    rows = np.arange(len(t))
-    start, stop = times[rows, segment], times[rows, segment + 1]
-    width = stop - start
-    share = np.clip((t - start) / np.where(width > 0.0, width, 1.0), 0.0, 1.0)
-    share = np.where(width > 0.0, share, 1.0 * (t >= stop))
-    return volts[rows, segment] + share * (volts[rows, segment + 1] - volts[rows, segment])
-
-
 class RampDriven:
     """A linear load driven by an ideal piecewise-linear source at its driver node."""
 
@@ -117,7 +106,7 @@ class RampDriven:
         self.volts = np.asarray(volts, float)
 
     def driver(self, t, cases):
-        return piecewise_linear(self.times, self.volts, t, cases)
+        return engine.piecewise_linear(self.times, self.volts, t, cases)
 
     def evaluate(self, x, t, cases):
         v = self.driver(t, cases)

@@ -1,0 +1,16 @@
+* ${title}
+${models}
+.temp ${temp}
+.options reltol=1e-6 abstol=1e-15 vntol=1e-9
+${stage}
+x1 ${ports} stage
+${sources}
+.control
+let points = ${count}
+${allocate}
+let k = 0
+${points}
+setplot const
+write ac.raw ${vectors}
+.endc
+.end

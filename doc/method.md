@@ -8,7 +8,7 @@ We model each stage of a cell by what it does quasi-statically: the current it d
 |---|---|---|---|
 | extract | extract, magic/extract.tcl | Magic | flat netlist, devices and wiring capacitors, kit port order |
 | function | logic, decks/truth_table.sp | ngspice | Liberty function, sense and side states of every input |
-| tabulate | csm, decks/dc_sweep.sp, decks/ac_grid.sp | ngspice | dc_current, capacitance matrix, output_charge, miller_charge |
+| tabulate | csm, kits.fet_models, decks/dc_sweep.sp, decks/ac_grid.sp, decks/ac_points.sp | ngspice | dc_current, capacitance matrix, output_charge, miller_charge |
 | engine | nldm, engine, measure | ciwave | delay and transition at the library's thresholds |
 | views | liberty | ciwave | Liberty with indexes refined from the kit's breakpoints |
 | nets | nets.layout, nets.extract, magic/net.tcl | KLayout, Magic | generated nets laid out and extracted, RC from the driver pin to each load pin |
@@ -25,15 +25,19 @@ Magic reads the kit's GDS, then the kit's netlist with `readspice` so that every
 ## Tables
 
 - The stage netlist is the cell's devices alone. The wiring capacitors stay in a Maxwell matrix over the cell's nets, so no capacitance is counted twice.
-- The grid runs from -0.25 VDD to 1.25 VDD on both axes and starts at 33 points.
+- Every deck loads the MOSFETs alone: the corner section's parameter lines and its parameters, models_global and models_fet files, which kits.fet_models reads out of the kit's combined library. It loads in about 0.1 s where the whole section takes 4 to 6 s, and gives the same drain currents to every digit (tests/test_models.py). signoff and our reference transients keep the whole section.
+- The current grid runs from -0.25 VDD to 1.25 VDD on both axes and starts at 33 points.
 - dc_current is one nested DC sweep. A second sweep at the centres of the grid cells is never used in the fit. Where the current error at any centre, referred to the input, reaches 0.5 mV inside the rails, or 0.5% of the current range outside them, the grid is doubled (33, 65, 129, 257) and both sweeps run again.
-- The capacitance matrix comes from AC analyses at 1 MHz at every grid point, one excitation per forced pin, in one ngspice process per table.
-- output_charge and miller_charge are least-squares potentials of the output and input rows of that matrix. Each is a cubic spline in the same space as the interpolant, anchored at zero at the first grid corner. The relative residual of the fit is kept in the table file.
-- The interpolant is scipy's NdBSpline, cubic and not-a-knot on both axes, so its analytic derivatives give the Newton Jacobian.
+- Capacitances have a grid of their own over the same span, with lines at 0 and VDD (25, 49, 97 and 193 points). Each round takes AC at 1 MHz at every grid point, one excitation per forced pin, and two further AC runs, one at the points just either side of every rail line and one at a fixed draw of 256 grid-cell centres.
+- output_charge and miller_charge are integrated on the charge grid. Each grid interval gives the difference of the charge across it as the trapezoid of the capacitance, and a least-squares solve anchored at zero at the first grid corner gives the charge at every grid point. Its relative residual is kept in the table file.
+- The kit's junction and gate capacitances step at the rails, and the AC value on a rail line is one side's or the mean of both (on inv_2 of hd at v_in = 0.914 V, the output capacitance is 1.731 fF at 0.1 mV below 0 V, 2.219 fF above and 1.975 fF on it). So the intervals next to a rail take the one-sided values measured 10 uV either side.
+- The charges are interpolated by cubic pieces between the rails, joined at knots of full multiplicity on the rail lines, so the charge is continuous there and its slope steps.
+- The charge grid is doubled until each charge slope follows AC at the 256 centres within 2% of that capacitance's range. A table that still misses at 193 points is an error.
+- The current interpolant is scipy's NdBSpline, cubic and not-a-knot on both axes with simple knots, so its analytic derivatives give the Newton Jacobian.
 
 ## Engine
 
-The engine integrates d/dt q(x, t) = f(x, t) with TR-BDF2, local truncation error control and Newton iteration on the analytic Jacobian, batched over all points of a table. For one stage driven by an ideal input, x is the output voltage, q is output_charge plus the wiring row of the output net plus the load, and f is dc_current. Limits are counts: 50 Newton iterations a step and 200,000 steps a run. Crossings are interpolated by a quadratic through each step and its TR stage point. An output that leaves the table's grid is an error.
+The engine integrates d/dt q(x, t) = f(x, t) with TR-BDF2, local truncation error control and Newton iteration on the analytic Jacobian, batched over all points of a table. For one stage driven by an ideal input, x is the output voltage, q is output_charge plus the wiring row of the output net plus the load, and f is dc_current. Limits are counts: 50 Newton iterations a step and 200,000 steps a run. A piecewise-linear input is evaluated with its corners included, and the engine lands on every corner. Crossings are interpolated by a quadratic through each step and its TR stage point. An output that leaves the table's grid is an error.
 
 ## Liberty
 
@@ -70,4 +74,4 @@ Two SPEF files per set are written, *D_NET with the full RC and *R_NET with the 
 
 - Only single-stage cells without internal nodes are built. A cell with more than one channel-connected component, or with a stack node between its transistors, is refused.
 - Where the kit ships no table for an arc, the geometric index of the design is not built, and the arc is refused.
-- The measured misses of this release, at interior corners of a piecewise-linear input and in the output capacitance between grid points, stand in signoff/pending with their figures.
+- The current grid has no lines at the rails, where the design puts them. BSIM4's current has a step in its second derivative at zero drain-source voltage (on inv_2 of hd at v_in = 1.77 V, d2I/dv_out2 goes from -0.03 to 2.0 mA/V2 across v_out = 0). With a grid line there, simple knots cannot follow it, and the held-out error next to the rail still reached 1.8 mV at 193 points.
