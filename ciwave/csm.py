@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 from scipy import sparse
-from scipy.interpolate import BSpline, NdBSpline, make_interp_spline
+from scipy.interpolate import NdBSpline, make_interp_spline
 from scipy.sparse.linalg import spsolve
 
 from . import kits, spice

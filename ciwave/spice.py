@@ -53,10 +53,6 @@ def template(name):
     return Template(resources.files("ciwave").joinpath("decks", name).read_text())
 
 
-def number_list(values):
-    return " ".join(f"{v:.9g}" for v in values)
-
-
 def read_raw(path):
     raw = RawRead(str(path), dialect="ngspice", verbose=False)
     arrays = {}

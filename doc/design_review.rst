@@ -31,7 +31,7 @@ The architecture was reviewed once before any design work, and the review gave t
      - PRIMA of order 4 to 8 with five ports cannot hold its zeroth block moment.
      - medium
      - PRIMA is driven from the driver alone, of order 6 to 10, with the loads as outputs.
-     - tests/test_net_moments.py: an RC ladder whose admittance, transfer and pi figures are computed by hand, PRIMA of order one by hand, and a random RC tree on which PRIMA of order 2, 6, 8 and 10 holds y0 to y(2q-1) and q transfer moments of each load. ``ciwave nets`` in CI holds every net's PRIMA response to 1% or 0.4 ps of ngspice's (reports/nets.md).
+     - tests/test_net_moments.py: an RC ladder against its admittance, transfer and pi figures in closed form, PRIMA of order one against its closed form, and a random RC tree on which PRIMA of order 2, 6, 8 and 10 holds y0 to y(2q-1) and q transfer moments of each load. ``ciwave nets`` in CI holds every net's PRIMA response to 1% or 0.4 ps of ngspice's (reports/nets.md).
    * - 5
      - A one-way transient ramp cannot confirm the charges to 2%, because the DC current swamps the charging current.
      - medium
