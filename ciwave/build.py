@@ -3,16 +3,20 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import csm, engine, extract, kits, liberty, logic, measure, nldm, spice
+import numpy as np
+
+from . import branches, csm, engine, extract, kits, liberty, logic, measure, nldm, spice, stack
 from .netlist import SUPPLIES
 
 # The embedded default: the libraries, corners and cells built so far
 DEFAULT_LIBRARIES = ("hd", "hdll")
 DEFAULT_CORNERS = ("tt_025C_1v80",)
-DEFAULT_CELLS = ("inv_2",)
+DEFAULT_CELLS = ("inv_2", "nand3_1")
 
 # A cell whose engine run fails is left out of the Liberty and listed
-MODEL_FAILURES = (nldm.ArcError, engine.EngineError, measure.MeasureError, liberty.LibertyError)
+MODEL_FAILURES = (nldm.ArcError, engine.EngineError, measure.MeasureError, liberty.LibertyError,
+                  stack.StackError)
+
 
 
 class BuildError(Exception):
@@ -54,6 +58,32 @@ def write_netlists(build, library, netlists):
     folder.mkdir(parents=True, exist_ok=True)
     for cell, netlist in netlists.items():
         (folder / f"{cell}.spice").write_text(netlist.text())
+
+
+def stage_from_branches(netlist, table, pairs, corner):
+    """Worst error, referred to the input and inside the rails, of the stage current that the branches give.
+
+    The branches' DC solution at the held-out centres of the stage's own DC
+    sweep, started from ngspice's internal volts there, against that sweep.
+    """
+    arc = table.arc
+    c_in, c_out, simulated, internal_volts = table.centres
+    internal = sorted(internal_volts)
+    v_in, v_out = (grid.ravel() for grid in np.meshgrid(c_in, c_out, indexing="ij"))
+    inside = (v_in >= 0.0) & (v_in <= corner.vdd) & (v_out >= 0.0) & (v_out <= corner.vdd)
+    v_in, v_out = v_in[inside], v_out[inside]
+    given = {net: volts for net, volts in stack.levels(netlist, arc, corner, 0.0).items() if net != arc.input}
+    given.update({arc.input: v_in, arc.output: v_out})
+    guess = np.stack([internal_volts[net].ravel()[inside] for net in internal], axis=1)
+    models = [(branch.axes, branch_table.model(branch)) for branch, branch_table in pairs]
+    _, current = stack.branch_dc(models, internal, arc.output, given, guess)
+
+    spline = csm.interpolant([table.index_1, table.index_2], table.dc_current)
+    slope = np.abs(spline(np.stack([v_in, v_out], axis=1), nu=(1, 0)))
+    error = np.abs(current - simulated.ravel()[inside])
+    with np.errstate(divide="ignore"):
+        referred = np.where(slope > 0.0, error / slope, np.inf)
+    return float(referred.max())
 
 
 def nldm_path(build, library, cell, corner):
@@ -100,13 +130,6 @@ def run(root, libraries, corners, cells, build="build", log=print):
             stages = stage_count(netlist)
             if stages != 1:
                 raise BuildError(f"{name}: {stages} stages; ciwave builds single-stage cells so far")
-
-            # A stacked stage has no conserved output charge over (v_in, v_out), so its
-            # internal nodes must be solved nodes of the engine, which is not built yet.
-            stack = internal_nodes(netlist)
-            if stack:
-                raise BuildError(f"{name}: internal nodes {', '.join(stack)}; ciwave builds stages "
-                                 "without internal nodes so far")
         write_netlists(build, library, extracted)
         netlists[library] = extracted
         plan += [(library, corner, name) for corner in chosen for name in names]
@@ -144,25 +167,64 @@ def run(root, libraries, corners, cells, build="build", log=print):
     # TABULATION
     clock = time.time()
     requests, owners = [], []
+    stacked = {}
     for library, corner, name in plan:
+        netlist = netlists[library][name]
+        internal = tuple(internal_nodes(netlist))
         _, senses, output = functions[library, corner.name, name]
         for pin, (_, sides) in senses.items():
             for side in sides:
-                requests.append(csm.Request(netlists[library][name], csm.Arc(pin, output, side), corner,
-                                            f"{library} {name} {corner.name}"))
+                arc = csm.Arc(pin, output, side)
+                requests.append(csm.Request(netlist, arc, corner, f"{library} {name} {corner.name}",
+                                            charges=not internal, internal=internal))
                 owners.append((library, corner.name, name))
+                if internal:
+                    try:
+                        found = branches.stage_branches(netlist, arc, corner.vdd)
+                    except branches.BranchError as error:
+                        raise BuildError(f"{name} {arc.name}: {error}") from None
+                    stacked.setdefault((library, corner.name, name), []).append((arc, found))
     tables = csm.tabulate(requests)
+
+    # Branches of every stacked stage of a corner are tabulated together, each distinct one once
+    branch_tables = {}
+    for corner_name in dict.fromkeys(corner.name for _, corner, _ in plan):
+        wanted = [branch for (_, owner_corner, _), arcs in stacked.items() if owner_corner == corner_name
+                  for _, found in arcs for branch in found]
+        if not wanted:
+            continue
+        corner = next(c for _, c, _ in plan if c.name == corner_name)
+        try:
+            for table in branches.tabulate(wanted, corner, corner_name):
+                branch_tables[corner_name, table.branch.key] = table
+        except branches.BranchError as error:
+            raise BuildError(str(error)) from None
     timings["tabulate"] = time.time() - clock
-    log(f"tabulated {len(tables)} stage tables in {timings['tabulate']:.0f} s")
+    log(f"tabulated {len(tables)} stage tables and {len(branch_tables)} branch tables in {timings['tabulate']:.0f} s")
 
     by_cell = {}
     for owner, table in zip(owners, tables):
         by_cell.setdefault(owner, []).append(table)
+    cell_branches = {}
     for (library, corner_name, name), cell_tables in by_cell.items():
         netlist = netlists[library][name]
         corner = specifications[library].corner(corner_name)
+        extra = None
+        if (library, corner_name, name) in stacked:
+            arcs = stacked[library, corner_name, name]
+            used = list({b.key: branch_tables[corner_name, b.key] for _, found in arcs for b in found}.values())
+            extra = branches.branch_data(name, arcs, used)
+            cell_branches[library, corner_name, name] = {
+                arc: [(b, branch_tables[corner_name, b.key]) for b in found] for arc, found in arcs}
+            for table in cell_tables:
+                try:
+                    table.quality["branches_referred_inside_v"] = stage_from_branches(
+                        netlist, table, cell_branches[library, corner_name, name][table.arc], corner)
+                except stack.StackError as error:
+                    table.quality["branches_referred_inside_v"] = None
+                    table.quality["branches_error"] = str(error)
         csm.write_tables(csm.table_path(build, library, name, corner_name), name, corner,
-                         netlist, netlist.nets, cell_tables)
+                         netlist, netlist.nets, cell_tables, extra)
 
     # NLDM
     clock = time.time()
@@ -174,7 +236,8 @@ def run(root, libraries, corners, cells, build="build", log=print):
             library=library, cell=name, corner=corner, tables=by_cell[library, corner.name, name],
             wiring_nets=netlist.nets, wiring=netlist.wiring_matrix(netlist.nets),
             kit=kit_cells[library, corner.name, name], function=function, senses=senses,
-            label=f"{library} {name} {corner.name}",
+            label=f"{library} {name} {corner.name}", netlist=netlist,
+            branches=cell_branches.get((library, corner.name, name), {}),
         ))
     if len(cell_requests) > 1 and spice.workers() > 1:
         with ProcessPoolExecutor(max_workers=min(spice.workers(), len(cell_requests))) as pool:
@@ -221,13 +284,24 @@ def run(root, libraries, corners, cells, build="build", log=print):
 
 
 def summary_row(library, corner, name, build, cell, miss, seconds):
-    _, tables, _, _ = csm.read_tables(csm.table_path(build, library, name, corner))
+    path = csm.table_path(build, library, name, corner)
+    data, tables, _, _ = csm.read_tables(path)
     grids = sorted({t.quality["grid"] for t in tables})
     runs = sum(t.quality["ngspice_runs"] for t in tables)
     referred = max(t.quality["held_out"][-1]["referred_inside_v"] for t in tables)
-    residual = max(max(t.quality["output_charge_residual"], t.quality["miller_charge_residual"]) for t in tables)
-    charge_grids = sorted({t.quality["charge_grid"] for t in tables})
-    between = max(max(t.quality["between_points"].values()) for t in tables)
+
+    # Charge figures of stage tables, or of the branches of stacked stages
+    figures = [(t.quality["charge_grid"], max(t.quality["output_charge_residual"], t.quality["miller_charge_residual"]),
+                max(t.quality["between_points"].values())) for t in tables if "charge_grid" in t.quality]
+    if "tables" in data:
+        _, _, stacked = branches.read_branch_tables(path)
+        runs += sum(t.quality["ngspice_runs"] for t in stacked)
+        figures += [(t.quality["charge_grid"], max(t.quality["charge_residual"].values()),
+                     max(t.quality["between_points"].values())) for t in stacked]
+        referred = max([referred] + [t.quality["branches_referred_inside_v"] or np.inf for t in tables])
+    charge_grids = sorted({grid for grid, _, _ in figures})
+    residual = max(figure for _, figure, _ in figures)
+    between = max(figure for _, _, figure in figures)
     row = {
         "library": library, "corner": corner, "cell": name,
         "status": "in Liberty" if cell is not None else f"left out: {miss}",

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from scipy import sparse
 from scipy.interpolate import NdBSpline, make_interp_spline
-from scipy.sparse.linalg import spsolve
+from scipy.sparse.linalg import cg
 
 from . import kits, spice
 
@@ -73,37 +73,56 @@ class Table:
 
 # SPLINES
 
-def interpolant(index_1, index_2, values):
-    """Tensor-product cubic B-spline through gridded values, not-a-knot on both axes."""
-    along_1 = make_interp_spline(index_1, values, k=DEGREE, axis=0)
-    along_2 = make_interp_spline(index_2, along_1.c.T, k=DEGREE, axis=0)
-    return NdBSpline((along_1.t, along_2.t), along_2.c.T, DEGREE)
+# Conjugate gradients solve the normal equations of a charge potential, because
+# SuperLU takes minutes on a 49-point three-axis grid where they take seconds
+SOLVER_TOLERANCE = 1e-13
+SOLVER_ITERATIONS = 20000
+
+def interpolant(grids, values):
+    """Tensor-product cubic B-spline through gridded values, not-a-knot on every axis."""
+    knots, coefficients = [], np.asarray(values, float)
+    for position, grid in enumerate(grids):
+        spline = make_interp_spline(grid, np.moveaxis(coefficients, position, 0), k=DEGREE, axis=0)
+        knots.append(spline.t)
+        coefficients = np.moveaxis(spline.c, 0, position)
+    return NdBSpline(tuple(knots), coefficients, DEGREE)
 
 
 def railed_along(points, values, rails):
-    """Cubic splines along axis 0 between the rails, joined into one B-spline.
+    """Cubic pieces along axis 0 between the rails, joined into one B-spline.
 
     Each rail is a grid point and a knot of full multiplicity, where both
     pieces take the grid value, so the spline is continuous and its slope
-    may step. Returns the knots and the coefficients.
+    may step. A piece of three points, as a 13-point grid leaves between a
+    rail and the grid's end, is a quadratic raised to a cubic. Returns the
+    knots and the coefficients.
     """
-    breaks = [0] + rail_positions(points, rails)
-    breaks.append(len(points) - 1)
+    breaks = [0] + rail_positions(points, rails) + [len(points) - 1]
     knots, coefficients = [], []
     for start, stop in zip(breaks, breaks[1:]):
-        if stop - start < DEGREE:
-            raise TableError(f"{stop - start + 1} grid points between rails, a cubic piece needs {DEGREE + 1}")
-        piece = make_interp_spline(points[start:stop + 1], values[start:stop + 1], k=DEGREE, axis=0)
-        knots.append(piece.t if not knots else piece.t[DEGREE + 1:])
-        coefficients.append(piece.c)
+        if stop - start == 2:
+            piece = make_interp_spline(points[start:stop + 1], values[start:stop + 1], k=2, axis=0)
+            low, middle, high = piece.c
+            t = np.array([points[start]] * 4 + [points[stop]] * 4)
+            c = np.stack([low, (low + 2 * middle) / 3, (2 * middle + high) / 3, high])
+        elif stop - start >= DEGREE:
+            piece = make_interp_spline(points[start:stop + 1], values[start:stop + 1], k=DEGREE, axis=0)
+            t, c = piece.t, piece.c
+        else:
+            raise TableError(f"{stop - start + 1} grid points between rails, a piece needs 3")
+        knots.append(t if not knots else t[DEGREE + 1:])
+        coefficients.append(c)
     return np.concatenate(knots), np.concatenate(coefficients, axis=0)
 
 
-def charge_interpolant(index_1, index_2, values, rails):
-    """Tensor-product cubic B-spline through gridded charges, broken at the rails on both axes."""
-    knots_1, along_1 = railed_along(index_1, values, rails)
-    knots_2, along_2 = railed_along(index_2, along_1.T, rails)
-    return NdBSpline((knots_1, knots_2), along_2.T, DEGREE)
+def charge_interpolant(grids, values, rails):
+    """Tensor-product cubic B-spline through gridded charges, broken at the rails on every axis."""
+    knots, coefficients = [], np.asarray(values, float)
+    for position, grid in enumerate(grids):
+        t, c = railed_along(grid, np.moveaxis(coefficients, position, 0), rails)
+        knots.append(t)
+        coefficients = np.moveaxis(c, 0, position)
+    return NdBSpline(tuple(knots), coefficients, DEGREE)
 
 
 def rail_positions(points, rails):
@@ -135,41 +154,46 @@ def trapezoids(points, slope, sides):
     return np.diff(points).reshape((-1,) + (1,) * (slope.ndim - 1)) * (start + stop) / 2
 
 
-def potential(index_1, index_2, slope_1, slope_2, sides_1=None, sides_2=None):
-    """Least-squares charge Q on the grid with dQ/dv1 = slope_1 and dQ/dv2 = slope_2.
+def potential(grids, slopes, sides=None):
+    """Least-squares charge Q on an N-axis grid with dQ/dv_a = slopes[a].
 
-    Each grid interval along either axis gives one equation, the difference
-    of Q across it against the trapezoid integral of the slope, one-sided at
-    the rails that sides_1 and sides_2 give (see trapezoids). Q is anchored at
-    zero at the first grid corner. Returns Q at the grid points and the
-    residual relative to the norm of the integrals.
+    Each grid interval along each axis gives one equation, the difference of
+    Q across it against the trapezoid of the slope, one-sided at the rails
+    that sides[a] gives for axis a ({position: (below, above)} over the other
+    axes, as csm.trapezoids). Q is anchored at zero at the first grid corner.
+    Returns Q and the residual relative to the norm of the integrals.
     """
-    n_1, n_2 = len(index_1), len(index_2)
-    scale = float(np.abs(np.concatenate([slope_1.ravel(), slope_2.ravel()])).max())
+    shape = tuple(len(grid) for grid in grids)
+    size = math.prod(shape)
+    sides = sides or [{}] * len(grids)
+    scale = max(float(np.abs(slope).max()) for slope in slopes)
     if not np.isfinite(scale) or scale == 0.0:
         raise TableError("capacitance field is zero or not finite")
-    number = np.arange(n_1 * n_2).reshape(n_1, n_2)
+    number = np.arange(size).reshape(shape)
 
-    def differences(low, high):
-        count = low.size
-        rows = np.repeat(np.arange(count), 2)
-        columns = np.stack([high.ravel(), low.ravel()], axis=1).ravel()
-        values = np.tile([1.0, -1.0], count)
-        return sparse.csr_matrix((values, (rows, columns)), shape=(count, n_1 * n_2))
+    blocks, targets = [], []
+    for position, (grid, slope) in enumerate(zip(grids, slopes)):
+        integral = trapezoids(grid, np.moveaxis(slope, position, 0), sides[position])
+        moved = np.moveaxis(number, position, 0)
+        low, high = moved[:-1].ravel(), moved[1:].ravel()
+        rows = np.repeat(np.arange(low.size), 2)
+        columns = np.stack([high, low], axis=1).ravel()
+        values = np.tile([1.0, -1.0], low.size)
+        blocks.append(sparse.csr_matrix((values, (rows, columns)), shape=(low.size, size)))
+        targets.append(integral.ravel())
+    blocks.append(sparse.csr_matrix(([1.0], ([0], [0])), shape=(1, size)))
+    system = sparse.vstack(blocks).tocsr()
+    target = np.concatenate(targets + [[0.0]]) / scale
 
-    integral_1 = trapezoids(index_1, slope_1, sides_1 or {})
-    integral_2 = trapezoids(index_2, slope_2.T, sides_2 or {}).T
-    anchor = sparse.csr_matrix(([1.0], ([0], [0])), shape=(1, n_1 * n_2))
-    system = sparse.vstack([
-        differences(number[:-1, :], number[1:, :]),
-        differences(number[:, :-1], number[:, 1:]),
-        anchor,
-    ]).tocsr()
-    target = np.concatenate([integral_1.ravel(), integral_2.ravel(), [0.0]]) / scale
-    solution = spsolve((system.T @ system).tocsc(), system.T @ target)
+    # SuperLU takes minutes on a 49-point 3-axis grid where conjugate gradients take seconds
+    solution, info = cg((system.T @ system).tocsr(), system.T @ target, rtol=SOLVER_TOLERANCE,
+                        maxiter=SOLVER_ITERATIONS)
+    if info != 0:
+        raise TableError(f"charge potential on a {'x'.join(map(str, shape))} grid did not converge "
+                          f"in {SOLVER_ITERATIONS} iterations")
     residual = system @ solution - target
     relative = float(np.linalg.norm(residual[:-1]) / np.linalg.norm(target[:-1]))
-    return solution.reshape(n_1, n_2) * scale, relative
+    return solution.reshape(shape) * scale, relative
 
 
 # DECKS
@@ -227,7 +251,11 @@ def sweep(start, step, count):
     return f"{start:.12g} {start + (count - 0.5) * step:.12g} {step:.12g}"
 
 
-def dc_job(netlist, arc, corner, count, label):
+def internal_vector(net):
+    return f"v(x1.{net.lower()})"
+
+
+def dc_job(netlist, arc, corner, count, label, internal=()):
     grid = axis(corner, count)
     step = grid[1] - grid[0]
     fields = stage_fields(netlist, arc, corner, f"dc_current {label}")
@@ -236,7 +264,8 @@ def dc_job(netlist, arc, corner, count, label):
         input_sweep=sweep(grid[0], step, count),
         output_centres=sweep(grid[0] + step / 2, step, count - 1),
         input_centres=sweep(grid[0] + step / 2, step, count - 1),
-        vectors=f"i({source_name(arc.output)}) v({arc.input}) v({arc.output})",
+        vectors=" ".join([f"i({source_name(arc.output)}) v({arc.input}) v({arc.output})"]
+                         + [internal_vector(net) for net in internal]),
     )
     deck = spice.template("dc_sweep.sp").substitute(fields)
     return spice.Job(label, deck, ("dc.raw", "centres.raw"))
@@ -398,7 +427,7 @@ def unpack_dc(arrays, arc, count, label):
 
 def held_out(index, current, centres, vdd):
     """Errors of the current interpolant at the grid cell centres, simulated apart."""
-    spline = interpolant(index, index, current)
+    spline = interpolant([index, index], current)
     c_in, c_out, simulated = centres
     points = np.stack(np.meshgrid(c_in, c_out, indexing="ij"), axis=-1).reshape(-1, 2)
     error = np.abs(spline(points) - simulated.ravel())
@@ -422,6 +451,8 @@ class Request:
     arc: Arc
     corner: object
     label: str
+    charges: bool = True
+    internal: tuple = ()
 
 
 def tabulate(requests, executor=None):
@@ -434,7 +465,8 @@ def tabulate(requests, executor=None):
     pending = list(requests)
 
     while pending:
-        jobs = [dc_job(r.netlist, r.arc, r.corner, counts[r], f"{r.label} {r.arc.name} grid {counts[r]}")
+        jobs = [dc_job(r.netlist, r.arc, r.corner, counts[r], f"{r.label} {r.arc.name} grid {counts[r]}",
+                       r.internal)
                 for r in pending]
         results = spice.run_all(jobs, executor)
         again = []
@@ -448,7 +480,9 @@ def tabulate(requests, executor=None):
             check["count"] = count
             history[r].append(check)
             if check["passed"]:
-                finished[r] = (v_in, v_out, current)
+                internal = {net: result.arrays["centres.raw"][internal_vector(net)].reshape(count - 1, count - 1)
+                            for net in r.internal}
+                finished[r] = (v_in, v_out, current, centres + (internal,))
             elif 2 * count - 1 > COUNT_LIMIT:
                 raise TableError(
                     f"{r.label} {r.arc.name}: held-out error still {check['referred_inside_v'] * 1e3:.3g} mV "
@@ -463,7 +497,7 @@ def tabulate(requests, executor=None):
     charge_counts = {r: CHARGE_FIRST_COUNT for r in requests}
     charge_history = {r: [] for r in requests}
     charges = {}
-    pending = list(requests)
+    pending = [r for r in requests if r.charges]
     while pending:
         jobs = []
         for r in pending:
@@ -496,7 +530,14 @@ def tabulate(requests, executor=None):
 
     tables = []
     for r in requests:
-        v_in, v_out, current = finished[r]
+        v_in, v_out, current, centres = finished[r]
+        if not r.charges:
+            # A stacked stage has no conserved charges of its own; its branches carry them
+            quality = {"grid": counts[r], "ngspice_runs": runs[r], "held_out": history[r]}
+            table = Table(r.arc, v_in, v_out, current, {}, None, None, quality)
+            table.centres = centres
+            tables.append(table)
+            continue
         fitted = charges[r]
         quality = {
             "grid": counts[r],
@@ -527,12 +568,12 @@ def charge_tables(request, grid, grid_result, centre_result, rail_result, label)
     def charge(pin):
         sides_1, _ = rail_sides(grid, rails, on_rails[pin][arc.input])
         _, sides_2 = rail_sides(grid, rails, on_rails[pin][arc.output])
-        return potential(grid, grid, capacitance[pin][arc.input], capacitance[pin][arc.output], sides_1, sides_2)
+        return potential([grid, grid], [capacitance[pin][arc.input], capacitance[pin][arc.output]], [sides_1, sides_2])
 
     output_charge, output_residual = charge(arc.output)
     miller_charge, miller_residual = charge(arc.input)
-    model = ChargeModel(charge_interpolant(grid, grid, output_charge, rails),
-                        charge_interpolant(grid, grid, miller_charge, rails))
+    model = ChargeModel(charge_interpolant([grid, grid], output_charge, rails),
+                        charge_interpolant([grid, grid], miller_charge, rails))
     points = centre_sample(grid, grid, CENTRES, CENTRE_SEED)
     simulated = unpack_capacitance(centre_result.arrays["ac.raw"], request.netlist, arc, len(points), label)
     between, _ = between_points(capacitance, arc, model, points, simulated)
@@ -548,7 +589,9 @@ def table_path(build, library, cell, corner):
     return Path(build) / "csm" / library / f"{cell}__{corner}.json"
 
 
-def write_tables(path, cell, corner, netlist, nets, tables):
+def write_tables(path, cell, corner, netlist, nets, tables, extra=None):
+    """One file per cell and corner; extra adds entries such as the branches of stacked stages."""
+    extra = extra or {}
     data = {
         "cell": cell,
         "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
@@ -562,17 +605,20 @@ def write_tables(path, cell, corner, netlist, nets, tables):
                 "index_1": t.index_1.tolist(),
                 "index_2": t.index_2.tolist(),
                 "dc_current": t.dc_current.tolist(),
-                "output_charge": t.output_charge.tolist(),
-                "miller_charge": t.miller_charge.tolist(),
-                "capacitance": {pin: {exc: v.tolist() for exc, v in row.items()}
-                                for pin, row in t.capacitance.items()},
                 "quality": t.quality,
-                "rails": list(t.rails),
-                "charge_index_1": t.charge_index_1.tolist(),
-                "charge_index_2": t.charge_index_2.tolist(),
+                **({} if t.output_charge is None else {
+                    "output_charge": t.output_charge.tolist(),
+                    "miller_charge": t.miller_charge.tolist(),
+                    "capacitance": {pin: {exc: v.tolist() for exc, v in row.items()}
+                                    for pin, row in t.capacitance.items()},
+                    "rails": list(t.rails),
+                    "charge_index_1": t.charge_index_1.tolist(),
+                    "charge_index_2": t.charge_index_2.tolist(),
+                }),
             }
             for t in tables
         ],
+        **extra,
     }
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -590,11 +636,14 @@ def read_tables(path):
         tables = []
         for stage in data["stages"]:
             arc = Arc(stage["related_pin"], stage["pin"], tuple(sorted(stage["when"].items())))
+            index_1 = np.asarray(stage["index_1"], float)
+            index_2 = np.asarray(stage["index_2"], float)
+            current = np.asarray(stage["dc_current"], float)
+            if "output_charge" not in stage:
+                tables.append(Table(arc, index_1, index_2, current, {}, None, None, stage["quality"]))
+                continue
             tables.append(Table(
-                arc,
-                np.asarray(stage["index_1"], float),
-                np.asarray(stage["index_2"], float),
-                np.asarray(stage["dc_current"], float),
+                arc, index_1, index_2, current,
                 {pin: {exc: np.asarray(v, float) for exc, v in row.items()}
                  for pin, row in stage["capacitance"].items()},
                 np.asarray(stage["output_charge"], float),
@@ -619,8 +668,7 @@ class StageModel:
         self.table = table
         self.low = np.array([table.index_1[0], table.index_2[0]])
         self.high = np.array([table.index_1[-1], table.index_2[-1]])
-        self.current = interpolant(table.index_1, table.index_2, table.dc_current)
-        self.output_charge = charge_interpolant(table.charge_index_1, table.charge_index_2, table.output_charge,
-                                                table.rails)
-        self.miller_charge = charge_interpolant(table.charge_index_1, table.charge_index_2, table.miller_charge,
-                                                table.rails)
+        self.current = interpolant([table.index_1, table.index_2], table.dc_current)
+        charge_grids = [table.charge_index_1, table.charge_index_2]
+        self.output_charge = charge_interpolant(charge_grids, table.output_charge, table.rails)
+        self.miller_charge = charge_interpolant(charge_grids, table.miller_charge, table.rails)

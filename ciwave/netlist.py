@@ -5,6 +5,9 @@ import numpy as np
 
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 
+# Supply pins as shares of VDD
+RAIL_LEVELS = {"VPWR": 1.0, "VPB": 1.0, "VGND": 0.0, "VNB": 0.0}
+
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
          "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)

@@ -1,11 +1,17 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import engine, measure
-from .csm import StageModel
+from . import engine, measure, stack
+from .csm import GRID_HIGH, GRID_LOW, REFERRED_LIMIT, StageModel
 
 SETTLE_TIME_CONSTANTS = 12.0
+
+# Stacked stages: the limit on the stage current their branches give, the first span
+# after the input ramp, and how often that span may double
+STAGE_REFERRED_LIMIT = REFERRED_LIMIT
+STACK_FIRST_SPAN = 200e-12
+SPAN_DOUBLINGS = 8
 
 
 class ArcError(Exception):
@@ -169,6 +175,110 @@ def pin_capacitance(model, wiring_nets, wiring, vdd):
     return (charge(vdd, after) - charge(0.0, before)) / vdd
 
 
+class StackCharacteriser:
+    """Delay and transition of one arc of a stacked stage, batched over (slew, load).
+
+    The output and the internal nodes are solved. Every run starts from
+    ngspice's operating point of the transistor netlist at the input's first
+    level, because a node between two off devices sits where leakage puts it.
+    """
+
+    def __init__(self, pairs, netlist, arc, corner, wiring_nets, wiring, limits, label):
+        self.branches = [(branch.axes, table.model(branch)) for branch, table in pairs]
+        self.netlist = netlist
+        self.arc = arc
+        self.corner = corner
+        self.vdd = corner.vdd
+        self.nets = wiring_nets
+        self.wiring = wiring
+        self.limits = limits
+        self.label = label
+        self.internal = sorted({net for axes, _ in self.branches for net in axes}
+                               - {arc.input, arc.output} - set(netlist.ports))
+        self.solved = [arc.output] + self.internal
+        self.fixed = {net: volts for net, volts in stack.levels(netlist, arc, corner, 0.0).items()
+                      if net != arc.input}
+        self.low = GRID_LOW * self.vdd
+        self.high = GRID_HIGH * self.vdd
+        self.starts = {}
+
+    def start(self, level):
+        if level not in self.starts:
+            volts = stack.ngspice_start(self.netlist, self.arc, self.corner, level)
+            self.starts[level] = np.array([volts[net] for net in self.solved])
+        return self.starts[level]
+
+    def system(self, loads, times, volts):
+        return stack.StackSystem(self.branches, self.solved, self.arc.input, times, volts, self.fixed,
+                                 self.nets, self.wiring, loads)
+
+    def run(self, slews, loads, input_rising, output_rising):
+        slews = np.asarray(slews, float)
+        loads = np.asarray(loads, float)
+        limits = self.limits
+        lower, upper = (limits.lower_rise, limits.upper_rise) if input_rising else (limits.lower_fall, limits.upper_fall)
+        times, volts = measure.ramp(slews, self.vdd, lower, upper, limits.derate, input_rising)
+        system = self.system(loads, times, volts)
+        x0 = np.tile(self.start(float(volts[0, 0])), (len(slews), 1))
+
+        out_lower, out_upper = (limits.lower_rise, limits.upper_rise) if output_rising else (limits.lower_fall, limits.upper_fall)
+        last = (out_upper if output_rising else out_lower) * self.vdd
+
+        # Runs end once the output is past its last threshold, doubling the span up to SPAN_DOUBLINGS times
+        span = times[:, -1] + STACK_FIRST_SPAN
+        for _ in range(SPAN_DOUBLINGS):
+            try:
+                result = engine.simulate(system, x0, span, breakpoints=times)
+            except engine.EngineError as error:
+                raise ArcError(f"{self.label}: {error}") from None
+            final = result.final[:, 0]
+            short = final < last if output_rising else final > last
+            if not short.any():
+                break
+            span = np.where(short, 2.0 * span, span)
+        else:
+            raise ArcError(f"{self.label}: the output has not passed {last:.3f} V after {SPAN_DOUBLINGS} doublings "
+                           f"of the run, {span.max():.3g} s")
+
+        outside = (result.x < self.low) | (result.x > self.high)
+        if np.any(outside & np.isfinite(result.x)):
+            node = int(np.argwhere(outside)[0][2])
+            raise ArcError(f"{self.label}: {self.solved[node]} left the table grid "
+                           f"({np.nanmin(result.x[:, :, node]):.3f} to {np.nanmax(result.x[:, :, node]):.3f} V)")
+        try:
+            delay, transition = measure.delay_and_slew(
+                times.T, volts.T, result.t, result.x[:, :, 0],
+                vdd=self.vdd, input_rising=input_rising, output_rising=output_rising,
+                input_threshold=limits.input_rise if input_rising else limits.input_fall,
+                output_threshold=limits.output_rise if output_rising else limits.output_fall,
+                lower=out_lower, upper=out_upper, derate=limits.derate,
+            )
+        except measure.MeasureError as error:
+            raise ArcError(f"{self.label}: {error}") from None
+        return delay, transition
+
+    def pin_capacitance(self):
+        """The whole charge of the input net over a full swing, divided by the swing.
+
+        The branches' charges at the input and the wiring row of the input net
+        are taken at ngspice's operating points with the input low and high.
+        """
+        position = self.nets.index(self.arc.input)
+
+        def charge(level):
+            volts = dict(zip(self.solved, self.start(level)))
+            volts.update(self.fixed)
+            volts[self.arc.input] = level
+            total = sum(self.wiring[position, k] * volts[net] for k, net in enumerate(self.nets))
+            for axes, model in self.branches:
+                if self.arc.input in model.charge:
+                    point = np.array([[volts[net] for net in axes]])
+                    total += model.charge[self.arc.input](point)[0]
+            return total
+
+        return (charge(self.vdd) - charge(0.0)) / self.vdd
+
+
 # CELL
 
 @dataclass
@@ -183,6 +293,8 @@ class CellRequest:
     function: str
     senses: dict
     label: str
+    netlist: object = None
+    branches: dict = field(default_factory=dict)
 
 
 EDGES = {
@@ -207,6 +319,21 @@ def slowest(cases):
     return delays[pick, columns], transitions[pick, columns]
 
 
+def characteriser(request, table, limits):
+    """The arc's characteriser: the stage table for a single stage, the branches for a stacked one."""
+    label = f"{request.label} {table.arc.name}"
+    if table.arc not in request.branches:
+        return ArcCharacteriser(table, request.wiring_nets, request.wiring, request.corner.vdd, limits, label)
+    referred = table.quality["branches_referred_inside_v"]
+    if referred is None:
+        raise ArcError(f"{label}: {table.quality['branches_error']}")
+    if not referred < STAGE_REFERRED_LIMIT:
+        raise ArcError(f"{label}: the branches give the stage current within {referred * 1e3:.3g} mV referred "
+                       f"to the input, against {STAGE_REFERRED_LIMIT * 1e3:g} mV")
+    return StackCharacteriser(request.branches[table.arc], request.netlist, table.arc, request.corner,
+                              request.wiring_nets, request.wiring, limits, label)
+
+
 def characterise_cell(request):
     """NLDM tables and pin capacitances of a single-stage cell, as a liberty.Cell."""
     from . import liberty
@@ -228,11 +355,7 @@ def characterise_cell(request):
         kit_arcs = [a for a in kit_cell.arcs if a.related_pin == pin and a.pin == output]
         if not kit_arcs:
             raise ArcError(f"{request.label}: the kit ships no table for {pin} to {output}")
-        characterisers = [
-            ArcCharacteriser(t, request.wiring_nets, request.wiring, vdd, limits,
-                             f"{request.label} {t.arc.name}")
-            for t in tables
-        ]
+        characterisers = [characteriser(request, t, limits) for t in tables]
         arc = liberty.Arc(related_pin=pin, timing_sense=sense)
         for output_rising, delay_name, transition_name in (
             (True, "cell_rise", "rise_transition"), (False, "cell_fall", "fall_transition"),
@@ -249,7 +372,8 @@ def characterise_cell(request):
             setattr(arc, transition_name, liberty.Table(index_1, index_2, values[transition_name]))
         timing.append(arc)
 
-        capacitance = max(pin_capacitance(c.model, request.wiring_nets, request.wiring, vdd)
+        capacitance = max(c.pin_capacitance() if isinstance(c, StackCharacteriser)
+                          else pin_capacitance(c.model, request.wiring_nets, request.wiring, vdd)
                           for c in characterisers)
         pins.append(liberty.Pin(
             name=pin, direction="input", capacitance=capacitance,

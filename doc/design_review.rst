@@ -80,8 +80,8 @@ A second reading of the plan gave four cases, and we ran the shortest probe of e
    * - 11
      - A stacked stage has no conserved output charge over (v_in, v_out), because its stack nodes empty partly through the output and partly through a rail in a share that both voltages set. The 2-D tables of nand3_1 give output_charge residuals of 1.6 to 4.1% against the check's 1%.
      - high
-     - Stack nodes become solved nodes of the engine, with current and charge tables for each branch between them. Until then the build refuses a stage with internal nodes.
-     - tests/test_build.py::test_stacked_stage_is_refused_and_writes_nothing. The branches are not built yet (ciwave:branches and the nand3_1, a21oi_2 and o21ai_2 rows).
+     - Stack nodes are solved nodes of the engine, with current and charge tables for each branch between them.
+     - tests/test_branches.py (the branches of nand3_1's three arcs, worked out from the netlist) and tests/test_stack.py. Every branch charge of nand3_1 has a residual below 1% (build/summary.md). nand3_1 is still left out, for the held-out miss in its row of signoff/pending, and a21oi_2 and o21ai_2 are not built yet (their rows).
    * - 12
      - Pin capacitance taken from miller_charge alone leaves out the wiring of the pin's net. On inv_2 at tt that is 12.5% of the pin's charge in both libraries.
      - medium
@@ -97,3 +97,28 @@ A second reading of the plan gave four cases, and we ran the shortest probe of e
      - medium
      - Each net ends at the cell pins, with the cells' own wiring taken out.
      - tests/test_net_extract.py::test_net_holds_to_flat_extraction on all 14 generated nets. It first missed on 8 of them by up to 17.5%, because Magic's hierarchical extraction dropped the substrate capacitance of route squares of its 7 um step. The step now covers the whole net, and all 14 are within 0.02%.
+   * - 15
+     - The kit's junction capacitance steps at zero bias, so a smooth charge spline misses the capacitance next to a rail at any grid size.
+     - high
+     - Charge grids have lines at 0 and VDD, one-sided AC values 10 uV either side of each rail, and knots of full multiplicity there.
+     - tests/test_build.py::test_charge_slopes_follow_ac_between_grid_points (inv_2 in both libraries, 256 centres). The current grid keeps no rail lines (ciwave:csm:current_grid_rails), and the same step on the diagonal of a branch's two channel nets is a listed miss (ciwave:branches:between_points).
+   * - 16
+     - A single transistor has no slope where it is off or at zero channel voltage, so an input-referred rule never closes on a branch.
+     - high
+     - A branch is held to 0.5% of its own current range at its held-out centres, and the stage its branches make up to 0.5 mV referred to the input.
+     - ciwave.branches.tabulate and build.stage_from_branches in every build. nand3_1's branches meet the 0.5% rule, but their stage misses 0.5 mV next to v_out = 0 (hd:liberty:sky130_fd_sc_hd__nand3_1/tt_025C_1v80/present and its hdll twin).
+   * - 17
+     - AC at every point of refined three-axis grids would take 52 to 62 minutes of CI on 2 cores.
+     - high
+     - Capacitances have a grid of their own, starting at 25 points on two axes and 13 on three, refined until the check between grid points holds or stops improving.
+     - The tabulation seconds of each CI run in build/summary.md. The refinement doubles a whole grid, not only where it misses (ciwave:csm:charge_refinement).
+   * - 18
+     - A branch current measured at one channel terminal delivers the body current into the stack node, so the node between two off devices of a21oi_2 would settle at 1.68 V where ngspice has 0.023 V.
+     - medium
+     - Each branch has a current into each non-rail channel terminal, and a run starts from ngspice's operating point of the transistor netlist.
+     - tests/test_stack.py (a21oi_2 of hd, arc B1 with A1 and A2 low: both stack nodes at 0.0233 V from ngspice) and tests/test_build.py::test_branches_dc_solution_against_ngspice (nand3_1, within 1 mV).
+   * - 19
+     - The columns of the AC capacitance matrix sum to zero by Kirchhoff's law whatever the model, so a column-sum check cannot fail.
+     - medium
+     - Conservation rests on the residual of each charge field and on the up-and-down ramp.
+     - The residuals are in every table file. The ramp and a planted Meyer-type field are not built yet (ciwave:check).

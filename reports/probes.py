@@ -59,7 +59,7 @@ def stack_residuals(library):
             sides_1, _ = csm.rail_sides(grid, rails, on_rails[pin][arc.input])
             _, sides_2 = csm.rail_sides(grid, rails, on_rails[pin]["Y"])
             field = [flat[pin][exc].reshape(STACK_GRID, STACK_GRID) for exc in (arc.input, "Y")]
-            residuals.append(csm.potential(grid, grid, *field, sides_1, sides_2)[1])
+            residuals.append(csm.potential([grid, grid], field, [sides_1, sides_2])[1])
         rows.append(f"| {library} | {arc.name} | {STACK_GRID} | {residuals[0] * 100:.2f} | {residuals[1] * 100:.2f} |")
     return rows
 

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ciwave import build, csm, engine, kits, logic, nldm, spice
+from ciwave import branches, build, csm, engine, kits, logic, nldm, spice
 from ciwave.netlist import Device, Netlist, parse
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -124,14 +124,6 @@ def test_internal_nodes():
     assert build.stage_count(nand) == 1
 
 
-@pytest.mark.magic
-def test_stacked_stage_is_refused_and_writes_nothing(tmp_path):
-    copy_specifications(tmp_path)
-    with pytest.raises(build.BuildError, match="internal nodes"):
-        build.run(tmp_path, ["hd"], [CORNER], ["nand3_1"])
-    assert not (tmp_path / "build").exists()
-
-
 @pytest.mark.ngspice
 def test_monotone_input_of_many_corners_gives_a_monotone_output():
     _, tables, nets, wiring = csm.read_tables(built(csm.table_path(BUILT, "hd", CELL, CORNER)))
@@ -169,3 +161,72 @@ def test_charge_slopes_follow_ac_between_grid_points(library):
         simulated = csm.unpack_capacitance(result.arrays["ac.raw"], netlist, table.arc, len(points), cell)
         worst, _ = csm.between_points(table.capacitance, table.arc, csm.StageModel(table), points, simulated)
         assert max(worst.values()) <= csm.BETWEEN_LIMIT, {key: f"{100 * share:.2f}%" for key, share in worst.items()}
+
+
+# STACKED STAGES
+
+STACKED = "sky130_fd_sc_hd__nand3_1"
+PIN_RAMP = """* charge into C over the swing
+{models}
+.temp 25
+{cell}
+x1 {ports} {name}
+v_a A 0 {vdd}
+v_b B 0 {vdd}
+v_c C 0 pwl(0 0 100p 0 200p {vdd} 2n {vdd} 2.1n 0 4n 0)
+v_vpwr VPWR 0 {vdd}
+v_vpb VPB 0 {vdd}
+v_vgnd VGND 0 0
+v_vnb VNB 0 0
+c_load Y 0 2f
+.options reltol=1e-5 abstol=1e-15
+.control
+tran 0.1p 4n
+write pin.raw i(v_c)
+.endc
+.end
+"""
+
+
+def stacked_cell(library="hd", cell=STACKED):
+    path = built(csm.table_path(BUILT, library, cell, CORNER))
+    netlist = parse(built(BUILT / "extracted" / library / f"{cell}.spice").read_text(), cell)
+    _, arcs, _ = branches.read_branch_tables(path, netlist)
+    _, _, nets, wiring = csm.read_tables(path)
+    return netlist, dict(arcs), nets, wiring
+
+
+@pytest.mark.ngspice
+def test_stacked_pin_capacitance_against_transient():
+    netlist, arcs, nets, wiring = stacked_cell()
+    corner = kits.read_specification(ROOT / "signoff" / "hd.limits.toml").corner(CORNER)
+    arc = next(a for a in arcs if a.input == "C")
+    limits = nldm.Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
+    ours = nldm.StackCharacteriser(arcs[arc], netlist, arc, corner, nets, wiring, limits, "C").pin_capacitance()
+
+    deck = PIN_RAMP.format(models=kits.fet_models("tt"), cell=netlist.text(), name=STACKED,
+                           ports=" ".join(netlist.ports), vdd=corner.vdd)
+    result = spice.run(spice.Job("nand3_1 pin charge", deck, ("pin.raw",)))
+    time = result.arrays["pin.raw"]["time"]
+    into_pin = -result.arrays["pin.raw"]["i(v_c)"]
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * (into_pin[1:] + into_pin[:-1]) / 2)])
+    rise = np.interp(2e-9, time, charge) - np.interp(50e-12, time, charge)
+    fall = np.interp(3.9e-9, time, charge) - np.interp(2e-9, time, charge)
+    assert rise / corner.vdd == pytest.approx(ours, rel=0.02)
+    assert -fall / corner.vdd == pytest.approx(ours, rel=0.02)
+
+
+@pytest.mark.ngspice
+def test_branches_dc_solution_against_ngspice():
+    netlist, arcs, nets, wiring = stacked_cell()
+    corner = kits.read_specification(ROOT / "signoff" / "hd.limits.toml").corner(CORNER)
+    arc = next(a for a in arcs if a.input == "A")
+    limits = nldm.Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
+    characteriser = nldm.StackCharacteriser(arcs[arc], netlist, arc, corner, nets, wiring, limits, "A")
+    reference = characteriser.start(0.0)
+
+    # With A low, B and C high hold both stack nodes to ground, so every node conducts
+    held = characteriser.system(np.zeros(1), np.array([[0.0, 1.0]]), np.zeros((1, 2)))
+    guess = np.full((1, len(characteriser.solved)), corner.vdd / 2)
+    solution = engine.operating_point(held, guess)[0]
+    assert solution == pytest.approx(reference, abs=1e-3)

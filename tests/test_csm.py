@@ -19,7 +19,7 @@ def test_interpolant_off_grid_and_in_last_interval():
     corners = [values[0, 0], values[0, -1], values[-1, 0], values[-1, -1]]
     assert len(set(np.round(corners, 9))) == 4
 
-    spline = csm.interpolant(index_1, index_2, values)
+    spline = csm.interpolant([index_1, index_2], values)
     points = np.array([
         [0.1234, 1.111],
         [2.2, 0.05],
@@ -42,7 +42,7 @@ def test_potential_recovers_a_conserved_charge():
     a, b = np.meshgrid(index_1, index_2, indexing="ij")
     slope_1 = 0.7 + 0.05 * b + 0.2 * a
     slope_2 = -0.2 + 0.05 * a - 0.12 * b
-    charge, residual = csm.potential(index_1, index_2, slope_1, slope_2)
+    charge, residual = csm.potential([index_1, index_2], [slope_1, slope_2])
     np.testing.assert_allclose(charge, quadratic(a, b) - quadratic(index_1[0], index_2[0]), atol=1e-12)
     assert residual < 1e-12
 
@@ -54,7 +54,7 @@ def test_potential_of_a_cubic_charge_converges_with_the_grid():
         a, b = np.meshgrid(index, index, indexing="ij")
         slope_1 = 0.7 + 0.05 * b + 0.33 * a**2 + 0.04 * a * b
         slope_2 = -0.2 + 0.05 * a - 0.12 * b**2 + 0.02 * a**2
-        charge, _ = csm.potential(index, index, slope_1, slope_2)
+        charge, _ = csm.potential([index, index], [slope_1, slope_2])
         errors.append(np.abs(charge - (cubic(a, b) - cubic(0.0, 0.0))).max())
     # Second order: each halving of the step takes the error down about four times
     assert errors[0] < 1e-2
@@ -74,7 +74,7 @@ def test_charge_interpolant_keeps_the_slope_steps_at_the_rails():
     values = kinked(a, b)
     assert len({round(values[i, j], 9) for i in (0, -1) for j in (0, -1)}) == 4
 
-    spline = csm.charge_interpolant(index, index, values, (0.0, 1.8))
+    spline = csm.charge_interpolant([index, index], values, (0.0, 1.8))
     points = np.array([
         [0.1234, 1.111],
         [-0.3, 2.2],
@@ -95,18 +95,18 @@ def test_charge_interpolant_without_rails_is_the_plain_one():
     index = np.linspace(-0.45, 2.25, 13)
     values = cubic(index[:, None], index[None, :])
     points = np.array([[0.3, 1.9], [2.2, -0.4]])
-    np.testing.assert_allclose(csm.charge_interpolant(index, index, values, ())(points),
-                               csm.interpolant(index, index, values)(points), rtol=1e-12)
+    np.testing.assert_allclose(csm.charge_interpolant([index, index], values, ())(points),
+                               csm.interpolant([index, index], values)(points), rtol=1e-12)
 
 
 @pytest.mark.parametrize("index, message", [
     (np.linspace(-0.45, 2.25, 14), "no grid line at the rail"),
-    (np.linspace(-0.45, 2.25, 7), "cubic piece needs 4"),
+    (np.linspace(-0.45, 2.25, 7), "a piece needs 3"),
 ])
 def test_charge_interpolant_refuses_grids_without_room_at_the_rails(index, message):
     values = np.zeros((len(index), len(index)))
     with pytest.raises(csm.TableError, match=message):
-        csm.charge_interpolant(index, index, values, (0.0, 1.8))
+        csm.charge_interpolant([index, index], values, (0.0, 1.8))
 
 
 @pytest.mark.parametrize("count, passes", [(25, True), (49, True), (33, False)])
@@ -124,7 +124,7 @@ def test_grid_has_lines_at_both_rails(count, passes):
 def test_potential_reports_a_field_with_curl():
     index = np.linspace(0.0, 1.8, 17)
     a, b = np.meshgrid(index, index, indexing="ij")
-    _, residual = csm.potential(index, index, b, -a)
+    _, residual = csm.potential([index, index], [b, -a])
     assert residual > 0.1
 
 

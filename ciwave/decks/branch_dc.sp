@@ -1,0 +1,10 @@
+* ${title}
+${models}
+.temp ${temp}
+.options reltol=1e-6 abstol=1e-15 vntol=1e-9
+${devices}
+${sources}
+.control
+${sweeps}
+.endc
+.end

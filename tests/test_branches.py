@@ -1,0 +1,204 @@
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ciwave import branches, csm, extract, kits
+from ciwave.netlist import Device, Netlist, parse
+
+ROOT = Path(__file__).resolve().parents[1]
+CELL = "sky130_fd_sc_hd__nand3_1"
+VDD = 1.8
+TT = kits.Corner("tt_025C_1v80", "tt", VDD, 25.0)
+PORTS = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
+NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"
+
+# Read off the extracted netlist: pull-up X1 (A), X0 (B), X4 (C) from Y to VPWR,
+# pull-down X3 (A) from Y to a_193_47#, X2 (B) on to a_109_47#, X5 (C) on to VGND
+NAND3 = {
+    "A": [
+        ("X3", ("Y", "a_193_47#"), "A", ("A", "Y", "a_193_47#"), (("VNB", 0.0),)),
+        ("X1", ("Y", "VPWR"), "A", ("A", "Y"), (("VPB", VDD), ("VPWR", VDD))),
+        ("X0", ("Y", "VPWR"), "B", ("Y",), (("B", VDD), ("VPB", VDD), ("VPWR", VDD))),
+        ("X4", ("Y", "VPWR"), "C", ("Y",), (("C", VDD), ("VPB", VDD), ("VPWR", VDD))),
+        ("X2", ("a_193_47#", "a_109_47#"), "B", ("a_193_47#", "a_109_47#"), (("B", VDD), ("VNB", 0.0))),
+        ("X5", ("a_109_47#", "VGND"), "C", ("a_109_47#",), (("C", VDD), ("VGND", 0.0), ("VNB", 0.0))),
+    ],
+    "B": [
+        ("X3", ("Y", "a_193_47#"), "A", ("Y", "a_193_47#"), (("A", VDD), ("VNB", 0.0))),
+        ("X1", ("Y", "VPWR"), "A", ("Y",), (("A", VDD), ("VPB", VDD), ("VPWR", VDD))),
+        ("X0", ("Y", "VPWR"), "B", ("B", "Y"), (("VPB", VDD), ("VPWR", VDD))),
+        ("X4", ("Y", "VPWR"), "C", ("Y",), (("C", VDD), ("VPB", VDD), ("VPWR", VDD))),
+        ("X2", ("a_193_47#", "a_109_47#"), "B", ("B", "a_193_47#", "a_109_47#"), (("VNB", 0.0),)),
+        ("X5", ("a_109_47#", "VGND"), "C", ("a_109_47#",), (("C", VDD), ("VGND", 0.0), ("VNB", 0.0))),
+    ],
+    "C": [
+        ("X3", ("Y", "a_193_47#"), "A", ("Y", "a_193_47#"), (("A", VDD), ("VNB", 0.0))),
+        ("X1", ("Y", "VPWR"), "A", ("Y",), (("A", VDD), ("VPB", VDD), ("VPWR", VDD))),
+        ("X0", ("Y", "VPWR"), "B", ("Y",), (("B", VDD), ("VPB", VDD), ("VPWR", VDD))),
+        ("X4", ("Y", "VPWR"), "C", ("C", "Y"), (("VPB", VDD), ("VPWR", VDD))),
+        ("X2", ("a_193_47#", "a_109_47#"), "B", ("a_193_47#", "a_109_47#"), (("B", VDD), ("VNB", 0.0))),
+        ("X5", ("a_109_47#", "VGND"), "C", ("C", "a_109_47#"), (("VGND", 0.0), ("VNB", 0.0))),
+    ],
+}
+
+
+def nand3():
+    built = ROOT / "build" / "extracted" / "hd" / f"{CELL}.spice"
+    if built.exists():
+        return parse(built.read_text(), CELL)
+    return extract.extract(kits.kit("sky130hd"), [CELL])[CELL]
+
+
+def arc_of(pin):
+    return csm.Arc(pin, "Y", tuple((side, 1) for side in "ABC" if side != pin))
+
+
+@pytest.mark.magic
+def test_nand3_branches():
+    netlist = nand3()
+    found = []
+    for pin, expected in NAND3.items():
+        stage = branches.stage_branches(netlist, arc_of(pin), VDD)
+        assert [(b.name, b.channel, b.gate, b.axes, b.fixed) for b in stage] == expected
+        found += stage
+
+    # Each gate is bound to the input in one arc and to VDD in the other two
+    assert len(found) == 18 and len(branches.unique(found)) == 12
+
+
+def device(name, drain, gate, source, bulk, model=NFET):
+    return Device(name, drain, gate, source, bulk, model, 0.65, 0.15, (("w", "0.65"), ("l", "0.15")))
+
+
+def test_identical_branches_share_a_key():
+    nand = Netlist("nand2", PORTS, [
+        device("X0", "Y", "A", "mid", "VNB"),
+        device("X1", "mid", "B", "VGND", "VNB"),
+        device("X2", "Y", "A", "VPWR", "VPB", PFET),
+        device("X3", "Y", "B", "VPWR", "VPB", PFET),
+    ])
+    stage = {b.name: b for b in branches.stage_branches(nand, csm.Arc("A", "Y", (("B", 1),)), VDD)}
+    other = {b.name: b for b in branches.stage_branches(nand, csm.Arc("B", "Y", (("A", 1),)), VDD)}
+    assert stage["X3"].key == other["X2"].key
+    assert stage["X2"].key != other["X2"].key
+    assert stage["X0"].axes == ("A", "Y", "mid") and other["X0"].axes == ("Y", "mid")
+
+
+@pytest.mark.parametrize("devices, ports, message", [
+    ([device("X0", "Y", "A", "n1", "VNB"), device("X1", "n1", "B", "n2", "VNB")], PORTS,
+     "Y, n1, n2 have no DC path"),
+    ([device("X0", "Y", "A", "N", "VNB"), device("X1", "N", "B", "VGND", "VNB"),
+      device("X2", "Y", "A", "VPWR", "VPB", PFET)], PORTS + ["N"], "internal channel net N .* is a port"),
+    ([device("X0", "Z", "A", "VGND", "VNB")], PORTS, "no stage has Y"),
+])
+def test_stage_faults_are_named(devices, ports, message):
+    netlist = Netlist("faulty", ports, devices)
+    with pytest.raises(branches.BranchError, match=message):
+        branches.stage_branches(netlist, csm.Arc("A", "Y", (("B", 1),)), VDD)
+
+
+def cubic(a, b, c):
+    return 0.3 + 0.7 * a - 0.2 * b + 0.1 * c + 0.05 * a * b * c + 0.11 * a**3 - 0.04 * b**3 + 0.02 * c**2 * a
+
+
+def test_three_axis_interpolant_off_grid_and_in_last_interval():
+    grids = [np.linspace(-0.45, 2.25, n) for n in (7, 9, 11)]
+    values = cubic(*np.meshgrid(*grids, indexing="ij"))
+    assert len({round(values[i, j, k], 9) for i in (0, -1) for j in (0, -1) for k in (0, -1)}) == 8
+
+    spline = csm.interpolant(grids, values)
+    points = np.array([
+        [0.1234, 1.111, -0.3],
+        [2.2, 0.05, 2.249],
+        [-0.44, 2.24, 0.77],
+        [2.249, 2.249, 2.249],
+    ])
+    np.testing.assert_allclose(spline(points), cubic(*points.T), rtol=1e-10, atol=1e-12)
+    a, b, c = points.T
+    np.testing.assert_allclose(spline(points, nu=(0, 0, 1)), 0.1 + 0.05 * a * b + 0.04 * c * a, rtol=1e-9)
+
+
+def test_thirteen_point_charge_grid_keeps_the_rail_steps():
+    # Quadratic outside the rails, cubic between them, continuous with slope steps at 0 and VDD
+    def kinked(v):
+        return 0.2 * v + 0.5 * np.maximum(v, 0.0) ** 2 - 0.3 * np.maximum(v - VDD, 0.0) + 0.04 * np.clip(v, 0, VDD) ** 3
+
+    grid = csm.charge_axis(TT, 13)
+    spline = csm.charge_interpolant([grid], kinked(grid), (0.0, VDD))
+    points = np.array([[-0.44], [-0.1], [0.3], [1.79], [1.81], [2.24]])
+    np.testing.assert_allclose(spline(points), kinked(points[:, 0]), atol=1e-12)
+    below, above = spline(np.array([[VDD - 1e-9], [VDD + 1e-9]]), nu=(1,))
+    assert above - below == pytest.approx(-0.3 - 0.12 * VDD**2, abs=1e-6)
+
+
+def test_potential_recovers_a_conserved_charge_on_three_axes():
+    # Trapezoids integrate the linear slopes of a quadratic charge exactly
+    grids = [np.linspace(-0.45, 2.25, n) for n in (7, 9, 13)]
+    a, b, c = np.meshgrid(*grids, indexing="ij")
+    charge = 0.3 * a - 0.2 * b + 0.1 * c + 0.05 * a * b - 0.07 * b * c + 0.1 * a**2 - 0.06 * c**2
+    slopes = [0.3 + 0.05 * b + 0.2 * a, -0.2 + 0.05 * a - 0.07 * c, 0.1 - 0.07 * b - 0.12 * c]
+    found, residual = csm.potential(grids, slopes)
+    np.testing.assert_allclose(found, charge - charge[0, 0, 0], atol=1e-12)
+    assert residual < 1e-12
+
+
+def test_potential_reports_a_field_with_curl():
+    grids = [np.linspace(0.0, VDD, 9)] * 3
+    a, b, c = np.meshgrid(*grids, indexing="ij")
+    _, residual = csm.potential(grids, [b, -a, 0.0 * c + 1.0])
+    assert residual > 0.1
+
+
+def one_axis_branch():
+    return branches.Branch((device("X0", "Y", "G", "VGND", "VNB"),), ("Y", "VGND"), "G", ("Y",),
+                           (("G", VDD), ("VGND", 0.0), ("VNB", 0.0)))
+
+
+def test_table_file_round_trip(tmp_path):
+    branch = one_axis_branch()
+    grid, charge_grid = csm.charge_axis(TT, 13), csm.charge_axis(TT, 25)
+    table = branches.BranchTable(branch, grid, {"Y": -1e-4 * grid}, charge_grid, {"Y": 1e-15 * charge_grid},
+                                 {"Y": {"Y": np.full(25, 1e-15)}}, (0.0, VDD), {"grid": 13})
+    path = tmp_path / "cell__tt.json"
+    path.write_text(json.dumps(branches.branch_data("cell", [(csm.Arc("G", "Y"), [branch])], [table])))
+
+    netlist = Netlist("cell", ["G", "VGND", "VNB", "Y"], list(branch.devices))
+    _, arcs, tables = branches.read_branch_tables(path, netlist)
+    (arc, [(read, shared)]), = arcs
+    assert arc == csm.Arc("G", "Y") and read == branch and shared is tables[0]
+    np.testing.assert_array_equal(shared.current["Y"], table.current["Y"])
+    model = shared.model()
+    assert model.current["Y"](np.array([[0.9]]))[0] == pytest.approx(-0.9e-4)
+    assert model.charge["Y"](np.array([[0.9]]), nu=(1,))[0] == pytest.approx(1e-15)
+
+    path.write_text(path.read_text().replace('"grid": [', '"grid": [0.0, ', 1).replace('"current": {"Y": [', '"current": {"Y": [[', 1))
+    with pytest.raises(branches.BranchError, match="malformed"):
+        branches.read_branch_tables(path)
+    with pytest.raises(branches.BranchError, match="no branch table file"):
+        branches.read_branch_tables(tmp_path / "missing.json")
+
+
+@pytest.mark.ngspice
+def test_three_axis_sweep_matches_the_two_axis_one():
+    # An NMOS between two stack nodes: at a gate of VDD the nested sweep's last slice is the 2-axis table
+    transistor = device("X0", "n1", "G", "n2", "VNB")
+    stacked = branches.Branch((transistor,), ("n1", "n2"), "G", ("G", "n1", "n2"), (("VNB", 0.0),))
+    held = branches.Branch((transistor,), ("n1", "n2"), "G", ("n1", "n2"), (("G", VDD), ("VNB", 0.0)))
+    jobs = [branches.dc_job(stacked, TT, 7, "three axes"), branches.dc_job(held, TT, 7, "two axes")]
+    three, two = branches.spice.run_all(jobs)
+    grid = csm.charge_axis(TT, 7)
+    currents = branches.unpack_dc(three, stacked, grid, "dc", "three axes")
+    reference = branches.unpack_dc(two, held, grid, "dc", "two axes")
+    np.testing.assert_allclose(currents["n1"][5], reference["n1"], rtol=1e-6, atol=1e-15)
+    assert currents["n1"][5, 5, 1] < 0.0 < currents["n2"][5, 5, 1]
+
+
+@pytest.mark.ngspice
+def test_one_axis_branch_tables():
+    table, = branches.tabulate([one_axis_branch()], TT, "pull-down")
+    assert table.quality["grid"] == 49 and max(table.quality["held_out"][-1]["worst"].values()) < 0.005
+    assert table.quality["between_points"]["Y/Y"] <= csm.BETWEEN_LIMIT
+    # An on NMOS to ground draws current out of its drain
+    assert table.model().current["Y"](np.array([[VDD]]))[0] < 0.0

@@ -2,7 +2,7 @@
 
 ciwave characterises standard cells as current-source models and writes Liberty from them. Each stage of a cell is tabulated in ngspice as a static output current I(v_in, v_out) with its output charge and Miller charge, on cells that Magic extracts from the kit's layout. A batched TR-BDF2 engine drives a lumped load from those tables, and the NLDM delay and transition tables come from the engine. The design is in doc/ and in the architecture notes the project started from.
 
-This release builds inv_2 of sky130_fd_sc_hd and sky130_fd_sc_hdll at tt_025C_1v80. It also extracts RC nets with Magic, reduces them to a pi with Elmore loads and to PRIMA models, compares both with the full RC in ngspice, and writes SPEF that OpenSTA reads. signoff/pending lists everything else.
+This release builds inv_2 of sky130_fd_sc_hd and sky130_fd_sc_hdll at tt_025C_1v80. It tabulates nand3_1 as branches with solved stack nodes, and leaves it out of the Liberty for a held-out miss. It also extracts RC nets with Magic, reduces them to a pi with Elmore loads and to PRIMA models, compares both with the full RC in ngspice, and writes SPEF that OpenSTA reads. signoff/pending lists everything else.
 
 ## Set-up
 
@@ -45,7 +45,7 @@ Corners and cells are read from signoff/hd.limits.toml and signoff/hdll.limits.t
 | Path | Contents |
 |---|---|
 | build/extracted/LIBRARY/CELL.spice | Magic netlist, flat, C only, in the kit's port order |
-| build/csm/LIBRARY/CELL__CORNER.json | dc_current, output_charge, miller_charge and the capacitance matrix of each arc, with the wiring capacitance matrix |
+| build/csm/LIBRARY/CELL__CORNER.json | dc_current, output_charge, miller_charge and the capacitance matrix of each arc, with the wiring capacitance matrix; for a stacked stage, its branches and their current and charge tables |
 | build/lib/ciwave_LIBRARY__CORNER.lib | Liberty NLDM |
 | build/summary.md | grid, run counts, held-out error, indexes and pin capacitance of each cell |
 | build/nets/extracted/LIBRARY/NET.spice | generated net, RC from driver pin to load pins, with NET.gds beside it |
@@ -60,7 +60,7 @@ A cell whose model fails in the engine is left out of the Liberty, and its row i
 
 | Path | Contents |
 |---|---|
-| ciwave/ | kits, spice (runner), decks (ngspice templates), magic (extraction scripts), tcl (OpenSTA script), extract, netlist, logic, csm, engine, measure, nldm, liberty, build, cli |
+| ciwave/ | kits, spice (runner), decks (ngspice templates), magic (extraction scripts), tcl (OpenSTA script), extract, netlist, logic, csm, branches, stack, engine, measure, nldm, liberty, build, cli |
 | ciwave/nets/ | layout, extract, rc (reading and moments), reduce, drive (engine loads), compare, spef, opensta, study |
 | signoff/ | sign-off configurations, locked limits, pending |
 | tests/ | unit tests, tests/cases (generated nets, routed gcd nets), tests/fixtures, tests/faults |

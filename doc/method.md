@@ -9,6 +9,7 @@ We model each stage of a cell by what it does quasi-statically: the current it d
 | extract | extract, magic/extract.tcl | Magic | flat netlist, devices and wiring capacitors, kit port order |
 | function | logic, decks/truth_table.sp | ngspice | Liberty function, sense and side states of every input |
 | tabulate | csm, kits.fet_models, decks/dc_sweep.sp, decks/ac_grid.sp, decks/ac_points.sp | ngspice | dc_current, capacitance matrix, output_charge, miller_charge |
+| branches | branches, decks/branch_dc.sp, decks/branch_ac.sp | ngspice | current and charge tables of each branch of a stacked stage |
 | engine | nldm, engine, measure | ciwave | delay and transition at the library's thresholds |
 | views | liberty | ciwave | Liberty with indexes refined from the kit's breakpoints |
 | nets | nets.layout, nets.extract, magic/net.tcl | KLayout, Magic | generated nets laid out and extracted, RC from the driver pin to each load pin |
@@ -34,6 +35,19 @@ Magic reads the kit's GDS, then the kit's netlist with `readspice` so that every
 - The charges are interpolated by cubic pieces between the rails, joined at knots of full multiplicity on the rail lines, so the charge is continuous there and its slope steps.
 - The charge grid is doubled until each charge slope follows AC at the 256 centres within 2% of that capacitance's range. A table that still misses at 193 points is an error.
 - The current interpolant is scipy's NdBSpline, cubic and not-a-knot on both axes with simple knots, so its analytic derivatives give the Newton Jacobian.
+
+## Stacked stages
+
+A stage with nodes between series transistors is split into branches, the transistors in parallel between the same two channel nets with the same gate net. The internal nets become solved nodes of the engine.
+
+- Each gate is bound to the switching input, a side level, a rail or a solved node. A branch's axes are the nets that vary, at most three.
+- Branches with the same devices, sizes and bound gates share one table per corner.
+- A branch has a current into each of its non-rail channel nets, on a grid with lines at 0 and VDD from 49 points (25 on three axes). It is refined until every current meets 0.5% of its own range at the held-out cell centres.
+- Charges at every axis net are integrated on a charge grid of their own, from 25 points (13 on three axes), as for single stages. Refinement stops once the check between grid points holds, or a doubling takes the worst miss down by less than 1.5 times.
+- The stage's own dc_current is still tabulated, with the internal nodes free, for 2-D readers. It has no charges.
+- The branches' DC solution at the stage's held-out centres inside the rails, started from ngspice's internal volts there, must give the stage current within 0.5 mV referred to the input. A stage that misses is left out of the Liberty.
+- A run starts from ngspice's operating point of the transistor netlist (stack.ngspice_start), and runs until the output is past its last threshold, doubling the span up to eight times.
+- Pin capacitance is the change of the pin net's whole charge between those operating points with the input low and high.
 
 ## Engine
 
@@ -72,6 +86,7 @@ Two SPEF files per set are written, *D_NET with the full RC and *R_NET with the 
 
 ## Limits of this release
 
-- Only single-stage cells without internal nodes are built. A cell with more than one channel-connected component, or with a stack node between its transistors, is refused.
+- Only single-stage cells are built. A cell with more than one channel-connected component is refused.
+- nand3_1 is tabulated and left out of both Liberty files. Its branch currents carry BSIM4's step in d2I/dv2 at zero channel voltage, and for a branch whose two channel nets are both axes that step lies on the diagonal of its grid, which simple knots cannot follow. Next to v_out = 0, where the input slope of the stage current is small, the branches' stage current then misses the 0.5 mV rule by a factor of about 100. The kit's 40/60 charge partition (xpart 0) steps the capacitances on the same diagonal, so those branches miss the check between grid points as well.
 - Where the kit ships no table for an arc, the geometric index of the design is not built, and the arc is refused.
 - The current grid has no lines at the rails, where the design puts them. BSIM4's current has a step in its second derivative at zero drain-source voltage (on inv_2 of hd at v_in = 1.77 V, d2I/dv_out2 goes from -0.03 to 2.0 mA/V2 across v_out = 0). With a grid line there, simple knots cannot follow it, and the held-out error next to the rail still reached 1.8 mV at 193 points.
