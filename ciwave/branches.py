@@ -4,16 +4,22 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import NdBSpline
 
 from . import csm, kits, spice
 from .csm import FREQUENCY, RAIL_OFFSET
-from .netlist import RAIL_LEVELS
+from .netlist import RAIL_LEVELS, channel_components
 
 AXIS_LIMIT = 3
 
-# Current grids by axis count: first and largest
+# Span of u = v_a - v_b either side of zero, as a share of VDD
+DIFFERENCE_SPAN = 1.5
+
+# Current grids by axis count: first and largest. A rotated table clamps its
+# nodes into the box, and the kink that puts on the box edge takes three axes
+# to 97 points at the corner where both nodes are at -0.25 VDD
 CURRENT_FIRST = {1: 49, 2: 49, 3: 25}
-CURRENT_LIMIT = {1: 193, 2: 193, 3: 49}
+CURRENT_LIMIT = {1: 193, 2: 193, 3: 97}
 HELD_OUT_LIMIT = 0.005
 
 # Charge grids by axis count: first and largest
@@ -79,25 +85,11 @@ def held_levels(netlist, arc, vdd):
 
 def stage_devices(netlist, output, held):
     """Devices of the channel-connected component with output on its channels, joined through unheld nets."""
-    parent = {}
-
-    def find(net):
-        parent.setdefault(net, net)
-        while parent[net] != net:
-            parent[net] = parent[parent[net]]
-            net = parent[net]
-        return net
-
-    for device in netlist.devices:
-        ends = [net for net in (device.drain, device.source) if net not in held]
-        for net in ends:
-            find(net)
-        for a, b in zip(ends, ends[1:]):
-            parent[find(a)] = find(b)
-    if output not in parent:
+    component = channel_components(netlist.devices, held)
+    if output not in component:
         raise BranchError(f"{netlist.name}: no stage has {output} on a transistor channel")
-    root = find(output)
-    return [d for d in netlist.devices if any(n in parent and find(n) == root for n in (d.drain, d.source))]
+    return [d for d in netlist.devices
+            if any(component.get(net) == component[output] for net in (d.drain, d.source))]
 
 
 def channel_distances(devices, output, held):
@@ -193,7 +185,163 @@ def unique(branches):
     return list(kept.values())
 
 
+# COORDINATES
+
+def pair_of(branch):
+    """Positions of the two channel nets when both are axes, or None.
+
+    Such a table runs over u = v_a - v_b and m = (v_a + v_b) / 2 at those
+    positions, because BSIM4's current and charges step where v_a = v_b.
+    """
+    if len(branch.currents) < 2:
+        return None
+    pair = tuple(branch.axes.index(net) for net in branch.currents)
+    if pair != (len(branch.axes) - 2, len(branch.axes) - 1):
+        raise BranchError(f"branch {branch.name}: channel nets {branch.currents} are not the last two of its "
+                          f"axes {branch.axes}")
+    return pair
+
+
+def difference_axis(corner, count):
+    """Grid of u from -1.5 VDD to 1.5 VDD, with u = 0 exactly on it."""
+    if count % 2 == 0:
+        raise BranchError(f"a u grid of {count} points has no line at u = 0; the count must be odd")
+    grid = np.linspace(-DIFFERENCE_SPAN * corner.vdd, DIFFERENCE_SPAN * corner.vdd, count)
+    grid[count // 2] = 0.0
+    return grid
+
+
+def table_grids(branch, corner, count):
+    """Grid of each table coordinate; u spans twice what m does and has twice its intervals."""
+    grids = [csm.charge_axis(corner, count)] * len(branch.axes)
+    pair = pair_of(branch)
+    if pair:
+        grids[pair[0]] = difference_axis(corner, 2 * count - 1)
+    return grids
+
+
+def charge_rails(branch, rails):
+    """Rail lines of each table coordinate for charges: u = 0 for u, rails for every other coordinate."""
+    lines = [tuple(rails)] * len(branch.axes)
+    pair = pair_of(branch)
+    if pair:
+        lines[pair[0]] = (0.0,)
+    return lines
+
+
+def current_rails(branch):
+    """Lines where the two ends of the channel meet, and BSIM4's d2I/dv2 steps.
+
+    That is u = 0 for a pair, or for a channel net whose other end is fixed,
+    the level of that end along its axis.
+    """
+    lines = [()] * len(branch.axes)
+    pair = pair_of(branch)
+    if pair:
+        lines[pair[0]] = (0.0,)
+        return lines
+    levels = dict(branch.fixed)
+    for net in branch.currents:
+        other = branch.channel[1] if branch.channel[0] == net else branch.channel[0]
+        if other in levels:
+            lines[branch.axes.index(net)] = (levels[other],)
+    return lines
+
+
+def coordinate_names(branch):
+    names = list(branch.axes)
+    pair = pair_of(branch)
+    if pair:
+        a, b = (branch.axes[p] for p in pair)
+        names[pair[0]], names[pair[1]] = f"{a}-{b}", f"({a}+{b})/2"
+    return names
+
+
+def to_nodes(points, pair):
+    """Node volts from table coordinates, the coordinates on the last axis."""
+    points = np.asarray(points, float)
+    nodes = points.copy()
+    if pair:
+        a, b = pair
+        nodes[..., a] = points[..., b] + points[..., a] / 2
+        nodes[..., b] = points[..., b] - points[..., a] / 2
+    return nodes
+
+
+def to_table(nodes, pair):
+    nodes = np.asarray(nodes, float)
+    points = nodes.copy()
+    if pair:
+        a, b = pair
+        points[..., a] = nodes[..., a] - nodes[..., b]
+        points[..., b] = (nodes[..., a] + nodes[..., b]) / 2
+    return points
+
+
+def box(corner):
+    return csm.GRID_LOW * corner.vdd, csm.GRID_HIGH * corner.vdd
+
+
+def within(volts, corner):
+    low, high = box(corner)
+    margin = 1e-9 * (high - low)
+    return (volts >= low - margin) & (volts <= high + margin)
+
+
+def clamped(volts, corner):
+    # A grid point whose node volts leave the box is simulated at the nearest point inside it,
+    # so that no junction forward-biased far past the grid enters the tables
+    return np.clip(volts, *box(corner))
+
+
+def grid_points(grids):
+    return np.stack(np.meshgrid(*grids, indexing="ij"), axis=-1)
+
+
+def centres_of(grids):
+    return [(grid[:-1] + grid[1:]) / 2 for grid in grids]
+
+
 # SPLINES
+
+def spline(grids, values, rails):
+    """Tensor-product cubic B-spline through gridded values, not-a-knot and broken at each axis's rails."""
+    knots, coefficients = [], np.asarray(values, float)
+    for position, (grid, lines) in enumerate(zip(grids, rails)):
+        t, c = csm.railed_along(grid, np.moveaxis(coefficients, position, 0), lines)
+        knots.append(t)
+        coefficients = np.moveaxis(c, 0, position)
+    return NdBSpline(tuple(knots), coefficients, csm.DEGREE)
+
+
+class Rotated:
+    """A spline over table coordinates (..., u, m), called with node volts (..., v_a, v_b).
+
+    It gives values and first derivatives, d/dv_a = d/du + d/dm / 2 and d/dv_b = -d/du + d/dm / 2.
+    """
+
+    def __init__(self, table, pair):
+        self.table = table
+        self.pair = pair
+
+    def __call__(self, points, nu=None):
+        points = to_table(points, self.pair)
+        axes = points.shape[-1]
+        nu = (0,) * axes if nu is None else tuple(int(order) for order in nu)
+        if len(nu) != axes or min(nu) < 0 or sum(nu) > 1:
+            raise BranchError(f"derivative orders {nu}: a rotated table gives values and first derivatives "
+                              f"over {axes} axes")
+        if sum(nu) == 0 or nu.index(1) not in self.pair:
+            return self.table(points, nu=nu)
+        a, b = self.pair
+        along_u = self.table(points, nu=unit(axes, a))
+        along_m = self.table(points, nu=unit(axes, b))
+        return along_u + along_m / 2 if nu[a] else -along_u + along_m / 2
+
+
+def unit(axes, position):
+    return tuple(1 if p == position else 0 for p in range(axes))
+
 
 # DECKS
 
@@ -205,8 +353,39 @@ def source(position):
     return f"v_n{position + 1}"
 
 
-def branch_fields(branch, corner, title):
-    """Deck parts: each axis net becomes node n1, n2 or n3 and each fixed net f1, f2 and so on."""
+def pair_sources(pair, corner):
+    """Sources that set u and m, and behavioural sources that hold the pair's nodes at them, clamped."""
+    low, high = box(corner)
+    a, b = pair
+    return [
+        "v_u u 0 dc 0",
+        "v_m m 0 dc 0",
+        f"b_{node(a)} {node(a)} 0 v = max(min(v(m) + v(u) / 2, {high:.12g}), {low:.12g})",
+        f"b_{node(b)} {node(b)} 0 v = max(min(v(m) - v(u) / 2, {high:.12g}), {low:.12g})",
+    ]
+
+
+def swept(pair, position):
+    """The DC source of a table coordinate."""
+    if pair and position == pair[0]:
+        return "v_u"
+    if pair and position == pair[1]:
+        return "v_m"
+    return source(position)
+
+
+def current_vector(branch, net, pair):
+    position = branch.axes.index(net)
+    if pair and position in pair:
+        return f"i(b_{node(position)})"
+    return f"i({source(position)})"
+
+
+def branch_fields(branch, corner, title, pair=None):
+    """Deck parts: each axis net becomes node n1, n2 or n3 and each fixed net f1, f2 and so on.
+
+    With a pair, u and m drive the pair's nodes through behavioural sources.
+    """
     fixed = {net: f"f{position + 1}" for position, (net, _) in enumerate(branch.fixed)}
     names = {net: node(position) for position, net in enumerate(branch.axes)} | fixed
 
@@ -214,7 +393,9 @@ def branch_fields(branch, corner, title):
         return replace(device, drain=names[device.drain], gate=names[device.gate],
                        source=names[device.source], bulk=names[device.bulk]).line()
 
-    sources = [f"{source(position)} {node(position)} 0 dc 0 ac 0" for position in range(len(branch.axes))]
+    sources = [f"{source(position)} {node(position)} 0 dc 0 ac 0" for position in range(len(branch.axes))
+               if not (pair and position in pair)]
+    sources += pair_sources(pair, corner) if pair else []
     sources += [f"v_{fixed[net]} {fixed[net]} 0 dc {volts:.9g}" for net, volts in branch.fixed]
     return {
         "title": title,
@@ -232,60 +413,60 @@ def values_line(name, values):
 
 def dc_job(branch, corner, count, label):
     """Currents on the grid and, apart, at the grid-cell centres; three axes loop over the first."""
-    grid = csm.charge_axis(corner, count)
-    step = grid[1] - grid[0]
+    grids = table_grids(branch, corner, count)
+    pair = pair_of(branch)
     axes = len(branch.axes)
-    channel = [branch.axes.index(net) for net in branch.currents]
-    vectors = " ".join([f"i({source(p)})" for p in channel] + [f"v({node(p)})" for p in range(axes)])
+    vectors = " ".join([current_vector(branch, net, pair) for net in branch.currents]
+                       + [f"v({node(p)})" for p in range(axes)])
     lines, outputs = [], []
-    for name, points in (("dc", grid), ("centres", (grid[:-1] + grid[1:]) / 2)):
-        sweep = csm.sweep(points[0], step, len(points))
+    for name, values in (("dc", grids), ("centres", centres_of(grids))):
+        sweeps = [f"{swept(pair, p)} {csm.sweep(points[0], points[1] - points[0], len(points))}"
+                  for p, points in enumerate(values)]
         if axes == 1:
-            lines += [f"dc {source(0)} {sweep}", f"write {name}.raw {vectors}"]
+            lines += [f"dc {sweeps[0]}", f"write {name}.raw {vectors}"]
             outputs.append(f"{name}.raw")
         elif axes == 2:
-            lines += [f"dc {source(1)} {sweep} {source(0)} {sweep}", f"write {name}.raw {vectors}"]
+            lines += [f"dc {sweeps[1]} {sweeps[0]}", f"write {name}.raw {vectors}"]
             outputs.append(f"{name}.raw")
         else:
             lines += [
                 "setplot const",
-                values_line(f"outer_{name}", points),
+                values_line(f"outer_{name}", values[0]),
                 "let i = 0",
-                f"while i < {len(points)}",
+                f"while i < {len(values[0])}",
                 f"  alter {source(0)} dc = outer_{name}[i]",
-                f"  dc {source(2)} {sweep} {source(1)} {sweep}",
+                f"  dc {sweeps[2]} {sweeps[1]}",
                 f"  write {name}_{{$&i}}.raw {vectors}",
                 "  destroy all",
                 "  let i = i + 1",
                 "end",
             ]
-            outputs += [f"{name}_{i}.raw" for i in range(len(points))]
-    fields = branch_fields(branch, corner, f"branch dc_current {label}")
+            outputs += [f"{name}_{i}.raw" for i in range(len(values[0]))]
+    fields = branch_fields(branch, corner, f"branch dc_current {label}", pair)
     fields["sweeps"] = "\n".join(lines)
     return spice.Job(label, spice.template("branch_dc.sp").substitute(fields), tuple(outputs))
 
 
-def unpack_dc(result, branch, points, name, label):
-    """Currents {net: array over the axes} from one sweep, its node voltages checked against the points."""
-    axes = len(branch.axes)
-    shape = (len(points),) * axes
-    if axes < 3:
+def unpack_dc(result, branch, corner, grids, name, label):
+    """Currents {net: array over the table grids} from one sweep, its node volts checked against the grids."""
+    pair = pair_of(branch)
+    shape = tuple(len(grid) for grid in grids)
+    if len(grids) < 3:
         parts = [result.arrays[f"{name}.raw"]]
     else:
-        parts = [result.arrays[f"{name}_{i}.raw"] for i in range(len(points))]
-    expected = np.meshgrid(*([points] * axes), indexing="ij")
+        parts = [result.arrays[f"{name}_{i}.raw"] for i in range(len(grids[0]))]
+    expected = clamped(to_nodes(grid_points(grids), pair), corner)
     currents = {}
     for net in branch.currents:
-        vector = f"i({source(branch.axes.index(net))})"
-        values = np.concatenate([part[vector] for part in parts])
+        values = np.concatenate([part[current_vector(branch, net, pair)] for part in parts])
         if values.size != math.prod(shape):
             raise BranchError(f"{label}: {name} sweep gave {values.size} points, expected {math.prod(shape)}")
         if not np.all(np.isfinite(values)):
             raise BranchError(f"{label}: {name} sweep has non-finite currents")
         currents[net] = values.reshape(shape)
-    for position in range(axes):
+    for position in range(len(grids)):
         volts = np.concatenate([part[f"v({node(position)})"] for part in parts]).reshape(shape)
-        if not np.allclose(volts, expected[position], rtol=0.0, atol=1e-6):
+        if not np.allclose(volts, expected[..., position], rtol=0.0, atol=1e-6):
             raise BranchError(f"{label}: {name} sweep of {node(position)} is off its grid")
     return currents
 
@@ -315,14 +496,38 @@ def ac_job(branch, corner, count, excited, lines, label):
     return spice.Job(label, spice.template("branch_ac.sp").substitute(fields), ("ac.raw",))
 
 
+def pair_lines(pair, corner, indent):
+    """Control lines that set the pair's node sources from u and m, clamped into the box."""
+    low, high = box(corner)
+    a, b = pair
+    lines = []
+    for p, sign in ((a, "+"), (b, "-")):
+        volts = f"volts_{p + 1}"
+        lines += [
+            f"{indent}let {volts} = values_{b + 1}[i{b + 1}] {sign} values_{a + 1}[i{a + 1}] / 2",
+            f"{indent}if {volts} > {high:.12g}",
+            f"{indent}  let {volts} = {high:.12g}",
+            f"{indent}end",
+            f"{indent}if {volts} < {low:.12g}",
+            f"{indent}  let {volts} = {low:.12g}",
+            f"{indent}end",
+            f"{indent}alter {source(p)} dc = {volts}",
+        ]
+    return lines
+
+
 def ac_grid_job(branch, corner, values, excited, label):
-    """AC over a grid given by one value list per axis, the first axis outermost."""
+    """AC over a grid given by one value list per table coordinate, the first outermost."""
+    pair = pair_of(branch)
     lines = [values_line(f"values_{p + 1}", points) for p, points in enumerate(values)]
     for p, points in enumerate(values):
         indent = "  " * p
-        lines += [f"{indent}let i{p + 1} = 0", f"{indent}while i{p + 1} < {len(points)}",
-                  f"{indent}  alter {source(p)} dc = values_{p + 1}[i{p + 1}]"]
+        lines += [f"{indent}let i{p + 1} = 0", f"{indent}while i{p + 1} < {len(points)}"]
+        if not (pair and p in pair):
+            lines.append(f"{indent}  alter {source(p)} dc = values_{p + 1}[i{p + 1}]")
     indent = "  " * len(values)
+    if pair:
+        lines += pair_lines(pair, corner, indent)
     lines += excitations(branch, excited, indent) + [f"{indent}let k = k + 1"]
     for p in reversed(range(len(values))):
         indent = "  " * p
@@ -331,7 +536,7 @@ def ac_grid_job(branch, corner, values, excited, label):
 
 
 def ac_points_job(branch, corner, points, excited, label):
-    """AC at a list of points, one row of axis voltages each."""
+    """AC at a list of points, one row of node volts each."""
     lines = []
     for point in points:
         lines += [f"alter {source(p)} dc = {volts:.12g}" for p, volts in enumerate(point)]
@@ -372,40 +577,43 @@ def unpack_capacitance(results, branch, excited, shape, label):
 
 # CHECKS
 
-def centre_sample(grids, count, seed):
-    """A fixed draw of grid-cell centres over every axis."""
-    cells = tuple(len(grid) - 1 for grid in grids)
+def centre_sample(grids, count, seed, pair=None, corner=None):
+    """A fixed draw of grid-cell centres in table coordinates; for a pair, of those inside the box."""
+    centres = grid_points(centres_of(grids)).reshape(-1, len(grids))
+    if pair:
+        centres = centres[np.all(within(to_nodes(centres, pair), corner), axis=1)]
     generator = np.random.default_rng(seed)
-    chosen = np.sort(generator.choice(math.prod(cells), size=min(count, math.prod(cells)), replace=False))
-    cell = np.unravel_index(chosen, cells)
-    return np.stack([(grid[c] + grid[c + 1]) / 2 for grid, c in zip(grids, cell)], axis=1)
+    chosen = np.sort(generator.choice(len(centres), size=min(count, len(centres)), replace=False))
+    return centres[chosen]
 
 
-def held_out(grids, currents, centres):
-    """Worst error of each current interpolant at the cell centres, as a share of that current's range."""
-    points = np.stack(np.meshgrid(*[(g[:-1] + g[1:]) / 2 for g in grids], indexing="ij"), axis=-1)
-    points = points.reshape(-1, len(grids))
+def span_of(values, inside):
+    """Range of gridded values over the grid points inside the box, or their largest magnitude if constant."""
+    kept = values[inside]
+    return float(kept.max() - kept.min()) or float(np.abs(kept).max())
+
+
+def held_out(grids, rails, currents, centres, pair, corner):
+    """Worst error of each current interpolant at the cell centres inside the box, as a share of its range there."""
+    points = grid_points(centres_of(grids)).reshape(-1, len(grids))
+    kept = np.all(within(to_nodes(points, pair), corner), axis=1)
+    inside = np.all(within(to_nodes(grid_points(grids), pair), corner), axis=-1)
     worst = {}
     for net, values in currents.items():
-        span = float(values.max() - values.min()) or float(np.abs(values).max())
+        span = span_of(values, inside)
         if not span > 0.0:
             raise BranchError(f"current into {net} is zero on the whole grid")
-        error = np.abs(csm.interpolant(grids, values)(points) - centres[net].ravel())
+        error = np.abs(spline(grids, values, rails)(points[kept]) - centres[net].ravel()[kept])
         worst[net] = float(error.max() / span)
     return worst
 
 
-def unit(axes, position):
-    return tuple(1 if p == position else 0 for p in range(axes))
-
-
-def between_points(capacitance, axes, charges, points, simulated):
-    """Each charge slope against simulated AC at points, as a share of that capacitance's range."""
+def between_points(capacitance, axes, charges, points, simulated, inside):
+    """Each charge slope against simulated AC at points, as a share of that capacitance's range in the box."""
     worst = {}
     for p, net in enumerate(axes):
         for e, excited in enumerate(axes):
-            grid = capacitance[net][excited]
-            span = float(grid.max() - grid.min()) or float(np.abs(grid).max())
+            span = span_of(capacitance[net][excited], inside)
             if not span > 0.0:
                 raise BranchError(f"capacitance {net}/{excited} is zero on the whole grid")
             slope = charges[net](points, nu=unit(len(axes), e))
@@ -425,77 +633,112 @@ class BranchModel:
 @dataclass
 class BranchTable:
     branch: Branch
-    grid: np.ndarray
+    grids: list
     current: dict
-    charge_grid: np.ndarray
+    charge_grids: list
     charge: dict
     capacitance: dict
     rails: tuple
     quality: dict = field(default_factory=dict)
 
     def model(self, branch=None):
-        """Interpolants keyed by the nets of branch (the table's own by default), which must share its key."""
+        """Interpolants in node volts keyed by the nets of branch (the table's own by default).
+
+        branch must share the table's key.
+        """
         own = self.branch.axes
         axes = own if branch is None else branch.axes
         if len(axes) != len(own):
             raise BranchError(f"branch {branch.name} has {len(axes)} axes, its table {len(own)}")
         names = dict(zip(own, axes))
-        count = len(own)
-        current = {names[net]: csm.interpolant([self.grid] * count, values) for net, values in self.current.items()}
-        charge = {names[net]: csm.charge_interpolant([self.charge_grid] * count, values, self.rails)
-                  for net, values in self.charge.items()}
+        pair = pair_of(self.branch)
+
+        def called(table):
+            return Rotated(table, pair) if pair else table
+
+        lines = current_rails(self.branch)
+        current = {names[net]: called(spline(self.grids, values, lines)) for net, values in self.current.items()}
+        lines = charge_rails(self.branch, self.rails)
+        charge = {names[net]: called(spline(self.charge_grids, values, lines)) for net, values in self.charge.items()}
         return BranchModel(axes, current, charge)
 
 
-def rail_values(grid, rails, position, axes):
-    """Value lists of a rail run along one axis: just below and above each rail there, the grid elsewhere."""
-    offsets = [grid[r] + side for r in csm.rail_positions(grid, rails) for side in (-RAIL_OFFSET, RAIL_OFFSET)]
-    return [np.array(offsets) if p == position else grid for p in range(axes)]
+def rail_values(grids, rails, position):
+    """Value lists of a rail run along one coordinate: just either side of each rail there, the grids elsewhere."""
+    grid = grids[position]
+    offsets = [grid[r] + side for r in csm.rail_positions(grid, rails[position])
+               for side in (-RAIL_OFFSET, RAIL_OFFSET)]
+    return [np.array(offsets) if p == position else points for p, points in enumerate(grids)]
+
+
+def excited_along(pair, position):
+    """Node excitations that a slope along a table coordinate needs: both of the pair for u and m."""
+    return list(pair) if pair and position in pair else [position]
+
+
+def slope_along(row, branch, pair, position):
+    """dQ along a table coordinate from node capacitances {excited net: array}.
+
+    At a clamped grid point the capacitances of the nearest point inside the
+    box stand in, which continues the charge past the box without a kink
+    (zeroing them there put a kink on the box edge that the splines carried
+    well inside it).
+    """
+    if not (pair and position in pair):
+        return row[branch.axes[position]]
+    a, b = pair
+    along_a, along_b = row[branch.axes[a]], row[branch.axes[b]]
+    return (along_a - along_b) / 2 if position == a else along_a + along_b
 
 
 def charge_round(branch, corner, count, label):
-    """Jobs of one charge round: the grid, the centre sample and the rail runs of every axis."""
+    """Jobs of one charge round: the grid, the centre sample and the rail runs of every coordinate."""
     axes = len(branch.axes)
-    grid = csm.charge_axis(corner, count)
-    rails = (0.0, corner.vdd)
+    pair = pair_of(branch)
+    grids = table_grids(branch, corner, count)
+    rails = charge_rails(branch, (0.0, corner.vdd))
     everything = list(range(axes))
-    groups = [grid_jobs(branch, corner, [grid] * axes, everything, f"{label} ac {count}")]
-    groups.append([ac_points_job(branch, corner, centre_sample([grid] * axes, csm.CENTRES, csm.CENTRE_SEED),
-                                 everything, f"{label} ac {count} centres")])
+    centres = to_nodes(centre_sample(grids, csm.CENTRES, csm.CENTRE_SEED, pair, corner), pair)
+    groups = [grid_jobs(branch, corner, grids, everything, f"{label} ac {count}")]
+    groups.append([ac_points_job(branch, corner, centres, everything, f"{label} ac {count} centres")])
     for p in range(axes):
-        groups.append(grid_jobs(branch, corner, rail_values(grid, rails, p, axes), [p],
-                                f"{label} ac {count} rails of {branch.axes[p]}"))
+        groups.append(grid_jobs(branch, corner, rail_values(grids, rails, p), excited_along(pair, p),
+                                f"{label} ac {count} rails of {coordinate_names(branch)[p]}"))
     return groups
 
 
 def charge_fit(branch, corner, count, groups, label):
     """Capacitance field, charges, residuals and the check between grid points from one round's results."""
     axes = len(branch.axes)
-    grid = csm.charge_axis(corner, count)
-    grids = [grid] * axes
-    rails = (0.0, corner.vdd)
+    pair = pair_of(branch)
+    grids = table_grids(branch, corner, count)
+    rails = charge_rails(branch, (0.0, corner.vdd))
     everything = list(range(axes))
-    capacitance = unpack_capacitance(groups[0], branch, everything, (count,) * axes, label)
-    points = centre_sample(grids, csm.CENTRES, csm.CENTRE_SEED)
+    shape = tuple(len(grid) for grid in grids)
+    capacitance = unpack_capacitance(groups[0], branch, everything, shape, label)
+    nodes = to_nodes(grid_points(grids), pair)
+    points = to_nodes(centre_sample(grids, csm.CENTRES, csm.CENTRE_SEED, pair, corner), pair)
     simulated = unpack_capacitance(groups[1], branch, everything, (len(points),), label)
 
     sides = {}
-    positions = csm.rail_positions(grid, rails)
     for p in range(axes):
-        values = rail_values(grid, rails, p, axes)
-        shape = tuple(len(v) for v in values)
-        measured = unpack_capacitance(groups[2 + p], branch, [p], shape, label)
+        values = rail_values(grids, rails, p)
+        measured = unpack_capacitance(groups[2 + p], branch, excited_along(pair, p),
+                                      tuple(len(v) for v in values), label)
+        positions = csm.rail_positions(grids[p], rails[p])
         for net in branch.axes:
-            moved = np.moveaxis(measured[net][branch.axes[p]], p, 0)
+            moved = np.moveaxis(slope_along(measured[net], branch, pair, p), p, 0)
             sides.setdefault(net, []).append(
                 {r: (moved[2 * k], moved[2 * k + 1]) for k, r in enumerate(positions)})
 
     charge, residual, model = {}, {}, {}
     for net in branch.axes:
-        slopes = [capacitance[net][excited] for excited in branch.axes]
+        slopes = [slope_along(capacitance[net], branch, pair, p) for p in range(axes)]
         charge[net], residual[net] = csm.potential(grids, slopes, sides[net])
-        model[net] = csm.charge_interpolant(grids, charge[net], rails)
-    between = between_points(capacitance, branch.axes, model, points, simulated)
+        table = spline(grids, charge[net], rails)
+        model[net] = Rotated(table, pair) if pair else table
+    inside = np.all(within(nodes, corner), axis=-1)
+    between = between_points(capacitance, branch.axes, model, points, simulated, inside)
     return {"capacitance": capacitance, "charge": charge, "residual": residual, "between": between}
 
 
@@ -517,10 +760,10 @@ def tabulate(branches, corner, label="", executor=None):
         for b, job, result in zip(pending, jobs, results):
             runs[b] += 1
             count = counts[b]
-            grid = csm.charge_axis(corner, count)
-            values = unpack_dc(result, b, grid, "dc", job.label)
-            centres = unpack_dc(result, b, (grid[:-1] + grid[1:]) / 2, "centres", job.label)
-            worst = held_out([grid] * len(b.axes), values, centres)
+            grids = table_grids(b, corner, count)
+            values = unpack_dc(result, b, corner, grids, "dc", job.label)
+            centres = unpack_dc(result, b, corner, centres_of(grids), "centres", job.label)
+            worst = held_out(grids, current_rails(b), values, centres, pair_of(b), corner)
             history[b].append({"count": count, "worst": worst})
             if max(worst.values()) < HELD_OUT_LIMIT:
                 currents[b] = values
@@ -563,7 +806,10 @@ def tabulate(branches, corner, label="", executor=None):
     tables = []
     for b in branches:
         fit = fits[b]
+        grids = table_grids(b, corner, counts[b])
+        charge_grids = table_grids(b, corner, charge_counts[b])
         quality = {
+            "coordinates": coordinate_names(b),
             "grid": counts[b],
             "held_out": history[b],
             "charge_grid": charge_counts[b],
@@ -572,9 +818,8 @@ def tabulate(branches, corner, label="", executor=None):
             "between_points": fit["between"],
             "ngspice_runs": runs[b],
         }
-        tables.append(BranchTable(b, csm.charge_axis(corner, counts[b]), currents[b],
-                                  csm.charge_axis(corner, charge_counts[b]), fit["charge"],
-                                  fit["capacitance"], (0.0, corner.vdd), quality))
+        tables.append(BranchTable(b, grids, currents[b], charge_grids, fit["charge"], fit["capacitance"],
+                                  (0.0, corner.vdd), quality))
     return tables
 
 
@@ -607,9 +852,10 @@ def branch_data(cell, arcs, tables):
         "tables": [
             {
                 "branch": branch_entry(t.branch),
-                "grid": t.grid.tolist(),
+                "coordinates": coordinate_names(t.branch),
+                "grids": [grid.tolist() for grid in t.grids],
                 "current": {net: v.tolist() for net, v in t.current.items()},
-                "charge_grid": t.charge_grid.tolist(),
+                "charge_grids": [grid.tolist() for grid in t.charge_grids],
                 "charge": {net: v.tolist() for net, v in t.charge.items()},
                 "capacitance": {net: {e: v.tolist() for e, v in row.items()} for net, row in t.capacitance.items()},
                 "rails": list(t.rails),
@@ -646,23 +892,25 @@ def read_branch_tables(path, netlist=None):
         tables = []
         for entry in data["tables"]:
             branch = read_branch(entry["branch"], devices)
-            axes = len(branch.axes)
-            grid = np.asarray(entry["grid"], float)
-            charge_grid = np.asarray(entry["charge_grid"], float)
+            grids = [np.asarray(grid, float) for grid in entry["grids"]]
+            charge_grids = [np.asarray(grid, float) for grid in entry["charge_grids"]]
+            if entry["coordinates"] != coordinate_names(branch):
+                raise ValueError(f"coordinates {entry['coordinates']} for a branch over {coordinate_names(branch)}")
 
-            def gridded(values, points):
+            def gridded(values, grids):
                 array = np.asarray(values, float)
-                if array.shape != (len(points),) * axes:
-                    raise ValueError(f"an array of shape {array.shape} on a grid of {len(points)} points "
-                                     f"and {axes} axes")
+                shape = tuple(len(grid) for grid in grids)
+                if len(grids) != len(branch.axes) or array.shape != shape:
+                    raise ValueError(f"an array of shape {array.shape} on grids of shape {shape} "
+                                     f"for {len(branch.axes)} axes")
                 return array
 
             tables.append(BranchTable(
-                branch, grid,
-                {net: gridded(v, grid) for net, v in entry["current"].items()},
-                charge_grid,
-                {net: gridded(v, charge_grid) for net, v in entry["charge"].items()},
-                {net: {e: gridded(v, charge_grid) for e, v in row.items()}
+                branch, grids,
+                {net: gridded(v, grids) for net, v in entry["current"].items()},
+                charge_grids,
+                {net: gridded(v, charge_grids) for net, v in entry["charge"].items()},
+                {net: {e: gridded(v, charge_grids) for e, v in row.items()}
                  for net, row in entry["capacitance"].items()},
                 tuple(float(rail) for rail in entry["rails"]),
                 dict(entry["quality"]),

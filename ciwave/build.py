@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import branches, csm, engine, extract, kits, liberty, logic, measure, nldm, spice, stack
-from .netlist import SUPPLIES
+from .netlist import SUPPLIES, channel_components
 
 # The embedded default: the libraries, corners and cells built so far
 DEFAULT_LIBRARIES = ("hd", "hdll")
@@ -29,22 +29,7 @@ def library_name(kit, corner):
 
 def stage_count(netlist):
     """Channel-connected components of the cell, joined through sources and drains."""
-    parent = {}
-
-    def find(net):
-        parent.setdefault(net, net)
-        while parent[net] != net:
-            parent[net] = parent[parent[net]]
-            net = parent[net]
-        return net
-
-    for device in netlist.devices:
-        ends = [n for n in (device.drain, device.source) if n not in SUPPLIES]
-        for net in ends:
-            find(net)
-        for a, b in zip(ends, ends[1:]):
-            parent[find(a)] = find(b)
-    return len({find(net) for net in parent})
+    return len(set(channel_components(netlist.devices, SUPPLIES).values()))
 
 
 def internal_nodes(netlist):

@@ -97,6 +97,26 @@ class Netlist:
         return "\n".join(lines) + "\n"
 
 
+def channel_components(devices, held):
+    """Each channel net's component, the nets joined through sources and drains; held nets join nothing."""
+    parent = {}
+
+    def find(net):
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    for device in devices:
+        ends = [net for net in (device.drain, device.source) if net not in held]
+        for net in ends:
+            find(net)
+        for a, b in zip(ends, ends[1:]):
+            parent[find(a)] = find(b)
+    return {net: find(net) for net in parent}
+
+
 def logical_lines(text):
     lines = []
     for raw in text.splitlines():

@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import engine, measure, stack
+from . import csm, engine, measure, stack
 from .csm import GRID_HIGH, GRID_LOW, REFERRED_LIMIT, StageModel
 
 SETTLE_TIME_CONSTANTS = 12.0
@@ -85,6 +85,21 @@ def thresholds(header):
     )
 
 
+def arc_timing(limits, vdd, times, volts, t, output, input_rising, output_rising, label):
+    """Delay and transition of a batch at the library's thresholds, from the ramp corners and the output rows."""
+    lower, upper = (limits.lower_rise, limits.upper_rise) if output_rising else (limits.lower_fall, limits.upper_fall)
+    try:
+        return measure.delay_and_slew(
+            times.T, volts.T, t, output,
+            vdd=vdd, input_rising=input_rising, output_rising=output_rising,
+            input_threshold=limits.input_rise if input_rising else limits.input_fall,
+            output_threshold=limits.output_rise if output_rising else limits.output_fall,
+            lower=lower, upper=upper, derate=limits.derate,
+        )
+    except measure.MeasureError as error:
+        raise ArcError(f"{label}: {error}") from None
+
+
 def settled_output(model, wiring_nets, wiring, arc, level, guess):
     """Output voltage where the stage's current is zero with the input held at `level`."""
     held = ArcSystem(model, wiring_nets, wiring, arc, np.zeros(1),
@@ -137,18 +152,7 @@ class ArcCharacteriser:
             raise ArcError(f"{self.label}: output left the table grid ({np.nanmin(output):.3f} "
                            f"to {np.nanmax(output):.3f} V against {low:.3f} to {high:.3f} V)")
 
-        out_lower, out_upper = (limits.lower_rise, limits.upper_rise) if output_rising else (limits.lower_fall, limits.upper_fall)
-        try:
-            delay, transition = measure.delay_and_slew(
-                times.T, volts.T, result.t, output,
-                vdd=self.vdd, input_rising=input_rising, output_rising=output_rising,
-                input_threshold=limits.input_rise if input_rising else limits.input_fall,
-                output_threshold=limits.output_rise if output_rising else limits.output_fall,
-                lower=out_lower, upper=out_upper, derate=limits.derate,
-            )
-        except measure.MeasureError as error:
-            raise ArcError(f"{self.label}: {error}") from None
-        return delay, transition
+        return arc_timing(limits, self.vdd, times, volts, result.t, output, input_rising, output_rising, self.label)
 
 
 def pin_capacitance(model, wiring_nets, wiring, vdd):
@@ -183,8 +187,9 @@ class StackCharacteriser:
     level, because a node between two off devices sits where leakage puts it.
     """
 
-    def __init__(self, pairs, netlist, arc, corner, wiring_nets, wiring, limits, label):
+    def __init__(self, pairs, netlist, arc, corner, wiring_nets, wiring, limits, label, stage=None):
         self.branches = [(branch.axes, table.model(branch)) for branch, table in pairs]
+        self.stage = None if stage is None else csm.interpolant([stage.index_1, stage.index_2], stage.dc_current)
         self.netlist = netlist
         self.arc = arc
         self.corner = corner
@@ -221,11 +226,10 @@ class StackCharacteriser:
         system = self.system(loads, times, volts)
         x0 = np.tile(self.start(float(volts[0, 0])), (len(slews), 1))
 
-        out_lower, out_upper = (limits.lower_rise, limits.upper_rise) if output_rising else (limits.lower_fall, limits.upper_fall)
-        last = (out_upper if output_rising else out_lower) * self.vdd
+        last = (limits.upper_rise if output_rising else limits.lower_fall) * self.vdd
 
         # Runs end once the output is past its last threshold, doubling the span up to SPAN_DOUBLINGS times
-        span = times[:, -1] + STACK_FIRST_SPAN
+        span = times[:, -1] + self.first_span(loads, volts[:, -1])
         for _ in range(SPAN_DOUBLINGS):
             try:
                 result = engine.simulate(system, x0, span, breakpoints=times)
@@ -245,17 +249,18 @@ class StackCharacteriser:
             node = int(np.argwhere(outside)[0][2])
             raise ArcError(f"{self.label}: {self.solved[node]} left the table grid "
                            f"({np.nanmin(result.x[:, :, node]):.3f} to {np.nanmax(result.x[:, :, node]):.3f} V)")
-        try:
-            delay, transition = measure.delay_and_slew(
-                times.T, volts.T, result.t, result.x[:, :, 0],
-                vdd=self.vdd, input_rising=input_rising, output_rising=output_rising,
-                input_threshold=limits.input_rise if input_rising else limits.input_fall,
-                output_threshold=limits.output_rise if output_rising else limits.output_fall,
-                lower=out_lower, upper=out_upper, derate=limits.derate,
-            )
-        except measure.MeasureError as error:
-            raise ArcError(f"{self.label}: {error}") from None
-        return delay, transition
+        return arc_timing(limits, self.vdd, times, volts, result.t, result.x[:, :, 0], input_rising, output_rising,
+                          self.label)
+
+    def first_span(self, loads, final_input):
+        """SETTLE_TIME_CONSTANTS of the load and the output's wiring on the stage's drive at mid-swing."""
+        if self.stage is None:
+            return STACK_FIRST_SPAN
+        drive = np.abs(self.stage(np.stack([final_input, np.full_like(final_input, self.vdd / 2)], axis=1)))
+        output = self.nets.index(self.arc.output)
+        with np.errstate(divide="ignore"):
+            settle = SETTLE_TIME_CONSTANTS * (loads + self.wiring[output, output]) * self.vdd / drive
+        return np.maximum(STACK_FIRST_SPAN, np.where(np.isfinite(settle), settle, STACK_FIRST_SPAN))
 
     def pin_capacitance(self):
         """The whole charge of the input net over a full swing, divided by the swing.
@@ -331,7 +336,7 @@ def characteriser(request, table, limits):
         raise ArcError(f"{label}: the branches give the stage current within {referred * 1e3:.3g} mV referred "
                        f"to the input, against {STAGE_REFERRED_LIMIT * 1e3:g} mV")
     return StackCharacteriser(request.branches[table.arc], request.netlist, table.arc, request.corner,
-                              request.wiring_nets, request.wiring, limits, label)
+                              request.wiring_nets, request.wiring, limits, label, table)
 
 
 def characterise_cell(request):

@@ -155,7 +155,10 @@ def ngspice_start(netlist, arc, corner, input_volts):
     """
     held = levels(netlist, arc, corner, input_volts)
     free = [arc.output] + [net for net in netlist.nets if net not in netlist.ports]
-    vectors = {net: f"v({net.lower()})" if net == arc.output else f"v(x1.{net.lower()})" for net in free}
+    # ngspice writes the operating point's scale, one of the node vectors, first; copies under
+    # names of our own keep a node from appearing twice in the raw file
+    nodes = {net: f"v({net.lower()})" if net == arc.output else f"v(x1.{net.lower()})" for net in free}
+    vectors = {net: f"start_{k}" for k, net in enumerate(free)}
     sources = "\n".join(f"v_{pin.lower()} {pin} 0 {volts:.9g}" for pin, volts in held.items())
     label = f"{netlist.name} {arc.name} operating point at {float(input_volts):g} V"
     deck = spice.template("operating_point.sp").substitute(
@@ -166,12 +169,15 @@ def ngspice_start(netlist, arc, corner, input_volts):
         name=netlist.name,
         ports=" ".join(netlist.ports),
         sources=sources,
+        copies="\n".join(f"let {vectors[net]} = {nodes[net]}" for net in free),
         vectors=" ".join(vectors.values()),
     )
     arrays = spice.run(spice.Job(label, deck, ("op.raw",))).arrays["op.raw"]
 
+    # The raw file names a copied node voltage v(start_k)
     start = {}
-    for net, vector in vectors.items():
+    for net, copy in vectors.items():
+        vector = f"v({copy})"
         if vector not in arrays or arrays[vector].size != 1 or not np.isfinite(arrays[vector][0]):
             raise StackError(f"{label}: ngspice gave no finite {vector}")
         start[net] = float(arrays[vector][0])

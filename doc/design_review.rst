@@ -81,7 +81,7 @@ A second reading of the plan gave four cases, and we ran the shortest probe of e
      - A stacked stage has no conserved output charge over (v_in, v_out), because its stack nodes empty partly through the output and partly through a rail in a share that both voltages set. The 2-D tables of nand3_1 give output_charge residuals of 1.6 to 4.1% against the check's 1%.
      - high
      - Stack nodes are solved nodes of the engine, with current and charge tables for each branch between them.
-     - tests/test_branches.py (the branches of nand3_1's three arcs, worked out from the netlist) and tests/test_stack.py. Every branch charge of nand3_1 has a residual below 1% (build/summary.md). nand3_1 is still left out, for the held-out miss in its row of signoff/pending, and a21oi_2 and o21ai_2 are not built yet (their rows).
+     - tests/test_branches.py (the branches of nand3_1's three arcs, worked out from the netlist) and tests/test_stack.py, and signoff's arcs items of nand3_1 in CI. The charges of its rotated branches miss the 1% residual (ciwave:branches:residual). a21oi_2 and o21ai_2 are not built yet (their rows).
    * - 12
      - Pin capacitance taken from miller_charge alone leaves out the wiring of the pin's net. On inv_2 at tt that is 12.5% of the pin's charge in both libraries.
      - medium
@@ -101,12 +101,12 @@ A second reading of the plan gave four cases, and we ran the shortest probe of e
      - The kit's junction capacitance steps at zero bias, so a smooth charge spline misses the capacitance next to a rail at any grid size.
      - high
      - Charge grids have lines at 0 and VDD, one-sided AC values 10 uV either side of each rail, and knots of full multiplicity there.
-     - tests/test_build.py::test_charge_slopes_follow_ac_between_grid_points (inv_2 in both libraries, 256 centres). The current grid keeps no rail lines (ciwave:csm:current_grid_rails), and the same step on the diagonal of a branch's two channel nets is a listed miss (ciwave:branches:between_points).
+     - tests/test_build.py::test_charge_slopes_follow_ac_between_grid_points (inv_2 in both libraries, 256 centres). The current grid keeps no rail lines (ciwave:csm:current_grid_rails). A branch whose two channel nets are both axes is tabulated over their difference and mean with a knot at zero difference, and its charges still miss the check (ciwave:branches:between_points).
    * - 16
      - A single transistor has no slope where it is off or at zero channel voltage, so an input-referred rule never closes on a branch.
      - high
      - A branch is held to 0.5% of its own current range at its held-out centres, and the stage its branches make up to 0.5 mV referred to the input.
-     - ciwave.branches.tabulate and build.stage_from_branches in every build. nand3_1's branches meet the 0.5% rule, but their stage misses 0.5 mV next to v_out = 0 (hd:liberty:sky130_fd_sc_hd__nand3_1/tt_025C_1v80/present and its hdll twin).
+     - ciwave.branches.tabulate and build.stage_from_branches in every build, with the figures in build/summary.md. In node coordinates nand3_1's stage missed 0.5 mV next to v_out = 0 by a factor of about 100. BSIM4's step in d2I at zero channel voltage lay on the diagonal of a channel pair and on a rail line, where simple knots cannot follow it. Rotated pairs and knots at fixed channel ends bring it under the limit.
    * - 17
      - AC at every point of refined three-axis grids would take 52 to 62 minutes of CI on 2 cores.
      - high

@@ -151,6 +151,118 @@ def test_potential_reports_a_field_with_curl():
     assert residual > 0.1
 
 
+def stack_branch(axes):
+    transistor = device("X0", "n1", "G", "n2", "VNB")
+    fixed = (("VNB", 0.0),) if "G" in axes else (("G", VDD), ("VNB", 0.0))
+    return branches.Branch((transistor,), ("n1", "n2"), "G", axes, fixed)
+
+
+def kinked(g, a, b):
+    """A smooth part and |v_a - v_b| times a smooth part, with its derivatives along g, v_a and v_b."""
+    u, m = a - b, (a + b) / 2
+    smooth = 0.3 + 0.7 * a - 0.2 * b + 0.05 * g * a * b + 0.11 * a**3 - 0.04 * b**2 * g
+    height = 0.4 + 0.3 * m - 0.08 * m**2 + 0.1 * g
+    value = smooth + np.abs(u) * height
+    along_g = 0.05 * a * b - 0.04 * b**2 + 0.1 * np.abs(u)
+    along_a = 0.7 + 0.05 * g * b + 0.33 * a**2 + np.sign(u) * height + np.abs(u) * (0.3 - 0.16 * m) / 2
+    along_b = -0.2 + 0.05 * g * a - 0.08 * b * g - np.sign(u) * height + np.abs(u) * (0.3 - 0.16 * m) / 2
+    return value, (along_g, along_a, along_b)
+
+
+@pytest.mark.parametrize("pair", [("n1", "n2"), ("n2", "n1")])
+def test_rotated_tables_follow_a_kink_on_the_diagonal(pair):
+    branch = stack_branch(("G",) + pair)
+    assert branches.pair_of(branch) == (1, 2)
+    grids = branches.table_grids(branch, TT, 13)
+    assert [len(grid) for grid in grids] == [13, 25, 13] and grids[1][12] == 0.0
+
+    # Charges have pieces between the rails, of three points past VDD on 13 points, so they take 25
+    charge_grids = branches.table_grids(branch, TT, 25)
+
+    def tabulated(grids):
+        g, a, b = np.moveaxis(branches.to_nodes(branches.grid_points(grids), (1, 2)), -1, 0)
+        return {net: kinked(g, a, b)[0] * scale for net, scale in zip(pair, (1.0, -2.0))}
+
+    table = branches.BranchTable(branch, grids, tabulated(grids), charge_grids, tabulated(charge_grids), {},
+                                 (0.0, VDD))
+    model = table.model()
+
+    # Off the grid, either side of the diagonal, and in the last interval of u and of m
+    nodes = np.array([
+        [0.37, 0.81, 0.66],
+        [1.21, 0.66, 0.81],
+        [1.8, 0.9001, 0.8999],
+        [2.24, 2.24, 2.2],
+        [0.05, 2.24, -0.4],
+        [1.7, -0.4, 2.24],
+    ])
+    value, slopes = kinked(*nodes.T)
+    for net, scale in zip(pair, (1.0, -2.0)):
+        for kind in (model.current, model.charge):
+            np.testing.assert_allclose(kind[net](nodes), scale * value, rtol=1e-9, atol=1e-12)
+            for position, slope in enumerate(slopes):
+                found = kind[net](nodes, nu=branches.unit(3, position))
+                np.testing.assert_allclose(found, scale * slope, rtol=1e-8, atol=1e-10)
+
+
+def test_rotated_tables_refuse_what_they_cannot_give():
+    branch = stack_branch(("n1", "n2"))
+    grids = branches.table_grids(branch, TT, 13)
+    a, b = np.moveaxis(branches.to_nodes(branches.grid_points(grids), (0, 1)), -1, 0)
+    values = {"n1": kinked(0.0, a, b)[0]}
+    model = branches.BranchTable(branch, grids, values, grids, values, {}, (0.0, VDD)).model()
+    with pytest.raises(branches.BranchError, match="first derivatives"):
+        model.current["n1"](np.array([[0.5, 0.4]]), nu=(1, 1))
+    with pytest.raises(branches.BranchError, match="first derivatives"):
+        model.current["n1"](np.array([[0.5, 0.4]]), nu=(2, 0))
+    with pytest.raises(branches.BranchError, match="no line at u = 0"):
+        branches.difference_axis(TT, 24)
+    with pytest.raises(branches.BranchError, match="not the last two"):
+        branches.pair_of(branches.Branch(branch.devices, ("n1", "n2"), "G", ("n1", "G", "n2"), (("VNB", 0.0),)))
+
+
+def test_currents_break_where_the_channel_ends_meet():
+    pull_up = branches.Branch((device("X1", "Y", "A", "VPWR", "VPB", PFET),), ("Y", "VPWR"), "A", ("A", "Y"),
+                              (("VPB", VDD), ("VPWR", VDD)))
+    assert branches.current_rails(one_axis_branch()) == [(0.0,)]
+    assert branches.current_rails(pull_up) == [(), (VDD,)]
+    assert branches.current_rails(stack_branch(("G", "n2", "n1"))) == [(), (0.0,), ()]
+
+    # d2I/dv2 steps at the grounded end: cubic pieces either side of 0 are followed exactly
+    def stepped(v):
+        return 1e-4 * (v + 0.2 * v**3 + 0.3 * np.maximum(v, 0.0) ** 2)
+
+    grid = csm.charge_axis(TT, 49)
+    table = branches.BranchTable(one_axis_branch(), [grid], {"Y": stepped(grid)}, [grid], {}, {}, (0.0, VDD))
+    points = np.array([[-0.01], [0.0115], [2.24]])
+    np.testing.assert_allclose(table.model().current["Y"](points), stepped(points[:, 0]), rtol=1e-10)
+
+
+def test_clamping_holds_nodes_in_the_box():
+    # The corners of the (u, m) grid sit at node volts up to 1.5 VDD past the box
+    low, high = -0.25 * VDD, 1.25 * VDD
+    points = np.array([[1.5 * VDD, low], [1.5 * VDD, high], [-1.5 * VDD, low], [-0.1, 0.5]])
+    nodes = branches.clamped(branches.to_nodes(points, (0, 1)), TT)
+    np.testing.assert_allclose(nodes, [[0.5 * VDD, low], [high, 0.5 * VDD], [low, 0.5 * VDD], [0.45, 0.55]])
+    assert branches.within(np.array([low - 1e-6, low, high, high + 1e-6]), TT).tolist() == [False, True, True, False]
+
+
+@pytest.mark.ngspice
+def test_clamped_ac_grid_matches_ac_at_the_clamped_points():
+    branch = stack_branch(("n1", "n2"))
+    values = [np.array([-1.5 * VDD, 1.5 * VDD]), np.array([-0.25 * VDD, 0.5 * VDD, 1.25 * VDD])]
+    nodes = branches.clamped(branches.to_nodes(branches.grid_points(values), (0, 1)), TT).reshape(-1, 2)
+    grid, points = branches.spice.run_all([
+        branches.ac_grid_job(branch, TT, values, [0, 1], "clamped grid"),
+        branches.ac_points_job(branch, TT, nodes, [0, 1], "clamped points"),
+    ])
+    on_grid = branches.unpack_capacitance([grid], branch, [0, 1], (2, 3), "clamped grid")
+    at_points = branches.unpack_capacitance([points], branch, [0, 1], (6,), "clamped points")
+    for net in ("n1", "n2"):
+        for excited in ("n1", "n2"):
+            np.testing.assert_allclose(on_grid[net][excited].ravel(), at_points[net][excited], rtol=1e-9, atol=1e-21)
+
+
 def one_axis_branch():
     return branches.Branch((device("X0", "Y", "G", "VGND", "VNB"),), ("Y", "VGND"), "G", ("Y",),
                            (("G", VDD), ("VGND", 0.0), ("VNB", 0.0)))
@@ -159,7 +271,7 @@ def one_axis_branch():
 def test_table_file_round_trip(tmp_path):
     branch = one_axis_branch()
     grid, charge_grid = csm.charge_axis(TT, 13), csm.charge_axis(TT, 25)
-    table = branches.BranchTable(branch, grid, {"Y": -1e-4 * grid}, charge_grid, {"Y": 1e-15 * charge_grid},
+    table = branches.BranchTable(branch, [grid], {"Y": -1e-4 * grid}, [charge_grid], {"Y": 1e-15 * charge_grid},
                                  {"Y": {"Y": np.full(25, 1e-15)}}, (0.0, VDD), {"grid": 13})
     path = tmp_path / "cell__tt.json"
     path.write_text(json.dumps(branches.branch_data("cell", [(csm.Arc("G", "Y"), [branch])], [table])))
@@ -173,7 +285,11 @@ def test_table_file_round_trip(tmp_path):
     assert model.current["Y"](np.array([[0.9]]))[0] == pytest.approx(-0.9e-4)
     assert model.charge["Y"](np.array([[0.9]]), nu=(1,))[0] == pytest.approx(1e-15)
 
-    path.write_text(path.read_text().replace('"grid": [', '"grid": [0.0, ', 1).replace('"current": {"Y": [', '"current": {"Y": [[', 1))
+    text = path.read_text()
+    path.write_text(text.replace('"grids": [[', '"grids": [[0.0, ', 1))
+    with pytest.raises(branches.BranchError, match="malformed"):
+        branches.read_branch_tables(path)
+    path.write_text(text.replace('"coordinates": ["Y"]', '"coordinates": ["G"]', 1))
     with pytest.raises(branches.BranchError, match="malformed"):
         branches.read_branch_tables(path)
     with pytest.raises(branches.BranchError, match="no branch table file"):
@@ -182,17 +298,18 @@ def test_table_file_round_trip(tmp_path):
 
 @pytest.mark.ngspice
 def test_three_axis_sweep_matches_the_two_axis_one():
-    # An NMOS between two stack nodes: at a gate of VDD the nested sweep's last slice is the 2-axis table
+    # An NMOS between two stack nodes: at a gate of VDD the nested sweep's last slice is the 2-axis table.
+    # Both run over u and m, and the node volts of the corners are clamped into the box, as unpack_dc checks
     transistor = device("X0", "n1", "G", "n2", "VNB")
     stacked = branches.Branch((transistor,), ("n1", "n2"), "G", ("G", "n1", "n2"), (("VNB", 0.0),))
     held = branches.Branch((transistor,), ("n1", "n2"), "G", ("n1", "n2"), (("G", VDD), ("VNB", 0.0)))
     jobs = [branches.dc_job(stacked, TT, 7, "three axes"), branches.dc_job(held, TT, 7, "two axes")]
     three, two = branches.spice.run_all(jobs)
-    grid = csm.charge_axis(TT, 7)
-    currents = branches.unpack_dc(three, stacked, grid, "dc", "three axes")
-    reference = branches.unpack_dc(two, held, grid, "dc", "two axes")
+    currents = branches.unpack_dc(three, stacked, TT, branches.table_grids(stacked, TT, 7), "dc", "three axes")
+    reference = branches.unpack_dc(two, held, TT, branches.table_grids(held, TT, 7), "dc", "two axes")
     np.testing.assert_allclose(currents["n1"][5], reference["n1"], rtol=1e-6, atol=1e-15)
-    assert currents["n1"][5, 5, 1] < 0.0 < currents["n2"][5, 5, 1]
+    # At u = v_n1 - v_n2 > 0 the NMOS draws current out of n1 into n2
+    assert currents["n1"][5, 7, 3] < 0.0 < currents["n2"][5, 7, 3]
 
 
 @pytest.mark.ngspice

@@ -14,11 +14,12 @@ CORNER = "tt_025C_1v80"
 
 # These tests read what `ciwave build` wrote, so `make test` runs them after the build
 TRANSIENT = """* pin charge over the swing
-.lib {models} tt
+{models}
 .temp 25
 {cell}
 x1 {ports} {name}
-v_a A 0 pwl(0 0 100p 0 200p {vdd} 2n {vdd} 2.1n 0 4n 0)
+v_pin {pin} 0 pwl(0 0 100p 0 200p {vdd} 2n {vdd} 2.1n 0 4n 0)
+{held}
 v_vpwr VPWR 0 {vdd}
 v_vpb VPB 0 {vdd}
 v_vgnd VGND 0 0
@@ -27,10 +28,23 @@ c_load Y 0 2f
 .options reltol=1e-5 abstol=1e-15
 .control
 tran 0.1p 4n
-write pin.raw i(v_a)
+write pin.raw i(v_pin)
 .endc
 .end
 """
+
+
+def swing_charges(netlist, models, pin, held, vdd):
+    """Charge into pin over its rising and its falling swing in an ngspice transient of the extracted cell."""
+    deck = TRANSIENT.format(models=models, cell=netlist.text(), name=netlist.name, ports=" ".join(netlist.ports),
+                            pin=pin, held="\n".join(f"v_{p.lower()} {p} 0 {vdd}" for p in held), vdd=vdd)
+    result = spice.run(spice.Job(f"{netlist.name} {pin} pin charge", deck, ("pin.raw",)))
+    time = result.arrays["pin.raw"]["time"]
+    into_pin = -result.arrays["pin.raw"]["i(v_pin)"]
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * (into_pin[1:] + into_pin[:-1]) / 2)])
+    rise = np.interp(2e-9, time, charge) - np.interp(50e-12, time, charge)
+    fall = np.interp(3.9e-9, time, charge) - np.interp(2e-9, time, charge)
+    return rise, fall
 
 
 def built(path):
@@ -46,15 +60,7 @@ def test_pin_capacitance_against_transient():
     vdd = 1.8
     ours = nldm.pin_capacitance(csm.StageModel(tables[0]), nets, wiring, vdd)
 
-    deck = TRANSIENT.format(models=kits.model_library(), cell=netlist.text(), name=CELL,
-                            ports=" ".join(netlist.ports), vdd=vdd)
-    result = spice.run(spice.Job("inv_2 pin charge", deck, ("pin.raw",)))
-    time = result.arrays["pin.raw"]["time"]
-    into_pin = -result.arrays["pin.raw"]["i(v_a)"]
-    charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * (into_pin[1:] + into_pin[:-1]) / 2)])
-    rise = np.interp(2e-9, time, charge) - np.interp(50e-12, time, charge)
-    fall = np.interp(3.9e-9, time, charge) - np.interp(2e-9, time, charge)
-
+    rise, fall = swing_charges(netlist, f".lib {kits.model_library()} tt", "A", (), vdd)
     assert rise / vdd == pytest.approx(ours, rel=0.01)
     assert -fall / vdd == pytest.approx(ours, rel=0.01)
 
@@ -166,28 +172,6 @@ def test_charge_slopes_follow_ac_between_grid_points(library):
 # STACKED STAGES
 
 STACKED = "sky130_fd_sc_hd__nand3_1"
-PIN_RAMP = """* charge into C over the swing
-{models}
-.temp 25
-{cell}
-x1 {ports} {name}
-v_a A 0 {vdd}
-v_b B 0 {vdd}
-v_c C 0 pwl(0 0 100p 0 200p {vdd} 2n {vdd} 2.1n 0 4n 0)
-v_vpwr VPWR 0 {vdd}
-v_vpb VPB 0 {vdd}
-v_vgnd VGND 0 0
-v_vnb VNB 0 0
-c_load Y 0 2f
-.options reltol=1e-5 abstol=1e-15
-.control
-tran 0.1p 4n
-write pin.raw i(v_c)
-.endc
-.end
-"""
-
-
 def stacked_cell(library="hd", cell=STACKED):
     path = built(csm.table_path(BUILT, library, cell, CORNER))
     netlist = parse(built(BUILT / "extracted" / library / f"{cell}.spice").read_text(), cell)
@@ -204,14 +188,7 @@ def test_stacked_pin_capacitance_against_transient():
     limits = nldm.Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
     ours = nldm.StackCharacteriser(arcs[arc], netlist, arc, corner, nets, wiring, limits, "C").pin_capacitance()
 
-    deck = PIN_RAMP.format(models=kits.fet_models("tt"), cell=netlist.text(), name=STACKED,
-                           ports=" ".join(netlist.ports), vdd=corner.vdd)
-    result = spice.run(spice.Job("nand3_1 pin charge", deck, ("pin.raw",)))
-    time = result.arrays["pin.raw"]["time"]
-    into_pin = -result.arrays["pin.raw"]["i(v_c)"]
-    charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * (into_pin[1:] + into_pin[:-1]) / 2)])
-    rise = np.interp(2e-9, time, charge) - np.interp(50e-12, time, charge)
-    fall = np.interp(3.9e-9, time, charge) - np.interp(2e-9, time, charge)
+    rise, fall = swing_charges(netlist, kits.fet_models("tt"), "C", ("A", "B"), corner.vdd)
     assert rise / corner.vdd == pytest.approx(ours, rel=0.02)
     assert -fall / corner.vdd == pytest.approx(ours, rel=0.02)
 

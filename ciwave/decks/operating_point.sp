@@ -7,6 +7,7 @@ x1 ${ports} ${name}
 ${sources}
 .control
 op
+${copies}
 write op.raw ${vectors}
 .endc
 .end

@@ -42,11 +42,13 @@ A stage with nodes between series transistors is split into branches, the transi
 
 - Each gate is bound to the switching input, a side level, a rail or a solved node. A branch's axes are the nets that vary, at most three.
 - Branches with the same devices, sizes and bound gates share one table per corner.
-- A branch has a current into each of its non-rail channel nets, on a grid with lines at 0 and VDD from 49 points (25 on three axes). It is refined until every current meets 0.5% of its own range at the held-out cell centres.
-- Charges at every axis net are integrated on a charge grid of their own, from 25 points (13 on three axes), as for single stages. Refinement stops once the check between grid points holds, or a doubling takes the worst miss down by less than 1.5 times.
+- A branch has a current into each of its non-rail channel nets, on a grid with lines at 0 and VDD from 49 points (25 on three axes, up to 97). It is refined until every current meets 0.5% of its own range at the held-out cell centres.
+- BSIM4's current has a step in d2I/dv2 at zero channel voltage, and with xpart 0 its capacitances step there too. Where a channel end is a rail, that is a grid line, and the current gets a knot of full multiplicity there.
+- Where both channel nets are axes, the step lies on the diagonal of their grid. Such a pair is tabulated over u = v_a - v_b, from -1.5 VDD to 1.5 VDD, and m = (v_a + v_b) / 2, with a knot of full multiplicity at u = 0. The model takes node voltages and returns node derivatives by the chain rule. Grid points whose nodes fall outside -0.25 VDD to 1.25 VDD are simulated at the nearest point inside, so that no junction far past the grid enters the table. Held-out centres, samples and current ranges count only points inside.
+- Charges at every axis net are integrated on a charge grid of their own, from 25 points (13 on three axes), as for single stages, with one-sided values either side of u = 0. Refinement stops once the check between grid points holds, or a doubling takes the worst miss down by less than 1.5 times.
 - The stage's own dc_current is still tabulated, with the internal nodes free, for 2-D readers. It has no charges.
 - The branches' DC solution at the stage's held-out centres inside the rails, started from ngspice's internal volts there, must give the stage current within 0.5 mV referred to the input. A stage that misses is left out of the Liberty.
-- A run starts from ngspice's operating point of the transistor netlist (stack.ngspice_start), and runs until the output is past its last threshold, doubling the span up to eight times.
+- A run starts from ngspice's operating point of the transistor netlist (stack.ngspice_start). It spans 12 time constants of the load on the stage current at mid-swing, doubling up to eight times until the output is past its last threshold.
 - Pin capacitance is the change of the pin net's whole charge between those operating points with the input low and high.
 
 ## Engine
@@ -87,6 +89,4 @@ Two SPEF files per set are written, *D_NET with the full RC and *R_NET with the 
 ## Limits of this release
 
 - Only single-stage cells are built. A cell with more than one channel-connected component is refused.
-- nand3_1 is tabulated and left out of both Liberty files. Its branch currents carry BSIM4's step in d2I/dv2 at zero channel voltage, and for a branch whose two channel nets are both axes that step lies on the diagonal of its grid, which simple knots cannot follow. Next to v_out = 0, where the input slope of the stage current is small, the branches' stage current then misses the 0.5 mV rule by a factor of about 100. The kit's 40/60 charge partition (xpart 0) steps the capacitances on the same diagonal, so those branches miss the check between grid points as well.
-- Where the kit ships no table for an arc, the geometric index of the design is not built, and the arc is refused.
-- The current grid has no lines at the rails, where the design puts them. BSIM4's current has a step in its second derivative at zero drain-source voltage (on inv_2 of hd at v_in = 1.77 V, d2I/dv_out2 goes from -0.03 to 2.0 mA/V2 across v_out = 0). With a grid line there, simple knots cannot follow it, and the held-out error next to the rail still reached 1.8 mV at 193 points.
+- The charges of the rotated branches miss the check between grid points and the 1% residual of the charge check, with the figures in signoff/pending. The clamp at the edge of the node box leaves a kink, and the junction steps at 0 and VDD of each node are diagonals of the rotated grid.

@@ -4,8 +4,8 @@ These files are generated. `ciwave build` (the `make` target `build`) wrote them
 
 | File | Library | Corner | Cells |
 |---|---|---|---|
-| ciwave_sky130_fd_sc_hd__tt_025C_1v80.lib | sky130_fd_sc_hd | tt_025C_1v80 | inv_2 |
-| ciwave_sky130_fd_sc_hdll__tt_025C_1v80.lib | sky130_fd_sc_hdll | tt_025C_1v80 | inv_2 |
+| ciwave_sky130_fd_sc_hd__tt_025C_1v80.lib | sky130_fd_sc_hd | tt_025C_1v80 | inv_2, nand3_1 |
+| ciwave_sky130_fd_sc_hdll__tt_025C_1v80.lib | sky130_fd_sc_hdll | tt_025C_1v80 | inv_2, nand3_1 |
 
 To renew them after a change to the method:
 
