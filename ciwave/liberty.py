@@ -376,19 +376,17 @@ def _read_cell(group, templates, units, path):
     return KitCell(name=name, area=_number(group, "area", where), pg_pins=pg_pins, pins=pins, arcs=arcs)
 
 
-def read_kit(path, cell):
-    """Read the library header and one cell from a kit Liberty file, plain or gzip.
-
-    Only the header and the cell group are parsed, cut out by brace matching, so that
-    one cell of a 12 MB library reads in a fraction of a second.
-    """
+def _kit_content(path):
     path = str(path)
     try:
         status = os.stat(path)
     except OSError:
         raise LibertyError(f"no kit Liberty at {path}") from None
-    content = _kit_text(path, status.st_mtime_ns, status.st_size)
+    return _kit_text(path, status.st_mtime_ns, status.st_size)
 
+
+def _cell_span(content, path, cell):
+    """Start and end of one cell group, cut out by brace matching."""
     # Test the character before each match in Python, since a leading \b makes the search thirty times slower
     pattern = re.compile(rf'cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{')
     found = [
@@ -406,6 +404,30 @@ def read_kit(path, cell):
     if not AFTER_CELL.match(content, end):
         line = content.count("\n", 0, end) + 1
         raise LibertyError(f"{path}: line {line}: the braces of cell {cell} do not balance")
+    return start, end
+
+
+def kit_subset(path, cells, target):
+    """Write the kit library's header and the named cells alone, for a tool that must not see the others."""
+    content = _kit_content(path)
+    first_cell = re.search(r"^\s*cell\s*\(", content, re.M).start()
+    groups = []
+    for cell in cells:
+        start, end = _cell_span(content, str(path), cell)
+        groups.append(content[start:end])
+    Path(target).write_text(content[:first_cell] + "\n".join(groups) + "\n}\n")
+    return Path(target)
+
+
+def read_kit(path, cell):
+    """Read the library header and one cell from a kit Liberty file, plain or gzip.
+
+    Only the header and the cell group are parsed, cut out by brace matching, so that
+    one cell of a 12 MB library reads in a fraction of a second.
+    """
+    path = str(path)
+    content = _kit_content(path)
+    start, end = _cell_span(content, path, cell)
 
     first_cell = re.search(r"^\s*cell\s*\(", content, re.M).start()
     library = _parse(content[:first_cell] + "\n}\n", path, 1)

@@ -17,6 +17,7 @@ from ciwave.liberty import (
     Table,
     Units,
     bilinear,
+    kit_subset,
     ramp,
     read_kit,
     refine,
@@ -266,3 +267,15 @@ def test_write_library_with_every_cell_left_out(tmp_path):
     write_library(tmp_path / "empty.lib", library)
     text = (tmp_path / "empty.lib").read_text()
     assert "cell (" not in text and "normalized_driver_waveform" not in text
+
+
+def test_kit_subset_holds_the_named_cells_alone(tmp_path):
+    path = kit("sky130hdll").liberty_path("tt_025C_1v80")
+    target = kit_subset(path, ["sky130_fd_sc_hdll__buf_8", "sky130_fd_sc_hdll__mux2_1"], tmp_path / "subset.lib")
+    text = target.read_text()
+    assert len(re.findall(r"^\s*cell\s*\(", text, re.M)) == 2
+    assert read_kit(target, "sky130_fd_sc_hdll__mux2_1").cell.name == "sky130_fd_sc_hdll__mux2_1"
+    with pytest.raises(LibertyError, match="no cell sky130_fd_sc_hdll__nand3_1"):
+        read_kit(target, "sky130_fd_sc_hdll__nand3_1")
+    with pytest.raises(LibertyError, match="no cell nokit"):
+        kit_subset(path, ["nokit"], tmp_path / "none.lib")

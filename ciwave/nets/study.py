@@ -5,7 +5,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import kits
+from .. import kits, liberty
 from . import compare, extract, layout, opensta, rc, spef
 
 CORNER = "tt_025C_1v80"
@@ -112,7 +112,15 @@ def study(root, build, sets, log=print):
         ours, cells = liberty_files(root, build, specification)
         needed = {pin.cell for net in net_set.nets for pin in net.pins}
         borrowed = sorted(needed - cells)
-        libraries = [ours] + ([specification.kit.liberty_path(CORNER)] if borrowed else [])
+        libraries = [ours]
+        if borrowed:
+            # Only the borrowed cells, since OpenSTA warns where two libraries describe one cell differently
+            subset = folder / "kit_cells.lib"
+            try:
+                liberty.kit_subset(specification.kit.liberty_path(CORNER), borrowed, subset)
+            except (liberty.LibertyError, kits.KitError) as error:
+                raise StudyError(str(error)) from None
+            libraries.append(subset)
         detailed = opensta.check_detailed(
             items, opensta.read(items, libraries, verilog, module, full, net_set.prefix), net_set.prefix)
         reduced = opensta.check_reduced(
