@@ -1,16 +1,16 @@
 # Nets
 
-Written by `ciwave nets --report reports/nets.md` (ciwave/nets/study.py) at commit c584220, in 34 s on 8 cores. Each net is reduced to the pi of O'Brien and Savarino with Elmore loads and to a PRIMA model of order q. Both are driven by ideal ramps of 20 and 200 ps from 0 to VDD at tt in ciwave's engine and compared with the full RC in ngspice. The full RC is also driven in the engine, which shows the share of the error that is the engine's rather than the reduction's. Errors are model minus ngspice at the load and ramp that use most of the bound, 1% or 0.4 ps.
+Written by `ciwave nets --report reports/nets.md` (ciwave/nets/study.py) at commit 3532a80 with local changes, in 41 s on 6 cores. Each net is reduced to the pi of O'Brien and Savarino with Elmore loads and to a PRIMA model of order q. Both are driven by ideal ramps of 20 and 200 ps from 0 to VDD at tt in ciwave's engine and compared with the full RC in ngspice. The full RC is also driven in the engine, which shows the share of the error that is the engine's rather than the reduction's. Errors are model minus ngspice at the load and ramp that use most of the bound, 1% or 0.4 ps.
 
 | Set | Net | Loads | Nodes | R (ohm) | C (fF) | Elmore (ps) | q | Pi moments | PRIMA moments | PRIMA delay (ps) | PRIMA slew (ps) | Pi delay (ps) | Pi slew (ps) | Full RC delay (ps) | Full RC slew (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | generated_hd | hd_n020 | 1 | 4 | 58.3 | 2.49 | 0.070 | 3 | 1.7e-16 | 2.2e-15 | +0.000 (+0.00%) | +0.000 (+0.00%) | -0.000 (-0.00%) | -0.000 (-0.00%) | -0.000 (-0.00%) | +0.000 (+0.00%) |
-| generated_hd | hd_n050 | 2 | 6 | 92.4 | 4.96 | 0.187 | 5 | 1.9e-16 | 2.8e-15 | -0.000 (-0.00%) | -0.000 (-0.00%) | +0.000 (+0.00%) | +0.000 (+0.00%) | +0.000 (+0.00%) | +0.000 (+0.00%) |
+| generated_hd | hd_n050 | 2 | 6 | 92.4 | 4.96 | 0.187 | 5 | 5.7e-16 | 1.9e-15 | -0.000 (-0.00%) | -0.000 (-0.00%) | +0.000 (+0.00%) | +0.000 (+0.00%) | +0.000 (+0.00%) | +0.000 (+0.00%) |
 | generated_hd | hd_n100 | 3 | 12 | 171.3 | 10.25 | 0.661 | 6 | 1.4e-16 | 5.0e-14 | +0.000 (+0.00%) | -0.000 (-0.00%) | +0.000 (+0.00%) | +0.000 (+0.00%) | +0.000 (+0.00%) | -0.000 (-0.00%) |
 | generated_hd | hd_n200 | 4 | 18 | 258.3 | 17.36 | 1.813 | 6 | 1.6e-16 | 3.8e-14 | +0.000 (+0.00%) | -0.000 (-0.00%) | -0.002 (-0.11%) | +0.039 (+0.32%) | +0.000 (+0.00%) | -0.000 (-0.00%) |
 | generated_hd | hd_n500 | 2 | 30 | 508.2 | 43.72 | 10.648 | 6 | 0.0e+00 | 6.4e-14 | +0.000 (+0.00%) | -0.000 (-0.00%) | -0.665 (-7.00%) | +1.910 (+11.96%) | +0.000 (+0.00%) | -0.000 (-0.00%) |
 | generated_hd | hd_n1000 | 3 | 57 | 957.2 | 79.45 | 36.757 | 6 | 1.9e-16 | 6.4e-14 | -0.001 (-0.01%) | -0.001 (-0.00%) | +3.820 (+33.24%) | +8.843 (+20.97%) | -0.001 (-0.01%) | -0.002 (-0.00%) |
-| generated_hd | hd_n2000 | 4 | 58 | 1887.9 | 171.66 | 156.747 | 6 | 4.5e-16 | 5.0e-13 | +0.004 (+0.02%) | -0.003 (-0.00%) | +25.223 (+105.79%) | +39.921 (+22.51%) | +0.001 (+0.00%) | -0.007 (-0.00%) |
+| generated_hd | hd_n2000 | 4 | 58 | 1887.9 | 171.66 | 156.747 | 6 | 0.0e+00 | 2.1e-13 | +0.004 (+0.02%) | -0.003 (-0.00%) | +25.223 (+105.79%) | +39.921 (+22.51%) | +0.000 (+0.00%) | -0.007 (-0.00%) |
 | generated_hdll | hdll_n020 | 1 | 4 | 58.3 | 2.49 | 0.070 | 3 | 3.3e-16 | 2.7e-15 | +0.000 (+0.00%) | +0.000 (+0.00%) | -0.000 (-0.00%) | -0.000 (-0.00%) | -0.000 (-0.00%) | +0.000 (+0.00%) |
 | generated_hdll | hdll_n050 | 2 | 6 | 92.4 | 4.97 | 0.187 | 5 | 0.0e+00 | 1.6e-15 | -0.000 (-0.00%) | +0.000 (+0.00%) | +0.000 (+0.00%) | +0.000 (+0.00%) | +0.000 (+0.00%) | +0.000 (+0.00%) |
 | generated_hdll | hdll_n100 | 3 | 12 | 171.3 | 10.25 | 0.661 | 6 | 2.4e-16 | 5.2e-14 | +0.000 (+0.00%) | -0.000 (-0.00%) | +0.000 (+0.00%) | +0.000 (+0.00%) | +0.000 (+0.00%) | -0.000 (-0.00%) |
@@ -40,6 +40,6 @@ OpenSTA reads each set's Verilog, Liberty and SPEF with no warning. Against the 
 
 | Set | Nets | Cells linked from the kit's Liberty | Wire C, worst (%) | Elmore, worst (%) | *R_NET read-back, worst |
 |---|---|---|---|---|---|
-| generated_hd | 7 | a21oi_2, buf_8, mux2_1, nand3_1, o21ai_2 | 0.000 | 0.000 | 3.1e-06 |
-| generated_hdll | 7 | a21oi_2, buf_8, mux2_1, nand3_1, o21ai_2 | 0.000 | 0.000 | 3.3e-06 |
+| generated_hd | 7 | a21oi_2, buf_8, mux2_1, o21ai_2 | 0.000 | 0.000 | 3.1e-06 |
+| generated_hdll | 7 | a21oi_2, buf_8, mux2_1, o21ai_2 | 0.000 | 0.000 | 3.3e-06 |
 | gcd | 15 | a211oi_1, a22oi_2, buf_12, buf_4, buf_6, clkbuf_8, clkinv_1, dfxtp_1, dfxtp_4, edfxtp_1, mux2_4, nand2_1, nand2b_1, nor2_1, nor4_2, o211ai_1, o21ai_0, o21ai_1, o21ai_2, or2_4, xnor2_2, xnor3_2 | 0.000 | 0.000 | 4.5e-06 |
