@@ -1,6 +1,6 @@
 # Nets
 
-Written by `ciwave nets --report reports/nets.md` (ciwave/nets/study.py) at commit 3532a80 with local changes, in 41 s on 6 cores. Each net is reduced to the pi of O'Brien and Savarino with Elmore loads and to a PRIMA model of order q. Both are driven by ideal ramps of 20 and 200 ps from 0 to VDD at tt in ciwave's engine and compared with the full RC in ngspice. The full RC is also driven in the engine, which shows the share of the error that is the engine's rather than the reduction's. Errors are model minus ngspice at the load and ramp that use most of the bound, 1% or 0.4 ps.
+Written by `ciwave nets --report reports/nets.md` (ciwave/nets/study.py) at commit e867362, in 34 s on 6 cores. Each net is reduced to the pi of O'Brien and Savarino with Elmore loads and to a PRIMA model of order q. Both are driven by ideal ramps of 20 and 200 ps from 0 to VDD at tt in ciwave's engine and compared with the full RC in ngspice. The full RC is also driven in the engine, which shows the share of the error that is the engine's rather than the reduction's. Errors are model minus ngspice at the load and ramp that use most of the bound, 1% or 0.4 ps.
 
 | Set | Net | Loads | Nodes | R (ohm) | C (fF) | Elmore (ps) | q | Pi moments | PRIMA moments | PRIMA delay (ps) | PRIMA slew (ps) | Pi delay (ps) | Pi slew (ps) | Full RC delay (ps) | Full RC slew (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
