@@ -85,6 +85,12 @@ def thresholds(header):
     )
 
 
+def input_ramp(limits, vdd, slews, input_rising):
+    """Corners of the input ramp of each slew, by the library's slew thresholds."""
+    lower, upper = (limits.lower_rise, limits.upper_rise) if input_rising else (limits.lower_fall, limits.upper_fall)
+    return measure.ramp(slews, vdd, lower, upper, limits.derate, input_rising)
+
+
 def arc_timing(limits, vdd, times, volts, t, output, input_rising, output_rising, label):
     """Delay and transition of a batch at the library's thresholds, from the ramp corners and the output rows."""
     lower, upper = (limits.lower_rise, limits.upper_rise) if output_rising else (limits.lower_fall, limits.upper_fall)
@@ -123,8 +129,7 @@ class ArcCharacteriser:
         slews = np.asarray(slews, float)
         loads = np.asarray(loads, float)
         limits = self.limits
-        lower, upper = (limits.lower_rise, limits.upper_rise) if input_rising else (limits.lower_fall, limits.upper_fall)
-        times, volts = measure.ramp(slews, self.vdd, lower, upper, limits.derate, input_rising)
+        times, volts = input_ramp(limits, self.vdd, slews, input_rising)
 
         system = ArcSystem(self.model, self.nets, self.wiring, self.arc, loads, times, volts)
         start = 0.0 if output_rising else 1.0
@@ -221,8 +226,7 @@ class StackCharacteriser:
         slews = np.asarray(slews, float)
         loads = np.asarray(loads, float)
         limits = self.limits
-        lower, upper = (limits.lower_rise, limits.upper_rise) if input_rising else (limits.lower_fall, limits.upper_fall)
-        times, volts = measure.ramp(slews, self.vdd, lower, upper, limits.derate, input_rising)
+        times, volts = input_ramp(limits, self.vdd, slews, input_rising)
         system = self.system(loads, times, volts)
         x0 = np.tile(self.start(float(volts[0, 0])), (len(slews), 1))
 

@@ -180,13 +180,19 @@ def stacked_cell(library="hd", cell=STACKED):
     return netlist, dict(arcs), nets, wiring
 
 
-@pytest.mark.ngspice
-def test_stacked_pin_capacitance_against_transient():
+def stacked_characteriser(pin):
+    """nand3_1 of hd at tt, the arc from pin, with its netlist and corner."""
     netlist, arcs, nets, wiring = stacked_cell()
     corner = kits.read_specification(ROOT / "signoff" / "hd.limits.toml").corner(CORNER)
-    arc = next(a for a in arcs if a.input == "C")
+    arc = next(a for a in arcs if a.input == pin)
     limits = nldm.Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
-    ours = nldm.StackCharacteriser(arcs[arc], netlist, arc, corner, nets, wiring, limits, "C").pin_capacitance()
+    return nldm.StackCharacteriser(arcs[arc], netlist, arc, corner, nets, wiring, limits, pin), netlist, corner
+
+
+@pytest.mark.ngspice
+def test_stacked_pin_capacitance_against_transient():
+    characteriser, netlist, corner = stacked_characteriser("C")
+    ours = characteriser.pin_capacitance()
 
     rise, fall = swing_charges(netlist, kits.fet_models("tt"), "C", ("A", "B"), corner.vdd)
     assert rise / corner.vdd == pytest.approx(ours, rel=0.02)
@@ -195,11 +201,7 @@ def test_stacked_pin_capacitance_against_transient():
 
 @pytest.mark.ngspice
 def test_branches_dc_solution_against_ngspice():
-    netlist, arcs, nets, wiring = stacked_cell()
-    corner = kits.read_specification(ROOT / "signoff" / "hd.limits.toml").corner(CORNER)
-    arc = next(a for a in arcs if a.input == "A")
-    limits = nldm.Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
-    characteriser = nldm.StackCharacteriser(arcs[arc], netlist, arc, corner, nets, wiring, limits, "A")
+    characteriser, _, corner = stacked_characteriser("A")
     reference = characteriser.start(0.0)
 
     # With A low, B and C high hold both stack nodes to ground, so every node conducts
