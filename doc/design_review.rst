@@ -106,7 +106,7 @@ A second reading of the plan gave four cases, and we ran the shortest probe of e
      - A single transistor has no slope where it is off or at zero channel voltage, so an input-referred rule never closes on a branch.
      - high
      - A branch is held to 0.5% of its own current range at its held-out centres, and the stage its branches make up to 0.5 mV referred to the input.
-     - ciwave.branches.tabulate and build.stage_from_branches in every build, with the figures in build/summary.md. In node coordinates nand3_1's stage missed 0.5 mV next to v_out = 0 by a factor of about 100. BSIM4's step in d2I at zero channel voltage lay on the diagonal of a channel pair and on a rail line, where simple knots cannot follow it. Rotated pairs and knots at fixed channel ends bring it under the limit.
+     - ciwave.branches.tabulate and build.stage_from_branches in every build, with the figures in build/summary.md. In node coordinates nand3_1's stage missed 0.5 mV next to v_out = 0, at 59.9 mV for arc A in the build of the CI run at cf7ef7e. BSIM4's step in d2I at zero channel voltage lay on the diagonal of a channel pair and on a rail line, where simple knots cannot follow it. Rotated pairs and knots at fixed channel ends bring it under the limit.
    * - 17
      - AC at every point of refined three-axis grids would take 52 to 62 minutes of CI on 2 cores.
      - high

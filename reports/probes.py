@@ -1,6 +1,7 @@
 import math
 import subprocess
 import sys
+import time
 from dataclasses import replace
 from pathlib import Path
 
@@ -14,6 +15,9 @@ BUILD = ROOT / "build"
 CORNER = "tt_025C_1v80"
 LIBRARIES = ("hd", "hdll")
 PROBE_INPUT = 0.394
+RAIL_PROBE_INPUT = 0.914
+KINK_INPUT = 1.77
+LOAD_RUNS = 3
 STACK_GRID = 49
 
 
@@ -124,6 +128,52 @@ def input_corners():
     return [f"| {t * 1e12:.0f} | {v:.3f} | {r:.3f} |" for t, v, r in zip(times[0], volts[0], read)]
 
 
+# RAILS
+
+def rail_capacitance():
+    """inv_2 of hd: output capacitance just below, on and just above v_out = 0 and VDD."""
+    cell, table, _, _ = inv_2("hd")
+    corner = specification("hd").corner(CORNER)
+    levels = [rail + offset for rail in (0.0, corner.vdd) for offset in (-1e-4, 0.0, 1e-4)]
+    points = np.array([[RAIL_PROBE_INPUT, v_out] for v_out in levels])
+    result = spice.run(csm.ac_points_job(cell, table.arc, corner, points, "rail probe"))
+    values = csm.unpack_capacitance(result.arrays["ac.raw"], cell, table.arc, len(points), "rail probe")
+    output = table.arc.output
+    return [f"| {v_out:.4f} | {c * 1e15:.3f} |" for v_out, c in zip(levels, values[output][output])]
+
+
+def current_kink():
+    """inv_2 of hd with the input high: d2I/dv_out2 either side of v_out = 0, from a 1 mV DC sweep."""
+    cell, table, _, _ = inv_2("hd")
+    corner = specification("hd").corner(CORNER)
+    fields = csm.stage_fields(cell, table.arc, corner, "current kink probe")
+    source = csm.source_name(table.arc.output)
+    fields.update(output_sweep="-0.02 0.02001 0.001", input_sweep=f"{KINK_INPUT} {KINK_INPUT + 1e-4} 0.01",
+                  output_centres="0 0 1", input_centres=f"{KINK_INPUT} {KINK_INPUT} 1",
+                  vectors=f"i({source}) v({table.arc.output})")
+    deck = spice.template("dc_sweep.sp").substitute(fields)
+    arrays = spice.run(spice.Job("current kink probe", deck, ("dc.raw", "centres.raw"))).arrays["dc.raw"]
+    current = arrays[f"i({source})"].real
+    v_out = arrays[f"v({table.arc.output.lower()})"].real
+    second = np.diff(current, 2) / np.diff(v_out)[1:] ** 2
+    below, above = second[v_out[1:-1] < -0.005], second[v_out[1:-1] > 0.005]
+    return [f"| below 0 V | {below.mean() * 1e3:.3f} |", f"| above 0 V | {above.mean() * 1e3:.3f} |"]
+
+
+def model_loading():
+    """Seconds to load the whole corner section and the FET include into an empty ngspice run."""
+    rows = []
+    for name, models in (("whole .lib section", f".lib {kits.model_library()} tt"), ("kits.fet_models", kits.fet_models("tt"))):
+        deck = f"* model loading\n{models}\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nwrite op.raw v(b)\n.endc\n.end\n"
+        seconds = []
+        for _ in range(LOAD_RUNS):
+            started = time.perf_counter()
+            spice.run(spice.Job(f"model loading {name}", deck, ("op.raw",)))
+            seconds.append(time.perf_counter() - started)
+        rows.append(f"| {name} | {min(seconds):.2f} | {max(seconds):.2f} |")
+    return rows
+
+
 # AXIS-SWAP FAULT
 
 def swapped_settling():
@@ -177,6 +227,22 @@ def main():
         "`nldm.ArcSystem.input` of a five-corner falling input, read at each corner.",
         ["Corner (ps)", "Waveform (V)", "Read (V)"],
         input_corners())
+    lines += section(
+        "Output capacitance at the rails",
+        f"inv_2 of hd at tt, v_in = {RAIL_PROBE_INPUT} V, AC at 1 MHz 0.1 mV either side of each rail and on it.",
+        ["v_out (V)", "Output capacitance (fF)"],
+        rail_capacitance())
+    lines += section(
+        "Current at zero drain-source voltage",
+        f"inv_2 of hd at tt, v_in = {KINK_INPUT} V, the second difference of the output current over a 1 mV DC sweep "
+        "from -20 to 20 mV, averaged more than 5 mV either side of 0.",
+        ["Side", "d2I/dv_out2 (mA/V2)"],
+        current_kink())
+    lines += section(
+        "Model loading",
+        f"An ngspice run of one resistor that loads the models of tt, {LOAD_RUNS} runs each, one at a time.",
+        ["Models", "Least (s)", "Most (s)"],
+        model_loading())
     lines += section(
         "Settling of the axis-swap fault's model",
         "inv_2 of hd with its dc_current transposed, as tests/faults/swap_current_axes.patch builds it. "

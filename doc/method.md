@@ -26,12 +26,12 @@ Magic reads the kit's GDS, then the kit's netlist with `readspice` so that every
 ## Tables
 
 - The stage netlist is the cell's devices alone. The wiring capacitors stay in a Maxwell matrix over the cell's nets, so no capacitance is counted twice.
-- Every deck loads the MOSFETs alone: the corner section's parameter lines and its parameters, models_global and models_fet files, which kits.fet_models reads out of the kit's combined library. It loads in about 0.1 s where the whole section takes 4 to 6 s, and gives the same drain currents to every digit (tests/test_models.py). signoff and our reference transients keep the whole section.
+- Every deck loads the MOSFETs alone: the corner section's parameter lines and its parameters, models_global and models_fet files, which kits.fet_models reads out of the kit's combined library. It loads in a small fraction of the whole section's time (reports/probes.md), and gives the same drain currents to every digit (tests/test_models.py). signoff and our reference transients keep the whole section.
 - The current grid runs from -0.25 VDD to 1.25 VDD on both axes and starts at 33 points.
 - dc_current is one nested DC sweep. A second sweep at the centres of the grid cells is never used in the fit. Where the current error at any centre, referred to the input, reaches 0.5 mV inside the rails, or 0.5% of the current range outside them, the grid is doubled (33, 65, 129, 257) and both sweeps run again.
 - Capacitances have a grid of their own over the same span, with lines at 0 and VDD (25, 49, 97 and 193 points). Each round takes AC at 1 MHz at every grid point, one excitation per forced pin, and two further AC runs, one at the points just either side of every rail line and one at a fixed draw of 256 grid-cell centres.
 - output_charge and miller_charge are integrated on the charge grid. Each grid interval gives the difference of the charge across it as the trapezoid of the capacitance, and a least-squares solve anchored at zero at the first grid corner gives the charge at every grid point. Its relative residual is kept in the table file.
-- The kit's junction and gate capacitances step at the rails, and the AC value on a rail line is one side's or the mean of both (on inv_2 of hd at v_in = 0.914 V, the output capacitance is 1.731 fF at 0.1 mV below 0 V, 2.219 fF above and 1.975 fF on it). So the intervals next to a rail take the one-sided values measured 10 uV either side.
+- The kit's junction and gate capacitances step at the rails, and the AC value on a rail line is one side's or the mean of both (reports/probes.md, "Output capacitance at the rails"). So the intervals next to a rail take the one-sided values measured 10 uV either side.
 - The charges are interpolated by cubic pieces between the rails, joined at knots of full multiplicity on the rail lines, so the charge is continuous there and its slope steps.
 - The charge grid is doubled until each charge slope follows AC at the 256 centres within 2% of that capacitance's range. A table that still misses at 193 points is an error.
 - The current interpolant is scipy's NdBSpline, cubic and not-a-knot on both axes with simple knots, so its analytic derivatives give the Newton Jacobian.
