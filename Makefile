@@ -2,11 +2,14 @@ PYTHON ?= python3.11
 VENV := .venv
 BIN := $(VENV)/bin
 LIBRARIES := hd hdll
+# Corners with tables but no Liberty yet, and every corner the table checks cover
+TABLE_CORNERS := ss_n40C_1v44 ff_100C_1v95
+CHECK_CORNERS := tt_025C_1v80 $(TABLE_CORNERS)
 
 # The fault builds run `python -m ciwave` in signoff's copy of the project
 export PATH := $(abspath $(BIN)):$(PATH)
 
-.PHONY: all build nets test unit signoff clean
+.PHONY: all build tables check nets test unit signoff clean
 
 all: build
 
@@ -19,6 +22,12 @@ $(BIN)/ciwave: pyproject.toml
 build: $(BIN)/ciwave
 	$(BIN)/ciwave build
 
+tables: $(BIN)/ciwave
+	$(BIN)/ciwave tables --corner $(TABLE_CORNERS)
+
+check: $(BIN)/ciwave
+	$(BIN)/ciwave check --corner $(CHECK_CORNERS)
+
 nets: $(BIN)/ciwave
 	$(BIN)/ciwave nets
 
@@ -30,7 +39,7 @@ signoff:
 	  signoff run signoff/$$library.toml || status=1; \
 	done; exit $$status
 
-test: build nets unit signoff
+test: build tables check nets unit signoff
 
 clean:
 	rm -rf build

@@ -15,19 +15,31 @@ AXIS_LIMIT = 3
 # Span of u = v_a - v_b either side of zero, as a share of VDD
 DIFFERENCE_SPAN = 1.5
 
-# Current grids by axis count: first and largest. A rotated table clamps its
-# nodes into the box, and the kink that puts on the box edge takes three axes
-# to 97 points at the corner where both nodes are at -0.25 VDD
-CURRENT_FIRST = {1: 49, 2: 49, 3: 25}
+# Current grids by axis count: first and largest
+CURRENT_FIRST = {1: 49, 2: 49, 3: 49}
 CURRENT_LIMIT = {1: 193, 2: 193, 3: 97}
 HELD_OUT_LIMIT = 0.005
 
-# Charge grids by axis count: first and largest
+# BSIM4's d2I/dv2 steps where the channel ends meet, and a current spline with
+# two continuous derivatives follows that step only where its intervals are
+# short, so each interval either side of that line is halved this many times
+CURRENT_GRADING = 5
+
+# Charge grids by axis count: first and largest. The largest are what CI's hour
+# on two cores affords with every corner; a 25-point three-axis round took
+# 266 core-s for nand3_1 of one library and corner. A table that still misses is listed
 CHARGE_FIRST = {1: 25, 2: 25, 3: 13}
-CHARGE_LIMIT = {1: 193, 2: 193, 3: 49}
+CHARGE_LIMIT = {1: 193, 2: 97, 3: 13}
 
 # Charge refinement stops once a doubling takes the worst miss down by less than this
 STALL_RATIO = 1.5
+
+# Halvings of the u intervals either side of u = 0 on charge grids; the AC
+# capacitances vary there over about 12 mV at a gate-source voltage of 0.5 V
+PAIR_GRADING = 4
+
+# Width past the box over which a pair's node volts level off, as a share of VDD
+EXTENSION = 0.1
 
 # AC grid points per ngspice job, so that a large grid spreads over the pool
 AC_POINTS_PER_JOB = 4000
@@ -220,6 +232,24 @@ def table_grids(branch, corner, count):
     return grids
 
 
+def charge_grids(branch, corner, count):
+    """Charge grid of each table coordinate: as table_grids, graded next to the rail lines and next to u = 0.
+
+    m stays uniform, since the rails are diagonals in (u, m).
+    """
+    grids = table_grids(branch, corner, count)
+    pair = pair_of(branch) or ()
+    graded = []
+    for position, grid in enumerate(grids):
+        if position not in pair:
+            graded.append(csm.graded(grid, (0.0, corner.vdd)))
+        elif position == pair[0]:
+            graded.append(csm.graded(grid, (0.0,), PAIR_GRADING))
+        else:
+            graded.append(grid)
+    return graded
+
+
 def charge_rails(branch, rails):
     """Rail lines of each table coordinate for charges: u = 0 for u, rails for every other coordinate."""
     lines = [tuple(rails)] * len(branch.axes)
@@ -229,7 +259,7 @@ def charge_rails(branch, rails):
     return lines
 
 
-def current_rails(branch):
+def meeting_lines(branch):
     """Lines where the two ends of the channel meet, and BSIM4's d2I/dv2 steps.
 
     That is u = 0 for a pair, or for a channel net whose other end is fixed,
@@ -246,6 +276,20 @@ def current_rails(branch):
         if other in levels:
             lines[branch.axes.index(net)] = (levels[other],)
     return lines
+
+
+def graded_axis(branch):
+    """The one coordinate whose current grid is graded, or None."""
+    found = [position for position, lines in enumerate(meeting_lines(branch)) if lines]
+    if len(found) > 1:
+        raise BranchError(f"branch {branch.name}: channel ends meet on {len(found)} coordinates")
+    return found[0] if found else None
+
+
+def current_grids(branch, corner, count):
+    """Current grid of each table coordinate: as table_grids, graded next to the lines where the channel ends meet."""
+    return [csm.graded(grid, lines, CURRENT_GRADING)
+            for grid, lines in zip(table_grids(branch, corner, count), meeting_lines(branch))]
 
 
 def coordinate_names(branch):
@@ -288,10 +332,37 @@ def within(volts, corner):
     return (volts >= low - margin) & (volts <= high + margin)
 
 
-def clamped(volts, corner):
-    # A grid point whose node volts leave the box is simulated at the nearest point inside it,
-    # so that no junction forward-biased far past the grid enters the tables
-    return np.clip(volts, *box(corner))
+def easing(share):
+    """0 to 0.4 over shares 0 to 1 of the width, with slope 1 and no curvature at 0, and flat at 1."""
+    return share - 2 * share**3 + 2 * share**4 - 0.6 * share**5
+
+
+def easing_slope(share):
+    return (1 - share) ** 3 * (1 + 3 * share)
+
+
+def extended(volts, corner):
+    """Node volts of a pair: the identity in the box, levelling off past it over EXTENSION * VDD.
+
+    The corners of the (u, m) grid lie up to 1.5 VDD outside the box, where no
+    junction may be forward-biased. A hard clamp there put a kink on the box
+    edge that the splines carried well inside it, and this map has two
+    continuous derivatives, so the table has none. It leaves the box by at
+    most 0.4 times the width.
+    """
+    low, high = box(corner)
+    width = EXTENSION * corner.vdd
+    above = np.clip((volts - high) / width, 0.0, 1.0)
+    below = np.clip((low - volts) / width, 0.0, 1.0)
+    return np.clip(volts, low, high) + width * (easing(above) - easing(below))
+
+
+def extended_slope(volts, corner):
+    low, high = box(corner)
+    width = EXTENSION * corner.vdd
+    above = np.clip((volts - high) / width, 0.0, 1.0)
+    below = np.clip((low - volts) / width, 0.0, 1.0)
+    return np.where(volts > high, easing_slope(above), np.where(volts < low, easing_slope(below), 1.0))
 
 
 def grid_points(grids):
@@ -353,15 +424,28 @@ def source(position):
     return f"v_n{position + 1}"
 
 
-def pair_sources(pair, corner):
-    """Sources that set u and m, and behavioural sources that hold the pair's nodes at them, clamped."""
+def extended_expression(volts, corner):
+    """extended() as a behavioural source expression of the expression volts."""
     low, high = box(corner)
+    width = EXTENSION * corner.vdd
+
+    def eased(share):
+        y = f"max(min({share}, 1), 0)"
+        return f"({y} - 2 * {y}^3 + 2 * {y}^4 - 0.6 * {y}^5)"
+
+    above = eased(f"({volts} - {high:.12g}) / {width:.12g}")
+    below = eased(f"({low:.12g} - {volts}) / {width:.12g}")
+    return f"max(min({volts}, {high:.12g}), {low:.12g}) + {width:.12g} * ({above} - {below})"
+
+
+def pair_sources(pair, corner):
+    """Sources that set u and m, and behavioural sources that hold the pair's nodes at them, extended."""
     a, b = pair
     return [
         "v_u u 0 dc 0",
         "v_m m 0 dc 0",
-        f"b_{node(a)} {node(a)} 0 v = max(min(v(m) + v(u) / 2, {high:.12g}), {low:.12g})",
-        f"b_{node(b)} {node(b)} 0 v = max(min(v(m) - v(u) / 2, {high:.12g}), {low:.12g})",
+        f"b_{node(a)} {node(a)} 0 v = {extended_expression('(v(m) + v(u) / 2)', corner)}",
+        f"b_{node(b)} {node(b)} 0 v = {extended_expression('(v(m) - v(u) / 2)', corner)}",
     ]
 
 
@@ -406,68 +490,119 @@ def branch_fields(branch, corner, title, pair=None):
     }
 
 
-def values_line(name, values):
-    # nutmeg reads "values -0.45 -0.3375" as one difference, so each value has its own parentheses
-    return f"compose {name} values " + " ".join(f"({value:.12g})" for value in values)
+def sweep_plan(branch, corner, count):
+    """What the DC job sweeps: for the grid and the cell centres, the uniform grids that ngspice's
+    dc sweeps, the extra values of the graded coordinate, and the grids wanted."""
+    base = table_grids(branch, corner, count)
+    wanted = current_grids(branch, corner, count)
+    graded = graded_axis(branch)
+    plan = {}
+    for name, swept_grids, target in (("dc", base, wanted), ("centres", centres_of(base), centres_of(wanted))):
+        extra = [] if graded is None else [
+            x for x in target[graded] if not np.isclose(swept_grids[graded], x, rtol=0.0, atol=1e-12).any()]
+        plan[name] = (swept_grids, extra, target)
+    return graded, plan
+
+
+def sweep_lines(positions, values, name, vectors, pair):
+    """dc lines over uniform value lists of the coordinates at positions, the first outermost.
+
+    Three coordinates loop over the first. A list of one value is a sweep of one point.
+    """
+    sweeps = [f"{swept(pair, p)} {csm.sweep(points[0], points[1] - points[0] if len(points) > 1 else 1.0, len(points))}"
+              for p, points in zip(positions, values)]
+    if len(values) == 1:
+        return [f"dc {sweeps[0]}", f"write {name}.raw {vectors}"], [f"{name}.raw"]
+    if len(values) == 2:
+        return [f"dc {sweeps[1]} {sweeps[0]}", f"write {name}.raw {vectors}"], [f"{name}.raw"]
+    return [
+        "setplot const",
+        csm.values_line(f"outer_{name}", values[0]),
+        "let i = 0",
+        f"while i < {len(values[0])}",
+        f"  alter {swept(pair, positions[0])} dc = outer_{name}[i]",
+        f"  dc {sweeps[2]} {sweeps[1]}",
+        f"  write {name}_{{$&i}}.raw {vectors}",
+        "  destroy all",
+        "  let i = i + 1",
+        "end",
+    ], [f"{name}_{i}.raw" for i in range(len(values[0]))]
 
 
 def dc_job(branch, corner, count, label):
-    """Currents on the grid and, apart, at the grid-cell centres; three axes loop over the first."""
-    grids = table_grids(branch, corner, count)
+    """Currents on the grid and, apart, at the grid-cell centres.
+
+    ngspice sweeps only uniform steps, so the graded coordinate's extra values
+    are each swept apart, with that coordinate held.
+    """
     pair = pair_of(branch)
     axes = len(branch.axes)
     vectors = " ".join([current_vector(branch, net, pair) for net in branch.currents]
                        + [f"v({node(p)})" for p in range(axes)])
+    graded, plan = sweep_plan(branch, corner, count)
     lines, outputs = [], []
-    for name, values in (("dc", grids), ("centres", centres_of(grids))):
-        sweeps = [f"{swept(pair, p)} {csm.sweep(points[0], points[1] - points[0], len(points))}"
-                  for p, points in enumerate(values)]
-        if axes == 1:
-            lines += [f"dc {sweeps[0]}", f"write {name}.raw {vectors}"]
-            outputs.append(f"{name}.raw")
-        elif axes == 2:
-            lines += [f"dc {sweeps[1]} {sweeps[0]}", f"write {name}.raw {vectors}"]
-            outputs.append(f"{name}.raw")
-        else:
-            lines += [
-                "setplot const",
-                values_line(f"outer_{name}", values[0]),
-                "let i = 0",
-                f"while i < {len(values[0])}",
-                f"  alter {source(0)} dc = outer_{name}[i]",
-                f"  dc {sweeps[2]} {sweeps[1]}",
-                f"  write {name}_{{$&i}}.raw {vectors}",
-                "  destroy all",
-                "  let i = i + 1",
-                "end",
-            ]
-            outputs += [f"{name}_{i}.raw" for i in range(len(values[0]))]
+    for name, (swept_grids, extra, _) in plan.items():
+        found, files = sweep_lines(range(axes), swept_grids, name, vectors, pair)
+        lines += found
+        outputs += files
+        for number, volts in enumerate(extra):
+            # A one-axis table sweeps the extra value itself as one point
+            others = [p for p in range(axes) if p != graded] or [graded]
+            values = [np.array([volts]) if p == graded else swept_grids[p] for p in others]
+            lines.append(f"alter {swept(pair, graded)} dc = {volts:.12g}")
+            found, files = sweep_lines(others, values, f"{name}_extra{number}", vectors, pair)
+            lines += found
+            outputs += files
     fields = branch_fields(branch, corner, f"branch dc_current {label}", pair)
     fields["sweeps"] = "\n".join(lines)
     return spice.Job(label, spice.template("branch_dc.sp").substitute(fields), tuple(outputs))
 
 
-def unpack_dc(result, branch, corner, grids, name, label):
-    """Currents {net: array over the table grids} from one sweep, its node volts checked against the grids."""
+def read_sweep(result, branch, corner, grids, name, label):
+    """Currents {net: array over grids} from the files of one sweep, its node volts checked against the grids."""
     pair = pair_of(branch)
     shape = tuple(len(grid) for grid in grids)
-    if len(grids) < 3:
+    if sum(len(grid) > 1 for grid in grids) < 3:
         parts = [result.arrays[f"{name}.raw"]]
     else:
         parts = [result.arrays[f"{name}_{i}.raw"] for i in range(len(grids[0]))]
-    expected = clamped(to_nodes(grid_points(grids), pair), corner)
+    expected = extended(to_nodes(grid_points(grids), pair), corner)
     currents = {}
     for net in branch.currents:
-        values = np.concatenate([part[current_vector(branch, net, pair)] for part in parts])
+        values = np.concatenate([np.atleast_1d(part[current_vector(branch, net, pair)]) for part in parts])
         if values.size != math.prod(shape):
             raise BranchError(f"{label}: {name} sweep gave {values.size} points, expected {math.prod(shape)}")
         if not np.all(np.isfinite(values)):
             raise BranchError(f"{label}: {name} sweep has non-finite currents")
         currents[net] = values.reshape(shape)
     for position in range(len(grids)):
-        volts = np.concatenate([part[f"v({node(position)})"] for part in parts]).reshape(shape)
+        volts = np.concatenate([np.atleast_1d(part[f"v({node(position)})"]) for part in parts]).reshape(shape)
         if not np.allclose(volts, expected[..., position], rtol=0.0, atol=1e-6):
             raise BranchError(f"{label}: {name} sweep of {node(position)} is off its grid")
+    return currents
+
+
+def unpack_dc(result, branch, corner, count, name, label):
+    """Currents {net: array over the current grid, or over its cell centres for name "centres"}."""
+    graded, plan = sweep_plan(branch, corner, count)
+    swept_grids, extra, target = plan[name]
+    found = read_sweep(result, branch, corner, swept_grids, name, label)
+    if graded is None:
+        return found
+    slabs = [(x, {net: np.take(values, [p], axis=graded) for net, values in found.items()})
+             for p, x in enumerate(swept_grids[graded])]
+    for number, volts in enumerate(extra):
+        grids = [np.array([volts]) if p == graded else points for p, points in enumerate(swept_grids)]
+        slabs.append((volts, read_sweep(result, branch, corner, grids, f"{name}_extra{number}", label)))
+    currents = {}
+    for net in found:
+        chosen = []
+        for x in target[graded]:
+            match = [slab[net] for volts, slab in slabs if abs(volts - x) <= 1e-12]
+            if not match:
+                raise BranchError(f"{label}: {name} sweep has no value at {x:g} on coordinate {graded + 1}")
+            chosen.append(match[0])
+        currents[net] = np.concatenate(chosen, axis=graded)
     return currents
 
 
@@ -497,20 +632,34 @@ def ac_job(branch, corner, count, excited, lines, label):
 
 
 def pair_lines(pair, corner, indent):
-    """Control lines that set the pair's node sources from u and m, clamped into the box."""
+    """Control lines that set the pair's node sources from u and m, extended as extended() does."""
     low, high = box(corner)
+    width = EXTENSION * corner.vdd
     a, b = pair
     lines = []
     for p, sign in ((a, "+"), (b, "-")):
         volts = f"volts_{p + 1}"
+        lines.append(f"{indent}let {volts} = values_{b + 1}[i{b + 1}] {sign} values_{a + 1}[i{a + 1}] / 2")
+        for share, start, end in (("above", volts, f"{high:.12g}"), ("below", f"{low:.12g}", volts)):
+            lines += [
+                f"{indent}let {share} = ({start} - {end}) / {width:.12g}",
+                f"{indent}if {share} > 1",
+                f"{indent}  let {share} = 1",
+                f"{indent}end",
+                f"{indent}if {share} < 0",
+                f"{indent}  let {share} = 0",
+                f"{indent}end",
+                f"{indent}let {share} = {share} - 2 * {share} * {share} * {share} "
+                f"+ 2 * {share} * {share} * {share} * {share} - 0.6 * {share} * {share} * {share} * {share} * {share}",
+            ]
         lines += [
-            f"{indent}let {volts} = values_{b + 1}[i{b + 1}] {sign} values_{a + 1}[i{a + 1}] / 2",
             f"{indent}if {volts} > {high:.12g}",
             f"{indent}  let {volts} = {high:.12g}",
             f"{indent}end",
             f"{indent}if {volts} < {low:.12g}",
             f"{indent}  let {volts} = {low:.12g}",
             f"{indent}end",
+            f"{indent}let {volts} = {volts} + {width:.12g} * (above - below)",
             f"{indent}alter {source(p)} dc = {volts}",
         ]
     return lines
@@ -519,7 +668,7 @@ def pair_lines(pair, corner, indent):
 def ac_grid_job(branch, corner, values, excited, label):
     """AC over a grid given by one value list per table coordinate, the first outermost."""
     pair = pair_of(branch)
-    lines = [values_line(f"values_{p + 1}", points) for p, points in enumerate(values)]
+    lines = [csm.values_line(f"values_{p + 1}", points) for p, points in enumerate(values)]
     for p, points in enumerate(values):
         indent = "  " * p
         lines += [f"{indent}let i{p + 1} = 0", f"{indent}while i{p + 1} < {len(points)}"]
@@ -593,7 +742,7 @@ def span_of(values, inside):
     return float(kept.max() - kept.min()) or float(np.abs(kept).max())
 
 
-def held_out(grids, rails, currents, centres, pair, corner):
+def held_out(grids, currents, centres, pair, corner):
     """Worst error of each current interpolant at the cell centres inside the box, as a share of its range there."""
     points = grid_points(centres_of(grids)).reshape(-1, len(grids))
     kept = np.all(within(to_nodes(points, pair), corner), axis=1)
@@ -603,7 +752,7 @@ def held_out(grids, rails, currents, centres, pair, corner):
         span = span_of(values, inside)
         if not span > 0.0:
             raise BranchError(f"current into {net} is zero on the whole grid")
-        error = np.abs(spline(grids, values, rails)(points[kept]) - centres[net].ravel()[kept])
+        error = np.abs(csm.interpolant(grids, values)(points[kept]) - centres[net].ravel()[kept])
         worst[net] = float(error.max() / span)
     return worst
 
@@ -640,6 +789,7 @@ class BranchTable:
     capacitance: dict
     rails: tuple
     quality: dict = field(default_factory=dict)
+    sides: dict = None
 
     def model(self, branch=None):
         """Interpolants in node volts keyed by the nets of branch (the table's own by default).
@@ -656,8 +806,7 @@ class BranchTable:
         def called(table):
             return Rotated(table, pair) if pair else table
 
-        lines = current_rails(self.branch)
-        current = {names[net]: called(spline(self.grids, values, lines)) for net, values in self.current.items()}
+        current = {names[net]: called(csm.interpolant(self.grids, values)) for net, values in self.current.items()}
         lines = charge_rails(self.branch, self.rails)
         charge = {names[net]: called(spline(self.charge_grids, values, lines)) for net, values in self.charge.items()}
         return BranchModel(axes, current, charge)
@@ -676,18 +825,18 @@ def excited_along(pair, position):
     return list(pair) if pair and position in pair else [position]
 
 
-def slope_along(row, branch, pair, position):
-    """dQ along a table coordinate from node capacitances {excited net: array}.
+def slope_along(row, branch, pair, position, corner, values):
+    """dQ along a table coordinate from node capacitances {excited net: array} on the grid of values.
 
-    At a clamped grid point the capacitances of the nearest point inside the
-    box stand in, which continues the charge past the box without a kink
-    (zeroing them there put a kink on the box edge that the splines carried
-    well inside it).
+    A pair's nodes follow extended(), so each node's capacitance is weighted by
+    that map's slope there, which is 1 in the box.
     """
     if not (pair and position in pair):
         return row[branch.axes[position]]
     a, b = pair
-    along_a, along_b = row[branch.axes[a]], row[branch.axes[b]]
+    nodes = to_nodes(grid_points(values), pair)
+    along_a = row[branch.axes[a]] * extended_slope(nodes[..., a], corner)
+    along_b = row[branch.axes[b]] * extended_slope(nodes[..., b], corner)
     return (along_a - along_b) / 2 if position == a else along_a + along_b
 
 
@@ -695,7 +844,7 @@ def charge_round(branch, corner, count, label):
     """Jobs of one charge round: the grid, the centre sample and the rail runs of every coordinate."""
     axes = len(branch.axes)
     pair = pair_of(branch)
-    grids = table_grids(branch, corner, count)
+    grids = charge_grids(branch, corner, count)
     rails = charge_rails(branch, (0.0, corner.vdd))
     everything = list(range(axes))
     centres = to_nodes(centre_sample(grids, csm.CENTRES, csm.CENTRE_SEED, pair, corner), pair)
@@ -711,7 +860,7 @@ def charge_fit(branch, corner, count, groups, label):
     """Capacitance field, charges, residuals and the check between grid points from one round's results."""
     axes = len(branch.axes)
     pair = pair_of(branch)
-    grids = table_grids(branch, corner, count)
+    grids = charge_grids(branch, corner, count)
     rails = charge_rails(branch, (0.0, corner.vdd))
     everything = list(range(axes))
     shape = tuple(len(grid) for grid in grids)
@@ -727,19 +876,20 @@ def charge_fit(branch, corner, count, groups, label):
                                       tuple(len(v) for v in values), label)
         positions = csm.rail_positions(grids[p], rails[p])
         for net in branch.axes:
-            moved = np.moveaxis(slope_along(measured[net], branch, pair, p), p, 0)
+            moved = np.moveaxis(slope_along(measured[net], branch, pair, p, corner, values), p, 0)
             sides.setdefault(net, []).append(
                 {r: (moved[2 * k], moved[2 * k + 1]) for k, r in enumerate(positions)})
 
     charge, residual, model = {}, {}, {}
     for net in branch.axes:
-        slopes = [slope_along(capacitance[net], branch, pair, p) for p in range(axes)]
+        slopes = [slope_along(capacitance[net], branch, pair, p, corner, grids) for p in range(axes)]
         charge[net], residual[net] = csm.potential(grids, slopes, sides[net])
         table = spline(grids, charge[net], rails)
         model[net] = Rotated(table, pair) if pair else table
     inside = np.all(within(nodes, corner), axis=-1)
     between = between_points(capacitance, branch.axes, model, points, simulated, inside)
-    return {"capacitance": capacitance, "charge": charge, "residual": residual, "between": between}
+    return {"capacitance": capacitance, "charge": charge, "residual": residual, "between": between,
+            "sides": {net: sides[net] for net in branch.axes}}
 
 
 def tabulate(branches, corner, label="", executor=None):
@@ -760,10 +910,10 @@ def tabulate(branches, corner, label="", executor=None):
         for b, job, result in zip(pending, jobs, results):
             runs[b] += 1
             count = counts[b]
-            grids = table_grids(b, corner, count)
-            values = unpack_dc(result, b, corner, grids, "dc", job.label)
-            centres = unpack_dc(result, b, corner, centres_of(grids), "centres", job.label)
-            worst = held_out(grids, current_rails(b), values, centres, pair_of(b), corner)
+            grids = current_grids(b, corner, count)
+            values = unpack_dc(result, b, corner, count, "dc", job.label)
+            centres = unpack_dc(result, b, corner, count, "centres", job.label)
+            worst = held_out(grids, values, centres, pair_of(b), corner)
             history[b].append({"count": count, "worst": worst})
             if max(worst.values()) < HELD_OUT_LIMIT:
                 currents[b] = values
@@ -806,8 +956,8 @@ def tabulate(branches, corner, label="", executor=None):
     tables = []
     for b in branches:
         fit = fits[b]
-        grids = table_grids(b, corner, counts[b])
-        charge_grids = table_grids(b, corner, charge_counts[b])
+        grids = current_grids(b, corner, counts[b])
+        charge_grid = charge_grids(b, corner, charge_counts[b])
         quality = {
             "coordinates": coordinate_names(b),
             "grid": counts[b],
@@ -818,8 +968,8 @@ def tabulate(branches, corner, label="", executor=None):
             "between_points": fit["between"],
             "ngspice_runs": runs[b],
         }
-        tables.append(BranchTable(b, grids, currents[b], charge_grids, fit["charge"], fit["capacitance"],
-                                  (0.0, corner.vdd), quality))
+        tables.append(BranchTable(b, grids, currents[b], charge_grid, fit["charge"], fit["capacitance"],
+                                  (0.0, corner.vdd), quality, fit["sides"]))
     return tables
 
 
@@ -859,6 +1009,7 @@ def branch_data(cell, arcs, tables):
                 "charge": {net: v.tolist() for net, v in t.charge.items()},
                 "capacitance": {net: {e: v.tolist() for e, v in row.items()} for net, row in t.capacitance.items()},
                 "rails": list(t.rails),
+                "rail_capacitance": {net: csm.sides_data(axes) for net, axes in (t.sides or {}).items()},
                 "quality": t.quality,
             }
             for t in tables
@@ -914,6 +1065,7 @@ def read_branch_tables(path, netlist=None):
                  for net, row in entry["capacitance"].items()},
                 tuple(float(rail) for rail in entry["rails"]),
                 dict(entry["quality"]),
+                {net: csm.read_sides(axes) for net, axes in entry["rail_capacitance"].items()} or None,
             ))
         arcs = []
         for entry in data["arcs"]:

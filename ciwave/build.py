@@ -88,7 +88,8 @@ def characterise(request):
     return cell, miss, time.process_time() - started
 
 
-def run(root, libraries, corners, cells, build="build", log=print):
+def run(root, libraries, corners, cells, build="build", log=print, liberty_views=True):
+    """Extract, tabulate and write the table files; with liberty_views, also the NLDM tables and Liberty."""
     root = Path(root)
     build = root / build
     started = time.time()
@@ -211,6 +212,12 @@ def run(root, libraries, corners, cells, build="build", log=print):
         csm.write_tables(csm.table_path(build, library, name, corner_name), name, corner,
                          netlist, netlist.nets, cell_tables, extra)
 
+    if not liberty_views:
+        timings["total"] = time.time() - started
+        rows = [summary_row(library, corner.name, name, build, None, None, 0.0) for library, corner, name in plan]
+        write_summary(build / "tables.md", rows, timings)
+        return rows, timings
+
     # NLDM
     clock = time.time()
     cell_requests = []
@@ -239,33 +246,38 @@ def run(root, libraries, corners, cells, build="build", log=print):
     rows = []
     for library, specification in specifications.items():
         for corner_name in corners:
-            corner = specification.corner(corner_name)
-            cells_in, header = [], None
-            for name in specification.cells:
-                path = nldm_path(build, library, name, corner_name)
-                if not path.exists():
-                    continue
-                cell, miss, seconds = pickle.loads(path.read_bytes())
-                key = (library, corner_name, name)
-                if key in kit_cells:
-                    header = kit_cells[key].header
-                if cell is not None:
-                    cells_in.append(cell)
-                rows.append(summary_row(library, corner_name, name, build, cell, miss, seconds))
-            if header is None:
-                header = liberty.read_kit(specification.kit.liberty_path(corner_name),
-                                          specification.cells[0]).header
-            target = build / "lib" / f"{library_name(specification.kit, corner_name)}.lib"
-            target.parent.mkdir(parents=True, exist_ok=True)
-            conditions = liberty.OperatingConditions(
-                corner_name, header.operating_conditions.process, corner.vdd, corner.temp)
-            liberty.write_library(target, liberty.Library(library_name(specification.kit, corner_name),
-                                                          header, conditions, cells_in))
-            log(f"wrote {target.relative_to(root)} with {len(cells_in)} cells")
+            rows += write_liberty(root, build, library, specification, corner_name, log=log)
 
     timings["total"] = time.time() - started
     write_summary(build / "summary.md", rows, timings)
     return rows, timings
+
+
+def write_liberty(root, build, library, specification, corner_name, left_out=(), log=print):
+    """The Liberty of one library and corner from the NLDM results in build/nldm, without the cells left_out.
+
+    Returns a summary row for each cell with results.
+    """
+    corner = specification.corner(corner_name)
+    rows, cells_in = [], []
+    for name in specification.cells:
+        path = nldm_path(build, library, name, corner_name)
+        if not path.exists():
+            continue
+        cell, miss, seconds = pickle.loads(path.read_bytes())
+        if name in left_out:
+            cell, miss = None, left_out[name]
+        if cell is not None:
+            cells_in.append(cell)
+        rows.append(summary_row(library, corner_name, name, build, cell, miss, seconds))
+    header = liberty.read_kit(specification.kit.liberty_path(corner_name), specification.cells[0]).header
+    target = Path(build) / "lib" / f"{library_name(specification.kit, corner_name)}.lib"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    conditions = liberty.OperatingConditions(corner_name, header.operating_conditions.process, corner.vdd, corner.temp)
+    liberty.write_library(target, liberty.Library(library_name(specification.kit, corner_name), header, conditions,
+                                                  cells_in))
+    log(f"wrote {target.relative_to(root)} with {len(cells_in)} cells")
+    return rows
 
 
 def summary_row(library, corner, name, build, cell, miss, seconds):
@@ -289,7 +301,7 @@ def summary_row(library, corner, name, build, cell, miss, seconds):
     between = max(figure for _, _, figure in figures)
     row = {
         "library": library, "corner": corner, "cell": name,
-        "status": "in Liberty" if cell is not None else f"left out: {miss}",
+        "status": "in Liberty" if cell is not None else f"left out: {miss}" if miss else "tables only",
         "grid": "/".join(str(g) for g in grids), "ngspice_runs": runs,
         "held_out_mv": referred * 1e3, "charge_residual_pct": residual * 100,
         "charge_grid": "/".join(str(g) for g in charge_grids), "between_pct": between * 100,

@@ -4,12 +4,12 @@ from pathlib import Path
 
 import time
 
-from . import build, csm, engine, extract, kits, liberty, logic, measure, nldm, spice
+from . import branches, build, check, csm, engine, extract, kits, liberty, logic, measure, nldm, spice
 from .nets import opensta, rc, study
 
 ERRORS = (build.BuildError, kits.KitError, extract.ExtractError, spice.SpiceError, csm.TableError,
           logic.LogicError, liberty.LibertyError, nldm.ArcError, study.StudyError, rc.NetError,
-          opensta.ReadError, engine.EngineError, measure.MeasureError)
+          opensta.ReadError, engine.EngineError, measure.MeasureError, check.CheckError, branches.BranchError)
 
 
 def main(argv=None):
@@ -25,6 +25,16 @@ def main(argv=None):
     run.add_argument("--build", default="build", help="build folder under the project root")
     run.add_argument("--root", default=".", help="project root holding signoff/")
 
+    tables = commands.add_parser("tables", help="extract and tabulate only, for corners without Liberty yet")
+    checked = commands.add_parser("check", help="quality checks of the built tables against ngspice")
+    for parser_ in (tables, checked):
+        parser_.add_argument("--library", nargs="+", default=list(build.DEFAULT_LIBRARIES))
+        parser_.add_argument("--corner", nargs="+", default=list(build.DEFAULT_CORNERS))
+        parser_.add_argument("--cell", nargs="+", default=list(build.DEFAULT_CELLS))
+        parser_.add_argument("--build", default="build", help="build folder under the project root")
+        parser_.add_argument("--root", default=".", help="project root holding signoff/")
+    checked.add_argument("--report", help="also write the report to this path, as for reports/table_quality.md")
+
     nets = commands.add_parser("nets", help="extract, reduce and compare nets, write SPEF and read it with OpenSTA")
     nets.add_argument("--report", help="also write the report to this path, as for reports/nets.md")
     nets.add_argument("--build", default="build", help="build folder under the project root")
@@ -34,13 +44,46 @@ def main(argv=None):
     try:
         if arguments.command == "nets":
             return run_nets(arguments)
-        rows, _ = build.run(Path(arguments.root), arguments.library, arguments.corner,
-                            arguments.cell, arguments.build)
+        if arguments.command == "check":
+            return run_check(arguments)
+        tables_only = arguments.command == "tables"
+        build.run(Path(arguments.root), arguments.library, arguments.corner, arguments.cell, arguments.build,
+                  liberty_views=not tables_only)
     except ERRORS as error:
         print(f"ciwave: {error}", file=sys.stderr)
         return 1
-    print((Path(arguments.root) / arguments.build / "summary.md").read_text())
+    print((Path(arguments.root) / arguments.build / ("tables.md" if tables_only else "summary.md")).read_text())
     return 0
+
+
+def run_check(arguments):
+    root = Path(arguments.root)
+    pending = root / "signoff" / "pending"
+    if not pending.exists():
+        print(f"ciwave: no {pending}", file=sys.stderr)
+        return 1
+    started = time.time()
+    outcomes, failures = check.run(root, arguments.library, arguments.corner, arguments.cell, arguments.build)
+    check.keep_out(root, arguments.build, failures)
+
+    command = "ciwave check " + " ".join(
+        f"--{name} {' '.join(getattr(arguments, name))}" for name in ("library", "corner", "cell"))
+    if arguments.report:
+        command += f" --report {arguments.report}"
+    text = check.report(outcomes, command, time.time() - started, study.revision(root))
+    (root / arguments.build / "check").mkdir(parents=True, exist_ok=True)
+    (root / arguments.build / "check" / "report.md").write_text(text)
+    if arguments.report:
+        Path(arguments.report).write_text(text)
+    print(text)
+
+    for (library, corner, cell), lines in sorted(failures.items()):
+        for line in lines:
+            print(f"miss ciwave:check:{check.pending_key(cell, corner)} ({library}): {line}")
+    problems = check.judge(failures, pending.read_text())
+    for problem in problems:
+        print(f"ciwave: {problem}", file=sys.stderr)
+    return 1 if problems else 0
 
 
 def run_nets(arguments):

@@ -29,6 +29,10 @@ CHARGE_COUNT_LIMIT = 193
 CENTRES = 256
 CENTRE_SEED = 1
 
+# The capacitances vary fastest next to the rails, so each interval either side
+# of a rail line of a charge grid is halved this many times over
+RAIL_GRADING = 2
+
 # One-sided capacitances are taken this far either side of a rail
 RAIL_OFFSET = 1e-5
 REFERRED_LIMIT = 0.5e-3
@@ -64,6 +68,7 @@ class Table:
     rails: tuple = ()
     charge_index_1: np.ndarray = None
     charge_index_2: np.ndarray = None
+    sides: dict = None
 
     def __post_init__(self):
         # Charges share the current grid unless they have their own
@@ -154,14 +159,15 @@ def trapezoids(points, slope, sides):
     return np.diff(points).reshape((-1,) + (1,) * (slope.ndim - 1)) * (start + stop) / 2
 
 
-def potential(grids, slopes, sides=None):
-    """Least-squares charge Q on an N-axis grid with dQ/dv_a = slopes[a].
+def difference_system(grids, slopes, sides=None):
+    """Equations of a charge Q on an N-axis grid with dQ/dv_a = slopes[a].
 
     Each grid interval along each axis gives one equation, the difference of
     Q across it against the trapezoid of the slope, one-sided at the rails
     that sides[a] gives for axis a ({position: (below, above)} over the other
-    axes, as csm.trapezoids). Q is anchored at zero at the first grid corner.
-    Returns Q and the residual relative to the norm of the integrals.
+    axes, as csm.trapezoids). A last row anchors Q at the first grid corner.
+    Returns the matrix, the target scaled by the field's largest value, and
+    that scale.
     """
     shape = tuple(len(grid) for grid in grids)
     size = math.prod(shape)
@@ -182,18 +188,68 @@ def potential(grids, slopes, sides=None):
         blocks.append(sparse.csr_matrix((values, (rows, columns)), shape=(low.size, size)))
         targets.append(integral.ravel())
     blocks.append(sparse.csr_matrix(([1.0], ([0], [0])), shape=(1, size)))
-    system = sparse.vstack(blocks).tocsr()
-    target = np.concatenate(targets + [[0.0]]) / scale
+    return sparse.vstack(blocks).tocsr(), np.concatenate(targets + [[0.0]]) / scale, scale
 
-    # SuperLU takes minutes on a 49-point 3-axis grid where conjugate gradients take seconds
-    solution, info = cg((system.T @ system).tocsr(), system.T @ target, rtol=SOLVER_TOLERANCE,
-                        maxiter=SOLVER_ITERATIONS)
+
+def dual_widths(grid):
+    """Width of the cell of the dual grid around each grid point, half an interval at each end."""
+    widths = np.empty_like(np.asarray(grid, float))
+    widths[1:-1] = (grid[2:] - grid[:-2]) / 2
+    widths[0] = (grid[1] - grid[0]) / 2
+    widths[-1] = (grid[-1] - grid[-2]) / 2
+    return widths
+
+
+def equation_weights(grids):
+    """Weights of the equations of difference_system, so that each counts as a slope over its dual face.
+
+    Unweighted, whatever fails to close around a loop of cells lands in the
+    smallest cells, as a slope error of the miss over their width, and a grid
+    graded next to a line then fits worse than a uniform one.
+    """
+    weights = []
+    for position, grid in enumerate(grids):
+        factors = [1 / np.diff(grid)] + [dual_widths(g) for p, g in enumerate(grids) if p != position]
+        face = np.ones(())
+        for axis, factor in enumerate(factors):
+            shape = [1] * len(factors)
+            shape[axis] = -1
+            face = face * factor.reshape(shape)
+        weights.append(np.sqrt(face).ravel())
+    weights = np.concatenate(weights)
+    return np.concatenate([weights / np.median(weights), [1.0]])
+
+
+def potential(grids, slopes, sides=None):
+    """Weighted least-squares charge Q with dQ/dv_a = slopes[a], anchored at zero at the first grid corner.
+
+    Returns Q and the unweighted residual relative to the norm of the integrals.
+    """
+    system, target, scale = difference_system(grids, slopes, sides)
+    shape = tuple(len(grid) for grid in grids)
+    weighted = sparse.diags(equation_weights(grids)) @ system
+
+    solution, info = cg((weighted.T @ weighted).tocsr(), weighted.T @ (equation_weights(grids) * target),
+                        rtol=SOLVER_TOLERANCE, maxiter=SOLVER_ITERATIONS)
     if info != 0:
         raise TableError(f"charge potential on a {'x'.join(map(str, shape))} grid did not converge "
                           f"in {SOLVER_ITERATIONS} iterations")
     residual = system @ solution - target
     relative = float(np.linalg.norm(residual[:-1]) / np.linalg.norm(target[:-1]))
     return solution.reshape(shape) * scale, relative
+
+
+def conservation(grids, charge, slopes, sides=None):
+    """Residual of a given charge table against the field, relative to the norm of the integrals.
+
+    Unlike potential(), this judges whatever charge was written, however it was fitted.
+    """
+    system, target, scale = difference_system(grids, slopes, sides)
+    charge = np.asarray(charge, float)
+    if charge.shape != tuple(len(grid) for grid in grids):
+        raise TableError(f"charge of shape {charge.shape} on grids of {[len(grid) for grid in grids]} points")
+    residual = system @ (charge.ravel() / scale) - target
+    return float(np.linalg.norm(residual[:-1]) / np.linalg.norm(target[:-1]))
 
 
 # DECKS
@@ -245,6 +301,27 @@ def charge_axis(corner, count):
     return grid
 
 
+def graded(grid, rails, levels=RAIL_GRADING):
+    """grid with the intervals either side of each rail line halved levels times over."""
+    extra = []
+    for position in rail_positions(grid, rails):
+        for side in (-1, 1):
+            if 0 <= position + side < len(grid):
+                width = grid[position + side] - grid[position]
+                extra += [grid[position] + width / 2**level for level in range(1, levels + 1)]
+    return np.unique(np.concatenate([grid, extra]))
+
+
+def charge_grid(corner, count):
+    """Charge grid of count points with lines at 0 and VDD, graded next to them."""
+    return graded(charge_axis(corner, count), (0.0, corner.vdd))
+
+
+def values_line(name, values):
+    # nutmeg reads "values -0.45 -0.3375" as one difference, so each value has its own parentheses
+    return f"compose {name} values " + " ".join(f"({value:.12g})" for value in values)
+
+
 def sweep(start, step, count):
     # The stop is half a step past the last point, so that rounding in
     # ngspice's accumulated sweep neither drops nor adds a point.
@@ -288,22 +365,22 @@ def capacitance_names(netlist, arc):
     return [f"c_{pin.lower()}_{exc.lower()}" for exc in (arc.input, arc.output) for pin in netlist.ports]
 
 
-def ac_job(netlist, arc, corner, count, label):
-    grid = charge_axis(corner, count)
+def ac_job(netlist, arc, corner, grid, label):
+    """AC at every point of grid x grid, v_in outermost."""
     fields = stage_fields(netlist, arc, corner, f"capacitance {label}")
     names = capacitance_names(netlist, arc)
+    lines = [values_line("grid", grid), "let i = 0", f"while i < {len(grid)}",
+             f"  alter {source_name(arc.input)} dc = grid[i]", "  let j = 0", f"  while j < {len(grid)}",
+             f"    alter {source_name(arc.output)} dc = grid[j]"]
+    lines += excitations(netlist, arc, "    ")
+    lines += ["    let k = k + 1", "    let j = j + 1", "  end", "  let i = i + 1", "end"]
     fields.update(
-        input_count=count,
-        output_count=count,
-        input_start=f"{grid[0]:.12g}",
-        output_start=f"{grid[0]:.12g}",
-        input_step=f"{grid[1] - grid[0]:.12g}",
-        output_step=f"{grid[1] - grid[0]:.12g}",
+        count=len(grid) ** 2,
         allocate="\n".join(f"let {name} = vector(points)" for name in names),
-        excite="\n".join(excitations(netlist, arc, "    ")),
+        points="\n".join(lines),
         vectors=" ".join(names),
     )
-    deck = spice.template("ac_grid.sp").substitute(fields)
+    deck = spice.template("ac_points.sp").substitute(fields)
     return spice.Job(label, deck, ("ac.raw",))
 
 
@@ -502,9 +579,9 @@ def tabulate(requests, executor=None):
         jobs = []
         for r in pending:
             count = charge_counts[r]
-            grid = charge_axis(r.corner, count)
+            grid = charge_grid(r.corner, count)
             label = f"{r.label} {r.arc.name} ac {count}"
-            jobs.append(ac_job(r.netlist, r.arc, r.corner, count, label))
+            jobs.append(ac_job(r.netlist, r.arc, r.corner, grid, label))
             jobs.append(ac_points_job(r.netlist, r.arc, r.corner, centre_sample(grid, grid, CENTRES, CENTRE_SEED),
                                       f"{label} centres"))
             jobs.append(ac_points_job(r.netlist, r.arc, r.corner, rail_points(grid, (0.0, r.corner.vdd)),
@@ -514,7 +591,7 @@ def tabulate(requests, executor=None):
         for number, r in enumerate(pending):
             runs[r] += 3
             count = charge_counts[r]
-            grid = charge_axis(r.corner, count)
+            grid = charge_grid(r.corner, count)
             fitted = charge_tables(r, grid, *results[3 * number:3 * number + 3], jobs[3 * number].label)
             worst = max(fitted["between"].values())
             charge_history[r].append({"count": count, "between_points": worst})
@@ -549,9 +626,9 @@ def tabulate(requests, executor=None):
             "between_points": {f"{pin}/{exc}": share for (pin, exc), share in fitted["between"].items()},
             "charge_rounds": charge_history[r],
         }
-        grid = charge_axis(r.corner, charge_counts[r])
+        grid = charge_grid(r.corner, charge_counts[r])
         tables.append(Table(r.arc, v_in, v_out, current, fitted["capacitance"], fitted["output_charge"],
-                            fitted["miller_charge"], quality, (0.0, r.corner.vdd), grid, grid.copy()))
+                            fitted["miller_charge"], quality, (0.0, r.corner.vdd), grid, grid.copy(), fitted["sides"]))
     return tables
 
 
@@ -565,10 +642,14 @@ def charge_tables(request, grid, grid_result, centre_result, rail_result, label)
     on_rails = unpack_capacitance(rail_result.arrays["ac.raw"], request.netlist, arc,
                                   len(rail_points(grid, rails)), label)
 
-    def charge(pin):
+    sides = {}
+    for pin in (arc.output, arc.input):
         sides_1, _ = rail_sides(grid, rails, on_rails[pin][arc.input])
         _, sides_2 = rail_sides(grid, rails, on_rails[pin][arc.output])
-        return potential([grid, grid], [capacitance[pin][arc.input], capacitance[pin][arc.output]], [sides_1, sides_2])
+        sides[pin] = [sides_1, sides_2]
+
+    def charge(pin):
+        return potential([grid, grid], [capacitance[pin][arc.input], capacitance[pin][arc.output]], sides[pin])
 
     output_charge, output_residual = charge(arc.output)
     miller_charge, miller_residual = charge(arc.input)
@@ -580,6 +661,7 @@ def charge_tables(request, grid, grid_result, centre_result, rail_result, label)
     return {
         "capacitance": capacitance, "output_charge": output_charge, "miller_charge": miller_charge,
         "output_residual": output_residual, "miller_residual": miller_residual, "between": between,
+        "sides": sides,
     }
 
 
@@ -614,6 +696,7 @@ def write_tables(path, cell, corner, netlist, nets, tables, extra=None):
                     "rails": list(t.rails),
                     "charge_index_1": t.charge_index_1.tolist(),
                     "charge_index_2": t.charge_index_2.tolist(),
+                    "rail_capacitance": {pin: sides_data(axes) for pin, axes in (t.sides or {}).items()},
                 }),
             }
             for t in tables
@@ -625,6 +708,17 @@ def write_tables(path, cell, corner, netlist, nets, tables, extra=None):
     scratch = path.with_suffix(".tmp")
     scratch.write_text(json.dumps(data))
     os.replace(scratch, path)
+
+
+def sides_data(axes):
+    """One-sided rail capacitances, [{position: (below, above)} per axis], as file entries."""
+    return [{str(position): [np.asarray(below).tolist(), np.asarray(above).tolist()]
+             for position, (below, above) in sides.items()} for sides in axes]
+
+
+def read_sides(entries):
+    return [{int(position): (np.asarray(below, float), np.asarray(above, float))
+             for position, (below, above) in sides.items()} for sides in entries]
 
 
 def read_tables(path):
@@ -652,6 +746,7 @@ def read_tables(path):
                 tuple(float(rail) for rail in stage["rails"]),
                 np.asarray(stage["charge_index_1"], float),
                 np.asarray(stage["charge_index_2"], float),
+                {pin: read_sides(axes) for pin, axes in stage["rail_capacitance"].items()} or None,
             ))
         wiring = data["wiring_capacitance"]
         return data, tables, wiring["nets"], np.asarray(wiring["values"], float)

@@ -16,7 +16,7 @@ The architecture was reviewed once before any design work, and the review gave t
      - The axis-swap patch makes the table gate refuse the table, so the fault's build fails and signoff counts no catch.
      - high
      - The quality checks are a step of their own (``ciwave check``), never part of the Liberty build. A cell whose engine run fails is left out of the Liberty and named in build/summary.md, and the build still ends normally.
-     - The [[fault]] entry in signoff/hd.toml, run by signoff in CI. The swapped table never switches the output, so inv_2 is left out and the catch is signoff's liberty item for that cell, not the arcs items of the arc (ciwave:fault:swap_current_axes). The checks themselves are ciwave:check.
+     - The [[fault]] entry in signoff/hd.toml, run by signoff in CI. The swapped table never switches the output, so inv_2 is left out and the catch is signoff's liberty item for that cell, not the arcs items of the arc (ciwave:fault:swap_current_axes). ``ciwave check`` runs in CI after the build, and tests/test_check_faults.py applies the same patch to a copy and requires its derivative comparison against ngspice to fail.
    * - 2
      - Without ``parasitics = "c"`` signoff simulates the plain kit netlist, judges the kit median at 25% and compares our tables with a netlist that has no wiring capacitance.
      - high
@@ -121,4 +121,19 @@ A second reading of the plan gave four cases, and we ran the shortest probe of e
      - The columns of the AC capacitance matrix sum to zero by Kirchhoff's law whatever the model, so a column-sum check cannot fail.
      - medium
      - Conservation rests on the residual of each charge field and on the up-and-down ramp.
-     - The residuals are in every table file. The ramp and a planted Meyer-type field are not built yet (ciwave:check).
+     - ``ciwave check`` recomputes each residual from the written charges and runs the ramps (reports/table_quality.md). tests/test_check_faults.py plants a Meyer-type field, which must fail the residual.
+   * - 20
+     - Branch currents had knots of full multiplicity where the channel ends meet, so their slope could step there, which the Gummel continuity check fails by construction.
+     - high
+     - Currents are cubic splines with simple knots. Each current interval either side of the line where the channel ends meet is halved five times, and three-axis current grids start at 49 points.
+     - ``ciwave check`` on every branch table in CI. Without knots there and without grading, nand3_1's stage missed the 0.5 mV stage rule by 61.8 mV for arc A in hd at tt. With grading and 25 points on three axes it missed by 2.8 mV, and at 49 points it holds at 0.19 mV (scratch runs of ``ciwave tables --library hd --cell nand3_1``, not committed).
+   * - 21
+     - Grid points of a rotated pair outside the node box were clamped into it, which put a kink on the box edge. It took three-axis currents to 97 points and left charge residuals of 5.16%.
+     - medium
+     - Node volts past the box follow a map that is the identity inside and levels off with two continuous derivatives (branches.extended).
+     - tests/test_branches.py on the map and on AC at its points. In the same scratch runs, three-axis currents held 0.4% of their range at 49 points, and the two-axis residuals fell to 0.44%.
+   * - 22
+     - The AC capacitances of a channel vary over about 12 mV either side of zero channel voltage, and an unweighted least-squares charge puts what fails to close around a loop of cells into the smallest cells of a graded grid.
+     - medium
+     - Charge grids are graded next to the rails and next to u = 0, and each equation of the fit is weighted as a slope over the dual face it crosses.
+     - reports/table_quality.md. In the scratch runs, the two-axis rotated branches of nand3_1 went from 2.35% at 97 points to 1.63 and 1.81% against the build's own sample, and inv_2's charge grid from 193 points to 49 in hd.

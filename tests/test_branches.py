@@ -157,15 +157,17 @@ def stack_branch(axes):
     return branches.Branch((transistor,), ("n1", "n2"), "G", axes, fixed)
 
 
-def kinked(g, a, b):
-    """A smooth part and |v_a - v_b| times a smooth part, with its derivatives along g, v_a and v_b."""
+def kinked(g, a, b, kink=1.0):
+    """A smooth part and kink * |v_a - v_b| times a smooth part, with its derivatives along g, v_a and v_b."""
     u, m = a - b, (a + b) / 2
     smooth = 0.3 + 0.7 * a - 0.2 * b + 0.05 * g * a * b + 0.11 * a**3 - 0.04 * b**2 * g
-    height = 0.4 + 0.3 * m - 0.08 * m**2 + 0.1 * g
+    height = kink * (0.4 + 0.3 * m - 0.08 * m**2 + 0.1 * g)
     value = smooth + np.abs(u) * height
-    along_g = 0.05 * a * b - 0.04 * b**2 + 0.1 * np.abs(u)
-    along_a = 0.7 + 0.05 * g * b + 0.33 * a**2 + np.sign(u) * height + np.abs(u) * (0.3 - 0.16 * m) / 2
-    along_b = -0.2 + 0.05 * g * a - 0.08 * b * g - np.sign(u) * height + np.abs(u) * (0.3 - 0.16 * m) / 2
+    along_g = 0.05 * a * b - 0.04 * b**2 + 0.1 * kink * np.abs(u)
+    along_a = (0.7 + 0.05 * g * b + 0.33 * a**2 + np.sign(u) * height
+               + kink * np.abs(u) * (0.3 - 0.16 * m) / 2)
+    along_b = (-0.2 + 0.05 * g * a - 0.08 * b * g - np.sign(u) * height
+               + kink * np.abs(u) * (0.3 - 0.16 * m) / 2)
     return value, (along_g, along_a, along_b)
 
 
@@ -179,12 +181,13 @@ def test_rotated_tables_follow_a_kink_on_the_diagonal(pair):
     # Charges have pieces between the rails, of three points past VDD on 13 points, so they take 25
     charge_grids = branches.table_grids(branch, TT, 25)
 
-    def tabulated(grids):
+    # Currents are smooth splines, so they take the smooth part; charges break at u = 0 and take the kink
+    def tabulated(grids, kink):
         g, a, b = np.moveaxis(branches.to_nodes(branches.grid_points(grids), (1, 2)), -1, 0)
-        return {net: kinked(g, a, b)[0] * scale for net, scale in zip(pair, (1.0, -2.0))}
+        return {net: kinked(g, a, b, kink)[0] * scale for net, scale in zip(pair, (1.0, -2.0))}
 
-    table = branches.BranchTable(branch, grids, tabulated(grids), charge_grids, tabulated(charge_grids), {},
-                                 (0.0, VDD))
+    table = branches.BranchTable(branch, grids, tabulated(grids, 0.0), charge_grids, tabulated(charge_grids, 1.0),
+                                 {}, (0.0, VDD))
     model = table.model()
 
     # Off the grid, either side of the diagonal, and in the last interval of u and of m
@@ -196,9 +199,9 @@ def test_rotated_tables_follow_a_kink_on_the_diagonal(pair):
         [0.05, 2.24, -0.4],
         [1.7, -0.4, 2.24],
     ])
-    value, slopes = kinked(*nodes.T)
     for net, scale in zip(pair, (1.0, -2.0)):
-        for kind in (model.current, model.charge):
+        for kind, kink in ((model.current, 0.0), (model.charge, 1.0)):
+            value, slopes = kinked(*nodes.T, kink)
             np.testing.assert_allclose(kind[net](nodes), scale * value, rtol=1e-9, atol=1e-12)
             for position, slope in enumerate(slopes):
                 found = kind[net](nodes, nu=branches.unit(3, position))
@@ -221,43 +224,53 @@ def test_rotated_tables_refuse_what_they_cannot_give():
         branches.pair_of(branches.Branch(branch.devices, ("n1", "n2"), "G", ("n1", "G", "n2"), (("VNB", 0.0),)))
 
 
-def test_currents_break_where_the_channel_ends_meet():
-    pull_up = branches.Branch((device("X1", "Y", "A", "VPWR", "VPB", PFET),), ("Y", "VPWR"), "A", ("A", "Y"),
-                              (("VPB", VDD), ("VPWR", VDD)))
-    assert branches.current_rails(one_axis_branch()) == [(0.0,)]
-    assert branches.current_rails(pull_up) == [(), (VDD,)]
-    assert branches.current_rails(stack_branch(("G", "n2", "n1"))) == [(), (0.0,), ()]
-
-    # d2I/dv2 steps at the grounded end: cubic pieces either side of 0 are followed exactly
+def test_current_interpolants_have_two_continuous_derivatives():
+    # BSIM4's d2I/dv2 steps at zero channel voltage, but the Gummel check asks for none at a grid line
     def stepped(v):
         return 1e-4 * (v + 0.2 * v**3 + 0.3 * np.maximum(v, 0.0) ** 2)
 
     grid = csm.charge_axis(TT, 49)
     table = branches.BranchTable(one_axis_branch(), [grid], {"Y": stepped(grid)}, [grid], {}, {}, (0.0, VDD))
-    points = np.array([[-0.01], [0.0115], [2.24]])
-    np.testing.assert_allclose(table.model().current["Y"](points), stepped(points[:, 0]), rtol=1e-10)
+    current = table.model().current["Y"]
+    points = np.array([[-1e-9], [1e-9]])
+    for order in range(3):
+        below, above = current(points, nu=(order,))
+        assert above == pytest.approx(below, rel=1e-6, abs=1e-12)
+    np.testing.assert_allclose(current(np.array([[0.6], [2.24]]))[:, ], stepped(np.array([0.6, 2.24])), rtol=1e-5)
 
 
-def test_clamping_holds_nodes_in_the_box():
-    # The corners of the (u, m) grid sit at node volts up to 1.5 VDD past the box
+def test_extension_is_the_identity_in_the_box_and_smooth_past_it():
     low, high = -0.25 * VDD, 1.25 * VDD
-    points = np.array([[1.5 * VDD, low], [1.5 * VDD, high], [-1.5 * VDD, low], [-0.1, 0.5]])
-    nodes = branches.clamped(branches.to_nodes(points, (0, 1)), TT)
-    np.testing.assert_allclose(nodes, [[0.5 * VDD, low], [high, 0.5 * VDD], [low, 0.5 * VDD], [0.45, 0.55]])
+    width = branches.EXTENSION * VDD
+    volts = np.array([low, 0.3, high, high + width / 2, high + width, high + 3 * width, low - 3 * width])
+    np.testing.assert_allclose(branches.extended(volts, TT)[:3], volts[:3])
+    assert branches.extended(volts, TT)[4:6] == pytest.approx([high + 0.4 * width] * 2)
+    assert branches.extended(volts, TT)[6] == pytest.approx(low - 0.4 * width)
+
+    # Slope 1 and no curvature at the box edge, flat at the end of the width
+    step = 1e-6
+    for edge in (low, high):
+        inner, outer = branches.extended(np.array([edge - step, edge + step]), TT)
+        assert (outer - inner) / (2 * step) == pytest.approx(1.0, rel=1e-6)
+    assert branches.extended_slope(np.array([high, high + width / 2, high + width]), TT) == pytest.approx(
+        [1.0, 0.3125, 0.0])
+    x = np.linspace(high - width, high + 2 * width, 3001)
+    np.testing.assert_allclose(np.gradient(branches.extended(x, TT), x)[1:-1],
+                               branches.extended_slope(x, TT)[1:-1], atol=1e-3)
     assert branches.within(np.array([low - 1e-6, low, high, high + 1e-6]), TT).tolist() == [False, True, True, False]
 
 
 @pytest.mark.ngspice
-def test_clamped_ac_grid_matches_ac_at_the_clamped_points():
+def test_extended_ac_grid_matches_ac_at_the_extended_points():
     branch = stack_branch(("n1", "n2"))
     values = [np.array([-1.5 * VDD, 1.5 * VDD]), np.array([-0.25 * VDD, 0.5 * VDD, 1.25 * VDD])]
-    nodes = branches.clamped(branches.to_nodes(branches.grid_points(values), (0, 1)), TT).reshape(-1, 2)
+    nodes = branches.extended(branches.to_nodes(branches.grid_points(values), (0, 1)), TT).reshape(-1, 2)
     grid, points = branches.spice.run_all([
-        branches.ac_grid_job(branch, TT, values, [0, 1], "clamped grid"),
-        branches.ac_points_job(branch, TT, nodes, [0, 1], "clamped points"),
+        branches.ac_grid_job(branch, TT, values, [0, 1], "extended grid"),
+        branches.ac_points_job(branch, TT, nodes, [0, 1], "extended points"),
     ])
-    on_grid = branches.unpack_capacitance([grid], branch, [0, 1], (2, 3), "clamped grid")
-    at_points = branches.unpack_capacitance([points], branch, [0, 1], (6,), "clamped points")
+    on_grid = branches.unpack_capacitance([grid], branch, [0, 1], (2, 3), "extended grid")
+    at_points = branches.unpack_capacitance([points], branch, [0, 1], (6,), "extended points")
     for net in ("n1", "n2"):
         for excited in ("n1", "n2"):
             np.testing.assert_allclose(on_grid[net][excited].ravel(), at_points[net][excited], rtol=1e-9, atol=1e-21)
@@ -299,17 +312,18 @@ def test_table_file_round_trip(tmp_path):
 @pytest.mark.ngspice
 def test_three_axis_sweep_matches_the_two_axis_one():
     # An NMOS between two stack nodes: at a gate of VDD the nested sweep's last slice is the 2-axis table.
-    # Both run over u and m, and the node volts of the corners are clamped into the box, as unpack_dc checks
+    # Both run over u and m, and the node volts of the corners follow the extension, as unpack_dc checks
     transistor = device("X0", "n1", "G", "n2", "VNB")
     stacked = branches.Branch((transistor,), ("n1", "n2"), "G", ("G", "n1", "n2"), (("VNB", 0.0),))
     held = branches.Branch((transistor,), ("n1", "n2"), "G", ("n1", "n2"), (("G", VDD), ("VNB", 0.0)))
     jobs = [branches.dc_job(stacked, TT, 7, "three axes"), branches.dc_job(held, TT, 7, "two axes")]
     three, two = branches.spice.run_all(jobs)
-    currents = branches.unpack_dc(three, stacked, TT, branches.table_grids(stacked, TT, 7), "dc", "three axes")
-    reference = branches.unpack_dc(two, held, TT, branches.table_grids(held, TT, 7), "dc", "two axes")
+    currents = branches.unpack_dc(three, stacked, TT, 7, "dc", "three axes")
+    reference = branches.unpack_dc(two, held, TT, 7, "dc", "two axes")
     np.testing.assert_allclose(currents["n1"][5], reference["n1"], rtol=1e-6, atol=1e-15)
     # At u = v_n1 - v_n2 > 0 the NMOS draws current out of n1 into n2
-    assert currents["n1"][5, 7, 3] < 0.0 < currents["n2"][5, 7, 3]
+    positive = int(np.flatnonzero(np.isclose(branches.current_grids(stacked, TT, 7)[1], 0.25 * VDD))[0])
+    assert currents["n1"][5, positive, 3] < 0.0 < currents["n2"][5, positive, 3]
 
 
 @pytest.mark.ngspice

@@ -1,0 +1,12 @@
+* ${title}
+${models}
+.temp ${temp}
+.options reltol=1e-7 abstol=1e-16 vntol=1e-9 chgtol=1e-20 method=gear maxord=2
+${circuit}
+${sources}
+${ramp_source}
+.control
+tran ${step} ${stop} 0 ${step}
+write ramp.raw ${vectors}
+.endc
+.end

@@ -1,0 +1,380 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ciwave import branches, check, csm, extract, kits, spice
+from ciwave.netlist import Device, parse
+
+ROOT = Path(__file__).resolve().parents[1]
+VDD = 1.8
+TT = kits.Corner("tt_025C_1v80", "tt", VDD, 25.0)
+INVERTER = "sky130_fd_sc_hd__inv_2"
+GRID = csm.axis(TT, 13)
+LOW, HIGH = GRID[0], GRID[-1]
+
+
+def identity(points):
+    return np.asarray(points, float)
+
+
+def along_a(level=0.9):
+    return check.Line("along A", (0.0, level), (1.0, 0.0), LOW, HIGH)
+
+
+# JUMPS AT GRID CROSSINGS
+
+def smooth(a, order):
+    """a + a^2 / 2 + a^3 / 10 and its derivatives, each rising over the grid."""
+    return (a + 0.5 * a**2 + 0.1 * a**3, 1 + a + 0.3 * a**2, 1 + 0.6 * a)[order]
+
+
+def planted(order, steps):
+    """A spline of v_a alone whose order-th derivative steps by height at each (grid line, height)."""
+    def spline(points, nu=None):
+        a = points[:, 0]
+        nu = nu or (0, 0)
+        if nu[1]:
+            return np.zeros(len(a))
+        values = smooth(a, nu[0])
+        for at, height in steps:
+            if nu[0] <= order:
+                power = order - nu[0]
+                ramp = np.maximum(a - at, 0.0) ** power if power else (a > at).astype(float)
+                values = values + height * ramp / math.factorial(power)
+        return values
+    return spline
+
+
+def step_for(order, share):
+    """Height of a step that is share of the order's range along the line, the step included."""
+    span = smooth(HIGH, order) - smooth(LOW, order)
+    return share * span / (1 - share)
+
+
+@pytest.mark.parametrize("order", [0, 1, 2])
+@pytest.mark.parametrize("share, fails", [(2e-6, True), (5e-7, False)])
+def test_jump_limit(order, share, fails):
+    spline = planted(order, [(GRID[6], step_for(order, share))])
+    jumps = check.continuity(spline, along_a(), [GRID, GRID], identity)
+    assert jumps[order] == pytest.approx(share, rel=0.05)
+    failures = check.Outcome("hd", "tt", "cell", "table", jumps, 0.0).failures
+    assert bool(failures) is fails
+    assert all(failure.startswith(check.ORDERS[order]) for failure in failures)
+
+
+@pytest.mark.parametrize("first, second", [(3e-6, 1e-6), (1e-6, 3e-6)])
+def test_largest_jump_over_crossings(first, second):
+    heights = [first * smooth(HIGH, 0), second * smooth(HIGH, 0)]
+    spline = planted(0, [(GRID[3], heights[0]), (GRID[9], heights[1])])
+    span = smooth(HIGH, 0) - smooth(LOW, 0) + sum(heights)
+    jumps = check.continuity(spline, along_a(), [GRID, GRID], identity)
+    assert jumps[0] == pytest.approx(max(heights) / span, rel=1e-6)
+
+
+# DERIVATIVE AGAINST NGSPICE
+
+def bowl(points, nu=None):
+    """A quadratic in (v_a, v_b), whose difference quotients are exact at the midpoints on any line."""
+    a, b = points[:, 0], points[:, 1]
+    return {
+        (0, 0): a + 0.5 * a**2 + 0.3 * b + 0.2 * b**2 + 0.1 * a * b,
+        (1, 0): 1 + a + 0.1 * b,
+        (0, 1): 0.3 + 0.4 * b + 0.1 * a,
+        (2, 0): np.full(len(a), 1.0),
+        (1, 1): np.full(len(a), 0.1),
+        (0, 2): np.full(len(a), 0.4),
+    }[tuple(nu or (0, 0))]
+
+
+def missed(line, x, share):
+    """bowl along the line with dI/dx off by share of its range in one interval halfway."""
+    values = bowl(line.points(x))
+    span = np.ptp(np.diff(values) / np.diff(x))
+    k = len(x) // 2
+    values[k + 1:] += share * span * (x[k + 1] - x[k])
+    return values
+
+
+@pytest.mark.parametrize("share, fails", [(0.021, True), (0.019, False)])
+def test_derivative_limit(share, fails):
+    line = along_a()
+    x = check.sample(line, [GRID, GRID], identity)
+    error = check.derivative_error(bowl, line, [GRID, GRID], identity, x, missed(line, x, share))
+    assert error == pytest.approx(share, rel=1e-6)
+    assert bool(check.Outcome("hd", "tt", "cell", "table", [0.0] * 3, error).failures) is fails
+
+
+class Replay:
+    """A pool that answers every job with the same arrays instead of running ngspice."""
+
+    def __init__(self, arrays):
+        self.arrays = arrays
+
+    def map(self, function, jobs):
+        return [spice.Result(job.label, self.arrays, "") for job in jobs]
+
+
+@pytest.mark.parametrize("first, second", [(0.05, 0.03), (0.03, 0.05)])
+def test_worst_line_is_named(first, second):
+    fields = {"models": "", "temp": "25", "circuit": "", "sources": "", "nodes": ("A", "Y"), "currents": {"Y": "Y"}}
+    view = check.View("stage A-Y", TT, ("A", "Y"), None, [GRID, GRID], {"Y": bowl}, fields=fields)
+    lines = check.lines_of(view.nets, TT)
+    planted_shares = {1: first, 5: second}
+    arrays = {}
+    for number, line in enumerate(lines):
+        x = check.sample(line, view.grids, identity)
+        arrays[f"line{number}.raw"] = {"i(b_y)": missed(line, x, planted_shares.get(number, 0.0))}
+
+    outcome, = check.check_views([(("hd", "tt", "cell"), view)], "test", Replay(arrays))
+    worst = 1 if first > second else 5
+    assert outcome.derivative == pytest.approx(max(first, second), rel=1e-6)
+    assert outcome.worst_line == f"I(Y) {lines[worst].name}"
+    assert outcome.jumps == pytest.approx([0.0] * 3, abs=1e-9)
+
+
+# CHARGES
+
+CHARGE_GRID = csm.charge_axis(TT, 25)
+
+
+def curled(residual):
+    """Charge 0.3 a - 0.2 b + 0.1 a^2 + 0.05 b^2 fC and its field with a curl whose residual against it is residual.
+
+    The curl (b - c, c - a) about the grid's centre c integrates to intervals orthogonal to
+    those of the charge, so the residual is e |curl| / sqrt(|charge|^2 + e^2 |curl|^2).
+    """
+    a, b = np.meshgrid(CHARGE_GRID, CHARGE_GRID, indexing="ij")
+    charge = 1e-15 * (0.3 * a - 0.2 * b + 0.1 * a**2 + 0.05 * b**2)
+    centre = (CHARGE_GRID[0] + CHARGE_GRID[-1]) / 2
+    step = np.diff(CHARGE_GRID)
+    exact = np.concatenate([np.diff(charge, axis=0).ravel(), np.diff(charge, axis=1).ravel()])
+    curl = np.concatenate([(step[:, None] * (b[:-1] - centre)).ravel(), (step[None, :] * (centre - a[:, :-1])).ravel()])
+    e = residual * np.linalg.norm(exact) / (np.linalg.norm(curl) * math.sqrt(1 - residual**2))
+    slopes = [1e-15 * (0.3 + 0.2 * a) + e * (b - centre), 1e-15 * (-0.2 + 0.1 * b) + e * (centre - a)]
+    return charge, slopes
+
+
+def test_exact_charge_of_a_conserved_field_has_no_residual():
+    charge, slopes = curled(0.0)
+    assert csm.conservation([CHARGE_GRID, CHARGE_GRID], charge, slopes) < 1e-12
+
+
+@pytest.mark.parametrize("share, fails", [(1.1, True), (0.9, False)])
+def test_residual_limit(share, fails):
+    charge, slopes = curled(share * check.RESIDUAL_LIMIT)
+    residual = csm.conservation([CHARGE_GRID, CHARGE_GRID], charge, slopes)
+    assert residual == pytest.approx(share * check.RESIDUAL_LIMIT, rel=1e-6)
+    assert bool(check.Outcome("hd", "tt", "cell", "table", [0.0] * 3, 0.0, residual=residual).failures) is fails
+
+
+@pytest.mark.parametrize("first, second", [(0.02, 0.005), (0.005, 0.02)])
+def test_worst_residual_over_nets(first, second):
+    fields = {net: curled(residual) for net, residual in (("A", first), ("Y", second))}
+    view = check.View("stage A-Y", TT, ("A", "Y"), None, [GRID, GRID], {}, charge_grids=[CHARGE_GRID] * 2,
+                      charge={net: charge for net, (charge, _) in fields.items()},
+                      slopes={net: slopes for net, (_, slopes) in fields.items()})
+    assert check.conservation(view) == pytest.approx(max(first, second), rel=1e-6)
+
+
+def stage_charges(a, b, nu=(0, 0)):
+    """Output and Miller charges of a stage in fC, cubic in (v_in, v_out), or their derivatives nu."""
+    output = {(0, 0): 0.3 * a + 0.8 * b + 0.05 * a * b + 0.1 * a**3 - 0.07 * b**3,
+              (1, 0): 0.3 + 0.05 * b + 0.3 * a**2, (0, 1): 0.8 + 0.05 * a - 0.21 * b**2}
+    miller = {(0, 0): 0.5 * a - 0.3 * b + 0.04 * a**2 * b + 0.06 * a**3,
+              (1, 0): 0.5 + 0.08 * a * b + 0.18 * a**2, (0, 1): -0.3 + 0.04 * a**2}
+    return 1e-15 * output[nu], 1e-15 * miller[nu]
+
+
+@pytest.mark.parametrize("share, fails", [(0.021, True), (0.019, False)])
+def test_between_points_limit(share, fails):
+    arc = csm.Arc("A", "Y")
+    a, b = np.meshgrid(CHARGE_GRID, CHARGE_GRID, indexing="ij")
+    grids, rails = [CHARGE_GRID, CHARGE_GRID], (0.0, VDD)
+    output, miller = stage_charges(a, b)
+    model = csm.ChargeModel(csm.charge_interpolant(grids, output, rails), csm.charge_interpolant(grids, miller, rails))
+    capacitance = {pin: {} for pin in ("Y", "A")}
+    for exc, nu in (("A", (1, 0)), ("Y", (0, 1))):
+        capacitance["Y"][exc], capacitance["A"][exc] = stage_charges(a, b, nu)
+
+    points = csm.centre_sample(CHARGE_GRID, CHARGE_GRID, 64, 3)
+    simulated = {pin: {} for pin in ("Y", "A")}
+    for exc, nu in (("A", (1, 0)), ("Y", (0, 1))):
+        for pin, values in zip(("Y", "A"), stage_charges(points[:, 0], points[:, 1], nu)):
+            simulated[pin][exc] = values + share * np.ptp(capacitance[pin][exc])
+
+    worst, _ = csm.between_points(capacitance, arc, model, points, simulated)
+    assert max(worst.values()) == pytest.approx(share, rel=1e-6)
+    assert (max(worst.values()) > check.BETWEEN_LIMIT) is fails
+
+
+def ramp_arrays(capacitances, misses, count=3000):
+    """A ramp of v_y up and down over the box, each pin's current that of a capacitance missed by a share."""
+    time = np.linspace(0.0, 2 * check.RAMP_TIME, 2 * count + 1)
+    volts = LOW + (HIGH - LOW) * (1 - np.abs(time / check.RAMP_TIME - 1))
+    rate = np.where(time <= check.RAMP_TIME, 1.0, -1.0) * (HIGH - LOW) / check.RAMP_TIME
+    arrays = {"time": time, "v(y)": volts}
+    for (net, capacitance), miss in zip(capacitances.items(), misses):
+        arrays[f"i(v_{net.lower()})"] = -(1 + miss) * capacitance * rate
+    return arrays
+
+
+@pytest.mark.parametrize("first, second", [(0.03, 0.01), (0.01, 0.03)])
+def test_worst_ramp_over_nets(first, second):
+    capacitances = {"A": 2e-15, "Y": 5e-15}
+    view = check.View("stage A-Y", TT, ("A", "Y"), None, [GRID, GRID], {},
+                      charges={net: (lambda points, c=c: c * points[:, 1]) for net, c in capacitances.items()},
+                      fields={"nodes": ("A", "Y")})
+    line = check.Line("ramp of Y", (0.9, 0.0), (0.0, 1.0), LOW, HIGH)
+    result = spice.Result("ramp", {"ramp.raw": ramp_arrays(capacitances, (first, second))}, "")
+    assert check.ramp_error(view, line, result) == pytest.approx(max(first, second), rel=1e-3)
+
+
+def rc_ramp():
+    """ngspice's ramp of 1 pF beside 1 kohm from n1 to ground, as volts and recovered charge."""
+    fields = {"models": "", "temp": "25", "circuit": "r1 n1 0 1k\nc1 n1 0 1p", "sources": "", "nodes": ("n1",)}
+    view = check.View("rc", TT, ("n1",), None, [GRID], {}, fields=fields)
+    line = check.Line("ramp of n1", (0.0,), (1.0,), LOW, HIGH)
+    arrays = spice.run(check.ramp_job(view, line, "rc")).arrays["ramp.raw"]
+    return check.ramp_charge(arrays["time"], arrays["v(n1)"], arrays["i(v_n1)"], LOW, HIGH)
+
+
+@pytest.mark.ngspice
+def test_ramp_charge_into_a_capacitor_is_positive():
+    _, charge = rc_ramp()
+    assert np.all(charge[1:] > 0.0)
+
+
+@pytest.mark.ngspice
+def test_ramp_slope_is_the_capacitance():
+    volts, charge = rc_ramp()
+    slope = np.diff(charge) / np.diff(volts)
+    assert np.abs(slope / 1e-12 - 1).max() < 1e-3
+
+
+# SWEEPS IN NGSPICE
+
+def inverter():
+    built = ROOT / "build" / "extracted" / "hd" / f"{INVERTER}.spice"
+    if built.exists():
+        return parse(built.read_text(), INVERTER)
+    return extract.extract(kits.kit("sky130hd"), [INVERTER])[INVERTER]
+
+
+@pytest.mark.magic
+@pytest.mark.ngspice
+def test_line_sweep_has_the_table_sign():
+    netlist, arc = inverter(), csm.Arc("A", "Y")
+    grid = csm.axis(TT, 7)
+    table = csm.Table(arc, grid, grid, np.zeros((7, 7)), {}, None, None)
+    view = check.stage_view(netlist, table, TT, "inv_2")
+    line = check.Line("along Y, A at VDD / 2", (grid[3], 0.0), (0.0, 1.0), grid[0], grid[-1])
+
+    swept, tabulated = spice.run_all([check.line_job(view, [line], [grid], "inv_2"),
+                                      csm.dc_job(netlist, arc, TT, 7, "inv_2")])
+    currents, = check.line_currents(swept, view, [line], [grid])
+    _, _, reference = csm.unpack_dc(tabulated.arrays["dc.raw"], arc, 7, "inv_2")
+    assert np.ptp(np.sign(reference[3])) == 2
+    np.testing.assert_allclose(currents["Y"], reference[3], rtol=1e-6, atol=1e-15)
+
+
+# ROTATED TABLES
+
+def cubic(g, a, b):
+    """A cubic of node volts with its gradient and Hessian."""
+    value = (0.3 + 0.7 * a - 0.2 * b + 0.05 * g * a * b + 0.11 * a**3 - 0.04 * b**2 * g + 0.02 * g**2 * a
+             + 0.06 * a * b**2)
+    gradient = np.stack([0.05 * a * b - 0.04 * b**2 + 0.04 * g * a,
+                         0.7 + 0.05 * g * b + 0.33 * a**2 + 0.02 * g**2 + 0.06 * b**2,
+                         -0.2 + 0.05 * g * a - 0.08 * b * g + 0.12 * a * b], axis=-1)
+    hessian = np.array([[0.04 * a, 0.05 * b + 0.04 * g, 0.05 * a - 0.08 * b],
+                        [0.05 * b + 0.04 * g, 0.66 * a, 0.05 * g + 0.12 * b],
+                        [0.05 * a - 0.08 * b, 0.05 * g + 0.12 * b, -0.08 * g + 0.12 * a]])
+    return value, gradient, np.moveaxis(hessian, -1, 0)
+
+
+def stack_branch():
+    transistor = Device("X0", "n1", "G", "n2", "VNB", "sky130_fd_pr__nfet_01v8", 0.65, 0.15,
+                        (("w", "0.65"), ("l", "0.15")))
+    return branches.Branch((transistor,), ("n1", "n2"), "G", ("G", "n1", "n2"), (("VNB", 0.0),))
+
+
+ANTI_DIAGONALS = [line for line in check.lines_of(("G", "n1", "n2"), TT) if "VDD -" in line.name]
+
+
+@pytest.mark.parametrize("line", ANTI_DIAGONALS, ids=lambda line: line.name)
+def test_directional_derivatives_of_a_rotated_table(line):
+    branch = stack_branch()
+    pair = branches.pair_of(branch)
+    grids = branches.table_grids(branch, TT, 13)
+    values, _, _ = cubic(*np.moveaxis(branches.to_nodes(branches.grid_points(grids), pair), -1, 0))
+    spline = csm.interpolant(grids, values)
+
+    direction = np.asarray(line.direction)
+    along = branches.to_table(direction, pair) - branches.to_table(np.zeros(3), pair)
+    moving = [k for k in range(3) if along[k]]
+
+    # Off every grid line the line crosses, and the last point in the last interval of one coordinate
+    x = np.array([0.17, 1.0, 2.21])
+    points = branches.to_table(line.points(x), pair)
+    assert all(np.abs(points[:, None, k] - grids[k][None, :]).min() > 5e-3 for k in moving)
+    assert any(points[-1, k] > grids[k][-2] or points[-1, k] < grids[k][1] for k in moving)
+
+    _, gradient, hessian = cubic(*line.points(x).T)
+    np.testing.assert_allclose(check.directional(spline, points, along, 1), gradient @ direction, rtol=1e-9)
+    np.testing.assert_allclose(check.directional(spline, points, along, 2),
+                               np.einsum("i,pij,j->p", direction, hessian, direction), rtol=1e-8, atol=1e-10)
+
+
+# INPUTS
+
+def test_missing_table_file_fails(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("")
+    with pytest.raises(csm.TableError, match="no table file"):
+        check.views_of(tmp_path / "cell__tt.json", netlist, TT, "cell")
+
+
+def test_garbled_table_file_fails(tmp_path):
+    netlist, table = tmp_path / "cell.spice", tmp_path / "cell__tt.json"
+    netlist.write_text("")
+    table.write_text('{"stages": [{"pin": "Y"}]}')
+    with pytest.raises(csm.TableError, match="malformed"):
+        check.views_of(table, netlist, TT, "cell")
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(check.CheckError, match="no extracted netlist"):
+        check.views_of(tmp_path / "cell__tt.json", tmp_path / "cell.spice", TT, "cell")
+
+
+@pytest.mark.parametrize("grid, value, message", [
+    (np.array([-0.45, 0.0, 0.9, 0.45, 1.8]), 0.0, "grid 2 is not increasing"),
+    (np.linspace(-0.45, 2.25, 5), np.nan, "NaN or infinite"),
+])
+def test_garbled_tables_fail(grid, value, message):
+    values = np.zeros((5, 5))
+    values[2, 3] = value
+    with pytest.raises(check.CheckError, match=message):
+        check.validate("cell", [np.linspace(-0.45, 2.25, 5), grid], [values])
+
+
+# PENDING LIST
+
+FAILURES = {("hd", "tt_025C_1v80", "sky130_fd_sc_hd__inv_2"): ["stage A-Y: I jumps by 2e-06 of its range"]}
+
+
+@pytest.mark.parametrize("pending, found", [
+    ("", "ciwave:check:sky130_fd_sc_hd__inv_2/tt_025C_1v80 fails and is not in signoff/pending"),
+    ("ciwave:check:sky130_fd_sc_hd__inv_2/tt_025C_1v80 jump\n"
+     "ciwave:check:sky130_fd_sc_hd__nand3_1/tt_025C_1v80 ramp",
+     "ciwave:check:sky130_fd_sc_hd__nand3_1/tt_025C_1v80 is in signoff/pending but its tables pass"),
+    ("ciwave:check:sky130_fd_sc_hd__inv_2/tt_025C_1v80 jump of 2e-06", None),
+])
+def test_judge(pending, found):
+    problems = check.judge(FAILURES, pending)
+    if found is None:
+        assert problems == []
+    else:
+        assert len(problems) == 1 and problems[0].startswith(found)

@@ -2,7 +2,7 @@
 
 ciwave characterises standard cells as current-source models and writes Liberty from them. Each stage of a cell is tabulated in ngspice as a static output current I(v_in, v_out) with its output charge and Miller charge, on cells that Magic extracts from the kit's layout. A batched TR-BDF2 engine drives a lumped load from those tables, and the NLDM delay and transition tables come from the engine. The design is in doc/ and in the architecture notes the project started from.
 
-This release builds inv_2 and nand3_1 of sky130_fd_sc_hd and sky130_fd_sc_hdll at tt_025C_1v80. nand3_1's stack nodes are solved nodes of the engine, with tables for each branch of transistors between them. It also extracts RC nets with Magic, reduces them to a pi with Elmore loads and to PRIMA models, compares both with the full RC in ngspice, and writes SPEF that OpenSTA reads. signoff/pending lists everything else.
+This release builds inv_2 and nand3_1 of sky130_fd_sc_hd and sky130_fd_sc_hdll at tt_025C_1v80, with their tables also at ss_n40C_1v44 and ff_100C_1v95, and checks every table against ngspice. nand3_1's stack nodes are solved nodes of the engine, with tables for each branch of transistors between them. It also extracts RC nets with Magic, reduces them to a pi with Elmore loads and to PRIMA models, compares both with the full RC in ngspice, and writes SPEF that OpenSTA reads. signoff/pending lists everything else.
 
 ## Set-up
 
@@ -11,7 +11,7 @@ On a fresh machine, from the project root:
 ```
 make            # both libraries at tt for the cells built so far: build/lib/ and build/summary.md
 make nets       # the nets study: build/nets/ and build/nets/report.md
-make test       # the build, the nets study, the unit tests, then signoff on both libraries
+make test       # the build, the tables at ss and ff, the table checks, the nets study, the unit tests, then signoff on both libraries
 ```
 
 `make` creates `.venv` with Python 3.11 and installs the package into it. The `ciwave` command is then `.venv/bin/ciwave`. `make test` builds first, because some tests read the netlists and tables that the build wrote.
@@ -35,6 +35,9 @@ signoff is the sign-off. Its configurations are signoff/hd.toml and signoff/hdll
 |---|---|
 | `ciwave build` | extract, take the function from a DC truth table, tabulate, write tables and Liberty |
 | `ciwave build --library hd --corner tt_025C_1v80 --cell inv_2` | the same for a chosen part |
+| `ciwave tables --corner ss_n40C_1v44 ff_100C_1v95` | extract and tabulate only, with no Liberty |
+| `ciwave check --corner tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95` | the quality checks of every table of the build against ngspice; a cell whose tables fail is taken out of its Liberty |
+| `ciwave check ... --report reports/table_quality.md` | the same, and the committed report |
 | `ciwave nets` | lay out and extract the generated nets, reduce them with the routed ones, compare with ngspice, write SPEF and read it with OpenSTA; needs the Liberty of `ciwave build` |
 | `ciwave nets --report reports/nets.md` | the same, and the committed report |
 
@@ -48,19 +51,21 @@ Corners and cells are read from signoff/hd.limits.toml and signoff/hdll.limits.t
 | build/csm/LIBRARY/CELL__CORNER.json | dc_current, output_charge, miller_charge and the capacitance matrix of each arc, with the wiring capacitance matrix; for a stacked stage, its branches and their current and charge tables |
 | build/lib/ciwave_LIBRARY__CORNER.lib | Liberty NLDM |
 | build/summary.md | grid, run counts, held-out error, indexes and pin capacitance of each cell |
+| build/tables.md | the same for `ciwave tables`, with no Liberty figures |
+| build/check/report.md | the table checks, as reports/table_quality.md |
 | build/nets/extracted/LIBRARY/NET.spice | generated net, RC from driver pin to load pins, with NET.gds beside it |
 | build/nets/SET/nets_SET.spef, nets_SET_pi.spef, nets_SET.v | *D_NET and *R_NET SPEF and the Verilog that OpenSTA reads them with |
 | build/nets/report.md | the nets study, as reports/nets.md |
 | lib/ | committed Liberty samples, see lib/README.md |
 | reports/ | committed short reports |
 
-A cell whose model fails in the engine is left out of the Liberty, and its row in build/summary.md says why.
+A cell whose model fails in the engine is left out of the Liberty, and its row in build/summary.md says why. A cell whose tables fail `ciwave check` is left out too, and the check's report names the table and the figure.
 
 ## Layout
 
 | Path | Contents |
 |---|---|
-| ciwave/ | kits, spice (runner), decks (ngspice templates), magic (extraction scripts), tcl (OpenSTA script), extract, netlist, logic, csm, branches, stack, engine, measure, nldm, liberty, build, cli |
+| ciwave/ | kits, spice (runner), decks (ngspice templates), magic (extraction scripts), tcl (OpenSTA script), extract, netlist, logic, csm, branches, stack, check, engine, measure, nldm, liberty, build, cli |
 | ciwave/nets/ | layout, extract, rc (reading and moments), reduce, drive (engine loads), compare, spef, opensta, study |
 | signoff/ | sign-off configurations, locked limits, pending |
 | tests/ | unit tests, tests/cases (generated nets, routed gcd nets), tests/fixtures, tests/faults |

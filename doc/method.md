@@ -10,6 +10,7 @@ We model each stage of a cell by what it does quasi-statically: the current it d
 | function | logic, decks/truth_table.sp | ngspice | Liberty function, sense and side states of every input |
 | tabulate | csm, kits.fet_models, decks/dc_sweep.sp, decks/ac_grid.sp, decks/ac_points.sp | ngspice | dc_current, capacitance matrix, output_charge, miller_charge |
 | branches | branches, decks/branch_dc.sp, decks/branch_ac.sp | ngspice | current and charge tables of each branch of a stacked stage |
+| check | check, decks/line_sweep.sp, decks/ramp.sp | ngspice | the quality checks of every table, build/check/report.md |
 | engine | nldm, engine, measure | ciwave | delay and transition at the library's thresholds |
 | views | liberty | ciwave | Liberty with indexes refined from the kit's breakpoints |
 | nets | nets.layout, nets.extract, magic/net.tcl | KLayout, Magic | generated nets laid out and extracted, RC from the driver pin to each load pin |
@@ -29,8 +30,8 @@ Magic reads the kit's GDS, then the kit's netlist with `readspice` so that every
 - Every deck loads the MOSFETs alone: the corner section's parameter lines and its parameters, models_global and models_fet files, which kits.fet_models reads out of the kit's combined library. It loads in a small fraction of the whole section's time (reports/probes.md), and gives the same drain currents to every digit (tests/test_models.py). signoff and our reference transients keep the whole section.
 - The current grid runs from -0.25 VDD to 1.25 VDD on both axes and starts at 33 points.
 - dc_current is one nested DC sweep. A second sweep at the centres of the grid cells is never used in the fit. Where the current error at any centre, referred to the input, reaches 0.5 mV inside the rails, or 0.5% of the current range outside them, the grid is doubled (33, 65, 129, 257) and both sweeps run again.
-- Capacitances have a grid of their own over the same span, with lines at 0 and VDD (25, 49, 97 and 193 points). Each round takes AC at 1 MHz at every grid point, one excitation per forced pin, and two further AC runs, one at the points just either side of every rail line and one at a fixed draw of 256 grid-cell centres.
-- output_charge and miller_charge are integrated on the charge grid. Each grid interval gives the difference of the charge across it as the trapezoid of the capacitance, and a least-squares solve anchored at zero at the first grid corner gives the charge at every grid point. Its relative residual is kept in the table file.
+- Capacitances have a grid of their own over the same span, with lines at 0 and VDD (25, 49, 97 and 193 points). The capacitances vary fastest next to the rails, so each interval either side of a rail line is halved twice more. Each round takes AC at 1 MHz at every grid point, one excitation per forced pin, and two further AC runs, one at the points just either side of every rail line and one at a fixed draw of 256 grid-cell centres.
+- output_charge and miller_charge are integrated on the charge grid. Each grid interval gives the difference of the charge across it as the trapezoid of the capacitance, and a least-squares solve anchored at zero at the first grid corner gives the charge at every grid point. Each equation is weighted as a slope over the face of the dual grid that it crosses. Unweighted, what fails to close around a loop of cells lands in the smallest cells of a graded grid as a large slope error. The unweighted relative residual is kept in the table file.
 - The kit's junction and gate capacitances step at the rails, and the AC value on a rail line is one side's or the mean of both (reports/probes.md, "Output capacitance at the rails"). So the intervals next to a rail take the one-sided values measured 10 uV either side.
 - The charges are interpolated by cubic pieces between the rails, joined at knots of full multiplicity on the rail lines, so the charge is continuous there and its slope steps.
 - The charge grid is doubled until each charge slope follows AC at the 256 centres within 2% of that capacitance's range. A table that still misses at 193 points is an error.
@@ -42,14 +43,36 @@ A stage with nodes between series transistors is split into branches, the transi
 
 - Each gate is bound to the switching input, a side level, a rail or a solved node. A branch's axes are the nets that vary, at most three.
 - Branches with the same devices, sizes and bound gates share one table per corner.
-- A branch has a current into each of its non-rail channel nets, on a grid with lines at 0 and VDD from 49 points (25 on three axes, up to 97). It is refined until every current meets 0.5% of its own range at the held-out cell centres.
-- BSIM4's current has a step in d2I/dv2 at zero channel voltage, and with xpart 0 its capacitances step there too. Where a channel end is a rail, that is a grid line, and the current gets a knot of full multiplicity there.
-- Where both channel nets are axes, the step lies on the diagonal of their grid. Such a pair is tabulated over u = v_a - v_b, from -1.5 VDD to 1.5 VDD, and m = (v_a + v_b) / 2, with a knot of full multiplicity at u = 0. The model takes node voltages and returns node derivatives by the chain rule. Grid points whose nodes fall outside -0.25 VDD to 1.25 VDD are simulated at the nearest point inside, so that no junction far past the grid enters the table. Held-out centres, samples and current ranges count only points inside.
-- Charges at every axis net are integrated on a charge grid of their own, from 25 points (13 on three axes), as for single stages, with one-sided values either side of u = 0. Refinement stops once the check between grid points holds, or a doubling takes the worst miss down by less than 1.5 times.
+- A branch has a current into each of its non-rail channel nets, on a grid with lines at 0 and VDD from 49 points (up to 97 on three axes). It is refined until every current meets 0.5% of its own range at the held-out cell centres.
+- BSIM4's current has a step in d2I/dv2 at zero channel voltage, and with xpart 0 its capacitances step there too. Where a channel end is a rail, that is a grid line.
+- Where both channel nets are axes, the step lies on the diagonal of their grid. Such a pair is tabulated over u = v_a - v_b, from -1.5 VDD to 1.5 VDD, and m = (v_a + v_b) / 2, with a line at u = 0. The model takes node voltages and returns node derivatives by the chain rule.
+- Grid points of a pair whose nodes fall outside -0.25 VDD to 1.25 VDD are simulated at node volts that level off past the box (branches.extended). The map is the identity inside, has two continuous derivatives at the edge and goes at most 0.04 VDD past it, so no junction far past the grid enters the table and the table has no kink on the box edge. Held-out centres, samples and current ranges count only points inside.
+- Currents are cubic splines with simple knots, so they and their first two derivatives are continuous everywhere, as the Gummel check asks. To follow the step in d2I/dv2 where the channel ends meet, each current interval either side of that line is halved five times. Three-axis current grids start at 49 points, because at 25 the stage rule below missed by 2.8 mV for arc A of nand3_1 in hd at tt.
+- Charges at every axis net are integrated on a charge grid of their own, from 25 points (13 on three axes, up to 193, 97 and 25 on one, two and three axes), with one-sided values either side of each line where they step, and knots of full multiplicity there. Coordinates off the pair are graded next to the rails as for single stages, and u is halved four times either side of u = 0, where the AC capacitances vary over about 12 mV at a gate-source voltage of 0.5 V. m stays uniform, since the rails are diagonals in (u, m). Refinement stops once the check between grid points holds, or a doubling takes the worst miss down by less than 1.5 times.
 - The stage's own dc_current is still tabulated, with the internal nodes free, for 2-D readers. It has no charges.
 - The branches' DC solution at the stage's held-out centres inside the rails, started from ngspice's internal volts there, must give the stage current within 0.5 mV referred to the input. A stage that misses is left out of the Liberty.
 - A run starts from ngspice's operating point of the transistor netlist (stack.ngspice_start). It spans 12 time constants of the load on the stage current at mid-swing, doubling up to eight times until the output is past its last threshold.
 - Pin capacitance is the change of the pin net's whole charge between those operating points with the input low and high.
+
+## Table checks
+
+`ciwave check` judges every stage and branch table of the build with the compact-model tests of "BSIM6: Symmetric Bulk MOSFET Model" (section 3), applied to tables. It runs after `ciwave build` and `ciwave tables`, never inside them, so that a planted fault in the build still reaches signoff.
+
+| Check | Where | Limit |
+|---|---|---|
+| continuity of I, dI/dv and d2I/dv2 at every grid crossing | Gummel lines of every current table | 1e-6 of that quantity's range along the line |
+| dI/dv against a dense ngspice DC sweep of the same line | Gummel lines of every current table | 2% of ngspice's range along the line |
+| residual of the written charges against the capacitance field | charges of single stages and branches | 1% of the norm of the trapezoid integrals |
+| charge from an up-and-down ramp | three lines of each charge table | 2% of the table's charge range along the line |
+| charge slopes against AC at cell centres | 128 centres per table, seed 2 | 2% of that capacitance's range |
+
+- Gummel lines run over the box, -0.25 VDD to 1.25 VDD, in node volts. Each axis is swept with the others held at 0.2, 0.5 and 0.8 VDD, and each pair of axes along its diagonal and its anti-diagonal (v_i = x, v_j = VDD - x) with the others at VDD / 2. Lines are sampled at ten points per interval of the finest table grid they cross. One-sided limits at a crossing are extrapolated from two points on each side, 1e-6 and 2e-6 of the finest grid step away.
+- ngspice drives each axis node of the line sweep from a behavioural source of the swept x, and its current has the table's sign (tests/test_check.py). The simulated dI/dx is the difference quotient at the sample midpoints.
+- The residual is computed afresh from the charge in the table file, its capacitance field and the one-sided rail values stored beside them. It does not trust the residual that the fit reported.
+- Each ramp runs the first current net of the table across the box and back in 1 ns each way, with the other axes held on charge grid lines nearest 0.2, 0.5 and 0.8 VDD. Half the difference of the up and down currents cancels the DC current and leaves the rate times dQ/dv, which we integrate along the line. The samples at the turning points carry one direction's current and are left out.
+- The AC centres are a draw of their own, apart from the build's 256, and are never used in a fit.
+- A cell with a failing table is left out of every Liberty written for that corner, and the miss must stand in signoff/pending as ciwave:check:CELL/CORNER with its figure. A listed row whose tables pass is an error too.
+- Planted faults in tests/faults/, applied to a copy by tests/test_check_faults.py, must each fail their check: a bilinear current, a charge integrated along one path, a Meyer-type field, the charge fit that matched slopes at grid points only, and the swapped current axes of inv_2.
 
 ## Engine
 
@@ -89,4 +112,6 @@ Two SPEF files per set are written, *D_NET with the full RC and *R_NET with the 
 ## Limits of this release
 
 - Only single-stage cells are built. A cell with more than one channel-connected component is refused.
-- The charges of the rotated branches miss the check between grid points and the 1% residual of the charge check, with the figures in signoff/pending. The clamp at the edge of the node box leaves a kink, and the junction steps at 0 and VDD of each node are diagonals of the rotated grid.
+- The charges of the three-axis branches miss the check between grid points and the 1% residual, so nand3_1 fails `ciwave check` and is left out of the Liberty, with the figures in signoff/pending. CI's hour on 2 cores affords them 13 points.
+- The kit's FETs are subcircuits with drain and source resistors, and with them the AC capacitances are not the slopes of any charge. In scratch probes of nand3_1's two-axis pair in hd at tt, their curl reached 1.5 to 2.1% of the largest slope per volt, and with the resistors set to zero it fell to 0.2 to 0.3%. No charge table can follow them closer than that, which leaves little room under the 2% of the check between grid points.
+- The junction steps of each node are diagonals of a rotated grid, where no grid line can follow them.
