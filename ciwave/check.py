@@ -223,6 +223,8 @@ def stage_view(netlist, table, corner, label):
 
 
 def branch_view(table, corner, label):
+    # The splines are the model's own, built in table coordinates, since a
+    # rotated model gives no second derivatives in node volts
     branch = table.branch
     pair = branches.pair_of(branch)
     fields = branches.branch_fields(branch, corner, label)
@@ -297,22 +299,29 @@ def line_currents(result, view, lines, samples):
 
 
 def ramp_lines(view):
-    """Three ramps of the first current net, the other axes held at each level; for a stage, on charge grid lines."""
+    """Three ramps of the first current net, the other axes held at each level.
+
+    A held axis off a rotated pair sits on the charge grid line nearest its
+    level; a pair's lines are not lines in node volts.
+    """
     corner = view.corner
     ramped = view.nets.index(next(iter(view.currents)))
     low, high = csm.GRID_LOW * corner.vdd, csm.GRID_HIGH * corner.vdd
     found = []
     for level in LEVELS:
-        volts = level * corner.vdd
-        if view.pair is None and len(view.nets) == 2:
-            grid = view.charge_grids[1 - ramped]
-            volts = float(grid[np.argmin(np.abs(grid - volts))])
-        origin = [volts] * len(view.nets)
-        origin[ramped] = 0.0
+        origin = [0.0] * len(view.nets)
+        for j in range(len(view.nets)):
+            if j == ramped:
+                continue
+            origin[j] = level * corner.vdd
+            if not (view.pair and j in view.pair):
+                grid = view.charge_grids[j]
+                origin[j] = float(grid[np.argmin(np.abs(grid - origin[j]))])
         direction = [0.0] * len(view.nets)
         direction[ramped] = 1.0
-        found.append(Line(f"ramp of {view.nets[ramped]}, others at {volts:.4g} V", tuple(origin), tuple(direction),
-                          low, high))
+        held = ", ".join(f"{view.nets[j]} at {origin[j]:.4g} V" for j in range(len(view.nets)) if j != ramped)
+        found.append(Line(f"ramp of {view.nets[ramped]}" + (f", {held}" if held else ""), tuple(origin),
+                          tuple(direction), low, high))
     return found
 
 

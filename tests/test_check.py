@@ -1,4 +1,5 @@
 import math
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -378,3 +379,21 @@ def test_judge(pending, found):
         assert problems == []
     else:
         assert len(problems) == 1 and problems[0].startswith(found)
+
+
+# LIBERTY WITHOUT FAILING CELLS
+
+@pytest.mark.parametrize("failing", ["inv_2", "nand3_1"])
+def test_a_failing_cell_is_taken_out_of_its_liberty(tmp_path, failing):
+    # Copies of what `ciwave build` wrote; the other cell must stay in
+    shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
+    for folder in ("nldm", "csm"):
+        source = ROOT / "build" / folder / "hd"
+        if not source.exists():
+            pytest.fail(f"{source} is missing: run `ciwave build` first")
+        shutil.copytree(source, tmp_path / "build" / folder / "hd")
+    failed = f"sky130_fd_sc_hd__{failing}"
+    check.keep_out(tmp_path, "build", {("hd", "tt_025C_1v80", failed): ["branch X: ramp charge misses"]}, log=print)
+    text = (tmp_path / "build" / "lib" / "ciwave_sky130_fd_sc_hd__tt_025C_1v80.lib").read_text()
+    kept = "nand3_1" if failing == "inv_2" else "inv_2"
+    assert f'cell ("{failed}")' not in text and f'cell ("sky130_fd_sc_hd__{kept}")' in text

@@ -303,3 +303,36 @@ def test_missing_ac_vector_fails():
     arrays = {f"c_{pin}_{exc}": np.ones(3) for pin in "ay" for exc in "a"}
     with pytest.raises(csm.TableError, match="c_a_y missing"):
         csm.unpack_capacitance(arrays, netlist, csm.Arc("A", "Y"), 3, "test")
+
+
+def test_graded_grid_halves_the_intervals_at_each_rail():
+    corner = type("Corner", (), {"vdd": VDD})()
+    base = csm.charge_axis(corner, 25)
+    grid = csm.charge_grid(corner, 25)
+    assert len(grid) == len(base) + 8 and {0.0, VDD} <= set(grid.tolist())
+    step = base[1] - base[0]
+    for rail in (0.0, VDD):
+        for offset in (-step / 2, -step / 4, step / 4, step / 2):
+            assert np.isclose(grid, rail + offset, rtol=0.0, atol=1e-12).any()
+    assert np.all(np.diff(grid) > 0.0)
+
+
+def test_interpolant_and_potential_on_a_graded_grid():
+    corner = type("Corner", (), {"vdd": VDD})()
+    grid = csm.charge_grid(corner, 13)
+    values = cubic(grid[:, None], grid[None, :])
+    corners = [values[0, 0], values[0, -1], values[-1, 0], values[-1, -1]]
+    assert len(set(np.round(corners, 9))) == 4
+
+    # Off the grid in both axes, inside the graded intervals and in the last interval
+    points = np.array([[0.0123, 1.7891], [-0.0456, 2.2], [2.249, 0.0321], [1.1111, 2.249]])
+    spline = csm.interpolant([grid, grid], values)
+    np.testing.assert_allclose(spline(points), cubic(points[:, 0], points[:, 1]), rtol=1e-10, atol=1e-12)
+
+    # The weighted fit recovers a conserved charge exactly, cells of every size alike
+    a, b = np.meshgrid(grid, grid, indexing="ij")
+    charge = quadratic(a, b)
+    found, residual = csm.potential([grid, grid], [0.7 + 0.05 * b + 0.2 * a, -0.2 + 0.05 * a - 0.12 * b])
+    np.testing.assert_allclose(found, charge - charge[0, 0], atol=1e-12)
+    assert residual < 1e-12
+    assert csm.conservation([grid, grid], found, [0.7 + 0.05 * b + 0.2 * a, -0.2 + 0.05 * a - 0.12 * b]) < 1e-12

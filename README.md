@@ -2,7 +2,7 @@
 
 ciwave characterises standard cells as current-source models and writes Liberty from them. Each stage of a cell is tabulated in ngspice as a static output current I(v_in, v_out) with its output charge and Miller charge, on cells that Magic extracts from the kit's layout. A batched TR-BDF2 engine drives a lumped load from those tables, and the NLDM delay and transition tables come from the engine. The design is in doc/ and in the architecture notes the project started from.
 
-This release builds inv_2 and nand3_1 of sky130_fd_sc_hd and sky130_fd_sc_hdll at tt_025C_1v80, with their tables also at ss_n40C_1v44 and ff_100C_1v95, and checks every table against ngspice. nand3_1's stack nodes are solved nodes of the engine, with tables for each branch of transistors between them. It also extracts RC nets with Magic, reduces them to a pi with Elmore loads and to PRIMA models, compares both with the full RC in ngspice, and writes SPEF that OpenSTA reads. signoff/pending lists everything else.
+This release tabulates inv_2 and nand3_1 of sky130_fd_sc_hd and sky130_fd_sc_hdll at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, and checks every table against ngspice. Liberty is written at tt_025C_1v80, and it holds inv_2 alone, because tables of nand3_1 fail the checks. nand3_1's stack nodes are solved nodes of the engine, with tables for each branch of transistors between them. It also extracts RC nets with Magic, reduces them to a pi with Elmore loads and to PRIMA models, compares both with the full RC in ngspice, and writes SPEF that OpenSTA reads. signoff/pending lists everything else.
 
 ## Set-up
 

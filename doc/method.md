@@ -48,7 +48,7 @@ A stage with nodes between series transistors is split into branches, the transi
 - Where both channel nets are axes, the step lies on the diagonal of their grid. Such a pair is tabulated over u = v_a - v_b, from -1.5 VDD to 1.5 VDD, and m = (v_a + v_b) / 2, with a line at u = 0. The model takes node voltages and returns node derivatives by the chain rule.
 - Grid points of a pair whose nodes fall outside -0.25 VDD to 1.25 VDD are simulated at node volts that level off past the box (branches.extended). The map is the identity inside, has two continuous derivatives at the edge and goes at most 0.04 VDD past it, so no junction far past the grid enters the table and the table has no kink on the box edge. Held-out centres, samples and current ranges count only points inside.
 - Currents are cubic splines with simple knots, so they and their first two derivatives are continuous everywhere, as the Gummel check asks. To follow the step in d2I/dv2 where the channel ends meet, each current interval either side of that line is halved five times. Three-axis current grids start at 49 points, because at 25 the stage rule below missed by 2.8 mV for arc A of nand3_1 in hd at tt.
-- Charges at every axis net are integrated on a charge grid of their own, from 25 points (13 on three axes, up to 193, 97 and 25 on one, two and three axes), with one-sided values either side of each line where they step, and knots of full multiplicity there. Coordinates off the pair are graded next to the rails as for single stages, and u is halved four times either side of u = 0, where the AC capacitances vary over about 12 mV at a gate-source voltage of 0.5 V. m stays uniform, since the rails are diagonals in (u, m). Refinement stops once the check between grid points holds, or a doubling takes the worst miss down by less than 1.5 times.
+- Charges at every axis net are integrated on a charge grid of their own, from 25 points up to 193 on one axis and 97 on two, and at 13 points on three, with one-sided values either side of each line where they step, and knots of full multiplicity there. Coordinates off the pair are graded next to the rails as for single stages, and u is halved four times either side of u = 0, where the AC capacitances vary over about 12 mV at a gate-source voltage of 0.5 V. m stays uniform, since the rails are diagonals in (u, m). Refinement stops once the check between grid points holds, or a doubling takes the worst miss down by less than 1.5 times.
 - The stage's own dc_current is still tabulated, with the internal nodes free, for 2-D readers. It has no charges.
 - The branches' DC solution at the stage's held-out centres inside the rails, started from ngspice's internal volts there, must give the stage current within 0.5 mV referred to the input. A stage that misses is left out of the Liberty.
 - A run starts from ngspice's operating point of the transistor netlist (stack.ngspice_start). It spans 12 time constants of the load on the stage current at mid-swing, doubling up to eight times until the output is past its last threshold.
@@ -66,10 +66,10 @@ A stage with nodes between series transistors is split into branches, the transi
 | charge from an up-and-down ramp | three lines of each charge table | 2% of the table's charge range along the line |
 | charge slopes against AC at cell centres | 128 centres per table, seed 2 | 2% of that capacitance's range |
 
-- Gummel lines run over the box, -0.25 VDD to 1.25 VDD, in node volts. Each axis is swept with the others held at 0.2, 0.5 and 0.8 VDD, and each pair of axes along its diagonal and its anti-diagonal (v_i = x, v_j = VDD - x) with the others at VDD / 2. Lines are sampled at ten points per interval of the finest table grid they cross. One-sided limits at a crossing are extrapolated from two points on each side, 1e-6 and 2e-6 of the finest grid step away.
+- Gummel lines run over the box, -0.25 VDD to 1.25 VDD, in node volts. Each axis is swept three times with the others held at 0.2, 0.5 and 0.8 VDD, taken in turn so that no two other axes share a level and no channel pair sits at zero channel voltage. Each pair of axes is swept along its diagonal and its anti-diagonal (v_i = x, v_j = VDD - x) with the others at VDD / 2. Lines are sampled at ten points per interval of the finest table grid they cross. One-sided limits at a crossing are extrapolated from two points on each side, 1e-6 and 2e-6 of the finest grid step away.
 - ngspice drives each axis node of the line sweep from a behavioural source of the swept x, and its current has the table's sign (tests/test_check.py). The simulated dI/dx is the difference quotient at the sample midpoints.
 - The residual is computed afresh from the charge in the table file, its capacitance field and the one-sided rail values stored beside them. It does not trust the residual that the fit reported.
-- Each ramp runs the first current net of the table across the box and back in 1 ns each way, with the other axes held on charge grid lines nearest 0.2, 0.5 and 0.8 VDD. Half the difference of the up and down currents cancels the DC current and leaves the rate times dQ/dv, which we integrate along the line. The samples at the turning points carry one direction's current and are left out.
+- Each ramp runs the first current net of the table across the box and back in 1 ns each way, with the other axes held at 0.2, 0.5 and 0.8 VDD, on the nearest charge grid line where the axis is not part of a rotated pair. Half the difference of the up and down currents cancels the DC current and leaves the rate times dQ/dv, which we integrate along the line. The samples at the turning points carry one direction's current and are left out.
 - The AC centres are a draw of their own, apart from the build's 256, and are never used in a fit.
 - A cell with a failing table is left out of every Liberty written for that corner, and the miss must stand in signoff/pending as ciwave:check:CELL/CORNER with its figure. A listed row whose tables pass is an error too.
 - Planted faults in tests/faults/, applied to a copy by tests/test_check_faults.py, must each fail their check: a bilinear current, a charge integrated along one path, a Meyer-type field, the charge fit that matched slopes at grid points only, and the swapped current axes of inv_2.
