@@ -341,6 +341,13 @@ def easing_slope(share):
     return (1 - share) ** 3 * (1 + 3 * share)
 
 
+def shares_past(volts, corner):
+    """How far volts lie above and below the box, as shares of the extension width, clipped to 0 to 1."""
+    low, high = box(corner)
+    width = EXTENSION * corner.vdd
+    return np.clip((volts - high) / width, 0.0, 1.0), np.clip((low - volts) / width, 0.0, 1.0)
+
+
 def extended(volts, corner):
     """Node volts of a pair: the identity in the box, levelling off past it over EXTENSION * VDD.
 
@@ -350,18 +357,13 @@ def extended(volts, corner):
     continuous derivatives, so the table has none. It leaves the box by at
     most 0.4 times the width.
     """
-    low, high = box(corner)
-    width = EXTENSION * corner.vdd
-    above = np.clip((volts - high) / width, 0.0, 1.0)
-    below = np.clip((low - volts) / width, 0.0, 1.0)
-    return np.clip(volts, low, high) + width * (easing(above) - easing(below))
+    above, below = shares_past(volts, corner)
+    return np.clip(volts, *box(corner)) + EXTENSION * corner.vdd * (easing(above) - easing(below))
 
 
 def extended_slope(volts, corner):
+    above, below = shares_past(volts, corner)
     low, high = box(corner)
-    width = EXTENSION * corner.vdd
-    above = np.clip((volts - high) / width, 0.0, 1.0)
-    below = np.clip((low - volts) / width, 0.0, 1.0)
     return np.where(volts > high, easing_slope(above), np.where(volts < low, easing_slope(below), 1.0))
 
 

@@ -227,9 +227,10 @@ def potential(grids, slopes, sides=None):
     """
     system, target, scale = difference_system(grids, slopes, sides)
     shape = tuple(len(grid) for grid in grids)
-    weighted = sparse.diags(equation_weights(grids)) @ system
+    weights = equation_weights(grids)
+    weighted = sparse.diags(weights) @ system
 
-    solution, info = cg((weighted.T @ weighted).tocsr(), weighted.T @ (equation_weights(grids) * target),
+    solution, info = cg((weighted.T @ weighted).tocsr(), weighted.T @ (weights * target),
                         rtol=SOLVER_TOLERANCE, maxiter=SOLVER_ITERATIONS)
     if info != 0:
         raise TableError(f"charge potential on a {'x'.join(map(str, shape))} grid did not converge "

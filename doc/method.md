@@ -8,7 +8,7 @@ We model each stage of a cell by what it does quasi-statically: the current it d
 |---|---|---|---|
 | extract | extract, magic/extract.tcl | Magic | flat netlist, devices and wiring capacitors, kit port order |
 | function | logic, decks/truth_table.sp | ngspice | Liberty function, sense and side states of every input |
-| tabulate | csm, kits.fet_models, decks/dc_sweep.sp, decks/ac_grid.sp, decks/ac_points.sp | ngspice | dc_current, capacitance matrix, output_charge, miller_charge |
+| tabulate | csm, kits.fet_models, decks/dc_sweep.sp, decks/ac_points.sp | ngspice | dc_current, capacitance matrix, output_charge, miller_charge |
 | branches | branches, decks/branch_dc.sp, decks/branch_ac.sp | ngspice | current and charge tables of each branch of a stacked stage |
 | check | check, decks/line_sweep.sp, decks/ramp.sp | ngspice | the quality checks of every table, build/check/report.md |
 | engine | nldm, engine, measure | ciwave | delay and transition at the library's thresholds |
