@@ -133,7 +133,7 @@ A second reading of the plan gave four cases, and we ran the shortest probe of e
      - Node volts past the box follow a map that is the identity inside and levels off with two continuous derivatives (branches.extended).
      - tests/test_branches.py on the map and on AC at its points. In the same scratch runs, three-axis currents held 0.4% of their range at 49 points, and the two-axis residuals fell to 0.44%.
    * - 22
-     - The AC capacitances of a channel vary over about 12 mV either side of zero channel voltage, and an unweighted least-squares charge puts what fails to close around a loop of cells into the smallest cells of a graded grid.
+     - The AC capacitances of a channel vary over about 12 mV either side of zero channel voltage (scratch AC probes of nand3_1 in hd at tt, not committed), and an unweighted least-squares charge puts what fails to close around a loop of cells into the smallest cells of a graded grid.
      - medium
      - Charge grids are graded next to the rails and next to u = 0, and each equation of the fit is weighted as a slope over the dual face it crosses.
      - reports/table_quality.md. In the scratch runs, the two-axis rotated branches of nand3_1 went from 2.35% at 97 points to 1.63 and 1.81% against the build's own sample, and inv_2's charge grid from 193 points to 49 in hd.

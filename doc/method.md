@@ -47,8 +47,8 @@ A stage with nodes between series transistors is split into branches, the transi
 - BSIM4's current has a step in d2I/dv2 at zero channel voltage, and with xpart 0 its capacitances step there too. Where a channel end is a rail, that is a grid line.
 - Where both channel nets are axes, the step lies on the diagonal of their grid. Such a pair is tabulated over u = v_a - v_b, from -1.5 VDD to 1.5 VDD, and m = (v_a + v_b) / 2, with a line at u = 0. The model takes node voltages and returns node derivatives by the chain rule.
 - Grid points of a pair whose nodes fall outside -0.25 VDD to 1.25 VDD are simulated at node volts that level off past the box (branches.extended). The map is the identity inside, has two continuous derivatives at the edge and goes at most 0.04 VDD past it, so no junction far past the grid enters the table and the table has no kink on the box edge. Held-out centres, samples and current ranges count only points inside.
-- Currents are cubic splines with simple knots, so they and their first two derivatives are continuous everywhere, as the Gummel check asks. To follow the step in d2I/dv2 where the channel ends meet, each current interval either side of that line is halved five times. Three-axis current grids start at 49 points, because at 25 the stage rule below missed by 2.8 mV for arc A of nand3_1 in hd at tt.
-- Charges at every axis net are integrated on a charge grid of their own, from 25 points up to 193 on one axis and 97 on two, and at 13 points on three, with one-sided values either side of each line where they step, and knots of full multiplicity there. Coordinates off the pair are graded next to the rails as for single stages, and u is halved four times either side of u = 0, where the AC capacitances vary over about 12 mV at a gate-source voltage of 0.5 V. m stays uniform, since the rails are diagonals in (u, m). Refinement stops once the check between grid points holds, or a doubling takes the worst miss down by less than 1.5 times.
+- Currents are cubic splines with simple knots, so they and their first two derivatives are continuous everywhere, as the Gummel check asks. To follow the step in d2I/dv2 where the channel ends meet, each current interval either side of that line is halved five times. Three-axis current grids start at 49 points, because at 25 the stage rule below missed by 2.8 mV for arc A of nand3_1 in hd at tt (a scratch run of `ciwave tables --library hd --cell nand3_1`, not committed).
+- Charges at every axis net are integrated on a charge grid of their own, from 25 points up to 193 on one axis and 97 on two, and at 13 points on three, with one-sided values either side of each line where they step, and knots of full multiplicity there. Coordinates off the pair are graded next to the rails as for single stages, and u is halved four times either side of u = 0, where the AC capacitances vary over about 12 mV at a gate-source voltage of 0.5 V (scratch AC probes of nand3_1's two-axis pair in hd at tt, not committed). m stays uniform, since the rails are diagonals in (u, m). Refinement stops once the check between grid points holds, or a doubling takes the worst miss down by less than 1.5 times.
 - The stage's own dc_current is still tabulated, with the internal nodes free, for 2-D readers. It has no charges.
 - The branches' DC solution at the stage's held-out centres inside the rails, started from ngspice's internal volts there, must give the stage current within 0.5 mV referred to the input. A stage that misses is left out of the Liberty.
 - A run starts from ngspice's operating point of the transistor netlist (stack.ngspice_start). It spans 12 time constants of the load on the stage current at mid-swing, doubling up to eight times until the output is past its last threshold.
