@@ -5,8 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import branches, csm, engine, extract, kits, liberty, logic, measure, nldm, spice, stack
+from . import branches, engine, extract, kits, liberty, logic, measure, nldm, spice, stack
 from .netlist import SUPPLIES, channel_components
+from .tables import cores, stage
+from .tables.grids import interpolant
 
 # The embedded default: the libraries, corners and cells built so far
 DEFAULT_LIBRARIES = ("hd", "hdll")
@@ -63,7 +65,7 @@ def stage_from_branches(netlist, table, pairs, corner):
     models = [(branch.axes, branch_table.model(branch)) for branch, branch_table in pairs]
     _, current = stack.branch_dc(models, internal, arc.output, given, guess)
 
-    spline = csm.interpolant([table.index_1, table.index_2], table.dc_current)
+    spline = interpolant([table.index_1, table.index_2], table.dc_current)
     slope = np.abs(spline(np.stack([v_in, v_out], axis=1), nu=(1, 0)))
     error = np.abs(current - simulated.ravel()[inside])
     with np.errstate(divide="ignore"):
@@ -160,9 +162,9 @@ def run(root, libraries, corners, cells, build="build", log=print, liberty_views
         _, senses, output = functions[library, corner.name, name]
         for pin, (_, sides) in senses.items():
             for side in sides:
-                arc = csm.Arc(pin, output, side)
-                requests.append(csm.Request(netlist, arc, corner, f"{library} {name} {corner.name}",
-                                            charges=not internal, internal=internal))
+                arc = stage.Arc(pin, output, side)
+                requests.append(stage.Request(netlist, arc, corner, f"{library} {name} {corner.name}",
+                                              charges=not internal, internal=internal))
                 owners.append((library, corner.name, name))
                 if internal:
                     try:
@@ -170,7 +172,7 @@ def run(root, libraries, corners, cells, build="build", log=print, liberty_views
                     except branches.BranchError as error:
                         raise BuildError(f"{name} {arc.name}: {error}") from None
                     stacked.setdefault((library, corner.name, name), []).append((arc, found))
-    tables = csm.tabulate(requests)
+    tables = stage.tabulate(requests)
 
     # Branches of every stacked stage of a corner are tabulated together, each distinct one once
     branch_tables = {}
@@ -181,7 +183,7 @@ def run(root, libraries, corners, cells, build="build", log=print, liberty_views
             continue
         corner = next(c for _, c, _ in plan if c.name == corner_name)
         try:
-            for table in branches.tabulate(wanted, corner, corner_name):
+            for table in cores.tabulate(wanted, corner, corner_name):
                 branch_tables[corner_name, table.branch.key] = table
         except branches.BranchError as error:
             raise BuildError(str(error)) from None
@@ -199,7 +201,7 @@ def run(root, libraries, corners, cells, build="build", log=print, liberty_views
         if (library, corner_name, name) in stacked:
             arcs = stacked[library, corner_name, name]
             used = list({b.key: branch_tables[corner_name, b.key] for _, found in arcs for b in found}.values())
-            extra = branches.branch_data(name, arcs, used)
+            extra = cores.branch_data(name, arcs, used)
             cell_branches[library, corner_name, name] = {
                 arc: [(b, branch_tables[corner_name, b.key]) for b in found] for arc, found in arcs}
             for table in cell_tables:
@@ -209,8 +211,8 @@ def run(root, libraries, corners, cells, build="build", log=print, liberty_views
                 except stack.StackError as error:
                     table.quality["branches_referred_inside_v"] = None
                     table.quality["branches_error"] = str(error)
-        csm.write_tables(csm.table_path(build, library, name, corner_name), name, corner,
-                         netlist, netlist.nets, cell_tables, extra)
+        stage.write_tables(stage.table_path(build, library, name, corner_name), name, corner,
+                           netlist, netlist.nets, cell_tables, extra)
 
     if not liberty_views:
         timings["total"] = time.time() - started
@@ -281,8 +283,8 @@ def write_liberty(root, build, library, specification, corner_name, left_out=(),
 
 
 def summary_row(library, corner, name, build, cell, miss, seconds):
-    path = csm.table_path(build, library, name, corner)
-    data, tables, _, _ = csm.read_tables(path)
+    path = stage.table_path(build, library, name, corner)
+    data, tables, _, _ = stage.read_tables(path)
     grids = sorted({t.quality["grid"] for t in tables})
     runs = sum(t.quality["ngspice_runs"] for t in tables)
     referred = max(t.quality["held_out"][-1]["referred_inside_v"] for t in tables)
@@ -291,7 +293,7 @@ def summary_row(library, corner, name, build, cell, miss, seconds):
     figures = [(t.quality["charge_grid"], max(t.quality["output_charge_residual"], t.quality["miller_charge_residual"]),
                 max(t.quality["between_points"].values())) for t in tables if "charge_grid" in t.quality]
     if "tables" in data:
-        _, _, stacked = branches.read_branch_tables(path)
+        _, _, stacked = cores.read_branch_tables(path)
         runs += sum(t.quality["ngspice_runs"] for t in stacked)
         figures += [(t.quality["charge_grid"], max(t.quality["charge_residual"].values()),
                      max(t.quality["between_points"].values())) for t in stacked]

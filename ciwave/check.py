@@ -4,15 +4,18 @@ from pathlib import Path
 
 import numpy as np
 
-from . import branches, build as builder, csm, kits, spice
+from . import branches, build as builder, kits, spice
 from .netlist import parse
+from .tables import charge, cores, stage
+from .tables.grids import (GRID_HIGH, GRID_LOW, Rotated, centre_sample, centre_sample_2d, charge_interpolant,
+                           grid_points, interpolant, spline, sweep, to_nodes, to_table, within)
 
 # Limits of the architecture's quality checks
 JUMP_LIMIT = 1e-6
 DERIVATIVE_LIMIT = 0.02
 RESIDUAL_LIMIT = 0.01
 RAMP_LIMIT = 0.02
-BETWEEN_LIMIT = csm.BETWEEN_LIMIT
+BETWEEN_LIMIT = stage.BETWEEN_LIMIT
 
 POINTS_PER_INTERVAL = 10
 
@@ -56,7 +59,7 @@ def lines_of(nets, corner):
     different one, so that no channel pair sits at zero channel voltage. On
     a diagonal or anti-diagonal the other axes sit at VDD / 2.
     """
-    low, high = csm.GRID_LOW * corner.vdd, csm.GRID_HIGH * corner.vdd
+    low, high = GRID_LOW * corner.vdd, GRID_HIGH * corner.vdd
     count = len(nets)
     found = []
     for k, net in enumerate(nets):
@@ -190,19 +193,19 @@ class View:
     fields: dict = field(default_factory=dict)
 
     def to_table(self, points):
-        return branches.to_table(points, self.pair)
+        return to_table(points, self.pair)
 
 
 def stage_view(netlist, table, corner, label):
     arc = table.arc
     nets = (arc.input, arc.output)
-    fields = csm.stage_fields(netlist, arc, corner, label)
+    fields = stage.stage_fields(netlist, arc, corner, label)
     fixed = [line for line in fields["sources"].splitlines()
-             if line.split()[0] not in (csm.source_name(arc.input), csm.source_name(arc.output))]
+             if line.split()[0] not in (stage.source_name(arc.input), stage.source_name(arc.output))]
     view = View(
         name=f"stage {arc.name}", corner=corner, nets=nets, pair=None,
         grids=[table.index_1, table.index_2],
-        currents={arc.output: csm.interpolant([table.index_1, table.index_2], table.dc_current)},
+        currents={arc.output: interpolant([table.index_1, table.index_2], table.dc_current)},
         fields={
             "models": fields["models"], "temp": fields["temp"],
             "circuit": f"{fields['stage']}\nx1 {fields['ports']} stage", "sources": "\n".join(fixed),
@@ -214,7 +217,7 @@ def stage_view(netlist, table, corner, label):
     grids = [table.charge_index_1, table.charge_index_2]
     view.charge_grids = grids
     view.charge = {arc.output: table.output_charge, arc.input: table.miller_charge}
-    view.charges = {pin: csm.charge_interpolant(grids, values, table.rails) for pin, values in view.charge.items()}
+    view.charges = {pin: charge_interpolant(grids, values, table.rails) for pin, values in view.charge.items()}
     view.slopes = {pin: [table.capacitance[pin][arc.input], table.capacitance[pin][arc.output]] for pin in nets}
     view.sides = {pin: table.sides[pin] for pin in nets} if table.sides else None
     view.capacitance = table.capacitance
@@ -226,26 +229,24 @@ def branch_view(table, corner, label):
     # The splines are the model's own, built in table coordinates, since a
     # rotated model gives no second derivatives in node volts
     branch = table.branch
-    pair = branches.pair_of(branch)
-    fields = branches.branch_fields(branch, corner, label)
-    axis_sources = {branches.source(p) for p in range(len(branch.axes))}
+    pair = cores.pair_of(branch)
+    fields = cores.branch_fields(branch, corner, label)
+    axis_sources = {cores.source(p) for p in range(len(branch.axes))}
     fixed = [line for line in fields["sources"].splitlines() if line.split()[0] not in axis_sources]
-    names = [branches.node(p) for p in range(len(branch.axes))]
+    names = [cores.node(p) for p in range(len(branch.axes))]
     axes = len(branch.axes)
     view = View(
         name=f"branch {branch.name} ({', '.join(branch.axes)})", corner=corner, nets=branch.axes, pair=pair,
         grids=table.grids,
-        currents={net: csm.interpolant(table.grids, values) for net, values in table.current.items()},
+        currents={net: interpolant(table.grids, values) for net, values in table.current.items()},
         charge_grids=table.charge_grids, charge=table.charge,
-        charges={net: branches.spline(table.charge_grids, values,
-                                      branches.charge_rails(branch, table.rails))
+        charges={net: spline(table.charge_grids, values, cores.charge_rails(branch, table.rails))
                  for net, values in table.charge.items()},
-        slopes={net: [branches.slope_along(table.capacitance[net], branch, pair, p, corner, table.charge_grids)
+        slopes={net: [cores.slope_along(table.capacitance[net], branch, pair, p, corner, table.charge_grids)
                       for p in range(axes)] for net in branch.axes},
         sides=table.sides,
         capacitance=table.capacitance,
-        inside=np.all(branches.within(branches.to_nodes(branches.grid_points(table.charge_grids), pair), corner),
-                      axis=-1),
+        inside=np.all(within(to_nodes(grid_points(table.charge_grids), pair), corner), axis=-1),
         fields={
             "models": fields["models"], "temp": fields["temp"], "circuit": fields["devices"],
             "sources": "\n".join(fixed), "nodes": tuple(names),
@@ -271,7 +272,7 @@ def line_job(view, lines, samples, label):
             sweeps.append(f"alter v_base{k + 1} dc = {line.origin[k]:.12g}")
             sweeps.append(f"alter v_slope{k + 1} dc = {line.direction[k]:.12g}")
         step = (x[-1] - x[0]) / (len(x) - 1)
-        sweeps += [f"dc v_x {csm.sweep(x[0], step, len(x))}", f"write line{number}.raw {vectors}", "destroy all"]
+        sweeps += [f"dc v_x {sweep(x[0], step, len(x))}", f"write line{number}.raw {vectors}", "destroy all"]
         outputs.append(f"line{number}.raw")
     deck = spice.template("line_sweep.sp").substitute(
         title=f"line sweeps {label}", models=view.fields["models"], temp=view.fields["temp"],
@@ -306,7 +307,7 @@ def ramp_lines(view):
     """
     corner = view.corner
     ramped = view.nets.index(next(iter(view.currents)))
-    low, high = csm.GRID_LOW * corner.vdd, csm.GRID_HIGH * corner.vdd
+    low, high = GRID_LOW * corner.vdd, GRID_HIGH * corner.vdd
     found = []
     for level in LEVELS:
         origin = [0.0] * len(view.nets)
@@ -389,30 +390,29 @@ def ramp_error(view, line, result):
 
 def ac_job(view, points, label):
     if view.pair is None and "arc" in view.fields:
-        return csm.ac_points_job(view.fields["netlist"], view.fields["arc"], view.corner, points, label)
+        return stage.ac_points_job(view.fields["netlist"], view.fields["arc"], view.corner, points, label)
     branch = view.fields["branch"]
-    return branches.ac_points_job(branch, view.corner, points, list(range(len(branch.axes))), label)
+    return cores.ac_points_job(branch, view.corner, points, list(range(len(branch.axes))), label)
 
 
 def centre_points(view):
     """The check's own draw of charge-grid cell centres, in node volts."""
     if "arc" in view.fields:
-        return csm.centre_sample(*view.charge_grids, CENTRES, CENTRE_SEED)
-    return branches.to_nodes(branches.centre_sample(view.charge_grids, CENTRES, CENTRE_SEED, view.pair, view.corner),
-                             view.pair)
+        return centre_sample_2d(*view.charge_grids, CENTRES, CENTRE_SEED)
+    return to_nodes(centre_sample(view.charge_grids, CENTRES, CENTRE_SEED, view.pair, view.corner), view.pair)
 
 
 def between_error(view, points, result, label):
     if "arc" in view.fields:
         netlist, arc = view.fields["netlist"], view.fields["arc"]
-        simulated = csm.unpack_capacitance(result.arrays["ac.raw"], netlist, arc, len(points), label)
-        model = csm.ChargeModel(view.charges[arc.output], view.charges[arc.input])
-        worst, _ = csm.between_points(view.capacitance, arc, model, points, simulated)
+        simulated = stage.unpack_capacitance(result.arrays["ac.raw"], netlist, arc, len(points), label)
+        model = stage.ChargeModel(view.charges[arc.output], view.charges[arc.input])
+        worst, _ = stage.between_points(view.capacitance, arc, model, points, simulated)
         return max(worst.values())
     branch = view.fields["branch"]
-    simulated = branches.unpack_capacitance([result], branch, list(range(len(branch.axes))), (len(points),), label)
-    model = {net: branches.Rotated(spline, view.pair) if view.pair else spline for net, spline in view.charges.items()}
-    worst = branches.between_points(view.capacitance, branch.axes, model, points, simulated, view.inside)
+    simulated = cores.unpack_capacitance([result], branch, list(range(len(branch.axes))), (len(points),), label)
+    model = {net: Rotated(spline, view.pair) if view.pair else spline for net, spline in view.charges.items()}
+    worst = cores.between_points(view.capacitance, branch.axes, model, points, simulated, view.inside)
     return max(worst.values())
 
 
@@ -448,8 +448,8 @@ class Outcome:
 
 def conservation(view):
     """Worst residual over the nets of the stored charges against the stored capacitance field."""
-    return max(csm.conservation(view.charge_grids, view.charge[net], view.slopes[net],
-                                view.sides[net] if view.sides else None)
+    return max(charge.conservation(view.charge_grids, view.charge[net], view.slopes[net],
+                                   view.sides[net] if view.sides else None)
                for net in view.nets)
 
 
@@ -497,7 +497,7 @@ def views_of(path, netlist_path, corner, label):
     """Views of every stage and branch table of one table file."""
     if not Path(netlist_path).exists():
         raise CheckError(f"no extracted netlist {netlist_path}")
-    data, tables, _, _ = csm.read_tables(path)
+    data, tables, _, _ = stage.read_tables(path)
     netlist = parse(Path(netlist_path).read_text(), data["cell"])
     if abs(data["corner"]["vdd"] - corner.vdd) > 1e-9:
         raise CheckError(f"{path}: tables at {data['corner']['vdd']} V for a corner of {corner.vdd} V")
@@ -509,7 +509,7 @@ def views_of(path, netlist_path, corner, label):
                      [table.output_charge, table.miller_charge])
         found.append(stage_view(netlist, table, corner, label))
     if "tables" in data:
-        _, _, stacked = branches.read_branch_tables(path, netlist)
+        _, _, stacked = cores.read_branch_tables(path, netlist)
         for table in stacked:
             validate(f"{path} branch {table.branch.name}", table.grids, list(table.current.values()))
             validate(f"{path} branch {table.branch.name} charges", table.charge_grids, list(table.charge.values()))
@@ -539,11 +539,11 @@ def run(root, libraries, corners, cells, build="build", log=print):
             corner = specification.corner(corner_name)
             for cell in cells:
                 name = specification.cell(cell)
-                path = csm.table_path(folder, library, name, corner_name)
+                path = stage.table_path(folder, library, name, corner_name)
                 netlist = folder / "extracted" / library / f"{name}.spice"
                 try:
                     found = views_of(path, netlist, corner, f"{library} {name} {corner_name}")
-                except (csm.TableError, branches.BranchError) as error:
+                except (stage.TableError, branches.BranchError) as error:
                     raise CheckError(str(error)) from None
                 views += [((library, corner_name, name), view) for view in found]
     log(f"checking {len(views)} tables")

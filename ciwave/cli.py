@@ -4,10 +4,11 @@ from pathlib import Path
 
 import time
 
-from . import branches, build, check, csm, engine, extract, kits, liberty, logic, measure, nldm, spice
+from . import branches, build, check, engine, extract, kits, liberty, logic, measure, nldm, spice
 from .nets import opensta, rc, study
+from .tables.grids import TableError
 
-ERRORS = (build.BuildError, kits.KitError, extract.ExtractError, spice.SpiceError, csm.TableError,
+ERRORS = (build.BuildError, kits.KitError, extract.ExtractError, spice.SpiceError, TableError,
           logic.LogicError, liberty.LibertyError, nldm.ArcError, study.StudyError, rc.NetError,
           opensta.ReadError, engine.EngineError, measure.MeasureError, check.CheckError, branches.BranchError)
 

@@ -2,8 +2,9 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import csm, engine, measure, stack
-from .csm import GRID_HIGH, GRID_LOW, REFERRED_LIMIT, StageModel
+from . import engine, measure, stack
+from .tables.grids import GRID_HIGH, GRID_LOW, interpolant
+from .tables.stage import REFERRED_LIMIT, StageModel
 
 SETTLE_TIME_CONSTANTS = 12.0
 
@@ -194,7 +195,7 @@ class StackCharacteriser:
 
     def __init__(self, pairs, netlist, arc, corner, wiring_nets, wiring, limits, label, stage=None):
         self.branches = [(branch.axes, table.model(branch)) for branch, table in pairs]
-        self.stage = None if stage is None else csm.interpolant([stage.index_1, stage.index_2], stage.dc_current)
+        self.stage = None if stage is None else interpolant([stage.index_1, stage.index_2], stage.dc_current)
         self.netlist = netlist
         self.arc = arc
         self.corner = corner

@@ -46,12 +46,12 @@ The architecture was reviewed once before any design work, and the review gave t
      - At ff a grid edge at -0.4 VDD forward-biases the drain junctions, and the 2% derivative check refuses every ff table.
      - high
      - The grid runs from -0.25 to 1.25 VDD, and an output that leaves the grid is an error.
-     - tests/test_csm.py::test_output_off_the_grid_fails. The ff corner is not built yet (hd:liberty:ff_100C_1v95/present, hdll:liberty:ff_100C_1v95/present).
+     - tests/test_stage.py::test_output_off_the_grid_fails. The ff corner is not built yet (hd:liberty:ff_100C_1v95/present, hdll:liberty:ff_100C_1v95/present).
    * - 8
      - Percent-only criteria do not close: delays cross zero at slow slews, and 0.5% of the current range moves the switching threshold 13 mV.
      - high
      - Index points are added where a midpoint misses by more than 1% or 0.4 ps, up to 24 points. The DC grid is refined until the held-out error referred to the input is below 0.5 mV inside the rails.
-     - tests/test_liberty.py (refinement across a zero crossing, each tolerance just past its edge, the 24-point error) and tests/test_csm.py::test_held_out_limits. The held-out slow-slew transients are part of the proof (ciwave:proof:hd, ciwave:proof:hdll).
+     - tests/test_liberty.py (refinement across a zero crossing, each tolerance just past its edge, the 24-point error) and tests/test_stage.py::test_held_out_limits. The held-out slow-slew transients are part of the proof (ciwave:proof:hd, ciwave:proof:hdll).
    * - 9
      - The kit median starts at its limit at tt, and a geometric index makes signoff interpolate the kit's tables.
      - high
@@ -130,8 +130,8 @@ A second reading of the plan gave four cases, and we ran the shortest probe of e
    * - 21
      - Grid points of a rotated pair outside the node box were clamped into it, which put a kink on the box edge. It took three-axis currents to 97 points and left charge residuals of 5.16%.
      - medium
-     - Node volts past the box follow a map that is the identity inside and levels off with two continuous derivatives (branches.extended).
-     - tests/test_branches.py on the map and on AC at its points. In the same scratch runs, three-axis currents held 0.4% of their range at 49 points, and the two-axis residuals fell to 0.44%.
+     - Node volts past the box follow a map that is the identity inside and levels off with two continuous derivatives (tables.grids.extended).
+     - tests/test_grids.py on the map and tests/test_cores.py on AC at its points. In the same scratch runs, three-axis currents held 0.4% of their range at 49 points, and the two-axis residuals fell to 0.44%.
    * - 22
      - The AC capacitances of a channel vary over about 12 mV either side of zero channel voltage (scratch AC probes of nand3_1 in hd at tt, not committed), and an unweighted least-squares charge puts what fails to close around a loop of cells into the smallest cells of a graded grid.
      - medium

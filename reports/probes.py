@@ -8,7 +8,10 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from ciwave import csm, extract, kits, logic, netlist, nldm, spice
+from ciwave import extract, kits, logic, netlist, nldm, spice
+from ciwave.tables import stage
+from ciwave.tables.charge import potential
+from ciwave.tables.grids import charge_axis
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
@@ -27,10 +30,10 @@ def specification(library):
 
 def inv_2(library):
     name = f"sky130_fd_sc_{library}__inv_2"
-    path = csm.table_path(BUILD, library, name, CORNER)
+    path = stage.table_path(BUILD, library, name, CORNER)
     if not path.exists():
         sys.exit(f"{path} is missing: run `ciwave build` first")
-    _, tables, nets, wiring = csm.read_tables(path)
+    _, tables, nets, wiring = stage.read_tables(path)
     cell = netlist.parse((BUILD / "extracted" / library / f"{name}.spice").read_text(), name)
     return cell, tables[0], nets, wiring
 
@@ -44,26 +47,27 @@ def stack_residuals(library):
     cell = extract.extract(spec.kit, [name])[name]
     inputs = ["A", "B", "C"]
     senses = logic.arcs(inputs, logic.truth_table(cell, corner, inputs, "Y", name))
-    arcs = [csm.Arc(pin, "Y", side) for pin, (_, sides) in senses.items() for side in sides]
-    grid = csm.charge_axis(corner, STACK_GRID)
+    arcs = [stage.Arc(pin, "Y", side) for pin, (_, sides) in senses.items() for side in sides]
+    grid = charge_axis(corner, STACK_GRID)
     rails = (0.0, corner.vdd)
     jobs = []
     for arc in arcs:
-        jobs.append(csm.ac_job(cell, arc, corner, STACK_GRID, f"{library} {name} {arc.name}"))
-        jobs.append(csm.ac_points_job(cell, arc, corner, csm.rail_points(grid, rails), f"{library} {name} {arc.name}"))
+        jobs.append(stage.ac_job(cell, arc, corner, STACK_GRID, f"{library} {name} {arc.name}"))
+        jobs.append(stage.ac_points_job(cell, arc, corner, stage.rail_points(grid, rails),
+                                        f"{library} {name} {arc.name}"))
     results = spice.run_all(jobs)
     rows = []
     for number, arc in enumerate(arcs):
         label = f"{library} {name} {arc.name}"
-        flat = csm.unpack_capacitance(results[2 * number].arrays["ac.raw"], cell, arc, STACK_GRID**2, label)
-        on_rails = csm.unpack_capacitance(results[2 * number + 1].arrays["ac.raw"], cell, arc,
-                                          len(csm.rail_points(grid, rails)), label)
+        flat = stage.unpack_capacitance(results[2 * number].arrays["ac.raw"], cell, arc, STACK_GRID**2, label)
+        on_rails = stage.unpack_capacitance(results[2 * number + 1].arrays["ac.raw"], cell, arc,
+                                            len(stage.rail_points(grid, rails)), label)
         residuals = []
         for pin in ("Y", arc.input):
-            sides_1, _ = csm.rail_sides(grid, rails, on_rails[pin][arc.input])
-            _, sides_2 = csm.rail_sides(grid, rails, on_rails[pin]["Y"])
+            sides_1, _ = stage.rail_sides(grid, rails, on_rails[pin][arc.input])
+            _, sides_2 = stage.rail_sides(grid, rails, on_rails[pin]["Y"])
             field = [flat[pin][exc].reshape(STACK_GRID, STACK_GRID) for exc in (arc.input, "Y")]
-            residuals.append(csm.potential([grid, grid], field, [sides_1, sides_2])[1])
+            residuals.append(potential([grid, grid], field, [sides_1, sides_2])[1])
         rows.append(f"| {library} | {arc.name} | {STACK_GRID} | {residuals[0] * 100:.2f} | {residuals[1] * 100:.2f} |")
     return rows
 
@@ -72,7 +76,7 @@ def stack_residuals(library):
 
 def pin_capacitance(library):
     _, table, nets, wiring = inv_2(library)
-    model = csm.StageModel(table)
+    model = stage.StageModel(table)
     vdd = specification(library).corner(CORNER).vdd
     whole = nldm.pin_capacitance(model, nets, wiring, vdd)
     devices = nldm.pin_capacitance(model, nets, np.zeros_like(wiring), vdd)
@@ -82,18 +86,18 @@ def pin_capacitance(library):
 # CHARGE BETWEEN GRID POINTS
 
 def output_capacitance(cell, table, corner, v_in, start, step, count):
-    fields = csm.stage_fields(cell, table.arc, corner, f"output capacitance probe {cell.name}")
-    excite = [f"    alter {csm.source_name(table.arc.input)} ac = 0",
-              f"    alter {csm.source_name(table.arc.output)} ac = 1",
-              f"    ac lin 1 {csm.FREQUENCY:g} {csm.FREQUENCY:g}",
-              f"    let c_out[k] = imag(i({csm.source_name(table.arc.output)}))",
+    fields = stage.stage_fields(cell, table.arc, corner, f"output capacitance probe {cell.name}")
+    excite = [f"    alter {stage.source_name(table.arc.input)} ac = 0",
+              f"    alter {stage.source_name(table.arc.output)} ac = 1",
+              f"    ac lin 1 {stage.FREQUENCY:g} {stage.FREQUENCY:g}",
+              f"    let c_out[k] = imag(i({stage.source_name(table.arc.output)}))",
               "    destroy all"]
     fields.update(input_count=1, output_count=count, input_start=f"{v_in:.12g}", input_step="0",
                   output_start=f"{start:.12g}", output_step=f"{step:.12g}",
                   allocate="let c_out = vector(points)", excite="\n".join(excite), vectors="c_out")
     deck = spice.template("ac_grid.sp").substitute(fields)
     arrays = spice.run(spice.Job(f"output capacitance probe {cell.name}", deck, ("ac.raw",))).arrays["ac.raw"]
-    return -arrays["c_out"] / (2 * math.pi * csm.FREQUENCY)
+    return -arrays["c_out"] / (2 * math.pi * stage.FREQUENCY)
 
 
 def charge_slope(library):
@@ -106,7 +110,7 @@ def charge_slope(library):
     count = 2 * 10 + 1
     points = index[first] + step / 2 * np.arange(count)
     simulated = output_capacitance(cell, table, corner, v_in, points[0], step / 2, count)
-    fitted = csm.StageModel(table).output_charge(
+    fitted = stage.StageModel(table).output_charge(
         np.stack([np.full_like(points, v_in), points], axis=1), nu=(0, 1))
     on_grid = np.arange(count) % 2 == 0
 
@@ -136,8 +140,8 @@ def rail_capacitance():
     corner = specification("hd").corner(CORNER)
     levels = [rail + offset for rail in (0.0, corner.vdd) for offset in (-1e-4, 0.0, 1e-4)]
     points = np.array([[RAIL_PROBE_INPUT, v_out] for v_out in levels])
-    result = spice.run(csm.ac_points_job(cell, table.arc, corner, points, "rail probe"))
-    values = csm.unpack_capacitance(result.arrays["ac.raw"], cell, table.arc, len(points), "rail probe")
+    result = spice.run(stage.ac_points_job(cell, table.arc, corner, points, "rail probe"))
+    values = stage.unpack_capacitance(result.arrays["ac.raw"], cell, table.arc, len(points), "rail probe")
     output = table.arc.output
     return [f"| {v_out:.4f} | {c * 1e15:.3f} |" for v_out, c in zip(levels, values[output][output])]
 
@@ -146,8 +150,8 @@ def current_kink():
     """inv_2 of hd with the input high: d2I/dv_out2 either side of v_out = 0, from a 1 mV DC sweep."""
     cell, table, _, _ = inv_2("hd")
     corner = specification("hd").corner(CORNER)
-    fields = csm.stage_fields(cell, table.arc, corner, "current kink probe")
-    source = csm.source_name(table.arc.output)
+    fields = stage.stage_fields(cell, table.arc, corner, "current kink probe")
+    source = stage.source_name(table.arc.output)
     fields.update(output_sweep="-0.02 0.02001 0.001", input_sweep=f"{KINK_INPUT} {KINK_INPUT + 1e-4} 0.01",
                   output_centres="0 0 1", input_centres=f"{KINK_INPUT} {KINK_INPUT} 1",
                   vectors=f"i({source}) v({table.arc.output})")
@@ -178,7 +182,7 @@ def model_loading():
 
 def swapped_settling():
     _, table, _, _ = inv_2("hd")
-    model = csm.StageModel(replace(table, dc_current=table.dc_current.T))
+    model = stage.StageModel(replace(table, dc_current=table.dc_current.T))
     grid = np.linspace(table.index_2[0], table.index_2[-1], 2701)
     rows = []
     for v_in in (0.0, 1.8):

@@ -4,8 +4,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ciwave import branches, build, csm, engine, kits, logic, nldm, spice
+from ciwave import build, engine, kits, logic, nldm, spice
 from ciwave.netlist import Device, Netlist, parse
+from ciwave.tables import cores, stage
+from ciwave.tables.grids import centre_sample_2d
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILT = ROOT / "build"
@@ -55,10 +57,10 @@ def built(path):
 
 @pytest.mark.ngspice
 def test_pin_capacitance_against_transient():
-    _, tables, nets, wiring = csm.read_tables(built(csm.table_path(BUILT, "hd", CELL, CORNER)))
+    _, tables, nets, wiring = stage.read_tables(built(stage.table_path(BUILT, "hd", CELL, CORNER)))
     netlist = parse(built(BUILT / "extracted" / "hd" / f"{CELL}.spice").read_text(), CELL)
     vdd = 1.8
-    ours = nldm.pin_capacitance(csm.StageModel(tables[0]), nets, wiring, vdd)
+    ours = nldm.pin_capacitance(stage.StageModel(tables[0]), nets, wiring, vdd)
 
     rise, fall = swing_charges(netlist, f".lib {kits.model_library()} tt", "A", (), vdd)
     assert rise / vdd == pytest.approx(ours, rel=0.01)
@@ -132,10 +134,10 @@ def test_internal_nodes():
 
 @pytest.mark.ngspice
 def test_monotone_input_of_many_corners_gives_a_monotone_output():
-    _, tables, nets, wiring = csm.read_tables(built(csm.table_path(BUILT, "hd", CELL, CORNER)))
+    _, tables, nets, wiring = stage.read_tables(built(stage.table_path(BUILT, "hd", CELL, CORNER)))
     times = np.array([[0.0, 40e-12, 90e-12, 110e-12, 125e-12, 160e-12, 300e-12]])
     volts = np.array([[1.8, 1.3, 0.9, 0.75, 0.6, 0.4, 0.0]])
-    system = nldm.ArcSystem(csm.StageModel(tables[0]), nets, wiring, tables[0].arc, np.array([2e-15]),
+    system = nldm.ArcSystem(stage.StageModel(tables[0]), nets, wiring, tables[0].arc, np.array([2e-15]),
                             times, volts)
     start = engine.operating_point(system, np.array([[0.0]]))
     result = engine.simulate(system, start, 600e-12, breakpoints=times)
@@ -159,24 +161,24 @@ def test_charge_slopes_follow_ac_between_grid_points(library):
     specification = kits.read_specification(ROOT / "signoff" / f"{library}.limits.toml")
     cell = specification.cell("inv_2")
     corner = specification.corner(CORNER)
-    _, tables, _, _ = csm.read_tables(built(csm.table_path(BUILT, library, cell, CORNER)))
+    _, tables, _, _ = stage.read_tables(built(stage.table_path(BUILT, library, cell, CORNER)))
     netlist = parse(built(BUILT / "extracted" / library / f"{cell}.spice").read_text(), cell)
     for table in tables:
-        points = csm.centre_sample(table.charge_index_1, table.charge_index_2, CENTRES, SEED)
-        result = spice.run(csm.ac_points_job(netlist, table.arc, corner, points, f"{cell} {table.arc.name}"))
-        simulated = csm.unpack_capacitance(result.arrays["ac.raw"], netlist, table.arc, len(points), cell)
-        worst, _ = csm.between_points(table.capacitance, table.arc, csm.StageModel(table), points, simulated)
-        assert max(worst.values()) <= csm.BETWEEN_LIMIT, {key: f"{100 * share:.2f}%" for key, share in worst.items()}
+        points = centre_sample_2d(table.charge_index_1, table.charge_index_2, CENTRES, SEED)
+        result = spice.run(stage.ac_points_job(netlist, table.arc, corner, points, f"{cell} {table.arc.name}"))
+        simulated = stage.unpack_capacitance(result.arrays["ac.raw"], netlist, table.arc, len(points), cell)
+        worst, _ = stage.between_points(table.capacitance, table.arc, stage.StageModel(table), points, simulated)
+        assert max(worst.values()) <= stage.BETWEEN_LIMIT, {key: f"{100 * share:.2f}%" for key, share in worst.items()}
 
 
 # STACKED STAGES
 
 STACKED = "sky130_fd_sc_hd__nand3_1"
 def stacked_cell(library="hd", cell=STACKED):
-    path = built(csm.table_path(BUILT, library, cell, CORNER))
+    path = built(stage.table_path(BUILT, library, cell, CORNER))
     netlist = parse(built(BUILT / "extracted" / library / f"{cell}.spice").read_text(), cell)
-    _, arcs, _ = branches.read_branch_tables(path, netlist)
-    _, _, nets, wiring = csm.read_tables(path)
+    _, arcs, _ = cores.read_branch_tables(path, netlist)
+    _, _, nets, wiring = stage.read_tables(path)
     return netlist, dict(arcs), nets, wiring
 
 

@@ -5,14 +5,18 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ciwave import branches, check, csm, extract, kits, spice
+from ciwave import branches, check, extract, kits, spice
 from ciwave.netlist import Device, parse
+from ciwave.tables import cores, stage
+from ciwave.tables.charge import conservation
+from ciwave.tables.grids import (axis, centre_sample_2d, charge_axis, charge_interpolant, grid_points, interpolant,
+                                 to_nodes, to_table)
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.8
 TT = kits.Corner("tt_025C_1v80", "tt", VDD, 25.0)
 INVERTER = "sky130_fd_sc_hd__inv_2"
-GRID = csm.axis(TT, 13)
+GRID = axis(TT, 13)
 LOW, HIGH = GRID[0], GRID[-1]
 
 
@@ -137,7 +141,7 @@ def test_worst_line_is_named(first, second):
 
 # CHARGES
 
-CHARGE_GRID = csm.charge_axis(TT, 25)
+CHARGE_GRID = charge_axis(TT, 25)
 
 
 def curled(residual):
@@ -159,13 +163,13 @@ def curled(residual):
 
 def test_exact_charge_of_a_conserved_field_has_no_residual():
     charge, slopes = curled(0.0)
-    assert csm.conservation([CHARGE_GRID, CHARGE_GRID], charge, slopes) < 1e-12
+    assert conservation([CHARGE_GRID, CHARGE_GRID], charge, slopes) < 1e-12
 
 
 @pytest.mark.parametrize("share, fails", [(1.1, True), (0.9, False)])
 def test_residual_limit(share, fails):
     charge, slopes = curled(share * check.RESIDUAL_LIMIT)
-    residual = csm.conservation([CHARGE_GRID, CHARGE_GRID], charge, slopes)
+    residual = conservation([CHARGE_GRID, CHARGE_GRID], charge, slopes)
     assert residual == pytest.approx(share * check.RESIDUAL_LIMIT, rel=1e-6)
     assert bool(check.Outcome("hd", "tt", "cell", "table", [0.0] * 3, 0.0, residual=residual).failures) is fails
 
@@ -190,22 +194,22 @@ def stage_charges(a, b, nu=(0, 0)):
 
 @pytest.mark.parametrize("share, fails", [(0.021, True), (0.019, False)])
 def test_between_points_limit(share, fails):
-    arc = csm.Arc("A", "Y")
+    arc = stage.Arc("A", "Y")
     a, b = np.meshgrid(CHARGE_GRID, CHARGE_GRID, indexing="ij")
     grids, rails = [CHARGE_GRID, CHARGE_GRID], (0.0, VDD)
     output, miller = stage_charges(a, b)
-    model = csm.ChargeModel(csm.charge_interpolant(grids, output, rails), csm.charge_interpolant(grids, miller, rails))
+    model = stage.ChargeModel(charge_interpolant(grids, output, rails), charge_interpolant(grids, miller, rails))
     capacitance = {pin: {} for pin in ("Y", "A")}
     for exc, nu in (("A", (1, 0)), ("Y", (0, 1))):
         capacitance["Y"][exc], capacitance["A"][exc] = stage_charges(a, b, nu)
 
-    points = csm.centre_sample(CHARGE_GRID, CHARGE_GRID, 64, 3)
+    points = centre_sample_2d(CHARGE_GRID, CHARGE_GRID, 64, 3)
     simulated = {pin: {} for pin in ("Y", "A")}
     for exc, nu in (("A", (1, 0)), ("Y", (0, 1))):
         for pin, values in zip(("Y", "A"), stage_charges(points[:, 0], points[:, 1], nu)):
             simulated[pin][exc] = values + share * np.ptp(capacitance[pin][exc])
 
-    worst, _ = csm.between_points(capacitance, arc, model, points, simulated)
+    worst, _ = stage.between_points(capacitance, arc, model, points, simulated)
     assert max(worst.values()) == pytest.approx(share, rel=1e-6)
     assert (max(worst.values()) > check.BETWEEN_LIMIT) is fails
 
@@ -266,16 +270,16 @@ def inverter():
 @pytest.mark.magic
 @pytest.mark.ngspice
 def test_line_sweep_has_the_table_sign():
-    netlist, arc = inverter(), csm.Arc("A", "Y")
-    grid = csm.axis(TT, 7)
-    table = csm.Table(arc, grid, grid, np.zeros((7, 7)), {}, None, None)
+    netlist, arc = inverter(), stage.Arc("A", "Y")
+    grid = axis(TT, 7)
+    table = stage.Table(arc, grid, grid, np.zeros((7, 7)), {}, None, None)
     view = check.stage_view(netlist, table, TT, "inv_2")
     line = check.Line("along Y, A at VDD / 2", (grid[3], 0.0), (0.0, 1.0), grid[0], grid[-1])
 
     swept, tabulated = spice.run_all([check.line_job(view, [line], [grid], "inv_2"),
-                                      csm.dc_job(netlist, arc, TT, 7, "inv_2")])
+                                      stage.dc_job(netlist, arc, TT, 7, "inv_2")])
     currents, = check.line_currents(swept, view, [line], [grid])
-    _, _, reference = csm.unpack_dc(tabulated.arrays["dc.raw"], arc, 7, "inv_2")
+    _, _, reference = stage.unpack_dc(tabulated.arrays["dc.raw"], arc, 7, "inv_2")
     assert np.ptp(np.sign(reference[3])) == 2
     np.testing.assert_allclose(currents["Y"], reference[3], rtol=1e-6, atol=1e-15)
 
@@ -307,18 +311,18 @@ ANTI_DIAGONALS = [line for line in check.lines_of(("G", "n1", "n2"), TT) if "VDD
 @pytest.mark.parametrize("line", ANTI_DIAGONALS, ids=lambda line: line.name)
 def test_directional_derivatives_of_a_rotated_table(line):
     branch = stack_branch()
-    pair = branches.pair_of(branch)
-    grids = branches.table_grids(branch, TT, 13)
-    values, _, _ = cubic(*np.moveaxis(branches.to_nodes(branches.grid_points(grids), pair), -1, 0))
-    spline = csm.interpolant(grids, values)
+    pair = cores.pair_of(branch)
+    grids = cores.table_grids(branch, TT, 13)
+    values, _, _ = cubic(*np.moveaxis(to_nodes(grid_points(grids), pair), -1, 0))
+    spline = interpolant(grids, values)
 
     direction = np.asarray(line.direction)
-    along = branches.to_table(direction, pair) - branches.to_table(np.zeros(3), pair)
+    along = to_table(direction, pair) - to_table(np.zeros(3), pair)
     moving = [k for k in range(3) if along[k]]
 
     # Off every grid line the line crosses, and the last point in the last interval of one coordinate
     x = np.array([0.17, 1.0, 2.21])
-    points = branches.to_table(line.points(x), pair)
+    points = to_table(line.points(x), pair)
     assert all(np.abs(points[:, None, k] - grids[k][None, :]).min() > 5e-3 for k in moving)
     assert any(points[-1, k] > grids[k][-2] or points[-1, k] < grids[k][1] for k in moving)
 
@@ -333,7 +337,7 @@ def test_directional_derivatives_of_a_rotated_table(line):
 def test_missing_table_file_fails(tmp_path):
     netlist = tmp_path / "cell.spice"
     netlist.write_text("")
-    with pytest.raises(csm.TableError, match="no table file"):
+    with pytest.raises(stage.TableError, match="no table file"):
         check.views_of(tmp_path / "cell__tt.json", netlist, TT, "cell")
 
 
@@ -341,7 +345,7 @@ def test_garbled_table_file_fails(tmp_path):
     netlist, table = tmp_path / "cell.spice", tmp_path / "cell__tt.json"
     netlist.write_text("")
     table.write_text('{"stages": [{"pin": "Y"}]}')
-    with pytest.raises(csm.TableError, match="malformed"):
+    with pytest.raises(stage.TableError, match="malformed"):
         check.views_of(table, netlist, TT, "cell")
 
 

@@ -18,18 +18,21 @@ import json, math, sys
 from pathlib import Path
 from types import SimpleNamespace
 import numpy as np
-from ciwave import check, csm, extract, kits
+from ciwave import check, extract, kits
 from ciwave.netlist import parse
+from ciwave.tables import stage
+from ciwave.tables.charge import conservation
+from ciwave.tables.grids import axis, centre_sample_2d, charge_axis, charge_interpolant, interpolant
 VDD = 1.8
 corner = SimpleNamespace(vdd=VDD)
 def report(**figures):
-    print(json.dumps({"package": str(Path(csm.__file__).parents[1]), **figures}))
+    print(json.dumps({"package": str(Path(stage.__file__).parents[2]), **figures}))
 """
 
 CURRENT = PRELUDE + """
-grid = csm.axis(corner, 13)
+grid = axis(corner, 13)
 v_in, v_out = np.meshgrid(grid, grid, indexing="ij")
-spline = csm.interpolant([grid, grid], 1e-4 * np.tanh((v_in - 0.9) / 0.3 + (v_out - 0.9) / 0.5))
+spline = interpolant([grid, grid], 1e-4 * np.tanh((v_in - 0.9) / 0.3 + (v_out - 0.9) / 0.5))
 report(figure=max(check.continuity(spline, line, [grid, grid], lambda points: points)[1]
                   for line in check.lines_of(("A", "Y"), corner)))
 """
@@ -50,22 +53,24 @@ def capacitance(points):
 
 def ac(points):
     field = capacitance(points)
-    return SimpleNamespace(arrays={"ac.raw": {f"c_{pin.lower()}_{exc.lower()}": -2 * math.pi * csm.FREQUENCY * value
-                                              for pin, row in field.items() for exc, value in row.items()}})
+    return SimpleNamespace(arrays={"ac.raw": {
+        f"c_{pin.lower()}_{exc.lower()}": -2 * math.pi * stage.FREQUENCY * value
+        for pin, row in field.items() for exc, value in row.items()}})
 
-arc, rails = csm.Arc("A", "Y"), (0.0, VDD)
+arc, rails = stage.Arc("A", "Y"), (0.0, VDD)
 request = SimpleNamespace(arc=arc, netlist=SimpleNamespace(ports=("A", "Y")), corner=corner)
-grid = csm.charge_axis(corner, csm.CHARGE_FIRST_COUNT)
+grid = charge_axis(corner, stage.CHARGE_FIRST_COUNT)
 nodes = np.stack(np.meshgrid(grid, grid, indexing="ij"), axis=-1).reshape(-1, 2)
-fitted = csm.charge_tables(request, grid, ac(nodes), ac(csm.centre_sample(grid, grid, csm.CENTRES, csm.CENTRE_SEED)),
-                           ac(csm.rail_points(grid, rails)), "synthetic")
+fitted = stage.charge_tables(request, grid, ac(nodes),
+                             ac(centre_sample_2d(grid, grid, stage.CENTRES, stage.CENTRE_SEED)),
+                             ac(stage.rail_points(grid, rails)), "synthetic")
 charge = {arc.output: fitted["output_charge"], arc.input: fitted["miller_charge"]}
 field = fitted["capacitance"]
-residual = max(csm.conservation([grid, grid], charge[pin], [field[pin]["A"], field[pin]["Y"]], fitted["sides"][pin])
+residual = max(conservation([grid, grid], charge[pin], [field[pin]["A"], field[pin]["Y"]], fitted["sides"][pin])
                for pin in charge)
-points = csm.centre_sample(grid, grid, check.CENTRES, check.CENTRE_SEED)
-model = csm.ChargeModel(*(csm.charge_interpolant([grid, grid], charge[pin], rails) for pin in ("Y", "A")))
-worst, _ = csm.between_points(field, arc, model, points, capacitance(points))
+points = centre_sample_2d(grid, grid, check.CENTRES, check.CENTRE_SEED)
+model = stage.ChargeModel(*(charge_interpolant([grid, grid], charge[pin], rails) for pin in ("Y", "A")))
+worst, _ = stage.between_points(field, arc, model, points, capacitance(points))
 report(residual=residual, between=max(worst.values()))
 """
 
@@ -73,7 +78,7 @@ STAGE = PRELUDE + """
 cell, built = "sky130_fd_sc_hd__inv_2", Path(sys.argv[1]) / "build" / "extracted" / "hd" / "sky130_fd_sc_hd__inv_2.spice"
 corner = kits.read_specification(Path(sys.argv[1]) / "signoff" / "hd.limits.toml").corner("tt_025C_1v80")
 netlist = parse(built.read_text(), cell) if built.exists() else extract.extract(kits.kit("sky130hd"), [cell])[cell]
-table, = csm.tabulate([csm.Request(netlist, csm.Arc("A", "Y"), corner, "fault", charges=False)])
+table, = stage.tabulate([stage.Request(netlist, stage.Arc("A", "Y"), corner, "fault", charges=False)])
 outcome, = check.check_views([(("hd", corner.name, cell), check.stage_view(netlist, table, corner, "fault"))], "fault")
 report(figure=outcome.derivative, line=outcome.worst_line)
 """

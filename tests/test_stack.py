@@ -6,10 +6,10 @@ import numpy as np
 import pytest
 
 from ciwave import extract, kits, spice
-from ciwave.csm import Arc
 from ciwave.engine import simulate
 from ciwave.netlist import Netlist, parse
 from ciwave.stack import StackError, StackSystem, ngspice_start
+from ciwave.tables.stage import Arc
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.8

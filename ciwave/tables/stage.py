@@ -5,42 +5,28 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-from scipy import sparse
-from scipy.interpolate import NdBSpline, make_interp_spline
-from scipy.sparse.linalg import cg
 
-from . import kits, spice
+from .. import kits, spice
+from .charge import potential, read_sides, sides_data
+from .grids import (RAIL_OFFSET, TableError, axis, centre_sample_2d, charge_grid, charge_interpolant, interpolant,
+                    rail_positions, sweep, values_line)
 
 FREQUENCY = 1e6
-DEGREE = 3
 
 # Slope of a charge table against AC between grid points, as a share of that capacitance's range
 BETWEEN_LIMIT = 0.02
 
 # Grid and held-out limits of the architecture
-GRID_LOW = -0.25
-GRID_HIGH = 1.25
 FIRST_COUNT = 33
 COUNT_LIMIT = 257
+REFERRED_LIMIT = 0.5e-3
+OUTSIDE_LIMIT = 0.005
 
 # Charge grids of N points with N - 1 divisible by 6 have lines at 0 and VDD
 CHARGE_FIRST_COUNT = 25
 CHARGE_COUNT_LIMIT = 193
 CENTRES = 256
 CENTRE_SEED = 1
-
-# The capacitances vary fastest next to the rails, so each interval either side
-# of a rail line of a charge grid is halved this many times over
-RAIL_GRADING = 2
-
-# One-sided capacitances are taken this far either side of a rail
-RAIL_OFFSET = 1e-5
-REFERRED_LIMIT = 0.5e-3
-OUTSIDE_LIMIT = 0.005
-
-
-class TableError(Exception):
-    pass
 
 
 @dataclass(frozen=True)
@@ -76,183 +62,6 @@ class Table:
             self.charge_index_1, self.charge_index_2 = self.index_1, self.index_2
 
 
-# SPLINES
-
-# Conjugate gradients solve the normal equations of a charge potential, because
-# SuperLU takes minutes on a 49-point three-axis grid where they take seconds
-SOLVER_TOLERANCE = 1e-13
-SOLVER_ITERATIONS = 20000
-
-def interpolant(grids, values):
-    """Tensor-product cubic B-spline through gridded values, not-a-knot on every axis."""
-    knots, coefficients = [], np.asarray(values, float)
-    for position, grid in enumerate(grids):
-        spline = make_interp_spline(grid, np.moveaxis(coefficients, position, 0), k=DEGREE, axis=0)
-        knots.append(spline.t)
-        coefficients = np.moveaxis(spline.c, 0, position)
-    return NdBSpline(tuple(knots), coefficients, DEGREE)
-
-
-def railed_along(points, values, rails):
-    """Cubic pieces along axis 0 between the rails, joined into one B-spline.
-
-    Each rail is a grid point and a knot of full multiplicity, where both
-    pieces take the grid value, so the spline is continuous and its slope
-    may step. A piece of three points, as a 13-point grid leaves between a
-    rail and the grid's end, is a quadratic raised to a cubic. Returns the
-    knots and the coefficients.
-    """
-    breaks = [0] + rail_positions(points, rails) + [len(points) - 1]
-    knots, coefficients = [], []
-    for start, stop in zip(breaks, breaks[1:]):
-        if stop - start == 2:
-            piece = make_interp_spline(points[start:stop + 1], values[start:stop + 1], k=2, axis=0)
-            low, middle, high = piece.c
-            t = np.array([points[start]] * 4 + [points[stop]] * 4)
-            c = np.stack([low, (low + 2 * middle) / 3, (2 * middle + high) / 3, high])
-        elif stop - start >= DEGREE:
-            piece = make_interp_spline(points[start:stop + 1], values[start:stop + 1], k=DEGREE, axis=0)
-            t, c = piece.t, piece.c
-        else:
-            raise TableError(f"{stop - start + 1} grid points between rails, a piece needs 3")
-        knots.append(t if not knots else t[DEGREE + 1:])
-        coefficients.append(c)
-    return np.concatenate(knots), np.concatenate(coefficients, axis=0)
-
-
-def charge_interpolant(grids, values, rails):
-    """Tensor-product cubic B-spline through gridded charges, broken at the rails on every axis."""
-    knots, coefficients = [], np.asarray(values, float)
-    for position, grid in enumerate(grids):
-        t, c = railed_along(grid, np.moveaxis(coefficients, position, 0), rails)
-        knots.append(t)
-        coefficients = np.moveaxis(c, 0, position)
-    return NdBSpline(tuple(knots), coefficients, DEGREE)
-
-
-def rail_positions(points, rails):
-    """Grid positions of the rails inside the grid; a rail off the grid lines is an error."""
-    positions = []
-    for rail in rails:
-        if points[0] < rail < points[-1]:
-            hit = np.flatnonzero(np.isclose(points, rail, rtol=0.0, atol=1e-9 * (points[-1] - points[0])))
-            if not hit.size:
-                raise TableError(f"no grid line at the rail {rail:g} V")
-            positions.append(int(hit[0]))
-    return positions
-
-
-def trapezoids(points, slope, sides):
-    """Trapezoid integrals of slope along axis 0, with one-sided values at the rails.
-
-    A junction capacitance steps at zero bias, and the AC value on the rail
-    may be either side's or their mean. sides maps the grid position of each
-    rail to the values measured just below and just above it, and each
-    interval next to the rail takes its own side's value there.
-    """
-    start, stop = slope[:-1].copy(), slope[1:].copy()
-    for position, (below, above) in sides.items():
-        if not 0 < position < len(points) - 1:
-            raise TableError(f"rail at grid position {position} is not inside the grid")
-        stop[position - 1] = below
-        start[position] = above
-    return np.diff(points).reshape((-1,) + (1,) * (slope.ndim - 1)) * (start + stop) / 2
-
-
-def difference_system(grids, slopes, sides=None):
-    """Equations of a charge Q on an N-axis grid with dQ/dv_a = slopes[a].
-
-    Each grid interval along each axis gives one equation, the difference of
-    Q across it against the trapezoid of the slope, one-sided at the rails
-    that sides[a] gives for axis a ({position: (below, above)} over the other
-    axes, as csm.trapezoids). A last row anchors Q at the first grid corner.
-    Returns the matrix, the target scaled by the field's largest value, and
-    that scale.
-    """
-    shape = tuple(len(grid) for grid in grids)
-    size = math.prod(shape)
-    sides = sides or [{}] * len(grids)
-    scale = max(float(np.abs(slope).max()) for slope in slopes)
-    if not np.isfinite(scale) or scale == 0.0:
-        raise TableError("capacitance field is zero or not finite")
-    number = np.arange(size).reshape(shape)
-
-    blocks, targets = [], []
-    for position, (grid, slope) in enumerate(zip(grids, slopes)):
-        integral = trapezoids(grid, np.moveaxis(slope, position, 0), sides[position])
-        moved = np.moveaxis(number, position, 0)
-        low, high = moved[:-1].ravel(), moved[1:].ravel()
-        rows = np.repeat(np.arange(low.size), 2)
-        columns = np.stack([high, low], axis=1).ravel()
-        values = np.tile([1.0, -1.0], low.size)
-        blocks.append(sparse.csr_matrix((values, (rows, columns)), shape=(low.size, size)))
-        targets.append(integral.ravel())
-    blocks.append(sparse.csr_matrix(([1.0], ([0], [0])), shape=(1, size)))
-    return sparse.vstack(blocks).tocsr(), np.concatenate(targets + [[0.0]]) / scale, scale
-
-
-def dual_widths(grid):
-    """Width of the cell of the dual grid around each grid point, half an interval at each end."""
-    widths = np.empty_like(np.asarray(grid, float))
-    widths[1:-1] = (grid[2:] - grid[:-2]) / 2
-    widths[0] = (grid[1] - grid[0]) / 2
-    widths[-1] = (grid[-1] - grid[-2]) / 2
-    return widths
-
-
-def equation_weights(grids):
-    """Weights of the equations of difference_system, so that each counts as a slope over its dual face.
-
-    Unweighted, whatever fails to close around a loop of cells lands in the
-    smallest cells, as a slope error of the miss over their width, and a grid
-    graded next to a line then fits worse than a uniform one.
-    """
-    weights = []
-    for position, grid in enumerate(grids):
-        factors = [1 / np.diff(grid)] + [dual_widths(g) for p, g in enumerate(grids) if p != position]
-        face = np.ones(())
-        for axis, factor in enumerate(factors):
-            shape = [1] * len(factors)
-            shape[axis] = -1
-            face = face * factor.reshape(shape)
-        weights.append(np.sqrt(face).ravel())
-    weights = np.concatenate(weights)
-    return np.concatenate([weights / np.median(weights), [1.0]])
-
-
-def potential(grids, slopes, sides=None):
-    """Weighted least-squares charge Q with dQ/dv_a = slopes[a], anchored at zero at the first grid corner.
-
-    Returns Q and the unweighted residual relative to the norm of the integrals.
-    """
-    system, target, scale = difference_system(grids, slopes, sides)
-    shape = tuple(len(grid) for grid in grids)
-    weights = equation_weights(grids)
-    weighted = sparse.diags(weights) @ system
-
-    solution, info = cg((weighted.T @ weighted).tocsr(), weighted.T @ (weights * target),
-                        rtol=SOLVER_TOLERANCE, maxiter=SOLVER_ITERATIONS)
-    if info != 0:
-        raise TableError(f"charge potential on a {'x'.join(map(str, shape))} grid did not converge "
-                          f"in {SOLVER_ITERATIONS} iterations")
-    residual = system @ solution - target
-    relative = float(np.linalg.norm(residual[:-1]) / np.linalg.norm(target[:-1]))
-    return solution.reshape(shape) * scale, relative
-
-
-def conservation(grids, charge, slopes, sides=None):
-    """Residual of a given charge table against the field, relative to the norm of the integrals.
-
-    Unlike potential(), this judges whatever charge was written, however it was fitted.
-    """
-    system, target, scale = difference_system(grids, slopes, sides)
-    charge = np.asarray(charge, float)
-    if charge.shape != tuple(len(grid) for grid in grids):
-        raise TableError(f"charge of shape {charge.shape} on grids of {[len(grid) for grid in grids]} points")
-    residual = system @ (charge.ravel() / scale) - target
-    return float(np.linalg.norm(residual[:-1]) / np.linalg.norm(target[:-1]))
-
-
 # DECKS
 
 def source_name(pin):
@@ -286,47 +95,6 @@ def stage_fields(netlist, arc, corner, title):
         "input_source": source_name(arc.input),
         "output_source": source_name(arc.output),
     }
-
-
-def axis(corner, count):
-    return np.linspace(GRID_LOW * corner.vdd, GRID_HIGH * corner.vdd, count)
-
-
-def charge_axis(corner, count):
-    """Charge grid from GRID_LOW to GRID_HIGH times VDD, with 0 and VDD exactly on it."""
-    if (count - 1) % 6:
-        raise TableError(f"a grid of {count} points has no lines at 0 and VDD; N - 1 must be divisible by 6")
-    grid = np.linspace(GRID_LOW * corner.vdd, GRID_HIGH * corner.vdd, count)
-    grid[(count - 1) // 6] = 0.0
-    grid[5 * (count - 1) // 6] = corner.vdd
-    return grid
-
-
-def graded(grid, rails, levels=RAIL_GRADING):
-    """grid with the intervals either side of each rail line halved levels times over."""
-    extra = []
-    for position in rail_positions(grid, rails):
-        for side in (-1, 1):
-            if 0 <= position + side < len(grid):
-                width = grid[position + side] - grid[position]
-                extra += [grid[position] + width / 2**level for level in range(1, levels + 1)]
-    return np.unique(np.concatenate([grid, extra]))
-
-
-def charge_grid(corner, count):
-    """Charge grid of count points with lines at 0 and VDD, graded next to them."""
-    return graded(charge_axis(corner, count), (0.0, corner.vdd))
-
-
-def values_line(name, values):
-    # nutmeg reads "values -0.45 -0.3375" as one difference, so each value has its own parentheses
-    return f"compose {name} values " + " ".join(f"({value:.12g})" for value in values)
-
-
-def sweep(start, step, count):
-    # The stop is half a step past the last point, so that rounding in
-    # ngspice's accumulated sweep neither drops nor adds a point.
-    return f"{start:.12g} {start + (count - 0.5) * step:.12g} {step:.12g}"
 
 
 def internal_vector(net):
@@ -426,15 +194,6 @@ def unpack_capacitance(arrays, netlist, arc, count, label):
 class ChargeModel:
     output_charge: object
     miller_charge: object
-
-
-def centre_sample(index_1, index_2, count, seed):
-    """A fixed draw of grid-cell centres, inside the grid, never on a grid line."""
-    generator = np.random.default_rng(seed)
-    cells = len(index_1) - 1, len(index_2) - 1
-    chosen = generator.choice(cells[0] * cells[1], size=min(count, cells[0] * cells[1]), replace=False)
-    rows, columns = np.divmod(np.sort(chosen), cells[1])
-    return np.stack([(index_1[rows] + index_1[rows + 1]) / 2, (index_2[columns] + index_2[columns + 1]) / 2], axis=1)
 
 
 def rail_points(grid, rails):
@@ -583,7 +342,7 @@ def tabulate(requests, executor=None):
             grid = charge_grid(r.corner, count)
             label = f"{r.label} {r.arc.name} ac {count}"
             jobs.append(ac_job(r.netlist, r.arc, r.corner, grid, label))
-            jobs.append(ac_points_job(r.netlist, r.arc, r.corner, centre_sample(grid, grid, CENTRES, CENTRE_SEED),
+            jobs.append(ac_points_job(r.netlist, r.arc, r.corner, centre_sample_2d(grid, grid, CENTRES, CENTRE_SEED),
                                       f"{label} centres"))
             jobs.append(ac_points_job(r.netlist, r.arc, r.corner, rail_points(grid, (0.0, r.corner.vdd)),
                                       f"{label} rails"))
@@ -656,7 +415,7 @@ def charge_tables(request, grid, grid_result, centre_result, rail_result, label)
     miller_charge, miller_residual = charge(arc.input)
     model = ChargeModel(charge_interpolant([grid, grid], output_charge, rails),
                         charge_interpolant([grid, grid], miller_charge, rails))
-    points = centre_sample(grid, grid, CENTRES, CENTRE_SEED)
+    points = centre_sample_2d(grid, grid, CENTRES, CENTRE_SEED)
     simulated = unpack_capacitance(centre_result.arrays["ac.raw"], request.netlist, arc, len(points), label)
     between, _ = between_points(capacitance, arc, model, points, simulated)
     return {
@@ -709,17 +468,6 @@ def write_tables(path, cell, corner, netlist, nets, tables, extra=None):
     scratch = path.with_suffix(".tmp")
     scratch.write_text(json.dumps(data))
     os.replace(scratch, path)
-
-
-def sides_data(axes):
-    """One-sided rail capacitances, [{position: (below, above)} per axis], as file entries."""
-    return [{str(position): [np.asarray(below).tolist(), np.asarray(above).tolist()]
-             for position, (below, above) in sides.items()} for sides in axes]
-
-
-def read_sides(entries):
-    return [{int(position): (np.asarray(below, float), np.asarray(above, float))
-             for position, (below, above) in sides.items()} for sides in entries]
 
 
 def read_tables(path):

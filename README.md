@@ -65,7 +65,8 @@ A cell whose model fails in the engine is left out of the Liberty, and its row i
 
 | Path | Contents |
 |---|---|
-| ciwave/ | kits, spice (runner), decks (ngspice templates), magic (extraction scripts), tcl (OpenSTA script), extract, netlist, logic, csm, branches, stack, check, engine, measure, nldm, liberty, build, cli |
+| ciwave/ | kits, spice (runner), decks (ngspice templates), magic (extraction scripts), tcl (OpenSTA script), extract, netlist, logic, branches (a stage split into branches), stack, check, engine, measure, nldm, liberty, build, cli |
+| ciwave/tables/ | grids (grids, splines and pair coordinates), charge (charge fit), stage (stage tables), cores (branch tables) |
 | ciwave/nets/ | layout, extract, rc (reading and moments), reduce, drive (engine loads), compare, spef, opensta, study |
 | signoff/ | sign-off configurations, locked limits, pending |
 | tests/ | unit tests, tests/cases (generated nets, routed gcd nets), tests/fixtures, tests/faults |

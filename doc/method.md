@@ -8,8 +8,8 @@ We model each stage of a cell by what it does quasi-statically: the current it d
 |---|---|---|---|
 | extract | extract, magic/extract.tcl | Magic | flat netlist, devices and wiring capacitors, kit port order |
 | function | logic, decks/truth_table.sp | ngspice | Liberty function, sense and side states of every input |
-| tabulate | csm, kits.fet_models, decks/dc_sweep.sp, decks/ac_points.sp | ngspice | dc_current, capacitance matrix, output_charge, miller_charge |
-| branches | branches, decks/branch_dc.sp, decks/branch_ac.sp | ngspice | current and charge tables of each branch of a stacked stage |
+| tabulate | tables.stage, tables.grids, tables.charge, kits.fet_models, decks/dc_sweep.sp, decks/ac_points.sp | ngspice | dc_current, capacitance matrix, output_charge, miller_charge |
+| branches | branches, tables.cores, decks/branch_dc.sp, decks/branch_ac.sp | ngspice | current and charge tables of each branch of a stacked stage |
 | check | check, decks/line_sweep.sp, decks/ramp.sp | ngspice | the quality checks of every table, build/check/report.md |
 | engine | nldm, engine, measure | ciwave | delay and transition at the library's thresholds |
 | views | liberty | ciwave | Liberty with indexes refined from the kit's breakpoints |
@@ -46,7 +46,7 @@ A stage with nodes between series transistors is split into branches, the transi
 - A branch has a current into each of its non-rail channel nets, on a grid with lines at 0 and VDD from 49 points (up to 97 on three axes). It is refined until every current meets 0.5% of its own range at the held-out cell centres.
 - BSIM4's current has a step in d2I/dv2 at zero channel voltage, and with xpart 0 its capacitances step there too. Where a channel end is a rail, that is a grid line.
 - Where both channel nets are axes, the step lies on the diagonal of their grid. Such a pair is tabulated over u = v_a - v_b, from -1.5 VDD to 1.5 VDD, and m = (v_a + v_b) / 2, with a line at u = 0. The model takes node voltages and returns node derivatives by the chain rule.
-- Grid points of a pair whose nodes fall outside -0.25 VDD to 1.25 VDD are simulated at node volts that level off past the box (branches.extended). The map is the identity inside, has two continuous derivatives at the edge and goes at most 0.04 VDD past it, so no junction far past the grid enters the table and the table has no kink on the box edge. Held-out centres, samples and current ranges count only points inside.
+- Grid points of a pair whose nodes fall outside -0.25 VDD to 1.25 VDD are simulated at node volts that level off past the box (tables.grids.extended). The map is the identity inside, has two continuous derivatives at the edge and goes at most 0.04 VDD past it, so no junction far past the grid enters the table and the table has no kink on the box edge. Held-out centres, samples and current ranges count only points inside.
 - Currents are cubic splines with simple knots, so they and their first two derivatives are continuous everywhere, as the Gummel check asks. To follow the step in d2I/dv2 where the channel ends meet, each current interval either side of that line is halved five times. Three-axis current grids start at 49 points, because at 25 the stage rule below missed by 2.8 mV for arc A of nand3_1 in hd at tt (a scratch run of `ciwave tables --library hd --cell nand3_1`, not committed).
 - Charges at every axis net are integrated on a charge grid of their own, from 25 points up to 193 on one axis and 97 on two, and at 13 points on three, with one-sided values either side of each line where they step, and knots of full multiplicity there. Coordinates off the pair are graded next to the rails as for single stages, and u is halved four times either side of u = 0, where the AC capacitances vary over about 12 mV at a gate-source voltage of 0.5 V (scratch AC probes of nand3_1's two-axis pair in hd at tt, not committed). m stays uniform, since the rails are diagonals in (u, m). Refinement stops once the check between grid points holds, or a doubling takes the worst miss down by less than 1.5 times.
 - The stage's own dc_current is still tabulated, with the internal nodes free, for 2-D readers. It has no charges.
