@@ -35,18 +35,10 @@ class System(Protocol):
 
 @dataclass
 class Result:
-    """Waveforms of a batch of cases from simulate.
+    """Waveforms of a batch of cases from simulate."""
 
-    t is (K, B) in seconds and x is (K, B, n) in volts. Row 2k holds accepted
-    point k of each case and row 2k + 1 the gamma stage of the step from point
-    k to point k + 1, at t_k + gamma h. Rows 2k, 2k + 1 and 2k + 2 thus carry
-    one step for quadratic interpolation. Case b fills rows 0 to 2 steps[b]
-    and is NaN below, where a faster case has ended. Row 0 is the start at
-    t = 0 and row 2 steps[b] the end at t_stop[b]. steps, rejected and newton
-    count per case the accepted steps, the rejected steps and the Newton
-    iterations of both stages over all attempts.
-    """
-
+    # Row 2k holds accepted point k of each case and row 2k + 1 the gamma stage of the step after it,
+    # so that three rows carry one step for quadratic interpolation. A case that ends early is NaN below
     t: np.ndarray
     x: np.ndarray
     steps: np.ndarray
@@ -176,12 +168,7 @@ def piecewise_linear(times, volts, t, cases):
 # OPERATING POINT
 
 def operating_point(system, x_guess, t=0.0, cases=None, max_iterations=50, tolerance=1e-9):
-    """Solve f(x, t) = 0 by Newton with each update limited to STEP_LIMIT volts per node.
-
-    x_guess is (B, n) and cases gives the batch index of each row, by default
-    0 to B - 1. Converged once no node moves by more than tolerance volts.
-    Returns x (B, n).
-    """
+    """Solve f(x, t) = 0 by Newton with each update limited to STEP_LIMIT volts per node."""
     guess = np.array(x_guess, dtype=float, ndmin=2)
     rows = len(guess)
     if guess.shape[1] != system.size:
@@ -236,18 +223,7 @@ def simulate(
     max_newton=50,
     first_step=None,
 ):
-    """Integrate d/dt q(x, t) = f(x, t) from t = 0 by TR-BDF2 for every case of a batch.
-
-    x0 is (B, n) and t_stop (B,) or a scalar. breakpoints is (B, K) or (K,) and
-    NaN-padded, and each case lands exactly on its own breakpoints between 0
-    and t_stop. Every case keeps its own step, chosen so that the local
-    truncation error of each node stays below atol + rtol |x| volts. first_step
-    defaults to 1e-6 t_stop and is also the step taken after each breakpoint.
-    max_newton bounds the Newton iterations of each stage and max_steps the
-    accepted steps of each case. A stage that Newton cannot solve within
-    max_newton raises EngineError rather than retrying with a shorter step.
-    Returns a Result.
-    """
+    """Integrate d/dt q(x, t) = f(x, t) from t = 0 by TR-BDF2 for every case of a batch."""
     x = np.array(x0, dtype=float, ndmin=2)
     cases, nodes = x.shape
     if nodes != system.size:
@@ -317,6 +293,8 @@ def simulate(
             jacobian = dq_rows - half_step[rows, :, None] * df_rows
             return residual, jacobian
 
+        # A stage that Newton cannot solve within max_newton raises EngineError rather than being retried with
+        # a shorter step
         guess = x_n + GAMMA * step[:, None] * slope[a]
         x_g, q_g, _, f_g, count_g, failed, update, _ = _newton(
             system, guess, t_gamma, active, trapezoid, tolerance, max_newton

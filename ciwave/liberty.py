@@ -100,11 +100,7 @@ class OperatingConditions:
 
 @dataclass
 class Header:
-    """Library attributes that define how a table was measured.
-
-    normalized_driver_waveform holds the driver_waveform_name of the kit's waveform,
-    an empty string for an unnamed one and None when the kit defines none.
-    """
+    """Library attributes that define how a table was measured."""
 
     units: Units
     input_threshold_pct_rise: float
@@ -121,6 +117,8 @@ class Header:
     nom_temperature: float
     operating_conditions: OperatingConditions
     voltage_map: dict = field(default_factory=dict)
+
+    # The kit waveform's driver_waveform_name, an empty string for an unnamed one, None for no waveform
     normalized_driver_waveform: str | None = None
 
 
@@ -135,10 +133,7 @@ class PgPin:
 
 @dataclass
 class KitArc:
-    """One timing group of the kit with the indexes of its delay tables in seconds and farads.
-
-    indexes maps a table name such as cell_rise to its (index_1, index_2) pair.
-    """
+    """One timing group of the kit with the indexes of its delay tables in seconds and farads."""
 
     pin: str
     related_pin: str
@@ -150,9 +145,7 @@ class KitArc:
 
 @dataclass
 class KitCell:
-    """A kit cell. pins maps each signal pin or bus to its direction, and arcs hold the
-    timing groups that have delay tables, leaving out constraints and min_pulse_width.
-    """
+    """A kit cell with the timing groups that have delay tables."""
 
     name: str
     area: float
@@ -486,19 +479,7 @@ def _axis(index, name):
 
 
 def refine(evaluate, index_1, index_2, relative=0.01, absolute=0.4e-12, limit=24):
-    """Add breakpoints until bilinear interpolation of every named table meets the tolerance.
-
-    Each round probes the midpoint of every interval along index_1 and index_2 and the
-    centre of every grid cell. A probe misses when the engine value differs from the
-    interpolated one by more than max(relative * |value|, absolute), and the missed
-    interval is split. An index may hold fewer than limit points, and needing that many
-    raises LibertyError. Returns index_1, index_2 and a dict of (len1, len2) tables.
-
-    A centre miss with neither of its intervals split by an edge miss splits the one
-    interval whose edge probes miss by more. A delay curved in slew alone misses at
-    every centre of its column, and splitting index_2 there too would double index_2
-    every round.
-    """
+    """Add breakpoints until bilinear interpolation of every named table meets the tolerance."""
     index_1 = _axis(index_1, "index_1")
     index_2 = _axis(index_2, "index_2")
     cache = {}
@@ -565,6 +546,9 @@ def refine(evaluate, index_1, index_2, relative=0.01, absolute=0.4e-12, limit=24
                 edge_2[point[0], m2] = r
         edges_1 = {m1 for (point, m1, m2), r in zip(probes, ratio) if m2 is None and r > 1}
         edges_2 = {m2 for (point, m1, m2), r in zip(probes, ratio) if m1 is None and r > 1}
+        # Where no edge miss splits a cell, a miss at its centre splits the interval whose edge probes miss
+        # by more. A delay curved in slew alone misses at every centre of its column, and splitting index_2
+        # there too would double it every round
         centres_1, centres_2 = set(), set()
         for (point, m1, m2), r in zip(probes, ratio):
             if m1 is None or m2 is None or r <= 1 or m1 in edges_1 or m2 in edges_2:

@@ -8,14 +8,7 @@ class MeasureError(Exception):
 # INPUT RAMP
 
 def ramp(slew, vdd, lower, upper, derate, rising, start=0.0):
-    """Corners of the straight input ramp for a Liberty slew, times and volts of shape slew.shape + (2,).
-
-    The ramp passes from the lower to the upper fraction of vdd in slew * derate
-    seconds, as slew_derate_from_library defines, so the full swing from 0 to
-    vdd lasts slew * derate / (upper - lower). It starts at start and holds
-    flat before and after. The times are case-major like the breakpoints of
-    simulate, so transpose them for delay_and_slew.
-    """
+    """Corners of the straight input ramp for a Liberty slew, times and volts of shape slew.shape + (2,)."""
     if not 0.0 <= lower < upper <= 1.0:
         raise MeasureError(f"slew thresholds must satisfy 0 <= lower < upper <= 1, got {lower} and {upper}")
     if not derate > 0.0:
@@ -24,11 +17,14 @@ def ramp(slew, vdd, lower, upper, derate, rising, start=0.0):
     if not (np.isfinite(slew) & (slew >= 0.0)).all():
         raise MeasureError(f"slew must be finite and not negative, got {slew}")
 
+    # As slew_derate_from_library defines, the ramp passes from lower to upper in slew * derate
     duration = slew * derate / (upper - lower)
     begin = np.broadcast_to(np.asarray(start, dtype=float), duration.shape)
     times = np.stack([begin, begin + duration], axis=-1)
     levels = np.array([0.0, vdd] if rising else [vdd, 0.0])
     volts = np.broadcast_to(levels, times.shape).copy()
+
+    # The times are case-major like simulate's breakpoints, so delay_and_slew takes them transposed
     return times, volts
 
 
@@ -125,14 +121,7 @@ def _first_crossings(t, v, level, rising, quadratic, name=None, batch=True):
 
 
 def crossing(t, v, level, rising, quadratic=True):
-    """First time one waveform crosses level volts in the given sense.
-
-    With quadratic set, t and v are in the engine layout of simulate, and each
-    step is interpolated by the quadratic through its start, its gamma stage and
-    its end. Otherwise points are joined by straight lines. Crossing in the
-    other sense does not count, and a waveform without a crossing raises
-    MeasureError.
-    """
+    """First time one waveform crosses level volts in the given sense."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1:
@@ -163,19 +152,7 @@ def delay_and_slew(
     upper,
     derate,
 ):
-    """Liberty delay and output transition from input and output waveforms.
-
-    Waveforms are sample-major like Result.t, either (K,) for one case or
-    (K, B) for a batch. The input is joined by straight lines, which is exact
-    for a PWL source such as the transposed corners of ramp. The output is in
-    the engine layout and interpolated quadratically. Thresholds are fractions
-    of vdd as in Liberty's threshold_pct attributes divided by 100. The delay
-    runs from the input crossing of input_threshold to the output crossing of
-    output_threshold. The transition is the time between the lower and upper
-    crossings in the output's own sense, divided by derate, and a falling
-    output crosses upper first. Returns delay and transition, floats for one
-    case or (B,) arrays for a batch.
-    """
+    """Liberty delay and output transition from input and output waveforms."""
     single = np.ndim(output_times) == 1
 
     def columns(values):
@@ -185,6 +162,7 @@ def delay_and_slew(
     t_in, v_in = columns(input_times), columns(input_volts)
     t_out, v_out = columns(output_times), columns(output_volts)
 
+    # Straight lines join the input, exact for a PWL source, and quadratics the engine's output
     start = _first_crossings(t_in, v_in, input_threshold * vdd, input_rising, False, "input", not single)
     middle = _first_crossings(t_out, v_out, output_threshold * vdd, output_rising, True, "output", not single)
     low = _first_crossings(t_out, v_out, lower * vdd, output_rising, True, "output", not single)

@@ -318,10 +318,7 @@ EDGES = {
 
 
 def slowest(cases):
-    """Per point, the delay and transition of the case with the largest delay.
-
-    cases is a list of (delay, transition) pairs of equal shape.
-    """
+    """Per point, the delay and transition of the case with the largest delay."""
     delays = np.stack([delay for delay, _ in cases])
     transitions = np.stack([transition for _, transition in cases])
     pick = np.argmax(delays, axis=0)

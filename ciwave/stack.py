@@ -11,24 +11,7 @@ class StackError(Exception):
 # SYSTEM
 
 class StackSystem:
-    """A stacked stage whose output and internal nodes are the engine's unknowns.
-
-    branches is a sequence of (axes, model) pairs. axes names the nets that the
-    branch's tables run over, and model.current[net] and model.charge[net] are
-    interpolants called as f(points, nu=orders) with points (m, len(axes)) in
-    the order of axes. current holds the static current from the branch into
-    each of its non-rail channel nets, charge the charge it holds at each axis
-    net. solved lists the unknown nets, the stage output first. input_net is
-    the switching input, driven in case b by the piecewise-linear waveform
-    times[b], volts[b]. fixed maps every other net that has a voltage (rails,
-    side inputs) to its volts. wiring is the cell's wiring capacitance matrix
-    over wiring_nets, and load (B,) or a scalar is the lumped load on the
-    output in farads.
-
-    The charge at solved net k is the branches' charges at k plus row k of the
-    wiring matrix times every net's voltage, plus the load at the output. The
-    current into k is the sum of the branches' currents into k.
-    """
+    """A stacked stage whose output and internal nodes are the engine's unknowns."""
 
     def __init__(self, branches, solved, input_net, times, volts, fixed, wiring_nets, wiring, load):
         self.solved = list(solved)
@@ -90,6 +73,8 @@ class StackSystem:
         return engine.piecewise_linear(self.times, self.volts, t, cases)
 
     def evaluate(self, x, t, cases):
+        # A branch's current is into each of its non-rail channel nets. The charge at a solved net counts
+        # its row of the wiring matrix and, at the output, the load besides the branches' charges
         m, n = x.shape
         v_in = self.input(t, cases)
 
@@ -146,13 +131,7 @@ def levels(netlist, arc, corner, input_volts):
 
 
 def ngspice_start(netlist, arc, corner, input_volts):
-    """DC operating point of the cell's transistor netlist with the input at input_volts.
-
-    The rails, the side pins of arc.side (level times VDD) and the input are
-    held, the output and internal nets are free. The netlist keeps its wiring
-    capacitors, which an operating point leaves open. Returns {net: volts} of
-    the output first and then every internal net in the netlist's order.
-    """
+    """Volts of the output and the internal nets at the DC operating point of the cell's transistor netlist."""
     held = levels(netlist, arc, corner, input_volts)
     free = [arc.output] + [net for net in netlist.nets if net not in netlist.ports]
     # ngspice writes the operating point's scale, one of the node vectors, first; copies under
@@ -187,13 +166,7 @@ def ngspice_start(netlist, arc, corner, input_volts):
 # DC OF THE BRANCHES
 
 def branch_dc(branches, internal, output, given, guess, max_iterations=50, tolerance=1e-9):
-    """Internal nodes at DC and the current into the output, for cases whose other nets are given.
-
-    branches are (axes, model) pairs as StackSystem takes them, given maps each
-    other net to its volts, one value per case or one for all, and guess is
-    (m, len(internal)). Newton moves each node by at most STEP_LIMIT volts a
-    step. Returns the internal volts (m, k) and the output current (m,).
-    """
+    """Internal nodes at DC and the current into the output, for cases whose other nets are given."""
     internal = list(internal)
     x = np.array(guess, dtype=float, ndmin=2).copy()
     m, k = x.shape
