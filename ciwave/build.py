@@ -1,3 +1,4 @@
+import json
 import pickle
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -5,10 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import branches, engine, extract, kits, liberty, logic, measure, nldm, spice, stack
+from . import branches, decomposition, devices, engine, extract, kits, liberty, logic, measure, nldm, spice
 from .netlist import SUPPLIES, channel_components
-from .tables import cores, stage
-from .tables.grids import interpolant
+from .tables import cores, junctions, resistors, stage
+from .tables.grids import TableError, interpolant
 
 # The embedded default: the libraries, corners and cells built so far
 DEFAULT_LIBRARIES = ("hd", "hdll")
@@ -17,7 +18,7 @@ DEFAULT_CELLS = ("inv_2", "nand3_1")
 
 # A cell whose engine run fails is left out of the Liberty and listed
 MODEL_FAILURES = (nldm.ArcError, engine.EngineError, measure.MeasureError, liberty.LibertyError,
-                  stack.StackError)
+                  devices.CircuitError)
 
 
 
@@ -47,23 +48,26 @@ def write_netlists(build, library, netlists):
         (folder / f"{cell}.spice").write_text(netlist.text())
 
 
-def stage_from_branches(netlist, table, pairs, corner):
-    """Worst error, referred to the input and inside the rails, of the stage current that the branches give.
+def stage_from_devices(netlist, table, parts, corner):
+    """Worst error, referred to the input and inside the rails, of the stage current that the devices give.
 
-    The branches' DC solution at the held-out centres of the stage's own DC
-    sweep, started from ngspice's internal volts there, against that sweep.
+    The device circuit's DC solution at the held-out centres of the stage's
+    own DC sweep, its stack nodes started from ngspice's volts there and each
+    channel end from its net, against that sweep.
     """
     arc = table.arc
     c_in, c_out, simulated, internal_volts = table.centres
-    internal = sorted(internal_volts)
     v_in, v_out = (grid.ravel() for grid in np.meshgrid(c_in, c_out, indexing="ij"))
     inside = (v_in >= 0.0) & (v_in <= corner.vdd) & (v_out >= 0.0) & (v_out <= corner.vdd)
     v_in, v_out = v_in[inside], v_out[inside]
-    given = {net: volts for net, volts in stack.levels(netlist, arc, corner, 0.0).items() if net != arc.input}
+    given = {net: np.full(len(v_in), volts) for net, volts in devices.levels(netlist, arc, corner, 0.0).items()
+             if net != arc.input}
     given.update({arc.input: v_in, arc.output: v_out})
-    guess = np.stack([internal_volts[net].ravel()[inside] for net in internal], axis=1)
-    models = [(branch.axes, branch_table.model(branch)) for branch, branch_table in pairs]
-    _, current = stack.branch_dc(models, internal, arc.output, given, guess)
+    known = dict(given) | {net: volts.ravel()[inside] for net, volts in internal_volts.items()}
+    unknown = sorted(internal_volts) + list(parts.ends)
+    guess = np.stack([known[net] if net in known else known[end_net(netlist, parts, net)] for net in unknown], axis=1)
+    _, currents = devices.solve_dc(parts, unknown, given, guess)
+    current = currents[:, list(given).index(arc.output)]
 
     spline = interpolant([table.index_1, table.index_2], table.dc_current)
     slope = np.abs(spline(np.stack([v_in, v_out], axis=1), nu=(1, 0)))
@@ -71,6 +75,139 @@ def stage_from_branches(netlist, table, pairs, corner):
     with np.errstate(divide="ignore"):
         referred = np.where(slope > 0.0, error / slope, np.inf)
     return float(referred.max())
+
+
+def end_net(netlist, parts, node):
+    """The net that a channel end's resistor leads to."""
+    name, end = parts.sides[node][0]
+    device = next(d for d in netlist.devices if d.name == name)
+    return device.drain if end == "drain" else device.source
+
+
+def tabulate_cores(counts, corners, build, tables, executor=None):
+    """Tabulate each (corner, key) of counts whose table in tables is missing or has another grid, and write it."""
+    corner_of = {corner.name: corner for corner in corners}
+    wanted = {}
+    for (corner_name, key), count in counts.items():
+        found = tables.get((corner_name, key))
+        if found is None or found.quality["grid"] != count:
+            wanted.setdefault(corner_name, {})[key] = count
+    for corner_name, keys in wanted.items():
+        try:
+            tabulated = cores.tabulate(list(keys), corner_of[corner_name], corner_name, executor, counts=keys)
+        except (cores.CoreError, TableError) as error:
+            raise BuildError(str(error)) from None
+        for core in tabulated:
+            cores.write(cores.path(build, corner_name, core.key), core)
+            tables[corner_name, core.key] = core
+    return {corner_key: devices.CoreModel(list(core.current_splines().values()), list(core.charge_splines().values()))
+            for corner_key, core in tables.items()}
+
+
+def measure_devices(stacked, netlists, corners, executor=None):
+    """Diffusion resistors, junction tables and the kit device at the decomposition sample, for every
+    device of every stacked cell: {(library, corner, cell): {"resistors", "junctions", "kit", "points"}}."""
+    corner_of = {corner.name: corner for corner in corners}
+    jobs, plan = [], []
+    for library, corner_name, name in stacked:
+        netlist, corner = netlists[library][name], corner_of[corner_name]
+        label = f"{library} {name} {corner_name}"
+        points = decomposition.sample(corner)
+        jobs += [resistors.job(netlist.devices, corner, label), junctions.sweep_job(netlist.devices, corner, label)]
+        jobs += [decomposition.kit_job(device, corner, points, label) for device in netlist.devices]
+        plan.append(((library, corner_name, name), netlist, corner, label, points))
+    results = iter(spice.run_all(jobs, executor))
+    found = {}
+    for owner, netlist, corner, label, points in plan:
+        try:
+            found[owner] = {
+                "resistors": resistors.read(next(results), netlist.devices, label),
+                "junctions": junctions.read_sweep(next(results), netlist.devices, corner, label),
+                "kit": {device.name: decomposition.read_kit(next(results), len(points), f"{label} {device.name}")
+                        for device in netlist.devices},
+                "points": points,
+            }
+        except (resistors.ResistorError, junctions.JunctionError, decomposition.DecompositionError) as error:
+            raise BuildError(str(error)) from None
+    return found
+
+
+def decompose(netlist, measured, models, corner_name):
+    """The decomposition test of every device of a cell against the kit device."""
+    outcomes = []
+    for device in netlist.devices:
+        parts = decomposition.device_parts(models[corner_name, cores.key_of(device)],
+                                           measured["resistors"][device.name],
+                                           measured["junctions"][device.name, "drain"],
+                                           measured["junctions"][device.name, "source"])
+        try:
+            ours = decomposition.composite(parts, measured["points"])
+        except devices.CircuitError as error:
+            raise BuildError(f"{netlist.name} {device.name}: {error}") from None
+        outcomes.append(decomposition.judge(device.name, measured["kit"][device.name], ours))
+    return outcomes
+
+
+def device_data(build, arcs, netlist, corner_name, found, outcomes):
+    """Table file entries of a stacked cell: its arcs' branches, and each device's core, resistors,
+    junctions and decomposition figures."""
+    outcomes = {outcome.device: outcome for outcome in outcomes}
+    entries = []
+    for device in netlist.devices:
+        key = cores.key_of(device)
+        outcome = outcomes[device.name]
+        entries.append({
+            "name": device.name,
+            "core": str(cores.path(build, corner_name, key).relative_to(Path(build) / "csm")),
+            "resistors": list(found["resistors"][device.name]),
+            "junctions": [junctions.entry(found["junctions"][device.name, end]) for end in junctions.ENDS],
+            "decomposition": {"currents": outcome.currents, "capacitances": outcome.capacitances},
+        })
+    return {
+        "arcs": [{"related_pin": arc.input, "pin": arc.output, "when": {pin: level for pin, level in arc.side},
+                  "branches": [branch_entry(branch) for branch in arc_branches]} for arc, arc_branches in arcs],
+        "devices": entries,
+    }
+
+
+def read_stacks(path, netlist):
+    """The device circuit of every stacked arc of a table file, {Arc: Parts}; empty for a single stage."""
+    data, _, _, _ = stage.read_tables(path)
+    if "devices" not in data:
+        return {}
+    named = {device.name: device for device in netlist.devices}
+    models, ohms, junction_tables = {}, {}, {}
+    try:
+        for entry in data["devices"]:
+            if entry["name"] not in named:
+                raise BuildError(f"{path}: device {entry['name']} is not in the netlist of {netlist.name}")
+            device = named[entry["name"]]
+            core = cores.read(Path(path).parents[1] / entry["core"], cores.key_of(device))
+            models[core.key] = devices.CoreModel(list(core.current_splines().values()),
+                                                 list(core.charge_splines().values()))
+            ohms[device.name] = tuple(float(value) for value in entry["resistors"])
+            for junction in map(junctions.read_entry, entry["junctions"]):
+                junction_tables[device.name, junction.end] = junction
+        stacks = {}
+        for entry in data["arcs"]:
+            arc = stage.Arc(entry["related_pin"], entry["pin"], tuple(sorted(entry["when"].items())))
+            found = []
+            for branch in entry["branches"]:
+                missing = [name for name in branch["devices"] if name not in named]
+                if missing:
+                    raise BuildError(f"{path}: devices {missing} are not in the netlist of {netlist.name}")
+                found.append(branches.Branch(tuple(named[name] for name in branch["devices"]),
+                                             tuple(branch["channel"]), str(branch["gate"]), tuple(branch["axes"]),
+                                             tuple((str(net), float(volts)) for net, volts in branch["fixed"])))
+            stacks[arc] = devices.stage_parts(netlist, found, models, ohms, junction_tables)
+    except (KeyError, TypeError, ValueError) as error:
+        raise BuildError(f"{path}: malformed device entries ({error})") from None
+    return stacks
+
+
+def branch_entry(branch):
+    return {"devices": [device.name for device in branch.devices], "channel": list(branch.channel),
+            "gate": branch.gate, "axes": list(branch.axes), "fixed": [[net, volts] for net, volts in branch.fixed]}
 
 
 def nldm_path(build, library, cell, corner):
@@ -174,43 +311,60 @@ def run(root, libraries, corners, cells, build="build", log=print, liberty_views
                     stacked.setdefault((library, corner.name, name), []).append((arc, found))
     tables = stage.tabulate(requests)
 
-    # Branches of every stacked stage of a corner are tabulated together, each distinct one once
-    branch_tables = {}
-    for corner_name in dict.fromkeys(corner.name for _, corner, _ in plan):
-        wanted = [branch for (_, owner_corner, _), arcs in stacked.items() if owner_corner == corner_name
-                  for _, found in arcs for branch in found]
-        if not wanted:
-            continue
-        corner = next(c for _, c, _ in plan if c.name == corner_name)
-        try:
-            for table in cores.tabulate(wanted, corner, corner_name):
-                branch_tables[corner_name, table.branch.key] = table
-        except branches.BranchError as error:
-            raise BuildError(str(error)) from None
-    timings["tabulate"] = time.time() - clock
-    log(f"tabulated {len(tables)} stage tables and {len(branch_tables)} branch tables in {timings['tabulate']:.0f} s")
-
+    # Devices of every stacked stage: cores once per corner, resistors, junctions and the decomposition
+    # test per cell. A core that misses its own checks, and the cores of a cell whose stage misses the
+    # 0.5 mV rule, are refined up to their limit.
+    corner_list = list({corner.name: corner for _, corner, _ in plan}.values())
+    measured = measure_devices(stacked, netlists, corner_list)
+    counts = {(corner_name, cores.key_of(device)): cores.FIRST_COUNT for (library, corner_name, name) in stacked
+              for device in netlists[library][name].devices}
     by_cell = {}
     for owner, table in zip(owners, tables):
         by_cell.setdefault(owner, []).append(table)
-    cell_branches = {}
+    core_tables = {}
+    while True:
+        models = tabulate_cores(counts, corner_list, build, core_tables)
+        cell_stacks, outcomes = {}, {}
+        for owner, arcs in stacked.items():
+            library, corner_name, name = owner
+            netlist, corner = netlists[library][name], specifications[library].corner(corner_name)
+            corner_models = {key: model for (owner_corner, key), model in models.items() if owner_corner == corner_name}
+            cell_stacks[owner] = {arc: devices.stage_parts(netlist, arc_branches, corner_models,
+                                                           measured[owner]["resistors"], measured[owner]["junctions"])
+                                  for arc, arc_branches in arcs}
+            outcomes[owner] = decompose(netlist, measured[owner], models, corner_name)
+            for table in by_cell[owner]:
+                try:
+                    table.quality["devices_referred_inside_v"] = stage_from_devices(
+                        netlist, table, cell_stacks[owner][table.arc], corner)
+                    table.quality.pop("devices_error", None)
+                except devices.CircuitError as error:
+                    table.quality["devices_referred_inside_v"] = None
+                    table.quality["devices_error"] = str(error)
+        refine = {(owner[1], cores.key_of(device)) for owner in stacked for table in by_cell[owner]
+                  if not (table.quality["devices_referred_inside_v"] or np.inf) < nldm.STAGE_REFERRED_LIMIT
+                  for device in netlists[owner[0]][owner[2]].devices}
+        refine |= {corner_key for corner_key, core in core_tables.items() if core.misses}
+        refine = {corner_key for corner_key in refine if 2 * counts[corner_key] - 1 <= cores.COUNT_LIMIT}
+        if not refine:
+            break
+        counts.update({corner_key: 2 * counts[corner_key] - 1 for corner_key in refine})
+    timings["tabulate"] = time.time() - clock
+    log(f"tabulated {len(tables)} stage tables and {len(core_tables)} device cores in {timings['tabulate']:.0f} s")
+
+    cell_misses = {}
     for (library, corner_name, name), cell_tables in by_cell.items():
         netlist = netlists[library][name]
         corner = specifications[library].corner(corner_name)
+        misses = [f"{t.arc.name}: {miss}" for t in cell_tables for miss in t.quality.get("misses", [])]
         extra = None
-        if (library, corner_name, name) in stacked:
-            arcs = stacked[library, corner_name, name]
-            used = list({b.key: branch_tables[corner_name, b.key] for _, found in arcs for b in found}.values())
-            extra = cores.branch_data(name, arcs, used)
-            cell_branches[library, corner_name, name] = {
-                arc: [(b, branch_tables[corner_name, b.key]) for b in found] for arc, found in arcs}
-            for table in cell_tables:
-                try:
-                    table.quality["branches_referred_inside_v"] = stage_from_branches(
-                        netlist, table, cell_branches[library, corner_name, name][table.arc], corner)
-                except stack.StackError as error:
-                    table.quality["branches_referred_inside_v"] = None
-                    table.quality["branches_error"] = str(error)
+        owner = (library, corner_name, name)
+        if owner in stacked:
+            misses += [miss for outcome in outcomes[owner] for miss in outcome.failures]
+            keys = sorted({cores.key_of(device) for device in netlist.devices}, key=lambda key: key.name)
+            misses += [f"core {key.name}: {miss}" for key in keys for miss in core_tables[corner_name, key].misses]
+            extra = device_data(build, stacked[owner], netlist, corner_name, measured[owner], outcomes[owner])
+        cell_misses[owner] = misses
         stage.write_tables(stage.table_path(build, library, name, corner_name), name, corner,
                            netlist, netlist.nets, cell_tables, extra)
 
@@ -231,7 +385,8 @@ def run(root, libraries, corners, cells, build="build", log=print, liberty_views
             wiring_nets=netlist.nets, wiring=netlist.wiring_matrix(netlist.nets),
             kit=kit_cells[library, corner.name, name], function=function, senses=senses,
             label=f"{library} {name} {corner.name}", netlist=netlist,
-            branches=cell_branches.get((library, corner.name, name), {}),
+            stacks=cell_stacks.get((library, corner.name, name), {}),
+            misses=cell_misses[library, corner.name, name],
         ))
     if len(cell_requests) > 1 and spice.workers() > 1:
         with ProcessPoolExecutor(max_workers=min(spice.workers(), len(cell_requests))) as pool:
@@ -252,7 +407,14 @@ def run(root, libraries, corners, cells, build="build", log=print, liberty_views
 
     timings["total"] = time.time() - started
     write_summary(build / "summary.md", rows, timings)
+    (build / "timings.json").write_text(json.dumps(timings))
     return rows, timings
+
+
+def built_liberty(build):
+    """(library, corner) of every NLDM result under build, in order."""
+    found = {(path.parent.name, path.stem.split("__")[-1]) for path in (Path(build) / "nldm").glob("*/*.pickle")}
+    return sorted(found)
 
 
 def write_liberty(root, build, library, specification, corner_name, left_out=(), log=print):
@@ -289,24 +451,30 @@ def summary_row(library, corner, name, build, cell, miss, seconds):
     runs = sum(t.quality["ngspice_runs"] for t in tables)
     referred = max(t.quality["held_out"][-1]["referred_inside_v"] for t in tables)
 
-    # Charge figures of stage tables, or of the branches of stacked stages
+    # Charge figures of stage tables, or of the device cores of stacked stages
     figures = [(t.quality["charge_grid"], max(t.quality["output_charge_residual"], t.quality["miller_charge_residual"]),
                 max(t.quality["between_points"].values())) for t in tables if "charge_grid" in t.quality]
-    if "tables" in data:
-        _, _, stacked = cores.read_branch_tables(path)
-        runs += sum(t.quality["ngspice_runs"] for t in stacked)
-        figures += [(t.quality["charge_grid"], max(t.quality["charge_residual"].values()),
-                     max(t.quality["between_points"].values())) for t in stacked]
-        referred = max([referred] + [t.quality["branches_referred_inside_v"] or np.inf for t in tables])
+    decomposed = ""
+    if "devices" in data:
+        used = {entry["core"] for entry in data["devices"]}
+        for core in (cores.read(Path(build) / "csm" / name_) for name_ in sorted(used)):
+            figures.append((core.quality["grid"], None, max(core.quality["between_points"].values())))
+            runs += core.quality["ngspice_runs"]
+        referred = max([referred] + [t.quality["devices_referred_inside_v"] or np.inf for t in tables])
+        worst_current = max(max(e["decomposition"]["currents"].values()) for e in data["devices"])
+        worst_capacitance = max(max(e["decomposition"]["capacitances"].values()) for e in data["devices"])
+        decomposed = f"DC {100 * worst_current:.3f}, AC {100 * worst_capacitance:.2f}"
     charge_grids = sorted({grid for grid, _, _ in figures})
-    residual = max(figure for _, figure, _ in figures)
+    residuals = [figure for _, figure, _ in figures if figure is not None]
     between = max(figure for _, _, figure in figures)
     row = {
         "library": library, "corner": corner, "cell": name,
         "status": "in Liberty" if cell is not None else f"left out: {miss}" if miss else "tables only",
         "grid": "/".join(str(g) for g in grids), "ngspice_runs": runs,
-        "held_out_mv": referred * 1e3, "charge_residual_pct": residual * 100,
+        "held_out_mv": referred * 1e3,
+        "charge_residual_pct": f"{100 * max(residuals):.2f}" if residuals else "",
         "charge_grid": "/".join(str(g) for g in charge_grids), "between_pct": between * 100,
+        "decomposition_pct": decomposed,
         "indexes": "", "pin_capacitance_ff": "", "engine_s": seconds,
     }
     if cell is not None:
@@ -322,14 +490,15 @@ def summary_row(library, corner, name, build, cell, miss, seconds):
 def write_summary(path, rows, timings):
     lines = [
         "| library | corner | cell | status | grid | ngspice runs | held-out (mV) | charge grid "
-        "| charge residual (%) | between points (%) | NLDM indexes | pin capacitance (fF) | engine (s) |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "| charge residual (%) | between points (%) | decomposition (%) | NLDM indexes | pin capacitance (fF) "
+        "| engine (s) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for r in rows:
         lines.append(
             f"| {r['library']} | {r['corner']} | {r['cell']} | {r['status']} | {r['grid']} | {r['ngspice_runs']} "
-            f"| {r['held_out_mv']:.3f} | {r['charge_grid']} | {r['charge_residual_pct']:.2f} "
-            f"| {r['between_pct']:.2f} | {r['indexes']} "
+            f"| {r['held_out_mv']:.3f} | {r['charge_grid']} | {r['charge_residual_pct']} "
+            f"| {r['between_pct']:.2f} | {r['decomposition_pct']} | {r['indexes']} "
             f"| {r['pin_capacitance_ff']} | {r['engine_s']:.1f} |"
         )
     lines.append("")

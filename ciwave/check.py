@@ -1,3 +1,4 @@
+import json
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -6,9 +7,9 @@ import numpy as np
 
 from . import branches, build as builder, kits, spice
 from .netlist import parse
-from .tables import charge, cores, stage
-from .tables.grids import (GRID_HIGH, GRID_LOW, Rotated, centre_sample, centre_sample_2d, charge_interpolant,
-                           grid_points, interpolant, spline, sweep, to_nodes, to_table, within)
+from .tables import charge, cores, junctions, stage
+from .tables.grids import GRID_HIGH, GRID_LOW, centre_sample_2d, charge_interpolant, interpolant, sweep, to_table
+from .tables.stage import FREQUENCY
 
 # Limits of the architecture's quality checks
 JUMP_LIMIT = 1e-6
@@ -18,6 +19,9 @@ RAMP_LIMIT = 0.02
 BETWEEN_LIMIT = stage.BETWEEN_LIMIT
 
 POINTS_PER_INTERVAL = 10
+
+# The line sweeps' abstol in amperes: the smallest current difference they resolve
+CURRENT_RESOLUTION = 1e-15
 
 # The held-levels of the other axes on axis lines, and of the ramps, as shares of VDD
 LEVELS = (0.2, 0.5, 0.8)
@@ -139,7 +143,7 @@ def continuity(spline, line, grids, to_table):
     worst = []
     for order in range(3):
         values = directional(spline, to_table(line.points(x)), along, order)
-        span = float(values.max() - values.min())
+        span = resolved(float(values.max() - values.min()), order, x[1] - x[0])
 
         def at_offset(offset):
             return directional(spline, to_table(line.points(at + offset)), along, order)
@@ -168,15 +172,26 @@ def derivative_error(spline, line, grids, to_table, x, simulated):
     middle = (x[1:] + x[:-1]) / 2
     measured = np.diff(simulated) / np.diff(x)
     model = directional(spline, to_table(line.points(middle)), along, 1)
-    span = float(measured.max() - measured.min())
+    span = resolved(float(measured.max() - measured.min()), 1, x[1] - x[0])
     return share(float(np.abs(model - measured).max()), span)
+
+
+def resolved(span, order, step):
+    """A range along a line, no smaller than what the decks resolve of that derivative of a current.
+
+    Along u = 0 a core carries only gmin's current, linear in the volts, so
+    the range of its slope there is ngspice's rounding; below
+    CURRENT_RESOLUTION / step**order it cannot scale a share.
+    """
+    return max(span, CURRENT_RESOLUTION / step**order)
 
 
 # VIEWS OF TABLES
 
 @dataclass
 class View:
-    """One stage or branch table, in node volts, with what its ngspice decks need."""
+    """One stage, core or junction table, in node volts, with what its ngspice decks need."""
+    kind: str
     name: str
     corner: object
     nets: tuple
@@ -203,7 +218,7 @@ def stage_view(netlist, table, corner, label):
     fixed = [line for line in fields["sources"].splitlines()
              if line.split()[0] not in (stage.source_name(arc.input), stage.source_name(arc.output))]
     view = View(
-        name=f"stage {arc.name}", corner=corner, nets=nets, pair=None,
+        kind="stage", name=f"stage {arc.name}", corner=corner, nets=nets, pair=None,
         grids=[table.index_1, table.index_2],
         currents={arc.output: interpolant([table.index_1, table.index_2], table.dc_current)},
         fields={
@@ -225,36 +240,37 @@ def stage_view(netlist, table, corner, label):
     return view
 
 
-def branch_view(table, corner, label):
+def core_view(core, corner, label):
     # The splines are the model's own, built in table coordinates, since a
     # rotated model gives no second derivatives in node volts
-    branch = table.branch
-    pair = cores.pair_of(branch)
-    fields = cores.branch_fields(branch, corner, label)
-    axis_sources = {cores.source(p) for p in range(len(branch.axes))}
-    fixed = [line for line in fields["sources"].splitlines() if line.split()[0] not in axis_sources]
-    names = [cores.node(p) for p in range(len(branch.axes))]
-    axes = len(branch.axes)
-    view = View(
-        name=f"branch {branch.name} ({', '.join(branch.axes)})", corner=corner, nets=branch.axes, pair=pair,
-        grids=table.grids,
-        currents={net: interpolant(table.grids, values) for net, values in table.current.items()},
-        charge_grids=table.charge_grids, charge=table.charge,
-        charges={net: spline(table.charge_grids, values, cores.charge_rails(branch, table.rails))
-                 for net, values in table.charge.items()},
-        slopes={net: [cores.slope_along(table.capacitance[net], branch, pair, p, corner, table.charge_grids)
-                      for p in range(axes)] for net in branch.axes},
-        sides=table.sides,
-        capacitance=table.capacitance,
-        inside=np.all(within(to_nodes(grid_points(table.charge_grids), pair), corner), axis=-1),
+    fields = cores.fields(core.key, corner, label, swept=False)
+    body = [line for line in fields["sources"].splitlines() if line.startswith("v_f1")]
+    return View(
+        kind="core", name=f"core {core.key.name}", corner=corner, nets=cores.NETS, pair=cores.PAIR,
+        grids=core.grids, currents=core.current_splines(), charge_grids=core.grids, charges=core.charge_splines(),
         fields={
-            "models": fields["models"], "temp": fields["temp"], "circuit": fields["devices"],
-            "sources": "\n".join(fixed), "nodes": tuple(names),
-            "currents": {net: names[branch.axes.index(net)] for net in table.current},
-            "branch": branch,
+            "models": fields["models"], "temp": fields["temp"], "circuit": fields["devices"], "sources": body[0],
+            "nodes": ("n1", "n2", "n3"), "currents": {"d": "n2", "s": "n3"}, "core": core,
         },
     )
-    return view
+
+
+def junction_view(junction, device, corner, label):
+    """A junction against the kit device less its core, both with the end at the line's volts."""
+    rail = "r"
+    kit = junctions.kit_line("xkit", device, junction.end, "n1", rail)
+    core = junctions.core_line("xcore", device, junction.end, "n1c", rail)
+    grid = [junction.grid]
+    return View(
+        kind="junction", name=f"junction {device.name} {junction.end}", corner=corner, nets=("end",), pair=None,
+        grids=grid, currents={"end": junctions.spline(junction.grid, junction.current)}, charge_grids=grid,
+        charges={"end": junctions.spline(junction.grid, junction.charge)},
+        fields={
+            "models": kits.core_models(corner.process, [device.model]), "temp": f"{corner.temp:g}",
+            "circuit": f"{kit}\n{core}\ne_copy n1c 0 n1 0 1", "sources": f"v_{rail} {rail} 0 dc {junction.body:.9g}",
+            "nodes": ("n1",), "currents": {"end": "n1"}, "subtract": {"end": "i(e_copy)"}, "junction": junction,
+        },
+    )
 
 
 # NGSPICE
@@ -265,7 +281,8 @@ def line_job(view, lines, samples, label):
     for k, node in enumerate(view.fields["nodes"]):
         line_sources += [f"v_base{k + 1} base{k + 1} 0 dc 0", f"v_slope{k + 1} slope{k + 1} 0 dc 0",
                          f"b_{node.lower()} {node} 0 v = v(base{k + 1}) + v(slope{k + 1}) * v(x)"]
-    vectors = " ".join(f"i(b_{node.lower()})" for node in view.fields["currents"].values())
+    vectors = " ".join([f"i(b_{node.lower()})" for node in view.fields["currents"].values()]
+                       + list(view.fields.get("subtract", {}).values()))
     sweeps, outputs = [], []
     for number, (line, x) in enumerate(zip(lines, samples)):
         for k in range(len(view.nets)):
@@ -292,6 +309,11 @@ def line_currents(result, view, lines, samples):
             if name not in arrays or arrays[name].size != len(x):
                 raise CheckError(f"{view.name}: line {lines[number].name} gave no {name} of {len(x)} points")
             values = np.asarray(arrays[name].real, float)
+            subtracted = view.fields.get("subtract", {}).get(net)
+            if subtracted is not None:
+                if subtracted not in arrays or arrays[subtracted].size != len(x):
+                    raise CheckError(f"{view.name}: line {lines[number].name} gave no {subtracted}")
+                values = values - arrays[subtracted].real
             if not np.all(np.isfinite(values)):
                 raise CheckError(f"{view.name}: line {lines[number].name} has non-finite currents")
             currents[net] = values
@@ -337,7 +359,8 @@ def ramp_job(view, line, label):
                            f"{2 * RAMP_TIME:.12g} {line.start:.12g})")
         else:
             sources.append(f"{name} {node} 0 dc {line.origin[k]:.12g}")
-    vectors = " ".join(f"i(v_{node.lower()})" for node in view.fields["nodes"])
+    vectors = " ".join([f"i(v_{node.lower()})" for node in view.fields["nodes"]]
+                       + list(view.fields.get("subtract", {}).values()))
     deck = spice.template("ramp.sp").substitute(
         title=f"ramp {label}", models=view.fields["models"], temp=view.fields["temp"],
         circuit=view.fields["circuit"], sources=view.fields["sources"], ramp_source="\n".join(sources),
@@ -357,7 +380,7 @@ def ramp_charge(time, volts, current, start, stop):
     middle = int(np.argmax(volts))
     if not (np.isclose(volts[0], start) and np.isclose(volts[middle], stop) and np.isclose(volts[-1], start)):
         raise CheckError(f"ramp does not run {start:g} V to {stop:g} V and back")
-    up_t, up_v, up_i = time[1:middle], volts[1:middle], current[1:middle]
+    up_v, up_i = volts[1:middle], current[1:middle]
     down_v, down_i = volts[middle + 1:-1][::-1], current[middle + 1:-1][::-1]
     rate = (volts[middle] - volts[0]) / (time[middle] - time[0])
     low, high = max(up_v[0], down_v[0]), min(up_v[-1], down_v[-1])
@@ -376,9 +399,11 @@ def ramp_error(view, line, result):
     worst = 0.0
     for k, net in enumerate(view.nets):
         name = f"i(v_{view.fields['nodes'][k].lower()})"
-        if name not in arrays or "time" not in arrays:
-            raise CheckError(f"{view.name}: ramp gave no {name}")
-        volts, charge = ramp_charge(arrays["time"].real, arrays[f"v({node.lower()})"].real, arrays[name].real,
+        subtracted = view.fields.get("subtract", {}).get(net)
+        if any(vector not in arrays for vector in (name, "time", subtracted or name)):
+            raise CheckError(f"{view.name}: ramp gave no {name} or {subtracted}")
+        current = arrays[name].real - (arrays[subtracted].real if subtracted else 0.0)
+        volts, charge = ramp_charge(arrays["time"].real, arrays[f"v({node.lower()})"].real, current,
                                     line.start, line.stop)
         table_points = view.to_table(line.points(volts))
         tabulated = view.charges[net](table_points)
@@ -389,31 +414,52 @@ def ramp_error(view, line, result):
 
 
 def ac_job(view, points, label):
-    if view.pair is None and "arc" in view.fields:
+    if view.kind == "stage":
         return stage.ac_points_job(view.fields["netlist"], view.fields["arc"], view.corner, points, label)
-    branch = view.fields["branch"]
-    return cores.ac_points_job(branch, view.corner, points, list(range(len(branch.axes))), label)
+    if view.kind == "core":
+        return cores.ac_points_job(view.fields["core"].key, view.corner, points, label)
+    lines = []
+    for point in points:
+        lines += [f"alter v_n1 dc = {point[0]:.12g}", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+                  "let c_end[k] = imag(i(v_n1)) - imag(i(e_copy))", "destroy all", "let k = k + 1"]
+    deck = spice.template("branch_ac.sp").substitute(
+        title=f"junction capacitance {label}", models=view.fields["models"], temp=view.fields["temp"],
+        devices=view.fields["circuit"], sources=f"{view.fields['sources']}\nv_n1 n1 0 dc 0 ac 1", count=len(points),
+        allocate="let c_end = vector(points)", points="\n".join(lines), vectors="c_end")
+    return spice.Job(label, deck, ("ac.raw",))
 
 
 def centre_points(view):
     """The check's own draw of charge-grid cell centres, in node volts."""
-    if "arc" in view.fields:
+    if view.kind == "stage":
         return centre_sample_2d(*view.charge_grids, CENTRES, CENTRE_SEED)
-    return to_nodes(centre_sample(view.charge_grids, CENTRES, CENTRE_SEED, view.pair, view.corner), view.pair)
+    if view.kind == "core":
+        return cores.centre_points(view.charge_grids, view.corner, CENTRES, CENTRE_SEED)
+    inside = [(a + b) / 2 for a, b in zip(view.charge_grids[0], view.charge_grids[0][1:])
+              if GRID_LOW * view.corner.vdd <= (a + b) / 2 <= GRID_HIGH * view.corner.vdd]
+    generator = np.random.default_rng(CENTRE_SEED)
+    chosen = np.sort(generator.choice(len(inside), size=min(CENTRES, len(inside)), replace=False))
+    return np.asarray(inside)[chosen][:, None]
 
 
 def between_error(view, points, result, label):
-    if "arc" in view.fields:
+    if view.kind == "stage":
         netlist, arc = view.fields["netlist"], view.fields["arc"]
         simulated = stage.unpack_capacitance(result.arrays["ac.raw"], netlist, arc, len(points), label)
         model = stage.ChargeModel(view.charges[arc.output], view.charges[arc.input])
         worst, _ = stage.between_points(view.capacitance, arc, model, points, simulated)
         return max(worst.values())
-    branch = view.fields["branch"]
-    simulated = cores.unpack_capacitance([result], branch, list(range(len(branch.axes))), (len(points),), label)
-    model = {net: Rotated(spline, view.pair) if view.pair else spline for net, spline in view.charges.items()}
-    worst = cores.between_points(view.capacitance, branch.axes, model, points, simulated, view.inside)
-    return max(worst.values())
+    if view.kind == "core":
+        simulated = cores.unpack_capacitance(result, len(points), label)
+        return max(cores.between_points(view.fields["core"], view.corner, points, simulated).values())
+    if "c_end" not in result.arrays["ac.raw"] or result.arrays["ac.raw"]["c_end"].size != len(points):
+        raise CheckError(f"{label}: AC result c_end missing or short")
+    simulated = -result.arrays["ac.raw"]["c_end"].real / (2 * math.pi * FREQUENCY)
+    junction = view.fields["junction"]
+    box = (junction.grid >= GRID_LOW * view.corner.vdd) & (junction.grid <= GRID_HIGH * view.corner.vdd)
+    span = float(np.ptp(junction.capacitance[box]))
+    slope = view.charges["end"](points, nu=(1,))
+    return share(float(np.abs(slope - simulated).max()), span)
 
 
 # CHECKS
@@ -485,7 +531,9 @@ def check_views(views, label, executor=None):
                     derivative, worst_line = error, f"I({net}) {line.name}"
         outcome = Outcome(*owner, view.name, jumps, derivative, worst_line=worst_line, ngspice_runs=1)
         if view.charges is not None:
-            outcome.residual = conservation(view)
+            # Only a stage table's charges are fitted to a field; a core carries BSIM4's own charges
+            # and a junction's one axis has no loop to integrate around
+            outcome.residual = conservation(view) if view.kind == "stage" else None
             outcome.ramp = max(ramp_error(view, line, results[k]) for line, k in zip(plan["ramps"], plan["ramp_jobs"]))
             outcome.between = between_error(view, plan["centres"], results[plan["ac_job"]], view.name)
             outcome.ngspice_runs += len(plan["ramps"]) + 1
@@ -494,7 +542,7 @@ def check_views(views, label, executor=None):
 
 
 def views_of(path, netlist_path, corner, label):
-    """Views of every stage and branch table of one table file."""
+    """Views of every stage and junction table of one table file, and the paths of the cores it uses."""
     if not Path(netlist_path).exists():
         raise CheckError(f"no extracted netlist {netlist_path}")
     data, tables, _, _ = stage.read_tables(path)
@@ -508,13 +556,15 @@ def views_of(path, netlist_path, corner, label):
             validate(f"{path} stage {table.arc.name} charges", [table.charge_index_1, table.charge_index_2],
                      [table.output_charge, table.miller_charge])
         found.append(stage_view(netlist, table, corner, label))
-    if "tables" in data:
-        _, _, stacked = cores.read_branch_tables(path, netlist)
-        for table in stacked:
-            validate(f"{path} branch {table.branch.name}", table.grids, list(table.current.values()))
-            validate(f"{path} branch {table.branch.name} charges", table.charge_grids, list(table.charge.values()))
-            found.append(branch_view(table, corner, label))
-    return found
+    devices = {device.name: device for device in netlist.devices}
+    core_paths = []
+    for entry in data.get("devices", []):
+        if entry.get("name") not in devices:
+            raise CheckError(f"{path}: device {entry.get('name')} is not in the netlist")
+        for junction in entry["junctions"]:
+            found.append(junction_view(junctions.read_entry(junction), devices[entry["name"]], corner, label))
+        core_paths.append(Path(path).parents[1] / entry["core"])
+    return found, list(dict.fromkeys(core_paths))
 
 
 def validate(label, grids, arrays):
@@ -529,10 +579,14 @@ def validate(label, grids, arrays):
 # RUN
 
 def run(root, libraries, corners, cells, build="build", log=print):
-    """Check every table of the named cells; returns the outcomes and the failures of each cell and corner."""
+    """Check every table of the named cells; returns the outcomes and the failures of each cell and corner.
+
+    A core serves cells of both libraries, so it is checked once and its
+    failures count against every cell that uses it.
+    """
     root = Path(root)
     folder = root / build
-    views = []
+    views, users = [], {}
     for library in libraries:
         specification = kits.read_specification(root / "signoff" / f"{library}.limits.toml")
         for corner_name in corners:
@@ -542,30 +596,48 @@ def run(root, libraries, corners, cells, build="build", log=print):
                 path = stage.table_path(folder, library, name, corner_name)
                 netlist = folder / "extracted" / library / f"{name}.spice"
                 try:
-                    found = views_of(path, netlist, corner, f"{library} {name} {corner_name}")
-                except (stage.TableError, branches.BranchError) as error:
+                    found, core_paths = views_of(path, netlist, corner, f"{library} {name} {corner_name}")
+                except (stage.TableError, branches.BranchError, junctions.JunctionError) as error:
                     raise CheckError(str(error)) from None
                 views += [((library, corner_name, name), view) for view in found]
+                for core_path in core_paths:
+                    users.setdefault((core_path, corner), []).append((library, corner_name, name))
+    served = {}
+    for (core_path, corner), owners in users.items():
+        try:
+            core = cores.read(core_path)
+        except cores.CoreError as error:
+            raise CheckError(str(error)) from None
+        if core.corner != corner.name:
+            raise CheckError(f"{core_path}: a core of {core.corner} for a cell at {corner.name}")
+        owner = ("", corner.name, f"core {core.key.name}")
+        served[owner] = owners
+        views.append((owner, core_view(core, corner, f"core {corner.name}")))
     log(f"checking {len(views)} tables")
     outcomes = check_views(views, "check")
     failures = {}
     for outcome in outcomes:
+        owner = (outcome.library, outcome.corner, outcome.cell)
         for failure in outcome.failures:
-            failures.setdefault((outcome.library, outcome.corner, outcome.cell), []).append(
-                f"{outcome.table}: {failure}")
+            for cell in served.get(owner, [owner]):
+                failures.setdefault(cell, []).append(f"{outcome.table}: {failure}")
     return outcomes, failures
 
 
 def keep_out(root, build, failures, log=print):
-    """Write again each built Liberty without the cells whose tables fail."""
+    """Write again each built Liberty without the cells whose tables fail, and the build's summary with them."""
     root = Path(root)
-    for library, corner_name in sorted({(library, corner) for library, corner, _ in failures}):
+    folder = root / build
+    timings = folder / "timings.json"
+    if not timings.exists():
+        return
+    rows = []
+    for library, corner_name in builder.built_liberty(folder):
         specification = kits.read_specification(root / "signoff" / f"{library}.limits.toml")
         left_out = {cell: f"table check: {lines[0]}" for (owner, corner, cell), lines in failures.items()
                     if (owner, corner) == (library, corner_name)}
-        built = [builder.nldm_path(root / build, library, cell, corner_name) for cell in specification.cells]
-        if any(path.exists() for path in built):
-            builder.write_liberty(root, root / build, library, specification, corner_name, left_out, log)
+        rows += builder.write_liberty(root, folder, library, specification, corner_name, left_out, log)
+    builder.write_summary(folder / "summary.md", rows, json.loads(timings.read_text()))
 
 
 def pending_key(cell, corner):

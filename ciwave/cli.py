@@ -4,13 +4,16 @@ from pathlib import Path
 
 import time
 
-from . import branches, build, check, engine, extract, kits, liberty, logic, measure, nldm, spice
+from . import branches, build, check, decomposition, devices, engine, extract, kits, liberty, logic, measure, nldm, spice
 from .nets import opensta, rc, study
+from .tables import cores, junctions, resistors
 from .tables.grids import TableError
 
 ERRORS = (build.BuildError, kits.KitError, extract.ExtractError, spice.SpiceError, TableError,
           logic.LogicError, liberty.LibertyError, nldm.ArcError, study.StudyError, rc.NetError,
-          opensta.ReadError, engine.EngineError, measure.MeasureError, check.CheckError, branches.BranchError)
+          opensta.ReadError, engine.EngineError, measure.MeasureError, check.CheckError, branches.BranchError,
+          cores.CoreError, junctions.JunctionError, resistors.ResistorError, decomposition.DecompositionError,
+          devices.CircuitError)
 
 
 def main(argv=None):

@@ -1,5 +1,8 @@
+import functools
+import hashlib
 import os
 import re
+import tempfile
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -179,3 +182,99 @@ def read_specification(path):
         parasitics=str(library.get("parasitics", "")),
         limits=dict(data.get("limits", {})),
     )
+
+
+# DEVICE CORES
+
+# Junction parameters of BSIM4 that a core's model card sets to zero; a card
+# that gives only the source ones leaves the drain twins to default to them
+JUNCTION_PARAMETERS = ("cjs", "cjsws", "cjswgs", "jss", "jsws", "jswgs",
+                       "cjd", "cjswd", "cjswgd", "jsd", "jswd", "jswgd")
+CORE_SUFFIX = "__core"
+
+# Instance parameters that a core keeps from the device; the rest are its junctions and resistors
+CORE_SIZES = ("w", "l", "nf")
+
+# BSIM4 gives a device with no diffusion area and perimeter a saturation current
+# of 1e-14 A whatever its card says, so a core instance carries these nominal
+# ones (um and um squared); with the junction parameters at zero they add nothing
+CORE_GEOMETRY = (("ad", "0.2"), ("as", "0.2"), ("pd", "2"), ("ps", "2"), ("nrd", "0"), ("nrs", "0"))
+
+
+def device_type(model):
+    """+1 for an nfet model and -1 for a pfet, as BSIM4 multiplies its reported voltages and charges."""
+    if "nfet" in model:
+        return 1.0
+    if "pfet" in model:
+        return -1.0
+    raise KitError(f"model {model} is neither an nfet nor a pfet")
+
+
+def core_name(model):
+    return model + CORE_SUFFIX
+
+
+def model_block(model, library=None):
+    """Lines of the kit's subcircuit of model, with its binned model cards, from models_fet."""
+    library = Path(library or model_library())
+    path = library.parent / "continuous" / "models_fet.spice"
+    if not path.exists():
+        raise KitError(f"no FET models at {path}")
+    lines = path.read_text().splitlines()
+    opening = re.compile(rf"^\.subckt\s+{re.escape(model)}\s", re.IGNORECASE)
+    start = next((k for k, line in enumerate(lines) if opening.match(line)), None)
+    if start is None:
+        raise KitError(f"{path}: no subcircuit {model}")
+    stop = next((k for k in range(start, len(lines)) if lines[k].lower().startswith(".ends")), None)
+    if stop is None:
+        raise KitError(f"{path}: subcircuit {model} has no .ends")
+    return lines[start:stop + 1]
+
+
+def core_card(model, library=None):
+    """The kit's subcircuit of model renamed to core_name(model), its cards with every junction parameter at zero."""
+    block = model_block(model, library)
+    instances = [line.split() for line in block if line[:1].lower() == "m"]
+    if len(instances) != 1 or len(instances[0]) < 6:
+        raise KitError(f"subcircuit {model} has {len(instances)} transistor lines; a core needs one")
+    card = instances[0][5]
+    text = "\n".join(block)
+    text = re.sub(rf"^(\.subckt\s+){re.escape(model)}\b", rf"\g<1>{core_name(model)}", text,
+                  flags=re.IGNORECASE | re.MULTILINE)
+    text = re.sub(rf"\b{re.escape(card)}\b", card + CORE_SUFFIX, text)
+    given = re.compile(r"\b(" + "|".join(JUNCTION_PARAMETERS) + r")\s*=\s*(\{[^}]*\}|\S+)", re.IGNORECASE)
+    text = given.sub(lambda match: f"{match.group(1)} = 0", text)
+    cards = re.compile(r"^(\.model\s+\S+\s+[np]mos)\s*$", re.IGNORECASE | re.MULTILINE)
+    zeros = "+ " + " ".join(f"{name} = 0" for name in JUNCTION_PARAMETERS)
+    text, count = cards.subn(lambda match: f"{match.group(1)}\n{zeros}", text)
+    if not count:
+        raise KitError(f"subcircuit {model} has no model cards of the form '.model NAME nmos'")
+    return text + "\n"
+
+
+def core_models(process, models, library=None):
+    """fet_models(process) and an include of the core cards of models, written once to a folder outside the project."""
+    cards = "".join(core_card(model, library) for model in sorted(set(models)))
+    digest = hashlib.sha256(cards.encode()).hexdigest()[:16]
+    folder = Path(tempfile.gettempdir()) / "ciwave-cores"
+    path = folder / f"cores_{digest}.spice"
+    if not path.exists():
+        folder.mkdir(parents=True, exist_ok=True)
+        scratch = path.with_suffix(f".{os.getpid()}.tmp")
+        scratch.write_text(cards)
+        os.replace(scratch, path)
+    return fet_models(process, library) + f"\n* Device cores: junction parameters at zero\n.include {path}"
+
+
+@functools.lru_cache(maxsize=None)
+def transistor_name(model, library=None):
+    """Name of the transistor line inside the kit's subcircuit of model, as ngspice's @ vectors need it."""
+    names = [line.split()[0].lower() for line in model_block(model, library) if line[:1].lower() == "m"]
+    if len(names) != 1:
+        raise KitError(f"subcircuit {model} has {len(names)} transistor lines; ciwave reads one")
+    return names[0]
+
+
+def device_vector(instance, model, quantity, library=None):
+    """ngspice's vector of an instance parameter of the transistor inside subcircuit instance x<instance>."""
+    return f"@m.{instance.lower()}.{transistor_name(model, library)}[{quantity}]"

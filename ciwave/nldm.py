@@ -2,13 +2,13 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import engine, measure, stack
+from . import devices, engine, measure
 from .tables.grids import GRID_HIGH, GRID_LOW, interpolant
 from .tables.stage import REFERRED_LIMIT, StageModel
 
 SETTLE_TIME_CONSTANTS = 12.0
 
-# Stacked stages: the limit on the stage current their branches give, the first span
+# Stacked stages: the limit on the stage current their devices give, the first span
 # after the input ramp, and how often that span may double
 STAGE_REFERRED_LIMIT = REFERRED_LIMIT
 STACK_FIRST_SPAN = 200e-12
@@ -188,40 +188,43 @@ def pin_capacitance(model, wiring_nets, wiring, vdd):
 class StackCharacteriser:
     """Delay and transition of one arc of a stacked stage, batched over (slew, load).
 
-    The output and the internal nodes are solved. Every run starts from
-    ngspice's operating point of the transistor netlist at the input's first
-    level, because a node between two off devices sits where leakage puts it.
+    The output, the stack nodes and every device's channel ends are solved.
+    Every run starts from ngspice's operating point of the transistor netlist
+    at the input's first level, because a node between two off devices sits
+    where leakage puts it.
     """
 
-    def __init__(self, pairs, netlist, arc, corner, wiring_nets, wiring, limits, label, stage=None):
-        self.branches = [(branch.axes, table.model(branch)) for branch, table in pairs]
+    def __init__(self, parts, netlist, arc, corner, limits, label, stage=None):
+        self.parts = parts
         self.stage = None if stage is None else interpolant([stage.index_1, stage.index_2], stage.dc_current)
         self.netlist = netlist
         self.arc = arc
         self.corner = corner
         self.vdd = corner.vdd
-        self.nets = wiring_nets
-        self.wiring = wiring
+        self.nets = parts.wiring_nets
+        self.wiring = parts.wiring
         self.limits = limits
         self.label = label
-        self.internal = sorted({net for axes, _ in self.branches for net in axes}
-                               - {arc.input, arc.output} - set(netlist.ports))
-        self.solved = [arc.output] + self.internal
-        self.fixed = {net: volts for net, volts in stack.levels(netlist, arc, corner, 0.0).items()
+        self.fixed = {net: volts for net, volts in devices.levels(netlist, arc, corner, 0.0).items()
                       if net != arc.input}
+        inner = sorted({net for a, b, _ in parts.conductances for net in (a, b)} - set(parts.ends)
+                       - set(self.fixed) - {arc.input, arc.output})
+        self.solved = [arc.output] + inner + list(parts.ends)
         self.low = GRID_LOW * self.vdd
         self.high = GRID_HIGH * self.vdd
         self.starts = {}
 
     def start(self, level):
         if level not in self.starts:
-            volts = stack.ngspice_start(self.netlist, self.arc, self.corner, level)
+            nets, ends = devices.operating_point(self.netlist, self.arc, self.corner, level)
+            volts = dict(nets)
+            for node, sides in self.parts.sides.items():
+                volts[node] = float(np.mean([ends[side] for side in sides]))
             self.starts[level] = np.array([volts[net] for net in self.solved])
         return self.starts[level]
 
     def system(self, loads, times, volts):
-        return stack.StackSystem(self.branches, self.solved, self.arc.input, times, volts, self.fixed,
-                                 self.nets, self.wiring, loads)
+        return devices.StageSystem(self.parts, self.solved, self.arc.input, times, volts, self.fixed, loads)
 
     def run(self, slews, loads, input_rising, output_rising):
         slews = np.asarray(slews, float)
@@ -270,21 +273,16 @@ class StackCharacteriser:
     def pin_capacitance(self):
         """The whole charge of the input net over a full swing, divided by the swing.
 
-        The branches' charges at the input and the wiring row of the input net
-        are taken at ngspice's operating points with the input low and high.
+        The gate charges of the cores on the input and the wiring row of the
+        input net are taken at ngspice's operating points with the input low and high.
         """
-        position = self.nets.index(self.arc.input)
+        columns = self.solved + [self.arc.input] + list(self.fixed)
+        circuit = devices.Circuit(self.parts, columns)
 
         def charge(level):
-            volts = dict(zip(self.solved, self.start(level)))
-            volts.update(self.fixed)
-            volts[self.arc.input] = level
-            total = sum(self.wiring[position, k] * volts[net] for k, net in enumerate(self.nets))
-            for axes, model in self.branches:
-                if self.arc.input in model.charge:
-                    point = np.array([[volts[net] for net in axes]])
-                    total += model.charge[self.arc.input](point)[0]
-            return total
+            volts = np.concatenate([self.start(level), [level], list(self.fixed.values())])[None, :]
+            q, _, _, _ = circuit.evaluate(volts)
+            return float(q[0, len(self.solved)])
 
         return (charge(self.vdd) - charge(0.0)) / self.vdd
 
@@ -304,7 +302,8 @@ class CellRequest:
     senses: dict
     label: str
     netlist: object = None
-    branches: dict = field(default_factory=dict)
+    stacks: dict = field(default_factory=dict)
+    misses: list = field(default_factory=list)
 
 
 EDGES = {
@@ -327,24 +326,27 @@ def slowest(cases):
 
 
 def characteriser(request, table, limits):
-    """The arc's characteriser: the stage table for a single stage, the branches for a stacked one."""
+    """The arc's characteriser: the stage table for a single stage, the device circuit for a stacked one."""
     label = f"{request.label} {table.arc.name}"
-    if table.arc not in request.branches:
+    if table.arc not in request.stacks:
         return ArcCharacteriser(table, request.wiring_nets, request.wiring, request.corner.vdd, limits, label)
-    referred = table.quality["branches_referred_inside_v"]
+    referred = table.quality["devices_referred_inside_v"]
     if referred is None:
-        raise ArcError(f"{label}: {table.quality['branches_error']}")
+        raise ArcError(f"{label}: {table.quality['devices_error']}")
     if not referred < STAGE_REFERRED_LIMIT:
-        raise ArcError(f"{label}: the branches give the stage current within {referred * 1e3:.3g} mV referred "
+        raise ArcError(f"{label}: the devices give the stage current within {referred * 1e3:.3g} mV referred "
                        f"to the input, against {STAGE_REFERRED_LIMIT * 1e3:g} mV")
-    return StackCharacteriser(request.branches[table.arc], request.netlist, table.arc, request.corner,
-                              request.wiring_nets, request.wiring, limits, label, table)
+    return StackCharacteriser(request.stacks[table.arc], request.netlist, table.arc, request.corner, limits, label,
+                              table)
 
 
 def characterise_cell(request):
     """NLDM tables and pin capacitances of a single-stage cell, as a liberty.Cell."""
     from . import liberty
 
+    if request.misses:
+        more = f" (and {len(request.misses) - 1} more)" if len(request.misses) > 1 else ""
+        raise ArcError(f"{request.label}: {request.misses[0]}{more}")
     limits = thresholds(vars(request.kit.header))
     kit_cell = request.kit.cell
     vdd = request.corner.vdd

@@ -4,6 +4,7 @@ import re
 import shutil
 import subprocess
 import tempfile
+import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from importlib import resources
@@ -47,6 +48,7 @@ class Result:
     label: str
     arrays: dict
     log: str
+    seconds: float = 0.0
 
 
 def template(name):
@@ -76,6 +78,7 @@ def run(job):
     deck.write_text(job.deck)
 
     NGspiceSimulator.set_compatibility_mode("")
+    started = time.perf_counter()
     with open(folder / "console.txt", "w") as console:
         code = NGspiceSimulator.run(
             deck, stdout=console, stderr=subprocess.STDOUT, cwd=folder
@@ -109,7 +112,7 @@ def run(job):
                 f"{job.label}: unreadable {name} ({error}); deck {deck}"
             ) from None
     shutil.rmtree(folder, ignore_errors=True)
-    return Result(job.label, arrays, log)
+    return Result(job.label, arrays, log, time.perf_counter() - started)
 
 
 def workers():
@@ -121,7 +124,7 @@ def run_all(jobs, executor=None):
     jobs = list(jobs)
     if executor is not None:
         return list(executor.map(run, jobs))
-    if len(jobs) == 1 or workers() == 1:
+    if len(jobs) <= 1 or workers() == 1:
         return [run(job) for job in jobs]
     with ProcessPoolExecutor(max_workers=min(workers(), len(jobs))) as pool:
         return list(pool.map(run, jobs))

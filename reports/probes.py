@@ -1,4 +1,3 @@
-import math
 import subprocess
 import sys
 import time
@@ -52,7 +51,7 @@ def stack_residuals(library):
     rails = (0.0, corner.vdd)
     jobs = []
     for arc in arcs:
-        jobs.append(stage.ac_job(cell, arc, corner, STACK_GRID, f"{library} {name} {arc.name}"))
+        jobs.append(stage.ac_job(cell, arc, corner, grid, f"{library} {name} {arc.name}"))
         jobs.append(stage.ac_points_job(cell, arc, corner, stage.rail_points(grid, rails),
                                         f"{library} {name} {arc.name}"))
     results = spice.run_all(jobs)
@@ -86,18 +85,10 @@ def pin_capacitance(library):
 # CHARGE BETWEEN GRID POINTS
 
 def output_capacitance(cell, table, corner, v_in, start, step, count):
-    fields = stage.stage_fields(cell, table.arc, corner, f"output capacitance probe {cell.name}")
-    excite = [f"    alter {stage.source_name(table.arc.input)} ac = 0",
-              f"    alter {stage.source_name(table.arc.output)} ac = 1",
-              f"    ac lin 1 {stage.FREQUENCY:g} {stage.FREQUENCY:g}",
-              f"    let c_out[k] = imag(i({stage.source_name(table.arc.output)}))",
-              "    destroy all"]
-    fields.update(input_count=1, output_count=count, input_start=f"{v_in:.12g}", input_step="0",
-                  output_start=f"{start:.12g}", output_step=f"{step:.12g}",
-                  allocate="let c_out = vector(points)", excite="\n".join(excite), vectors="c_out")
-    deck = spice.template("ac_grid.sp").substitute(fields)
-    arrays = spice.run(spice.Job(f"output capacitance probe {cell.name}", deck, ("ac.raw",))).arrays["ac.raw"]
-    return -arrays["c_out"] / (2 * math.pi * stage.FREQUENCY)
+    points = np.stack([np.full(count, v_in), start + step * np.arange(count)], axis=1)
+    result = spice.run(stage.ac_points_job(cell, table.arc, corner, points, f"output capacitance probe {cell.name}"))
+    found = stage.unpack_capacitance(result.arrays["ac.raw"], cell, table.arc, count, cell.name)
+    return found[table.arc.output][table.arc.output]
 
 
 def charge_slope(library):

@@ -6,7 +6,7 @@ import pytest
 
 from ciwave import build, engine, kits, logic, nldm, spice
 from ciwave.netlist import Device, Netlist, parse
-from ciwave.tables import cores, stage
+from ciwave.tables import stage
 from ciwave.tables.grids import centre_sample_2d
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -174,21 +174,15 @@ def test_charge_slopes_follow_ac_between_grid_points(library):
 # STACKED STAGES
 
 STACKED = "sky130_fd_sc_hd__nand3_1"
-def stacked_cell(library="hd", cell=STACKED):
+def stacked_characteriser(pin, library="hd", cell=STACKED):
+    """nand3_1 at tt, the arc from pin, with its netlist and corner."""
     path = built(stage.table_path(BUILT, library, cell, CORNER))
     netlist = parse(built(BUILT / "extracted" / library / f"{cell}.spice").read_text(), cell)
-    _, arcs, _ = cores.read_branch_tables(path, netlist)
-    _, _, nets, wiring = stage.read_tables(path)
-    return netlist, dict(arcs), nets, wiring
-
-
-def stacked_characteriser(pin):
-    """nand3_1 of hd at tt, the arc from pin, with its netlist and corner."""
-    netlist, arcs, nets, wiring = stacked_cell()
-    corner = kits.read_specification(ROOT / "signoff" / "hd.limits.toml").corner(CORNER)
-    arc = next(a for a in arcs if a.input == pin)
+    stacks = build.read_stacks(path, netlist)
+    corner = kits.read_specification(ROOT / "signoff" / f"{library}.limits.toml").corner(CORNER)
+    arc = next(a for a in stacks if a.input == pin)
     limits = nldm.Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
-    return nldm.StackCharacteriser(arcs[arc], netlist, arc, corner, nets, wiring, limits, pin), netlist, corner
+    return nldm.StackCharacteriser(stacks[arc], netlist, arc, corner, limits, pin), netlist, corner
 
 
 @pytest.mark.ngspice
@@ -202,12 +196,14 @@ def test_stacked_pin_capacitance_against_transient():
 
 
 @pytest.mark.ngspice
-def test_branches_dc_solution_against_ngspice():
-    characteriser, _, corner = stacked_characteriser("A")
+@pytest.mark.parametrize("library", ["hd", "hdll"])
+def test_devices_dc_solution_against_ngspice(library):
+    # With A low, B and C high hold both stack nodes to ground, so every node conducts,
+    # the stack nodes, the output and every channel end
+    characteriser, _, corner = stacked_characteriser("A", library, f"sky130_fd_sc_{library}__nand3_1")
     reference = characteriser.start(0.0)
-
-    # With A low, B and C high hold both stack nodes to ground, so every node conducts
+    assert len(characteriser.solved) == 15
     held = characteriser.system(np.zeros(1), np.array([[0.0, 1.0]]), np.zeros((1, 2)))
     guess = np.full((1, len(characteriser.solved)), corner.vdd / 2)
     solution = engine.operating_point(held, guess)[0]
-    assert solution == pytest.approx(reference, abs=1e-3)
+    assert np.abs(solution - reference).max() < 1e-3, dict(zip(characteriser.solved, solution - reference))

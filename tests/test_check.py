@@ -5,12 +5,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ciwave import branches, check, extract, kits, spice
-from ciwave.netlist import Device, parse
+from ciwave import check, extract, kits, spice
+from ciwave.netlist import parse
 from ciwave.tables import cores, stage
 from ciwave.tables.charge import conservation
-from ciwave.tables.grids import (axis, centre_sample_2d, charge_axis, charge_interpolant, grid_points, interpolant,
-                                 to_nodes, to_table)
+from ciwave.tables.grids import (axis, centre_sample_2d, charge_axis, charge_interpolant, difference_axis, grid_points,
+                                 interpolant, to_nodes, to_table)
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.8
@@ -124,7 +124,7 @@ class Replay:
 @pytest.mark.parametrize("first, second", [(0.05, 0.03), (0.03, 0.05)])
 def test_worst_line_is_named(first, second):
     fields = {"models": "", "temp": "25", "circuit": "", "sources": "", "nodes": ("A", "Y"), "currents": {"Y": "Y"}}
-    view = check.View("stage A-Y", TT, ("A", "Y"), None, [GRID, GRID], {"Y": bowl}, fields=fields)
+    view = check.View("stage", "stage A-Y", TT, ("A", "Y"), None, [GRID, GRID], {"Y": bowl}, fields=fields)
     lines = check.lines_of(view.nets, TT)
     planted_shares = {1: first, 5: second}
     arrays = {}
@@ -177,7 +177,7 @@ def test_residual_limit(share, fails):
 @pytest.mark.parametrize("first, second", [(0.02, 0.005), (0.005, 0.02)])
 def test_worst_residual_over_nets(first, second):
     fields = {net: curled(residual) for net, residual in (("A", first), ("Y", second))}
-    view = check.View("stage A-Y", TT, ("A", "Y"), None, [GRID, GRID], {}, charge_grids=[CHARGE_GRID] * 2,
+    view = check.View("stage", "stage A-Y", TT, ("A", "Y"), None, [GRID, GRID], {}, charge_grids=[CHARGE_GRID] * 2,
                       charge={net: charge for net, (charge, _) in fields.items()},
                       slopes={net: slopes for net, (_, slopes) in fields.items()})
     assert check.conservation(view) == pytest.approx(max(first, second), rel=1e-6)
@@ -228,7 +228,7 @@ def ramp_arrays(capacitances, misses, count=3000):
 @pytest.mark.parametrize("first, second", [(0.03, 0.01), (0.01, 0.03)])
 def test_worst_ramp_over_nets(first, second):
     capacitances = {"A": 2e-15, "Y": 5e-15}
-    view = check.View("stage A-Y", TT, ("A", "Y"), None, [GRID, GRID], {},
+    view = check.View("stage", "stage A-Y", TT, ("A", "Y"), None, [GRID, GRID], {},
                       charges={net: (lambda points, c=c: c * points[:, 1]) for net, c in capacitances.items()},
                       fields={"nodes": ("A", "Y")})
     line = check.Line("ramp of Y", (0.9, 0.0), (0.0, 1.0), LOW, HIGH)
@@ -239,7 +239,7 @@ def test_worst_ramp_over_nets(first, second):
 def rc_ramp():
     """ngspice's ramp of 1 pF beside 1 kohm from n1 to ground, as volts and recovered charge."""
     fields = {"models": "", "temp": "25", "circuit": "r1 n1 0 1k\nc1 n1 0 1p", "sources": "", "nodes": ("n1",)}
-    view = check.View("rc", TT, ("n1",), None, [GRID], {}, fields=fields)
+    view = check.View("stage", "rc", TT, ("n1",), None, [GRID], {}, fields=fields)
     line = check.Line("ramp of n1", (0.0,), (1.0,), LOW, HIGH)
     arrays = spice.run(check.ramp_job(view, line, "rc")).arrays["ramp.raw"]
     return check.ramp_charge(arrays["time"], arrays["v(n1)"], arrays["i(v_n1)"], LOW, HIGH)
@@ -284,6 +284,25 @@ def test_line_sweep_has_the_table_sign():
     np.testing.assert_allclose(currents["Y"], reference[3], rtol=1e-6, atol=1e-15)
 
 
+def test_junction_current_is_the_kit_device_less_its_core():
+    view = check.View("junction", "junction X0 drain", TT, ("end",), None, [GRID], {},
+                      fields={"currents": {"end": "n1"}, "subtract": {"end": "i(e_copy)"}})
+    line = check.Line("along end", (0.0,), (1.0,), LOW, HIGH)
+    arrays = {"i(b_n1)": np.array([3e-6, 2e-12, -1e-12]), "i(e_copy)": np.array([1e-6, 1e-12, -1e-12])}
+    currents, = check.line_currents(spice.Result("line", {"line0.raw": arrays}, ""), view, [line], [np.zeros(3)])
+    np.testing.assert_allclose(currents["end"], [2e-6, 1e-12, 0.0])
+    del arrays["i(e_copy)"]
+    with pytest.raises(check.CheckError, match="gave no i\\(e_copy\\)"):
+        check.line_currents(spice.Result("line", {"line0.raw": arrays}, ""), view, [line], [np.zeros(3)])
+
+
+@pytest.mark.parametrize("span, expected", [(2e-12, 2e-12), (5e-13, 1e-12)])
+def test_range_is_no_smaller_than_the_decks_resolve(span, expected):
+    # One volt per step: a derivative of order one resolves CURRENT_RESOLUTION amperes per volt
+    assert check.resolved(span, 0, 1e-3) == pytest.approx(max(span, check.CURRENT_RESOLUTION))
+    assert check.resolved(span, 1, 1e-3) == pytest.approx(expected)
+
+
 # ROTATED TABLES
 
 def cubic(g, a, b):
@@ -299,20 +318,14 @@ def cubic(g, a, b):
     return value, gradient, np.moveaxis(hessian, -1, 0)
 
 
-def stack_branch():
-    transistor = Device("X0", "n1", "G", "n2", "VNB", "sky130_fd_pr__nfet_01v8", 0.65, 0.15,
-                        (("w", "0.65"), ("l", "0.15")))
-    return branches.Branch((transistor,), ("n1", "n2"), "G", ("G", "n1", "n2"), (("VNB", 0.0),))
-
-
 ANTI_DIAGONALS = [line for line in check.lines_of(("G", "n1", "n2"), TT) if "VDD -" in line.name]
 
 
 @pytest.mark.parametrize("line", ANTI_DIAGONALS, ids=lambda line: line.name)
 def test_directional_derivatives_of_a_rotated_table(line):
-    branch = stack_branch()
-    pair = cores.pair_of(branch)
-    grids = cores.table_grids(branch, TT, 13)
+    # The core's coordinates on grids that end at the box, so that the line reaches a last interval
+    pair = cores.PAIR
+    grids = [charge_axis(TT, 13), difference_axis(TT, 25), charge_axis(TT, 13)]
     values, _, _ = cubic(*np.moveaxis(to_nodes(grid_points(grids), pair), -1, 0))
     spline = interpolant(grids, values)
 
@@ -391,13 +404,18 @@ def test_judge(pending, found):
 def test_a_failing_cell_is_taken_out_of_its_liberty(tmp_path, failing):
     # Copies of what `ciwave build` wrote; the other cell must stay in
     shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
-    for folder in ("nldm", "csm"):
-        source = ROOT / "build" / folder / "hd"
+    for folder in ("nldm/hd", "csm/hd", "csm/cores", "timings.json"):
+        source = ROOT / "build" / folder
         if not source.exists():
             pytest.fail(f"{source} is missing: run `ciwave build` first")
-        shutil.copytree(source, tmp_path / "build" / folder / "hd")
+        copy = shutil.copytree if source.is_dir() else shutil.copy
+        (tmp_path / "build" / folder).parent.mkdir(parents=True, exist_ok=True)
+        copy(source, tmp_path / "build" / folder)
     failed = f"sky130_fd_sc_hd__{failing}"
-    check.keep_out(tmp_path, "build", {("hd", "tt_025C_1v80", failed): ["branch X: ramp charge misses"]}, log=print)
+    check.keep_out(tmp_path, "build", {("hd", "tt_025C_1v80", failed): ["core X: ramp charge misses"]}, log=print)
     text = (tmp_path / "build" / "lib" / "ciwave_sky130_fd_sc_hd__tt_025C_1v80.lib").read_text()
     kept = "nand3_1" if failing == "inv_2" else "inv_2"
     assert f'cell ("{failed}")' not in text and f'cell ("sky130_fd_sc_hd__{kept}")' in text
+    summary = (tmp_path / "build" / "summary.md").read_text()
+    assert f"| {failed} | left out: table check: core X: ramp charge misses |" in summary
+    assert f"| sky130_fd_sc_hd__{kept} | in Liberty |" in summary

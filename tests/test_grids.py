@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from ciwave import kits
-from ciwave.tables.grids import (EXTENSION, TableError, centre_sample_2d, charge_axis, charge_grid,
-                                 charge_interpolant, extended, extended_slope, interpolant, within)
+from ciwave.tables.grids import (TableError, centre_sample_2d, charge_axis, charge_grid, charge_interpolant,
+                                 interpolant)
 
 VDD = 1.8
 TT = kits.Corner("tt_025C_1v80", "tt", VDD, 25.0)
@@ -146,24 +146,3 @@ def test_centre_sample_is_fixed_and_off_the_grid_lines():
     assert len({tuple(point) for point in first}) == 40
     for axis, index in ((0, index_1), (1, index_2)):
         assert np.abs(first[:, axis, None] - index[None, :]).min() > 0.4 * (index[1] - index[0])
-
-
-def test_extension_is_the_identity_in_the_box_and_smooth_past_it():
-    low, high = -0.25 * VDD, 1.25 * VDD
-    width = EXTENSION * VDD
-    volts = np.array([low, 0.3, high, high + width / 2, high + width, high + 3 * width, low - 3 * width])
-    np.testing.assert_allclose(extended(volts, TT)[:3], volts[:3])
-    assert extended(volts, TT)[4:6] == pytest.approx([high + 0.4 * width] * 2)
-    assert extended(volts, TT)[6] == pytest.approx(low - 0.4 * width)
-
-    # Slope 1 and no curvature at the box edge, flat at the end of the width
-    step = 1e-6
-    for edge in (low, high):
-        inner, outer = extended(np.array([edge - step, edge + step]), TT)
-        assert (outer - inner) / (2 * step) == pytest.approx(1.0, rel=1e-6)
-    assert extended_slope(np.array([high, high + width / 2, high + width]), TT) == pytest.approx(
-        [1.0, 0.3125, 0.0])
-    x = np.linspace(high - width, high + 2 * width, 3001)
-    np.testing.assert_allclose(np.gradient(extended(x, TT), x)[1:-1],
-                               extended_slope(x, TT)[1:-1], atol=1e-3)
-    assert within(np.array([low - 1e-6, low, high, high + 1e-6]), TT).tolist() == [False, True, True, False]

@@ -1,767 +1,565 @@
 import json
 import math
-from dataclasses import dataclass, field, replace
+import os
+import zipfile
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import make_interp_spline
 
 from .. import kits, spice
-from ..branches import Branch, BranchError, unique
-from .charge import potential, read_sides, sides_data
-from .grids import (EXTENSION, RAIL_OFFSET, Rotated, box, centre_sample, centres_of, charge_axis, difference_axis,
-                    extended, extended_expression, extended_slope, graded, grid_points, interpolant, rail_positions,
-                    span_of, spline, sweep, to_nodes, unit, values_line, within)
-from .stage import BETWEEN_LIMIT, CENTRES, CENTRE_SEED, FREQUENCY, Arc
+from ..netlist import Device
+from .grids import (centre_sample, centres_of, charge_axis, difference_axis, graded, grid_points, interpolant, spline, sweep, to_nodes, unit,
+                    values_line, within)
+from .junctions import integrated
+from .stage import CENTRES, CENTRE_SEED, FREQUENCY, ac_capacitance
 
-# Current grids by axis count: first and largest
-CURRENT_FIRST = {1: 49, 2: 49, 3: 49}
-CURRENT_LIMIT = {1: 193, 2: 193, 3: 97}
+# A core runs over its gate, drain and source volts against its body, tabulated
+# over (v_g, u, m) with u = v_d - v_s and m = (v_d + v_s) / 2
+NETS = ("g", "d", "s")
+PAIR = (1, 2)
+COORDINATES = ("g", "d-s", "(d+s)/2")
+ENDS = ("d", "s")
+
+# Grid counts per axis: first and largest; u has twice the intervals of g and m
+FIRST_COUNT = 49
+COUNT_LIMIT = 97
 HELD_OUT_LIMIT = 0.005
+BETWEEN_LIMIT = 0.02
 
-# BSIM4's d2I/dv2 steps where the channel ends meet, and a current spline with
-# two continuous derivatives follows that step only where its intervals are
-# short, so each interval either side of that line is halved this many times
-CURRENT_GRADING = 5
+# Steps that each grid runs past the box, so that no point of the box lies in an end
+# interval, where a not-a-knot spline's slope is least sure; a pfet core at ss missed
+# its slope along v_g by 5.5% in the end interval at the box's edge without them
+PADDING = 2
 
-# Charge grids by axis count: first and largest. The largest are what CI's hour
-# on two cores affords with every corner; a 25-point three-axis round took
-# 266 core-s for nand3_1 of one library and corner. A table that still misses is listed
-CHARGE_FIRST = {1: 25, 2: 25, 3: 13}
-CHARGE_LIMIT = {1: 193, 2: 97, 3: 13}
+# Gate overlap sweeps run over v_g - v_d from -OVERLAP_SPAN to OVERLAP_SPAN times VDD, which covers the
+# grid's corners, where a node lies up to VDD past the box
+OVERLAP_SPAN = 2.5
+OVERLAP_POINTS = 1001
 
-# Charge refinement stops once a doubling takes the worst miss down by less than this
-STALL_RATIO = 1.5
+# BSIM4's d2I/dv2 steps where the channel ends meet, at u = 0, and a current
+# spline with two continuous derivatives follows that step only where its
+# intervals are short, so each interval either side of u = 0 is halved this many times
+GRADING = 5
 
-# Halvings of the u intervals either side of u = 0 on charge grids; the AC
-# capacitances vary there over about 12 mV at a gate-source voltage of 0.5 V
-PAIR_GRADING = 4
 
-# AC grid points per ngspice job, so that a large grid spreads over the pool
-AC_POINTS_PER_JOB = 4000
+class CoreError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class CoreKey:
+    model: str
+    width: float
+    length: float
+    fingers: int = 1
+
+    @property
+    def name(self):
+        return f"{self.model}_w{self.width:g}_l{self.length:g}_nf{self.fingers}"
+
+    def body(self, vdd):
+        try:
+            return 0.0 if kits.device_type(self.model) > 0 else vdd
+        except kits.KitError as error:
+            raise CoreError(f"core {self.name}: {error}") from None
+
+    def device(self):
+        sizes = (("w", f"{self.width:g}"), ("l", f"{self.length:g}"), ("nf", str(self.fingers)))
+        return Device("X0", "d", "g", "s", "b", kits.core_name(self.model), self.width, self.length,
+                      sizes + kits.CORE_GEOMETRY)
+
+
+def key_of(device):
+    """The core that serves a device of a cell: its model, width, length and finger count."""
+    return CoreKey(device.model, round(device.width, 9), round(device.length, 9),
+                   int(float(dict(device.params).get("nf", 1))))
 
 
 # COORDINATES
 
-def pair_of(branch):
-    """Positions of the two channel nets when both are axes, or None.
-
-    Such a table runs over u = v_a - v_b and m = (v_a + v_b) / 2 at those
-    positions, because BSIM4's current and charges step where v_a = v_b.
-    """
-    if len(branch.currents) < 2:
-        return None
-    pair = tuple(branch.axes.index(net) for net in branch.currents)
-    if pair != (len(branch.axes) - 2, len(branch.axes) - 1):
-        raise BranchError(f"branch {branch.name}: channel nets {branch.currents} are not the last two of its "
-                          f"axes {branch.axes}")
-    return pair
+def table_grids(corner, count):
+    """Uniform grids of (v_g, u, m): g and m with lines at 0 and VDD, u with one at 0 and twice the intervals,
+    each with PADDING steps past its span."""
+    return [padded(grid) for grid in (charge_axis(corner, count), difference_axis(corner, 2 * count - 1),
+                                      charge_axis(corner, count))]
 
 
-def table_grids(branch, corner, count):
-    """Grid of each table coordinate; u spans twice what m does and has twice its intervals."""
-    grids = [charge_axis(corner, count)] * len(branch.axes)
-    pair = pair_of(branch)
-    if pair:
-        grids[pair[0]] = difference_axis(corner, 2 * count - 1)
-    return grids
+def padded(grid):
+    step = grid[1] - grid[0]
+    return np.concatenate([grid[0] - step * np.arange(PADDING, 0, -1), grid, grid[-1] + step * np.arange(1, PADDING + 1)])
 
 
-def charge_grids(branch, corner, count):
-    """Charge grid of each table coordinate: as table_grids, graded next to the rail lines and next to u = 0.
-
-    m stays uniform, since the rails are diagonals in (u, m).
-    """
-    grids = table_grids(branch, corner, count)
-    pair = pair_of(branch) or ()
-    graded_grids = []
-    for position, grid in enumerate(grids):
-        if position not in pair:
-            graded_grids.append(graded(grid, (0.0, corner.vdd)))
-        elif position == pair[0]:
-            graded_grids.append(graded(grid, (0.0,), PAIR_GRADING))
-        else:
-            graded_grids.append(grid)
-    return graded_grids
+def grids_of(corner, count):
+    """The core's grids: as table_grids, with u graded next to zero."""
+    uniform = table_grids(corner, count)
+    return [uniform[0], graded(uniform[1], (0.0,), GRADING), uniform[2]]
 
 
-def charge_rails(branch, rails):
-    """Rail lines of each table coordinate for charges: u = 0 for u, rails for every other coordinate."""
-    lines = [tuple(rails)] * len(branch.axes)
-    pair = pair_of(branch)
-    if pair:
-        lines[pair[0]] = (0.0,)
-    return lines
+def charge_rails(corner):
+    """Lines where a charge's slope may step: u = 0, and the rails of g and m, which are grid lines anyway."""
+    return [(0.0, corner.vdd), (0.0,), (0.0, corner.vdd)]
 
 
-def meeting_lines(branch):
-    """Lines where the two ends of the channel meet, and BSIM4's d2I/dv2 steps.
-
-    That is u = 0 for a pair, or for a channel net whose other end is fixed,
-    the level of that end along its axis.
-    """
-    lines = [()] * len(branch.axes)
-    pair = pair_of(branch)
-    if pair:
-        lines[pair[0]] = (0.0,)
-        return lines
-    levels = dict(branch.fixed)
-    for net in branch.currents:
-        other = branch.channel[1] if branch.channel[0] == net else branch.channel[0]
-        if other in levels:
-            lines[branch.axes.index(net)] = (levels[other],)
-    return lines
+def to_table(points):
+    points = np.asarray(points, float)
+    table = points.copy()
+    table[..., 1] = points[..., 1] - points[..., 2]
+    table[..., 2] = (points[..., 1] + points[..., 2]) / 2
+    return table
 
 
-def graded_axis(branch):
-    """The one coordinate whose current grid is graded, or None."""
-    found = [position for position, lines in enumerate(meeting_lines(branch)) if lines]
-    if len(found) > 1:
-        raise BranchError(f"branch {branch.name}: channel ends meet on {len(found)} coordinates")
-    return found[0] if found else None
-
-
-def current_grids(branch, corner, count):
-    """Current grid of each table coordinate: as table_grids, graded next to the lines where the channel ends meet."""
-    return [graded(grid, lines, CURRENT_GRADING)
-            for grid, lines in zip(table_grids(branch, corner, count), meeting_lines(branch))]
-
-
-def coordinate_names(branch):
-    names = list(branch.axes)
-    pair = pair_of(branch)
-    if pair:
-        a, b = (branch.axes[p] for p in pair)
-        names[pair[0]], names[pair[1]] = f"{a}-{b}", f"({a}+{b})/2"
-    return names
+def from_table(points):
+    return to_nodes(points, PAIR)
 
 
 # DECKS
 
-def node(position):
-    return f"n{position + 1}"
+def vectors(key):
+    """ngspice vectors of each quantity: the currents that the pair's sources deliver and BSIM4's charges.
 
-
-def source(position):
-    return f"v_n{position + 1}"
-
-
-def pair_sources(pair, corner):
-    """Sources that set u and m, and behavioural sources that hold the pair's nodes at them, extended."""
-    a, b = pair
-    return [
-        "v_u u 0 dc 0",
-        "v_m m 0 dc 0",
-        f"b_{node(a)} {node(a)} 0 v = {extended_expression('(v(m) + v(u) / 2)', corner)}",
-        f"b_{node(b)} {node(b)} 0 v = {extended_expression('(v(m) - v(u) / 2)', corner)}",
-    ]
-
-
-def swept(pair, position):
-    """The DC source of a table coordinate."""
-    if pair and position == pair[0]:
-        return "v_u"
-    if pair and position == pair[1]:
-        return "v_m"
-    return source(position)
-
-
-def current_vector(branch, net, pair):
-    position = branch.axes.index(net)
-    if pair and position in pair:
-        return f"i(b_{node(position)})"
-    return f"i({source(position)})"
-
-
-def branch_fields(branch, corner, title, pair=None):
-    """Deck parts: each axis net becomes node n1, n2 or n3 and each fixed net f1, f2 and so on.
-
-    With a pair, u and m drive the pair's nodes through behavioural sources.
+    BSIM4 reports its intrinsic charges only, multiplied by the device type;
+    the gate overlap charges are added from overlap_job.
     """
-    fixed = {net: f"f{position + 1}" for position, (net, _) in enumerate(branch.fixed)}
-    names = {net: node(position) for position, net in enumerate(branch.axes)} | fixed
-
-    def renamed(device):
-        return replace(device, drain=names[device.drain], gate=names[device.gate],
-                       source=names[device.source], bulk=names[device.bulk]).line()
-
-    sources = [f"{source(position)} {node(position)} 0 dc 0 ac 0" for position in range(len(branch.axes))
-               if not (pair and position in pair)]
-    sources += pair_sources(pair, corner) if pair else []
-    sources += [f"v_{fixed[net]} {fixed[net]} 0 dc {volts:.9g}" for net, volts in branch.fixed]
-    return {
-        "title": title,
-        "models": kits.fet_models(corner.process),
-        "temp": f"{corner.temp:g}",
-        "devices": "\n".join(renamed(device) for device in branch.devices),
-        "sources": "\n".join(sources),
-    }
+    transistor = f"@m.x0.{kits.transistor_name(key.model)}"
+    found = {f"current {end}": f"i(b_n{position + 1})" for position, end in zip(PAIR, ENDS)}
+    found.update({f"charge {net}": f"{transistor}[q{net}]" for net in NETS})
+    return found
 
 
-def sweep_plan(branch, corner, count):
-    """What the DC job sweeps: for the grid and the cell centres, the uniform grids that ngspice's
-    dc sweeps, the extra values of the graded coordinate, and the grids wanted."""
-    base = table_grids(branch, corner, count)
-    wanted = current_grids(branch, corner, count)
-    graded = graded_axis(branch)
+def fields(key, corner, title, swept=True):
+    """Deck parts: gate n1, drain n2, source n3 and body f1. Swept, u and m drive n2 and n3 through
+    behavioural sources; otherwise every node has its own source.
+
+    A core has no junctions to conduct past the rails, so its corners of the
+    (u, m) grid are simulated as they are, up to VDD past the box, with no
+    levelling off that would bend the splines next to the box's edges.
+    """
+    device = key.device()
+    line = device.line().replace("X0 d g s b", "X0 n2 n1 n3 f1", 1)
+    sources = ["v_n1 n1 0 dc 0 ac 0"]
+    if swept:
+        sources += ["v_u u 0 dc 0", "v_m m 0 dc 0",
+                    "b_n2 n2 0 v = v(m) + v(u) / 2", "b_n3 n3 0 v = v(m) - v(u) / 2"]
+    else:
+        sources += ["v_n2 n2 0 dc 0 ac 0", "v_n3 n3 0 dc 0 ac 0"]
+    sources.append(f"v_f1 f1 0 dc {key.body(corner.vdd):.9g}")
+    return {"title": title, "models": kits.core_models(corner.process, [key.model]), "temp": f"{corner.temp:g}",
+            "devices": line, "sources": "\n".join(sources)}
+
+
+SOURCES = ("v_n1", "v_u", "v_m")
+
+
+def sweep_plan(corner, count):
+    """For the grid and for the cell centres: the uniform grids that ngspice's dc sweeps, the extra u
+    values of the grading, and the grids wanted."""
+    base = table_grids(corner, count)
+    wanted = grids_of(corner, count)
     plan = {}
-    for name, swept_grids, target in (("dc", base, wanted), ("centres", centres_of(base), centres_of(wanted))):
-        extra = [] if graded is None else [
-            x for x in target[graded] if not np.isclose(swept_grids[graded], x, rtol=0.0, atol=1e-12).any()]
-        plan[name] = (swept_grids, extra, target)
-    return graded, plan
+    for name, swept, target in (("dc", base, wanted), ("centres", centres_of(base), centres_of(wanted))):
+        extra = [x for x in target[1] if not np.isclose(swept[1], x, rtol=0.0, atol=1e-12).any()]
+        plan[name] = (swept, extra, target)
+    return plan
 
 
-def sweep_lines(positions, values, name, vectors, pair):
-    """dc lines over uniform value lists of the coordinates at positions, the first outermost.
+def sweep_lines(values, name, names, fixed_u=False):
+    """dc lines over uniform value lists of (g, u, m), g looped outermost, u then swept and m fastest.
 
-    Three coordinates loop over the first. A list of one value is a sweep of one point.
+    With fixed_u, u is held where an alter left it and only g and m are swept.
     """
-    sweeps = [f"{swept(pair, p)} {sweep(points[0], points[1] - points[0] if len(points) > 1 else 1.0, len(points))}"
-              for p, points in zip(positions, values)]
-    if len(values) == 1:
-        return [f"dc {sweeps[0]}", f"write {name}.raw {vectors}"], [f"{name}.raw"]
-    if len(values) == 2:
-        return [f"dc {sweeps[1]} {sweeps[0]}", f"write {name}.raw {vectors}"], [f"{name}.raw"]
+    inner = f"v_m {sweep(values[2][0], values[2][1] - values[2][0], len(values[2]))}"
+    middle = "" if fixed_u else f" v_u {sweep(values[1][0], values[1][1] - values[1][0], len(values[1]))}"
     return [
         "setplot const",
         values_line(f"outer_{name}", values[0]),
         "let i = 0",
         f"while i < {len(values[0])}",
-        f"  alter {swept(pair, positions[0])} dc = outer_{name}[i]",
-        f"  dc {sweeps[2]} {sweeps[1]}",
-        f"  write {name}_{{$&i}}.raw {vectors}",
+        f"  alter v_n1 dc = outer_{name}[i]",
+        f"  dc {inner}{middle}",
+        f"  write {name}_{{$&i}}.raw {names}",
         "  destroy all",
         "  let i = i + 1",
         "end",
     ], [f"{name}_{i}.raw" for i in range(len(values[0]))]
 
 
-def dc_job(branch, corner, count, label):
-    """Currents on the grid and, apart, at the grid-cell centres.
+def dc_job(key, corner, count, label):
+    """Currents and charges on the grid and, apart, at the grid-cell centres.
 
-    ngspice sweeps only uniform steps, so the graded coordinate's extra values
-    are each swept apart, with that coordinate held.
+    ngspice sweeps only uniform steps, so each extra u value of the grading is
+    swept apart with u held.
     """
-    pair = pair_of(branch)
-    axes = len(branch.axes)
-    vectors = " ".join([current_vector(branch, net, pair) for net in branch.currents]
-                       + [f"v({node(p)})" for p in range(axes)])
-    graded, plan = sweep_plan(branch, corner, count)
-    lines, outputs = [], []
-    for name, (swept_grids, extra, _) in plan.items():
-        found, files = sweep_lines(range(axes), swept_grids, name, vectors, pair)
+    quantities = vectors(key)
+    names = " ".join(list(quantities.values()) + ["v(n1)", "v(n2)", "v(n3)"])
+    lines = [f"save all {' '.join(v for v in quantities.values() if v.startswith('@'))}"]
+    outputs = []
+    for name, (swept, extra, _) in sweep_plan(corner, count).items():
+        found, files = sweep_lines(swept, name, names)
         lines += found
         outputs += files
         for number, volts in enumerate(extra):
-            # A one-axis table sweeps the extra value itself as one point
-            others = [p for p in range(axes) if p != graded] or [graded]
-            values = [np.array([volts]) if p == graded else swept_grids[p] for p in others]
-            lines.append(f"alter {swept(pair, graded)} dc = {volts:.12g}")
-            found, files = sweep_lines(others, values, f"{name}_extra{number}", vectors, pair)
+            lines.append(f"alter v_u dc = {volts:.12g}")
+            found, files = sweep_lines(swept, f"{name}_extra{number}", names, fixed_u=True)
             lines += found
             outputs += files
-    fields = branch_fields(branch, corner, f"branch dc_current {label}", pair)
-    fields["sweeps"] = "\n".join(lines)
-    return spice.Job(label, spice.template("branch_dc.sp").substitute(fields), tuple(outputs))
+    deck = fields(key, corner, f"core {label}")
+    deck["sweeps"] = "\n".join(lines)
+    return spice.Job(label, spice.template("branch_dc.sp").substitute(deck), tuple(outputs))
 
 
-def read_sweep(result, branch, corner, grids, name, label):
-    """Currents {net: array over grids} from the files of one sweep, its node volts checked against the grids."""
-    pair = pair_of(branch)
+def overlap_job(key, corner, label):
+    """The gate overlap capacitances over v_g with drain and source at zero, so over v_gd = v_gs = v_g."""
+    vectors = [f"@m.x0.{kits.transistor_name(key.model)}[{name}]" for name in ("cgdo", "cgso", "cgbo")]
+    start = -OVERLAP_SPAN * corner.vdd
+    step = 2 * OVERLAP_SPAN * corner.vdd / (OVERLAP_POINTS - 1)
+    lines = [f"save all {' '.join(vectors)}", f"dc v_n1 {sweep(start, step, OVERLAP_POINTS)}",
+             f"write overlap.raw v(n1) {' '.join(vectors)}"]
+    deck = fields(key, corner, f"core overlap {label}")
+    deck["sweeps"] = "\n".join(lines)
+    return spice.Job(label, spice.template("branch_dc.sp").substitute(deck), ("overlap.raw",))
+
+
+@dataclass
+class Overlap:
+    """Gate overlap charges of the drain and source sides over v_g - v_d and v_g - v_s, and the gate-body
+    overlap capacitance."""
+    volts: np.ndarray
+    drain: np.ndarray
+    source: np.ndarray
+    body: float
+
+    def charges(self, nodes, body_level):
+        """Overlap charges at gate, drain and source for node volts (..., 3)."""
+        gate, drain, source = nodes[..., 0], nodes[..., 1], nodes[..., 2]
+        on_drain = make_interp_spline(self.volts, self.drain, k=3)(gate - drain)
+        on_source = make_interp_spline(self.volts, self.source, k=3)(gate - source)
+        return {"g": on_drain + on_source + self.body * (gate - body_level), "d": -on_drain, "s": -on_source}
+
+
+def read_overlap(result, key, corner, label):
+    arrays = result.arrays["overlap.raw"]
+    names = [f"@m.x0.{kits.transistor_name(key.model)}[{name}]".lower() for name in ("cgdo", "cgso", "cgbo")]
+    missing = [name for name in ["v(n1)"] + names if name not in arrays]
+    if missing:
+        raise CoreError(f"{label}: overlap sweep gave no {', '.join(missing)}")
+    volts = arrays["v(n1)"].real
+    expected = np.linspace(-OVERLAP_SPAN * corner.vdd, OVERLAP_SPAN * corner.vdd, OVERLAP_POINTS)
+    if volts.size != OVERLAP_POINTS or not np.allclose(volts, expected, rtol=0.0, atol=1e-6):
+        raise CoreError(f"{label}: overlap sweep is not on its grid of {OVERLAP_POINTS} points")
+    drain, source, body = (arrays[name].real for name in names)
+    if not all(np.all(np.isfinite(values)) and np.all(values >= 0.0) for values in (drain, source, body)):
+        raise CoreError(f"{label}: overlap capacitances are negative or not finite")
+    if np.ptp(body) > 1e-9 * max(float(body.max()), 1e-30):
+        raise CoreError(f"{label}: gate-body overlap capacitance varies with v_g")
+    return Overlap(expected, integrated(expected, drain, 0.0), integrated(expected, source, 0.0), float(body[0]))
+
+
+def terminal_charges(values, grids, overlap, key, corner):
+    """Terminal charges from BSIM4's intrinsic ones and the overlap charges.
+
+    BSIM4 reports its charges multiplied by the device type and, where it
+    runs the device reversed (type times v_ds below zero), with drain and
+    source swapped, so both are undone here.
+    """
+    nodes = from_table(grid_points(grids))
+    kind = kits.device_type(key.model)
+    reversed_mode = kind * (nodes[..., 1] - nodes[..., 2]) < 0.0
+    intrinsic = {"g": values["charge g"],
+                 "d": np.where(reversed_mode, values["charge s"], values["charge d"]),
+                 "s": np.where(reversed_mode, values["charge d"], values["charge s"])}
+    added = overlap.charges(nodes, key.body(corner.vdd))
+    found = dict(values)
+    for net in NETS:
+        found[f"charge {net}"] = kind * intrinsic[net] + added[net]
+    return found
+
+
+def read_sweep(result, key, corner, grids, name, label):
+    """Quantities {name: array over grids} from the files of one sweep, its node volts checked against the grids."""
     shape = tuple(len(grid) for grid in grids)
-    if sum(len(grid) > 1 for grid in grids) < 3:
-        parts = [result.arrays[f"{name}.raw"]]
-    else:
-        parts = [result.arrays[f"{name}_{i}.raw"] for i in range(len(grids[0]))]
-    expected = extended(to_nodes(grid_points(grids), pair), corner)
-    currents = {}
-    for net in branch.currents:
-        values = np.concatenate([np.atleast_1d(part[current_vector(branch, net, pair)]) for part in parts])
+    parts = [result.arrays[f"{name}_{i}.raw"] for i in range(len(grids[0]))]
+    expected = from_table(grid_points(grids))
+    found = {}
+    for quantity, vector in vectors(key).items():
+        try:
+            values = np.concatenate([np.atleast_1d(part[vector.lower()].real) for part in parts])
+        except KeyError:
+            raise CoreError(f"{label}: {name} sweep gave no {vector}") from None
         if values.size != math.prod(shape):
-            raise BranchError(f"{label}: {name} sweep gave {values.size} points, expected {math.prod(shape)}")
+            raise CoreError(f"{label}: {name} sweep gave {values.size} points, expected {math.prod(shape)}")
         if not np.all(np.isfinite(values)):
-            raise BranchError(f"{label}: {name} sweep has non-finite currents")
-        currents[net] = values.reshape(shape)
-    for position in range(len(grids)):
-        volts = np.concatenate([np.atleast_1d(part[f"v({node(position)})"]) for part in parts]).reshape(shape)
+            raise CoreError(f"{label}: {name} sweep has non-finite {quantity}")
+        found[quantity] = values.reshape(shape)
+    for position in range(3):
+        volts = np.concatenate([np.atleast_1d(part[f"v(n{position + 1})"].real) for part in parts]).reshape(shape)
         if not np.allclose(volts, expected[..., position], rtol=0.0, atol=1e-6):
-            raise BranchError(f"{label}: {name} sweep of {node(position)} is off its grid")
-    return currents
+            raise CoreError(f"{label}: {name} sweep of n{position + 1} is off its grid")
+    return found
 
 
-def unpack_dc(result, branch, corner, count, name, label):
-    """Currents {net: array over the current grid, or over its cell centres for name "centres"}."""
-    graded, plan = sweep_plan(branch, corner, count)
-    swept_grids, extra, target = plan[name]
-    found = read_sweep(result, branch, corner, swept_grids, name, label)
-    if graded is None:
-        return found
-    slabs = [(x, {net: np.take(values, [p], axis=graded) for net, values in found.items()})
-             for p, x in enumerate(swept_grids[graded])]
+def unpack_dc(result, key, corner, count, name, label):
+    """Quantities over the core's grid, or over its cell centres for name "centres", the extra u values slotted in."""
+    swept, extra, target = sweep_plan(corner, count)[name]
+    found = read_sweep(result, key, corner, swept, name, label)
+    slabs = [(x, {q: values[:, [p], :] for q, values in found.items()}) for p, x in enumerate(swept[1])]
     for number, volts in enumerate(extra):
-        grids = [np.array([volts]) if p == graded else points for p, points in enumerate(swept_grids)]
-        slabs.append((volts, read_sweep(result, branch, corner, grids, f"{name}_extra{number}", label)))
-    currents = {}
-    for net in found:
+        grids = [swept[0], np.array([volts]), swept[2]]
+        slabs.append((volts, read_sweep(result, key, corner, grids, f"{name}_extra{number}", label)))
+    values = {}
+    for quantity in found:
         chosen = []
-        for x in target[graded]:
-            match = [slab[net] for volts, slab in slabs if abs(volts - x) <= 1e-12]
+        for x in target[1]:
+            match = [slab[quantity] for volts, slab in slabs if abs(volts - x) <= 1e-12]
             if not match:
-                raise BranchError(f"{label}: {name} sweep has no value at {x:g} on coordinate {graded + 1}")
+                raise CoreError(f"{label}: {name} sweep has no value at u = {x:g}")
             chosen.append(match[0])
-        currents[net] = np.concatenate(chosen, axis=graded)
-    return currents
+        values[quantity] = np.concatenate(chosen, axis=1)
+    return values
 
 
-def excitations(branch, excited, indent):
-    """Control lines that force each excited axis with 1 V AC in turn and record every axis current."""
+def excitations(indent):
+    """Control lines that force each node with 1 V AC in turn and record every node's current."""
     lines = []
-    for e in excited:
-        for p in range(len(branch.axes)):
-            lines.append(f"{indent}alter {source(p)} ac = {1 if p == e else 0}")
+    for e in range(3):
+        lines += [f"{indent}alter v_n{p + 1} ac = {int(p == e)}" for p in range(3)]
         lines.append(f"{indent}ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
-        for p in range(len(branch.axes)):
-            lines.append(f"{indent}let c_{p + 1}_{e + 1}[k] = imag(i({source(p)}))")
+        lines += [f"{indent}let c_{p + 1}_{e + 1}[k] = imag(i(v_n{p + 1}))" for p in range(3)]
         lines.append(f"{indent}destroy all")
     return lines
 
 
-def ac_job(branch, corner, count, excited, lines, label):
-    fields = branch_fields(branch, corner, f"branch capacitance {label}")
-    names = [f"c_{p + 1}_{e + 1}" for e in excited for p in range(len(branch.axes))]
-    fields.update(
-        count=count,
-        allocate="\n".join(f"let {name} = vector(points)" for name in names),
-        points="\n".join(lines),
-        vectors=" ".join(names),
-    )
-    return spice.Job(label, spice.template("branch_ac.sp").substitute(fields), ("ac.raw",))
-
-
-def pair_lines(pair, corner, indent):
-    """Control lines that set the pair's node sources from u and m, extended as extended() does."""
-    low, high = box(corner)
-    width = EXTENSION * corner.vdd
-    a, b = pair
-    lines = []
-    for p, sign in ((a, "+"), (b, "-")):
-        volts = f"volts_{p + 1}"
-        lines.append(f"{indent}let {volts} = values_{b + 1}[i{b + 1}] {sign} values_{a + 1}[i{a + 1}] / 2")
-        for share, start, end in (("above", volts, f"{high:.12g}"), ("below", f"{low:.12g}", volts)):
-            lines += [
-                f"{indent}let {share} = ({start} - {end}) / {width:.12g}",
-                f"{indent}if {share} > 1",
-                f"{indent}  let {share} = 1",
-                f"{indent}end",
-                f"{indent}if {share} < 0",
-                f"{indent}  let {share} = 0",
-                f"{indent}end",
-                f"{indent}let {share} = {share} - 2 * {share} * {share} * {share} "
-                f"+ 2 * {share} * {share} * {share} * {share} - 0.6 * {share} * {share} * {share} * {share} * {share}",
-            ]
-        lines += [
-            f"{indent}if {volts} > {high:.12g}",
-            f"{indent}  let {volts} = {high:.12g}",
-            f"{indent}end",
-            f"{indent}if {volts} < {low:.12g}",
-            f"{indent}  let {volts} = {low:.12g}",
-            f"{indent}end",
-            f"{indent}let {volts} = {volts} + {width:.12g} * (above - below)",
-            f"{indent}alter {source(p)} dc = {volts}",
-        ]
-    return lines
-
-
-def ac_grid_job(branch, corner, values, excited, label):
-    """AC over a grid given by one value list per table coordinate, the first outermost."""
-    pair = pair_of(branch)
-    lines = [values_line(f"values_{p + 1}", points) for p, points in enumerate(values)]
-    for p, points in enumerate(values):
-        indent = "  " * p
-        lines += [f"{indent}let i{p + 1} = 0", f"{indent}while i{p + 1} < {len(points)}"]
-        if not (pair and p in pair):
-            lines.append(f"{indent}  alter {source(p)} dc = values_{p + 1}[i{p + 1}]")
-    indent = "  " * len(values)
-    if pair:
-        lines += pair_lines(pair, corner, indent)
-    lines += excitations(branch, excited, indent) + [f"{indent}let k = k + 1"]
-    for p in reversed(range(len(values))):
-        indent = "  " * p
-        lines += [f"{indent}  let i{p + 1} = i{p + 1} + 1", f"{indent}end"]
-    return ac_job(branch, corner, math.prod(len(points) for points in values), excited, lines, label)
-
-
-def ac_points_job(branch, corner, points, excited, label):
-    """AC at a list of points, one row of node volts each."""
+def ac_points_job(key, corner, points, label):
+    """AC at a list of points, one row of node volts (g, d, s) each."""
     lines = []
     for point in points:
-        lines += [f"alter {source(p)} dc = {volts:.12g}" for p, volts in enumerate(point)]
-        lines += excitations(branch, excited, "") + ["let k = k + 1"]
-    return ac_job(branch, corner, len(points), excited, lines, label)
+        lines += [f"alter v_n{p + 1} dc = {volts:.12g}" for p, volts in enumerate(point)]
+        lines += excitations("") + ["let k = k + 1"]
+    names = [f"c_{p + 1}_{e + 1}" for e in range(3) for p in range(3)]
+    deck = fields(key, corner, f"core capacitance {label}", swept=False)
+    deck.update(count=len(points), allocate="\n".join(f"let {name} = vector(points)" for name in names),
+                points="\n".join(lines), vectors=" ".join(names))
+    return spice.Job(label, spice.template("branch_ac.sp").substitute(deck), ("ac.raw",))
 
 
-def grid_jobs(branch, corner, values, excited, label):
-    """AC on the grid of values, split along the first axis into jobs of about AC_POINTS_PER_JOB points."""
-    # nutmeg composes a single value as a scalar, which it cannot index, so no job takes one row
-    rows = max(2, AC_POINTS_PER_JOB // math.prod(len(v) for v in values[1:]))
-    starts = list(range(0, len(values[0]), rows))
-    if len(values[0]) - starts[-1] < 2 and len(starts) > 1:
-        starts.pop()
-    stops = starts[1:] + [len(values[0])]
-    return [ac_grid_job(branch, corner, [values[0][start:stop]] + list(values[1:]), excited,
-                        f"{label} rows {start}")
-            for start, stop in zip(starts, stops)]
-
-
-def unpack_capacitance(results, branch, excited, shape, label):
-    """Capacitances {net: {excited net: array of shape}} from AC jobs, joined in order."""
+def unpack_capacitance(result, count, label):
+    """Capacitances {net: {excited net: (count,)}} of an ac_points_job."""
     capacitance = {}
-    for e in excited:
-        for p, net in enumerate(branch.axes):
-            name = f"c_{p + 1}_{e + 1}"
-            if any(name not in result.arrays["ac.raw"] for result in results):
-                raise BranchError(f"{label}: AC result {name} missing")
-            values = np.concatenate([result.arrays["ac.raw"][name].real for result in results])
-            if values.size != math.prod(shape):
-                raise BranchError(f"{label}: AC result {name} has {values.size} points, expected {math.prod(shape)}")
-            values = -values / (2 * math.pi * FREQUENCY)
-            if not np.all(np.isfinite(values)):
-                raise BranchError(f"{label}: AC result {name} is not finite")
-            capacitance.setdefault(net, {})[branch.axes[e]] = values.reshape(shape)
+    for e, excited in enumerate(NETS):
+        for p, net in enumerate(NETS):
+            capacitance.setdefault(net, {})[excited] = ac_capacitance(result.arrays["ac.raw"], f"c_{p + 1}_{e + 1}",
+                                                                      count, label)
     return capacitance
 
 
-# CHECKS
-
-def held_out(grids, currents, centres, pair, corner):
-    """Worst error of each current interpolant at the cell centres inside the box, as a share of its range there."""
-    points = grid_points(centres_of(grids)).reshape(-1, len(grids))
-    kept = np.all(within(to_nodes(points, pair), corner), axis=1)
-    inside = np.all(within(to_nodes(grid_points(grids), pair), corner), axis=-1)
-    worst = {}
-    for net, values in currents.items():
-        span = span_of(values, inside)
-        if not span > 0.0:
-            raise BranchError(f"current into {net} is zero on the whole grid")
-        error = np.abs(interpolant(grids, values)(points[kept]) - centres[net].ravel()[kept])
-        worst[net] = float(error.max() / span)
-    return worst
-
-
-def between_points(capacitance, axes, charges, points, simulated, inside):
-    """Each charge slope against simulated AC at points, as a share of that capacitance's range in the box."""
-    worst = {}
-    for p, net in enumerate(axes):
-        for e, excited in enumerate(axes):
-            span = span_of(capacitance[net][excited], inside)
-            if not span > 0.0:
-                raise BranchError(f"capacitance {net}/{excited} is zero on the whole grid")
-            slope = charges[net](points, nu=unit(len(axes), e))
-            worst[f"{net}/{excited}"] = float(np.abs(slope - simulated[net][excited]).max() / span)
-    return worst
-
-
-# TABLES
+# TABLE
 
 @dataclass
-class BranchModel:
-    axes: tuple
-    current: dict
-    charge: dict
-
-
-@dataclass
-class BranchTable:
-    branch: Branch
+class Core:
+    key: CoreKey
+    corner: str
+    vdd: float
     grids: list
     current: dict
-    charge_grids: list
     charge: dict
-    capacitance: dict
-    rails: tuple
     quality: dict = field(default_factory=dict)
-    sides: dict = None
 
-    def model(self, branch=None):
-        """Interpolants in node volts keyed by the nets of branch (the table's own by default).
+    def current_splines(self):
+        return {end: interpolant(self.grids, self.current[end]) for end in ENDS}
 
-        branch must share the table's key.
-        """
-        own = self.branch.axes
-        axes = own if branch is None else branch.axes
-        if len(axes) != len(own):
-            raise BranchError(f"branch {branch.name} has {len(axes)} axes, its table {len(own)}")
-        names = dict(zip(own, axes))
-        pair = pair_of(self.branch)
+    def charge_splines(self):
+        rails = [(0.0, self.vdd), (0.0,), (0.0, self.vdd)]
+        return {net: spline(self.grids, self.charge[net], rails) for net in NETS}
 
-        def called(table):
-            return Rotated(table, pair) if pair else table
-
-        current = {names[net]: called(interpolant(self.grids, values)) for net, values in self.current.items()}
-        lines = charge_rails(self.branch, self.rails)
-        charge = {names[net]: called(spline(self.charge_grids, values, lines)) for net, values in self.charge.items()}
-        return BranchModel(axes, current, charge)
+    @property
+    def misses(self):
+        return list(self.quality.get("misses", []))
 
 
-def rail_values(grids, rails, position):
-    """Value lists of a rail run along one coordinate: just either side of each rail there, the grids elsewhere."""
-    grid = grids[position]
-    offsets = [grid[r] + side for r in rail_positions(grid, rails[position])
-               for side in (-RAIL_OFFSET, RAIL_OFFSET)]
-    return [np.array(offsets) if p == position else points for p, points in enumerate(grids)]
+def inside_box(grids, corner):
+    return np.all(within(from_table(grid_points(grids)), corner), axis=-1)
 
 
-def excited_along(pair, position):
-    """Node excitations that a slope along a table coordinate needs: both of the pair for u and m."""
-    return list(pair) if pair and position in pair else [position]
+def held_out(grids, values, centres, corner):
+    """Worst error of each quantity's spline at the cell centres inside the box, as a share of its range there."""
+    points = grid_points(centres_of(grids)).reshape(-1, 3)
+    kept = np.all(within(from_table(points), corner), axis=1)
+    inside = inside_box(grids, corner)
+    rails = charge_rails(corner)
+    worst = {}
+    for quantity, table in values.items():
+        fitted = interpolant(grids, table) if quantity.startswith("current") else spline(grids, table, rails)
+        span = share_span(table[inside])
+        worst[quantity] = float(np.abs(fitted(points[kept]) - centres[quantity].ravel()[kept]).max() / span)
+    return worst
 
 
-def slope_along(row, branch, pair, position, corner, values):
-    """dQ along a table coordinate from node capacitances {excited net: array} on the grid of values.
-
-    A pair's nodes follow extended(), so each node's capacitance is weighted by
-    that map's slope there, which is 1 in the box.
-    """
-    if not (pair and position in pair):
-        return row[branch.axes[position]]
-    a, b = pair
-    nodes = to_nodes(grid_points(values), pair)
-    along_a = row[branch.axes[a]] * extended_slope(nodes[..., a], corner)
-    along_b = row[branch.axes[b]] * extended_slope(nodes[..., b], corner)
-    return (along_a - along_b) / 2 if position == a else along_a + along_b
+def share_span(values):
+    span = float(values.max() - values.min()) or float(np.abs(values).max())
+    if not span > 0.0:
+        raise CoreError("a core quantity is zero on the whole grid")
+    return span
 
 
-def charge_round(branch, corner, count, label):
-    """Jobs of one charge round: the grid, the centre sample and the rail runs of every coordinate."""
-    axes = len(branch.axes)
-    pair = pair_of(branch)
-    grids = charge_grids(branch, corner, count)
-    rails = charge_rails(branch, (0.0, corner.vdd))
-    everything = list(range(axes))
-    centres = to_nodes(centre_sample(grids, CENTRES, CENTRE_SEED, pair, corner), pair)
-    groups = [grid_jobs(branch, corner, grids, everything, f"{label} ac {count}")]
-    groups.append([ac_points_job(branch, corner, centres, everything, f"{label} ac {count} centres")])
-    for p in range(axes):
-        groups.append(grid_jobs(branch, corner, rail_values(grids, rails, p), excited_along(pair, p),
-                                f"{label} ac {count} rails of {coordinate_names(branch)[p]}"))
-    return groups
+def slope_ranges(core, corner):
+    """Range of each charge slope over the grid points inside the box: {net: {excited net: span}}."""
+    splines = core.charge_splines()
+    points = grid_points(core.grids).reshape(-1, 3)
+    points = points[np.all(within(from_table(points), corner), axis=1)]
+    spans = {}
+    for net, table in splines.items():
+        slopes = node_slopes(table, points)
+        spans[net] = {excited: share_span(slopes[:, e]) for e, excited in enumerate(NETS)}
+    return spans
 
 
-def charge_fit(branch, corner, count, groups, label):
-    """Capacitance field, charges, residuals and the check between grid points from one round's results."""
-    axes = len(branch.axes)
-    pair = pair_of(branch)
-    grids = charge_grids(branch, corner, count)
-    rails = charge_rails(branch, (0.0, corner.vdd))
-    everything = list(range(axes))
-    shape = tuple(len(grid) for grid in grids)
-    capacitance = unpack_capacitance(groups[0], branch, everything, shape, label)
-    nodes = to_nodes(grid_points(grids), pair)
-    points = to_nodes(centre_sample(grids, CENTRES, CENTRE_SEED, pair, corner), pair)
-    simulated = unpack_capacitance(groups[1], branch, everything, (len(points),), label)
-
-    sides = {}
-    for p in range(axes):
-        values = rail_values(grids, rails, p)
-        measured = unpack_capacitance(groups[2 + p], branch, excited_along(pair, p),
-                                      tuple(len(v) for v in values), label)
-        positions = rail_positions(grids[p], rails[p])
-        for net in branch.axes:
-            moved = np.moveaxis(slope_along(measured[net], branch, pair, p, corner, values), p, 0)
-            sides.setdefault(net, []).append(
-                {r: (moved[2 * k], moved[2 * k + 1]) for k, r in enumerate(positions)})
-
-    charge, residual, model = {}, {}, {}
-    for net in branch.axes:
-        slopes = [slope_along(capacitance[net], branch, pair, p, corner, grids) for p in range(axes)]
-        charge[net], residual[net] = potential(grids, slopes, sides[net])
-        table = spline(grids, charge[net], rails)
-        model[net] = Rotated(table, pair) if pair else table
-    inside = np.all(within(nodes, corner), axis=-1)
-    between = between_points(capacitance, branch.axes, model, points, simulated, inside)
-    return {"capacitance": capacitance, "charge": charge, "residual": residual, "between": between,
-            "sides": {net: sides[net] for net in branch.axes}}
+def node_slopes(table, points):
+    """Slopes of a table spline over node volts (g, d, s) at table points: (m, 3)."""
+    along = np.stack([table(points, nu=unit(3, a)) for a in range(3)], axis=1)
+    return np.stack([along[:, 0], along[:, 1] + along[:, 2] / 2, -along[:, 1] + along[:, 2] / 2], axis=1)
 
 
-def tabulate(branches, corner, label="", executor=None):
-    """A table for each distinct branch key, every round's ngspice jobs run together."""
-    branches = unique(branches)
-    counts = {b: CURRENT_FIRST[len(b.axes)] for b in branches}
-    runs = dict.fromkeys(branches, 0)
-    history = {b: [] for b in branches}
-    currents = {}
-    names = {b: f"{label} {b.name} ({','.join(b.axes)})".strip() for b in branches}
+def between_points(core, corner, points, simulated):
+    """Each charge slope against simulated AC at node-volt points, as a share of that slope's range in the box."""
+    spans = slope_ranges(core, corner)
+    splines = core.charge_splines()
+    table_points = to_table(points)
+    worst = {}
+    for net, table in splines.items():
+        slopes = node_slopes(table, table_points)
+        for e, excited in enumerate(NETS):
+            worst[f"{net}/{excited}"] = float(np.abs(slopes[:, e] - simulated[net][excited]).max()
+                                              / spans[net][excited])
+    return worst
 
-    # CURRENTS
-    pending = list(branches)
+
+def centre_points(grids, corner, count, seed):
+    """A fixed draw of cell centres inside the box, in node volts (g, d, s)."""
+    return from_table(centre_sample(grids, count, seed, PAIR, corner))
+
+
+def tabulate(keys, corner, label="", executor=None, counts=None):
+    """A core table for each key, from its count in counts or FIRST_COUNT; refinement stops at COUNT_LIMIT
+    and a table that still misses is kept and says so."""
+    keys = list(dict.fromkeys(keys))
+    counts = {key: (counts or {}).get(key, FIRST_COUNT) for key in keys}
+    history = {key: [] for key in keys}
+    seconds = dict.fromkeys(keys, 0.0)
+    runs = dict.fromkeys(keys, 0)
+    finished = {}
+    names = {key: f"{label} core {key.name}".strip() for key in keys}
+
+    # OVERLAP
+    jobs = [overlap_job(key, corner, f"{names[key]} overlap") for key in keys]
+    overlaps = {}
+    for key, job, result in zip(keys, jobs, spice.run_all(jobs, executor)):
+        overlaps[key] = read_overlap(result, key, corner, job.label)
+        runs[key] += 1
+        seconds[key] += result.seconds
+
+    # CURRENTS AND CHARGES
+    pending = list(keys)
     while pending:
-        jobs = [dc_job(b, corner, counts[b], f"{names[b]} dc {counts[b]}") for b in pending]
+        jobs = [dc_job(key, corner, counts[key], f"{names[key]} dc {counts[key]}") for key in pending]
         results = spice.run_all(jobs, executor)
         again = []
-        for b, job, result in zip(pending, jobs, results):
-            runs[b] += 1
-            count = counts[b]
-            grids = current_grids(b, corner, count)
-            values = unpack_dc(result, b, corner, count, "dc", job.label)
-            centres = unpack_dc(result, b, corner, count, "centres", job.label)
-            worst = held_out(grids, values, centres, pair_of(b), corner)
-            history[b].append({"count": count, "worst": worst})
-            if max(worst.values()) < HELD_OUT_LIMIT:
-                currents[b] = values
-            elif 2 * count - 1 > CURRENT_LIMIT[len(b.axes)]:
-                net = max(worst, key=worst.get)
-                raise BranchError(f"{names[b]}: held-out error of the current into {net} still "
-                                  f"{100 * worst[net]:.3g}% of its range at {count} points")
+        for key, job, result in zip(pending, jobs, results):
+            runs[key] += 1
+            seconds[key] += result.seconds
+            count = counts[key]
+            grids = grids_of(corner, count)
+            values = terminal_charges(unpack_dc(result, key, corner, count, "dc", job.label), grids, overlaps[key],
+                                  key, corner)
+            centres = terminal_charges(unpack_dc(result, key, corner, count, "centres", job.label), centres_of(grids),
+                                   overlaps[key], key, corner)
+            worst = held_out(grids, values, centres, corner)
+            history[key].append({"count": count, "worst": worst})
+            currents = max(worst[f"current {end}"] for end in ENDS)
+            if currents < HELD_OUT_LIMIT or 2 * count - 1 > COUNT_LIMIT:
+                finished[key] = (grids, values)
             else:
-                counts[b] = 2 * count - 1
-                again.append(b)
+                counts[key] = 2 * count - 1
+                again.append(key)
         pending = again
 
-    # CHARGES
-    charge_counts = {b: CHARGE_FIRST[len(b.axes)] for b in branches}
-    charge_history = {b: [] for b in branches}
-    fits = {}
-    pending = list(branches)
-    while pending:
-        rounds = [charge_round(b, corner, charge_counts[b], names[b]) for b in pending]
-        jobs = [job for groups in rounds for group in groups for job in group]
-        results = iter(spice.run_all(jobs, executor))
-        again = []
-        for b, groups in zip(pending, rounds):
-            count = charge_counts[b]
-            answered = [[next(results) for _ in group] for group in groups]
-            runs[b] += sum(len(group) for group in groups)
-            fit = charge_fit(b, corner, count, answered, f"{names[b]} ac {count}")
-            worst = max(fit["between"].values())
-            charge_history[b].append({"count": count, "between_points": worst})
-            rounds_so_far = charge_history[b]
-            stalled = len(rounds_so_far) > 1 and rounds_so_far[-2]["between_points"] < STALL_RATIO * worst
-            if worst <= BETWEEN_LIMIT or stalled or 2 * count - 1 > CHARGE_LIMIT[len(b.axes)]:
-                # A miss that a doubling does not shrink is a step no grid follows; it is kept and listed
-                fits[b] = fit
-            else:
-                charge_counts[b] = 2 * count - 1
-                again.append(b)
-        pending = again
-
-    tables = []
-    for b in branches:
-        fit = fits[b]
-        grids = current_grids(b, corner, counts[b])
-        charge_grid = charge_grids(b, corner, charge_counts[b])
-        quality = {
-            "coordinates": coordinate_names(b),
-            "grid": counts[b],
-            "held_out": history[b],
-            "charge_grid": charge_counts[b],
-            "charge_rounds": charge_history[b],
-            "charge_residual": fit["residual"],
-            "between_points": fit["between"],
-            "ngspice_runs": runs[b],
+    # CAPACITANCE BETWEEN GRID POINTS
+    cores = []
+    jobs = []
+    for key in keys:
+        grids, values = finished[key]
+        core = Core(key, corner.name, corner.vdd, grids,
+                    {end: values[f"current {end}"] for end in ENDS}, {net: values[f"charge {net}"] for net in NETS})
+        cores.append(core)
+        jobs.append(ac_points_job(key, corner, centre_points(grids, corner, CENTRES, CENTRE_SEED),
+                                  f"{names[key]} centres"))
+    results = spice.run_all(jobs, executor)
+    for core, job, result in zip(cores, jobs, results):
+        key = core.key
+        points = centre_points(core.grids, corner, CENTRES, CENTRE_SEED)
+        between = between_points(core, corner, points, unpack_capacitance(result, len(points), job.label))
+        last = history[key][-1]["worst"]
+        misses = [f"held-out current into {end} misses by {100 * last[f'current {end}']:.3g}% of its range at "
+                  f"{counts[key]} points" for end in ENDS if not last[f"current {end}"] < HELD_OUT_LIMIT]
+        misses += [f"charge slope {name} misses AC between grid points by {100 * value:.3g}% of its range"
+                   for name, value in between.items() if not value <= BETWEEN_LIMIT]
+        core.quality = {
+            "coordinates": list(COORDINATES), "grid": counts[key], "held_out": history[key],
+            "between_points": between, "ngspice_runs": runs[key] + 1, "seconds": seconds[key] + result.seconds,
+            "misses": misses,
         }
-        tables.append(BranchTable(b, grids, currents[b], charge_grid, fit["charge"], fit["capacitance"],
-                                  (0.0, corner.vdd), quality, fit["sides"]))
-    return tables
+    return cores
 
 
 # TABLE FILES
 
-def branch_entry(branch):
-    return {
-        "devices": [device.name if hasattr(device, "name") else device for device in branch.devices],
-        "channel": list(branch.channel),
-        "gate": branch.gate,
-        "axes": list(branch.axes),
-        "fixed": [[net, volts] for net, volts in branch.fixed],
+def path(build, corner, key):
+    return Path(build) / "csm" / "cores" / corner / f"{key.name}.npz"
+
+
+def write(target, core):
+    """One numpy archive per core: the arrays, and the key, corner and quality as JSON text."""
+    meta = {
+        "key": {"model": core.key.model, "width": core.key.width, "length": core.key.length,
+                "fingers": core.key.fingers},
+        "corner": core.corner, "vdd": core.vdd, "coordinates": list(COORDINATES),
+        "units": {"voltage": "V", "current": "A", "charge": "C"}, "quality": core.quality,
     }
+    arrays = {f"grid_{k}": grid for k, grid in enumerate(core.grids)}
+    arrays.update({f"current_{end}": core.current[end] for end in ENDS})
+    arrays.update({f"charge_{net}": core.charge[net] for net in NETS})
+    target = Path(target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    scratch = target.with_name(f"{target.stem}.{os.getpid()}.tmp.npz")
+    np.savez(scratch, meta=np.array(json.dumps(meta)), **arrays)
+    os.replace(scratch, target)
 
 
-def branch_data(cell, arcs, tables):
-    """The arcs' branches and their tables as file entries; arcs is a list of (Arc, branches)."""
-    position = {table.branch.key: k for k, table in enumerate(tables)}
-    entries = []
-    for arc, branches in arcs:
-        listed = []
-        for branch in branches:
-            if branch.key not in position:
-                raise BranchError(f"{cell} {arc.name}: no table for branch {branch.name}")
-            listed.append(branch_entry(branch) | {"table": position[branch.key]})
-        entries.append({"related_pin": arc.input, "pin": arc.output,
-                        "when": {pin: level for pin, level in arc.side}, "branches": listed})
-    return {
-        "arcs": entries,
-        "tables": [
-            {
-                "branch": branch_entry(t.branch),
-                "coordinates": coordinate_names(t.branch),
-                "grids": [grid.tolist() for grid in t.grids],
-                "current": {net: v.tolist() for net, v in t.current.items()},
-                "charge_grids": [grid.tolist() for grid in t.charge_grids],
-                "charge": {net: v.tolist() for net, v in t.charge.items()},
-                "capacitance": {net: {e: v.tolist() for e, v in row.items()} for net, row in t.capacitance.items()},
-                "rails": list(t.rails),
-                "rail_capacitance": {net: sides_data(axes) for net, axes in (t.sides or {}).items()},
-                "quality": t.quality,
-            }
-            for t in tables
-        ],
-    }
-
-
-def read_branch(entry, devices):
-    if devices is None:
-        members = tuple(str(name) for name in entry["devices"])
-    else:
-        missing = [name for name in entry["devices"] if name not in devices]
-        if missing:
-            raise BranchError(f"devices {missing} are not in the netlist")
-        members = tuple(devices[name] for name in entry["devices"])
-    return Branch(members, tuple(entry["channel"]), str(entry["gate"]), tuple(entry["axes"]),
-                  tuple((str(net), float(volts)) for net, volts in entry["fixed"]))
-
-
-def read_branch_tables(path, netlist=None):
-    """Returns the file's data, [(Arc, [(Branch, BranchTable)])] and the tables.
-
-    With a netlist the branches hold its devices, otherwise their names.
-    """
-    path = Path(path)
-    if not path.exists():
-        raise BranchError(f"no branch table file {path}")
-    devices = None if netlist is None else {device.name: device for device in netlist.devices}
+def read(source, key=None):
+    """A core table file; with key, the file must hold that core."""
+    source = Path(source)
+    if not source.exists():
+        raise CoreError(f"no core table file {source}")
     try:
-        data = json.loads(path.read_text())
-        tables = []
-        for entry in data["tables"]:
-            branch = read_branch(entry["branch"], devices)
-            grids = [np.asarray(grid, float) for grid in entry["grids"]]
-            charge_grids = [np.asarray(grid, float) for grid in entry["charge_grids"]]
-            if entry["coordinates"] != coordinate_names(branch):
-                raise ValueError(f"coordinates {entry['coordinates']} for a branch over {coordinate_names(branch)}")
-
-            def gridded(values, grids):
-                array = np.asarray(values, float)
-                shape = tuple(len(grid) for grid in grids)
-                if len(grids) != len(branch.axes) or array.shape != shape:
-                    raise ValueError(f"an array of shape {array.shape} on grids of shape {shape} "
-                                     f"for {len(branch.axes)} axes")
-                return array
-
-            tables.append(BranchTable(
-                branch, grids,
-                {net: gridded(v, grids) for net, v in entry["current"].items()},
-                charge_grids,
-                {net: gridded(v, charge_grids) for net, v in entry["charge"].items()},
-                {net: {e: gridded(v, charge_grids) for e, v in row.items()}
-                 for net, row in entry["capacitance"].items()},
-                tuple(float(rail) for rail in entry["rails"]),
-                dict(entry["quality"]),
-                {net: read_sides(axes) for net, axes in entry["rail_capacitance"].items()} or None,
-            ))
-        arcs = []
-        for entry in data["arcs"]:
-            arc = Arc(entry["related_pin"], entry["pin"], tuple(sorted(entry["when"].items())))
-            arcs.append((arc, [(read_branch(b, devices), tables[int(b["table"])]) for b in entry["branches"]]))
-        return data, arcs, tables
-    except (KeyError, TypeError, ValueError, IndexError, AttributeError) as error:
-        raise BranchError(f"{path}: malformed branch table file ({error})") from None
+        with np.load(source, allow_pickle=False) as archive:
+            data = json.loads(str(archive["meta"]))
+            grids = [np.asarray(archive[f"grid_{k}"], float) for k in range(3)]
+            arrays = {"current": {end: np.asarray(archive[f"current_{end}"], float) for end in ENDS},
+                      "charge": {net: np.asarray(archive[f"charge_{net}"], float) for net in NETS}}
+        found = CoreKey(str(data["key"]["model"]), float(data["key"]["width"]), float(data["key"]["length"]),
+                        int(data["key"]["fingers"]))
+        shape = tuple(len(grid) for grid in grids)
+        if any(grid.ndim != 1 or not np.all(np.diff(grid) > 0.0) for grid in grids):
+            raise ValueError("three increasing grids expected")
+        for kind, values in arrays.items():
+            for name, array in values.items():
+                if array.shape != shape or not np.all(np.isfinite(array)):
+                    raise ValueError(f"{kind} {name} of shape {array.shape} on grids of shape {shape}, "
+                                     "or not finite")
+        core = Core(found, str(data["corner"]), float(data["vdd"]), grids, arrays["current"], arrays["charge"],
+                    dict(data["quality"]))
+    except (KeyError, TypeError, ValueError, OSError, zipfile.BadZipFile, json.JSONDecodeError) as error:
+        raise CoreError(f"{source}: malformed core table file ({error})") from None
+    if key is not None and found != key:
+        raise CoreError(f"{source}: holds core {found.name}, not {key.name}")
+    return core

@@ -17,9 +17,6 @@ RAIL_OFFSET = 1e-5
 # Span of u = v_a - v_b either side of zero, as a share of VDD
 DIFFERENCE_SPAN = 1.5
 
-# Width past the box over which a pair's node volts level off, as a share of VDD
-EXTENSION = 0.1
-
 
 class TableError(Exception):
     pass
@@ -94,31 +91,6 @@ def spline(grids, values, rails):
         knots.append(t)
         coefficients = np.moveaxis(c, 0, position)
     return NdBSpline(tuple(knots), coefficients, DEGREE)
-
-
-class Rotated:
-    """A spline over table coordinates (..., u, m), called with node volts (..., v_a, v_b).
-
-    It gives values and first derivatives, d/dv_a = d/du + d/dm / 2 and d/dv_b = -d/du + d/dm / 2.
-    """
-
-    def __init__(self, table, pair):
-        self.table = table
-        self.pair = pair
-
-    def __call__(self, points, nu=None):
-        points = to_table(points, self.pair)
-        axes = points.shape[-1]
-        nu = (0,) * axes if nu is None else tuple(int(order) for order in nu)
-        if len(nu) != axes or min(nu) < 0 or sum(nu) > 1:
-            raise TableError(f"derivative orders {nu}: a rotated table gives values and first derivatives "
-                              f"over {axes} axes")
-        if sum(nu) == 0 or nu.index(1) not in self.pair:
-            return self.table(points, nu=nu)
-        a, b = self.pair
-        along_u = self.table(points, nu=unit(axes, a))
-        along_m = self.table(points, nu=unit(axes, b))
-        return along_u + along_m / 2 if nu[a] else -along_u + along_m / 2
 
 
 def unit(axes, position):
@@ -207,43 +179,6 @@ def within(volts, corner):
     return (volts >= low - margin) & (volts <= high + margin)
 
 
-def easing(share):
-    """0 to 0.4 over shares 0 to 1 of the width, with slope 1 and no curvature at 0, and flat at 1."""
-    return share - 2 * share**3 + 2 * share**4 - 0.6 * share**5
-
-
-def easing_slope(share):
-    return (1 - share) ** 3 * (1 + 3 * share)
-
-
-def shares_past(volts, corner):
-    """How far volts lie above and below the box, as shares of the extension width, clipped to 0 to 1."""
-    low, high = box(corner)
-    width = EXTENSION * corner.vdd
-    return np.clip((volts - high) / width, 0.0, 1.0), np.clip((low - volts) / width, 0.0, 1.0)
-
-
-def extended(volts, corner):
-    """Node volts of a pair: the identity in the box, levelling off past it over EXTENSION * VDD.
-
-    The corners of the (u, m) grid lie up to 1.5 VDD outside the box, where no
-    junction may be forward-biased. A hard clamp there put a kink on the box
-    edge that the splines carried well inside it, and this map has two
-    continuous derivatives, so the table has none. It leaves the box by at
-    most 0.4 times the width.
-    """
-    above, below = shares_past(volts, corner)
-    return np.clip(volts, *box(corner)) + EXTENSION * corner.vdd * (easing(above) - easing(below))
-
-
-def extended_slope(volts, corner):
-    above, below = shares_past(volts, corner)
-    low, high = box(corner)
-    return np.where(volts > high, easing_slope(above), np.where(volts < low, easing_slope(below), 1.0))
-
-
-# DECKS
-
 def values_line(name, values):
     # nutmeg reads "values -0.45 -0.3375" as one difference, so each value has its own parentheses
     return f"compose {name} values " + " ".join(f"({value:.12g})" for value in values)
@@ -254,22 +189,6 @@ def sweep(start, step, count):
     # ngspice's accumulated sweep neither drops nor adds a point.
     return f"{start:.12g} {start + (count - 0.5) * step:.12g} {step:.12g}"
 
-
-def extended_expression(volts, corner):
-    """extended() as a behavioural source expression of the expression volts."""
-    low, high = box(corner)
-    width = EXTENSION * corner.vdd
-
-    def eased(share):
-        y = f"max(min({share}, 1), 0)"
-        return f"({y} - 2 * {y}^3 + 2 * {y}^4 - 0.6 * {y}^5)"
-
-    above = eased(f"({volts} - {high:.12g}) / {width:.12g}")
-    below = eased(f"({low:.12g} - {volts}) / {width:.12g}")
-    return f"max(min({volts}, {high:.12g}), {low:.12g}) + {width:.12g} * ({above} - {below})"
-
-
-# CHECKS
 
 def centre_sample_2d(index_1, index_2, count, seed):
     """A fixed draw of grid-cell centres, inside the grid, never on a grid line."""
@@ -288,9 +207,3 @@ def centre_sample(grids, count, seed, pair=None, corner=None):
     generator = np.random.default_rng(seed)
     chosen = np.sort(generator.choice(len(centres), size=min(count, len(centres)), replace=False))
     return centres[chosen]
-
-
-def span_of(values, inside):
-    """Range of gridded values over the grid points inside the box, or their largest magnitude if constant."""
-    kept = values[inside]
-    return float(kept.max() - kept.min()) or float(np.abs(kept).max())

@@ -178,14 +178,19 @@ def unpack_capacitance(arrays, netlist, arc, count, label):
     capacitance = {}
     for exc in (arc.input, arc.output):
         for pin in netlist.ports:
-            name = f"c_{pin.lower()}_{exc.lower()}"
-            if name not in arrays or arrays[name].size != count:
-                raise TableError(f"{label}: AC result {name} missing or short")
-            values = -arrays[name].real / (2 * math.pi * FREQUENCY)
-            if not np.all(np.isfinite(values)):
-                raise TableError(f"{label}: AC result {name} is not finite")
-            capacitance.setdefault(pin, {})[exc] = values
+            capacitance.setdefault(pin, {})[exc] = ac_capacitance(arrays, f"c_{pin.lower()}_{exc.lower()}", count,
+                                                                  label)
     return capacitance
+
+
+def ac_capacitance(arrays, name, count, label):
+    """Capacitance from a recorded imag(i) at FREQUENCY: count finite values, or a TableError."""
+    if name not in arrays or arrays[name].size != count:
+        raise TableError(f"{label}: AC result {name} missing or short")
+    values = -arrays[name].real / (2 * math.pi * FREQUENCY)
+    if not np.all(np.isfinite(values)):
+        raise TableError(f"{label}: AC result {name} is not finite")
+    return values
 
 
 # CHECK BETWEEN GRID POINTS
@@ -298,6 +303,7 @@ def tabulate(requests, executor=None):
     counts = {r: FIRST_COUNT for r in requests}
     runs = {r: 0 for r in requests}
     history = {r: [] for r in requests}
+    misses = {r: [] for r in requests}
     finished = {}
     pending = list(requests)
 
@@ -316,15 +322,14 @@ def tabulate(requests, executor=None):
             check = held_out(v_in, current, centres, r.corner.vdd)
             check["count"] = count
             history[r].append(check)
-            if check["passed"]:
+            if check["passed"] or 2 * count - 1 > COUNT_LIMIT:
+                # A table that still misses at the largest grid is kept and says so; its cell stays out
                 internal = {net: result.arrays["centres.raw"][internal_vector(net)].reshape(count - 1, count - 1)
                             for net in r.internal}
                 finished[r] = (v_in, v_out, current, centres + (internal,))
-            elif 2 * count - 1 > COUNT_LIMIT:
-                raise TableError(
-                    f"{r.label} {r.arc.name}: held-out error still {check['referred_inside_v'] * 1e3:.3g} mV "
-                    f"referred and {check['outside_of_range'] * 100:.3g}% outside at {count} points"
-                )
+                if not check["passed"]:
+                    misses[r].append(f"held-out error still {check['referred_inside_v'] * 1e3:.3g} mV referred and "
+                                     f"{check['outside_of_range'] * 100:.3g}% outside at {count} points")
             else:
                 counts[r] = 2 * count - 1
                 again.append(r)
@@ -355,11 +360,11 @@ def tabulate(requests, executor=None):
             fitted = charge_tables(r, grid, *results[3 * number:3 * number + 3], jobs[3 * number].label)
             worst = max(fitted["between"].values())
             charge_history[r].append({"count": count, "between_points": worst})
-            if worst <= BETWEEN_LIMIT:
+            if worst <= BETWEEN_LIMIT or 2 * count - 1 > CHARGE_COUNT_LIMIT:
                 charges[r] = fitted
-            elif 2 * count - 1 > CHARGE_COUNT_LIMIT:
-                raise TableError(f"{r.label} {r.arc.name}: a charge slope still misses AC between grid points "
-                                 f"by {100 * worst:.3g}% of its range at {count} points")
+                if worst > BETWEEN_LIMIT:
+                    misses[r].append(f"a charge slope still misses AC between grid points by {100 * worst:.3g}% "
+                                     f"of its range at {count} points")
             else:
                 charge_counts[r] = 2 * count - 1
                 again.append(r)
@@ -369,8 +374,8 @@ def tabulate(requests, executor=None):
     for r in requests:
         v_in, v_out, current, centres = finished[r]
         if not r.charges:
-            # A stacked stage has no conserved charges of its own; its branches carry them
-            quality = {"grid": counts[r], "ngspice_runs": runs[r], "held_out": history[r]}
+            # A stacked stage has no conserved charges of its own; its devices carry them
+            quality = {"grid": counts[r], "ngspice_runs": runs[r], "held_out": history[r], "misses": misses[r]}
             table = Table(r.arc, v_in, v_out, current, {}, None, None, quality)
             table.centres = centres
             tables.append(table)
@@ -385,6 +390,7 @@ def tabulate(requests, executor=None):
             "miller_charge_residual": fitted["miller_residual"],
             "between_points": {f"{pin}/{exc}": share for (pin, exc), share in fitted["between"].items()},
             "charge_rounds": charge_history[r],
+            "misses": misses[r],
         }
         grid = charge_grid(r.corner, charge_counts[r])
         tables.append(Table(r.arc, v_in, v_out, current, fitted["capacitance"], fitted["output_charge"],

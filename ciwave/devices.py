@@ -1,0 +1,351 @@
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import engine, kits, spice
+from .netlist import RAIL_LEVELS, SUPPLIES
+from .tables.basis import DEGREE, Tensor, basis
+from .tables.cores import key_of
+
+
+class CircuitError(Exception):
+    pass
+
+
+# PARTS
+
+class CoreModel:
+    """A device core over (v_g, u, m): currents into drain and source, charges at gate, drain and source."""
+
+    def __init__(self, current, charge):
+        self.current = current if isinstance(current, Tensor) else Tensor.of(current)
+        self.charge = charge if isinstance(charge, Tensor) else Tensor.of(charge)
+
+    def __call__(self, gate, drain, source):
+        """Currents (m, 2), charges (m, 3) and their slopes over node volts (gate, drain, source)."""
+        points = np.stack([gate, drain - source, (drain + source) / 2], axis=1)
+        current, current_slopes = self.current(points)
+        charge, charge_slopes = self.charge(points)
+        return current, to_nodes(current_slopes), charge, to_nodes(charge_slopes)
+
+
+def to_nodes(slopes):
+    """Slopes over (g, u, m) as slopes over (v_g, v_d, v_s): d/dv_d = d/du + d/dm / 2, d/dv_s = -d/du + d/dm / 2."""
+    gate, along_u, along_m = slopes[:, 0], slopes[:, 1], slopes[:, 2]
+    return np.stack([gate, along_u + along_m / 2, -along_u + along_m / 2], axis=1)
+
+
+@dataclass
+class JunctionModel:
+    """Current into and charge at one node from junctions, as cubic splines of its volts on shared knots."""
+    knots: np.ndarray
+    current: np.ndarray
+    charge: np.ndarray
+
+
+# CIRCUIT
+
+@dataclass
+class Instance:
+    core: CoreModel
+    gate: str
+    drain: str
+    source: str
+    count: int = 1
+
+
+@dataclass
+class Parts:
+    """A stage as device cores, linear conductances, junctions and wiring capacitance over its nets."""
+    instances: list
+    conductances: list
+    junctions: dict
+    wiring_nets: list
+    wiring: np.ndarray
+    ends: list = field(default_factory=list)
+    sides: dict = field(default_factory=dict)
+
+
+class Circuit:
+    """Charges and currents of the parts at every net of columns, for a batch of net volts."""
+
+    def __init__(self, parts, columns):
+        self.columns = list(columns)
+        position = {net: k for k, net in enumerate(self.columns)}
+        size = len(self.columns)
+        named = ({net for i in parts.instances for net in (i.gate, i.drain, i.source)}
+                 | {net for a, b, _ in parts.conductances for net in (a, b)} | set(parts.junctions))
+        missing = sorted(named - set(position))
+        if missing:
+            raise CircuitError(f"nets {missing} of the parts are not among the circuit's nets")
+
+        # Linear parts
+        self.conductance = np.zeros((size, size))
+        for a, b, siemens in parts.conductances:
+            i, j = position[a], position[b]
+            self.conductance[i, i] -= siemens
+            self.conductance[j, j] -= siemens
+            self.conductance[i, j] += siemens
+            self.conductance[j, i] += siemens
+        self.capacitance = np.zeros((size, size))
+        wired = [position.get(net) for net in parts.wiring_nets]
+        for i, row in zip(wired, np.asarray(parts.wiring, float)):
+            for j, value in zip(wired, row):
+                if i is not None and j is not None:
+                    self.capacitance[i, j] += value
+
+        # Cores grouped by table, so that each table is evaluated once for all its instances
+        groups = {}
+        for instance in parts.instances:
+            groups.setdefault(id(instance.core), (instance.core, []))[1].append(instance)
+        self.cores = []
+        for core, members in groups.values():
+            nodes = np.array([[position[i.gate], position[i.drain], position[i.source]] for i in members])
+            counts = np.array([i.count for i in members], float)
+            self.cores.append((core, nodes, counts))
+
+        # Junctions on shared knots, one coefficient column per node
+        self.junction_nodes = np.array([position[net] for net in parts.junctions], int)
+        if parts.junctions:
+            models = list(parts.junctions.values())
+            self.junction_knots = models[0].knots
+            if any(not np.array_equal(m.knots, self.junction_knots) for m in models):
+                raise CircuitError("junction tables of one circuit must share their grid")
+            self.junction_current = np.stack([m.current for m in models], axis=1)
+            self.junction_charge = np.stack([m.charge for m in models], axis=1)
+
+    def evaluate(self, volts):
+        m, size = volts.shape
+        q = volts @ self.capacitance.T
+        dq = np.broadcast_to(self.capacitance, (m, size, size)).copy()
+        f = volts @ self.conductance.T
+        df = np.broadcast_to(self.conductance, (m, size, size)).copy()
+
+        # Cores
+        for core, nodes, counts in self.cores:
+            k = len(nodes)
+            gate, drain, source = (volts[:, nodes[:, p]].T.ravel() for p in range(3))
+            current, current_slopes, charge, charge_slopes = core(gate, drain, source)
+            current = current.reshape(k, m, 2) * counts[:, None, None]
+            charge = charge.reshape(k, m, 3) * counts[:, None, None]
+            current_slopes = current_slopes.reshape(k, m, 3, 2) * counts[:, None, None, None]
+            charge_slopes = charge_slopes.reshape(k, m, 3, 3) * counts[:, None, None, None]
+            for n, columns in enumerate(nodes):
+                for quantity, row in enumerate(columns[1:]):
+                    f[:, row] += current[n, :, quantity]
+                    for p, column in enumerate(columns):
+                        df[:, row, column] += current_slopes[n, :, p, quantity]
+                for quantity, row in enumerate(columns):
+                    q[:, row] += charge[n, :, quantity]
+                    for p, column in enumerate(columns):
+                        dq[:, row, column] += charge_slopes[n, :, p, quantity]
+
+        # Junctions
+        if self.junction_nodes.size:
+            count = len(self.junction_nodes)
+            x = volts[:, self.junction_nodes].ravel()
+            first, weights, slopes = basis(self.junction_knots, x)
+            rows = first[:, None] + np.arange(DEGREE + 1)
+            columns = np.tile(np.arange(count), m)[:, None]
+            for table, values, derivatives in ((self.junction_current, f, df), (self.junction_charge, q, dq)):
+                block = table[rows, columns]
+                value = (block * weights).sum(axis=1).reshape(m, count)
+                slope = (block * slopes).sum(axis=1).reshape(m, count)
+                values[:, self.junction_nodes] += value
+                derivatives[:, self.junction_nodes, self.junction_nodes] += slope
+        return q, dq, f, df
+
+
+class StageSystem:
+    """The engine's system of a stage circuit: solved nets first, then the input, then held nets."""
+
+    def __init__(self, parts, solved, input_net, times, volts, fixed, load):
+        self.solved = list(solved)
+        self.size = len(self.solved)
+        self.fixed = {net: float(level) for net, level in fixed.items()}
+        columns = self.solved + [input_net] + list(self.fixed)
+        repeated = sorted({net for net in columns if columns.count(net) > 1})
+        if repeated:
+            raise CircuitError(f"nets {repeated} are given twice among the solved, input and fixed nets")
+        self.circuit = Circuit(parts, columns)
+        self.held = np.array(list(self.fixed.values()))
+        self.times = np.array(times, dtype=float, ndmin=2)
+        self.volts = np.array(volts, dtype=float, ndmin=2)
+        if self.times.shape != self.volts.shape:
+            raise CircuitError(f"input waveform has times {self.times.shape} and volts {self.volts.shape}")
+        self.load = np.broadcast_to(np.asarray(load, dtype=float), (len(self.times),)).copy()
+
+    def input(self, t, cases):
+        return engine.piecewise_linear(self.times, self.volts, t, cases)
+
+    def evaluate(self, x, t, cases):
+        m, n = x.shape
+        volts = np.concatenate([x, self.input(t, cases)[:, None], np.broadcast_to(self.held, (m, len(self.held)))],
+                               axis=1)
+        q, dq, f, df = self.circuit.evaluate(volts)
+        q, dq, f, df = q[:, :n], dq[:, :n, :n], f[:, :n], df[:, :n, :n]
+        q[:, 0] += self.load[cases] * x[:, 0]
+        dq[:, 0, 0] += self.load[cases]
+        return q, dq, f, df
+
+
+# A stack node between two devices near cut-off is held by leakage alone, and Newton,
+# limited to STEP_LIMIT a step on currents exponential in its volts, takes up to about
+# a hundred iterations to settle it (hdll nand3_1, arc C, at tt)
+DC_ITERATIONS = 200
+
+
+def solve_dc(parts, unknown, given, guess, max_iterations=DC_ITERATIONS, tolerance=1e-9):
+    """Volts of the unknown nets where their currents vanish, the other nets given per case.
+
+    Returns the unknown volts (m, k) and the current into every given net (m, len(given)).
+    """
+    unknown = list(unknown)
+    names = list(given)
+    x = np.array(guess, dtype=float, ndmin=2).copy()
+    m, k = x.shape
+    if k != len(unknown):
+        raise CircuitError(f"guess has {k} nets for unknown nets {unknown}")
+    held = np.stack([np.broadcast_to(np.asarray(given[net], float), (m,)) for net in names], axis=1)
+    circuit = Circuit(parts, unknown + names)
+
+    active = np.arange(m)
+    for _ in range(max_iterations):
+        volts = np.concatenate([x[active], held[active]], axis=1)
+        _, _, f, df = circuit.evaluate(volts)
+        try:
+            step = -np.linalg.solve(df[:, :k, :k], f[:, :k, None])[..., 0]
+        except np.linalg.LinAlgError:
+            raise CircuitError("singular Jacobian in the DC solution; a net has no DC path") from None
+        x[active] += np.clip(step, -engine.STEP_LIMIT, engine.STEP_LIMIT)
+        moving = np.abs(step).max(axis=1) > tolerance
+        if not moving.any():
+            _, _, f, _ = circuit.evaluate(np.concatenate([x, held], axis=1))
+            return x, f[:, k:]
+        worst = active[np.argmax(np.abs(step).max(axis=1))]
+        active = active[moving]
+    detail = ", ".join(f"{net} {held[worst, n]:.4g} V" for n, net in enumerate(names))
+    raise CircuitError(f"DC solution not converged within {max_iterations} iterations for {active.size} of {m} "
+                       f"cases, worst at {detail}")
+
+
+def junction_model(junctions):
+    """One JunctionModel for the junctions that meet at a node; their splines share knots, so they add."""
+    from .tables.junctions import coefficients
+
+    found = [coefficients(junction) for junction in junctions]
+    knots = found[0][0]
+    if any(not np.array_equal(t, knots) for t, _, _ in found):
+        raise CircuitError("junctions at one node are tabulated on different grids")
+    return JunctionModel(knots, sum(c for _, c, _ in found), sum(c for _, _, c in found))
+
+
+# OPERATING POINT
+
+def levels(netlist, arc, corner, input_volts):
+    """Volts of every port that ngspice holds: rails, side pins and the input."""
+    ports = set(netlist.ports)
+    named = [arc.input, arc.output] + [pin for pin, _ in arc.side]
+    wrong = [pin for pin in named if pin not in ports]
+    if wrong:
+        raise CircuitError(f"{netlist.name} {arc.name}: pins {wrong} are not ports of the cell {netlist.ports}")
+    if arc.input == arc.output or arc.output in SUPPLIES or arc.input in SUPPLIES:
+        raise CircuitError(f"{netlist.name} {arc.name}: the input and output must be two signal pins")
+    held = {pin: RAIL_LEVELS[pin] * corner.vdd for pin in netlist.ports if pin in RAIL_LEVELS}
+    for pin, level in arc.side:
+        if level not in (0, 1) or pin in held or pin in (arc.input, arc.output):
+            raise CircuitError(f"{netlist.name} {arc.name}: side pin {pin} at {level!r}; "
+                             "a side pin is a signal pin at 0 or 1")
+        held[pin] = level * corner.vdd
+    held[arc.input] = float(input_volts)
+    free = [pin for pin in netlist.ports if pin not in held and pin != arc.output]
+    if free:
+        raise CircuitError(f"{netlist.name} {arc.name}: no level for pins {free}")
+    return held
+
+
+def operating_point(netlist, arc, corner, input_volts):
+    """ngspice's DC operating point of the transistor netlist: {net: volts} and {(device, end): volts}.
+
+    ngspice keeps no node for a BSIM4 device's inner drain and source, so
+    each is found from the inner body node and the device's own vbs and vds,
+    which BSIM4 reports multiplied by the device type.
+    """
+    held = levels(netlist, arc, corner, input_volts)
+    free = [arc.output] + [net for net in netlist.nets if net not in netlist.ports]
+    copies = [f"let start_{k} = " + (f"v({net.lower()})" if net == arc.output else f"v(x1.{net.lower()})")
+              for k, net in enumerate(free)]
+    names = [f"start_{k}" for k in range(len(free))]
+    for k, device in enumerate(netlist.devices):
+        transistor = f"m.x1.{device.name.lower()}.{kits.transistor_name(device.model)}"
+        copies += [f"let body_{k} = v({transistor}#body)", f"let vbs_{k} = @{transistor}[vbs]",
+                   f"let vds_{k} = @{transistor}[vds]"]
+        names += [f"body_{k}", f"vbs_{k}", f"vds_{k}"]
+    label = f"{netlist.name} {arc.name} operating point at {float(input_volts):g} V"
+    deck = spice.template("operating_point.sp").substitute(
+        title=label, models=kits.fet_models(corner.process), temp=f"{corner.temp:g}", cell=netlist.text(),
+        name=netlist.name, ports=" ".join(netlist.ports),
+        sources="\n".join(f"v_{pin.lower()} {pin} 0 {volts:.9g}" for pin, volts in held.items()),
+        copies="\n".join(copies), vectors=" ".join(names))
+    arrays = spice.run(spice.Job(label, deck, ("op.raw",))).arrays["op.raw"]
+
+    def read(name):
+        # The raw file names a copied node voltage v(name) and a copied device parameter name
+        vector = next((v for v in (f"v({name})", name) if v in arrays), None)
+        if vector is None or arrays[vector].size != 1 or not np.isfinite(arrays[vector][0]):
+            raise CircuitError(f"{label}: ngspice gave no finite {name}")
+        return float(arrays[vector][0].real)
+
+    nets = {net: read(f"start_{k}") for k, net in enumerate(free)}
+    ends = {}
+    for k, device in enumerate(netlist.devices):
+        kind = kits.device_type(device.model)
+        source = read(f"body_{k}") - kind * read(f"vbs_{k}")
+        ends[device.name, "source"] = source
+        ends[device.name, "drain"] = source + kind * read(f"vds_{k}")
+    return nets, ends
+
+
+# ASSEMBLY
+
+def end_node(members, net):
+    return "+".join(device.name for device in members) + "~" + net
+
+
+def stage_parts(netlist, branches, cores, resistances, junctions):
+    """The parts of a stage: every branch's devices as cores between solved channel ends, with their
+    diffusion resistors to the branch's nets and their junctions at the ends.
+
+    cores maps cores.key_of(device) to a CoreModel, resistances a device name to
+    its drain and source ohms, and junctions (device name, end) to a Junction.
+    Devices of one branch with the same core share their channel ends.
+    """
+    instances, conductances, at_node, sides = {}, [], {}, {}
+    for branch in branches:
+        groups = {}
+        for device in branch.devices:
+            groups.setdefault(key_of(device), []).append(device)
+        for key, members in groups.items():
+            if key not in cores:
+                raise CircuitError(f"{netlist.name}: no core for {members[0].name} ({key})")
+            for device in members:
+                if device.name not in resistances:
+                    raise CircuitError(f"{netlist.name}: no diffusion resistors for {device.name}")
+                drain, source = end_node(members, device.drain), end_node(members, device.source)
+                if drain == source:
+                    raise CircuitError(f"{netlist.name}: {device.name} has both ends on {device.drain}")
+                found = instances.setdefault((key, device.gate, drain, source),
+                                             Instance(cores[key], device.gate, drain, source, 0))
+                found.count += 1
+                for end, node, net, ohms in (("drain", drain, device.drain, resistances[device.name][0]),
+                                             ("source", source, device.source, resistances[device.name][1])):
+                    if not ohms > 0.0:
+                        raise CircuitError(f"{netlist.name}: {device.name} has a {end} resistor of {ohms} ohm")
+                    if (device.name, end) not in junctions:
+                        raise CircuitError(f"{netlist.name}: no {end} junction table for {device.name}")
+                    conductances.append((node, net, 1.0 / ohms))
+                    at_node.setdefault(node, []).append(junctions[device.name, end])
+                    sides.setdefault(node, []).append((device.name, end))
+    return Parts(list(instances.values()), conductances,
+                 {node: junction_model(found) for node, found in at_node.items()},
+                 list(netlist.nets), netlist.wiring_matrix(netlist.nets), list(sides), sides)
