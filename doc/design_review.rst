@@ -81,7 +81,7 @@ A second reading of the plan gave four cases, and we ran the shortest probe of e
      - A stacked stage has no conserved output charge over (v_in, v_out), because its stack nodes empty partly through the output and partly through a rail in a share that both voltages set. The 2-D tables of nand3_1 give output_charge residuals of 1.6 to 4.1% against the check's 1%.
      - high
      - Stack nodes are solved nodes of the engine, with current and charge tables for each branch between them.
-     - tests/test_branches.py (the branches of nand3_1's three arcs, worked out from the netlist) and tests/test_stack.py, and signoff's arcs items of nand3_1 in CI. The charges of its rotated branches miss the 1% residual (ciwave:branches:residual). a21oi_2 and o21ai_2 are not built yet (their rows).
+     - tests/test_branches.py (the branches of nand3_1's three arcs, worked out from the netlist), tests/test_devices.py, and signoff's arcs items of nand3_1 in CI. a21oi_2 and o21ai_2 are not built yet (their rows).
    * - 12
      - Pin capacitance taken from miller_charge alone leaves out the wiring of the pin's net. On inv_2 at tt that is 12.5% of the pin's charge in both libraries.
      - medium
@@ -101,39 +101,94 @@ A second reading of the plan gave four cases, and we ran the shortest probe of e
      - The kit's junction capacitance steps at zero bias, so a smooth charge spline misses the capacitance next to a rail at any grid size.
      - high
      - Charge grids have lines at 0 and VDD, one-sided AC values 10 uV either side of each rail, and knots of full multiplicity there.
-     - tests/test_build.py::test_charge_slopes_follow_ac_between_grid_points (inv_2 in both libraries, 256 centres). The current grid keeps no rail lines (ciwave:csm:current_grid_rails). A branch whose two channel nets are both axes is tabulated over their difference and mean with a knot at zero difference, and its charges still miss the check (ciwave:branches:between_points).
+     - tests/test_build.py::test_charge_slopes_follow_ac_between_grid_points (inv_2 in both libraries, 256 centres). The current grid keeps no rail lines (ciwave:csm:current_grid_rails). Finding 21 corrects the reason for device cores.
    * - 16
      - A single transistor has no slope where it is off or at zero channel voltage, so an input-referred rule never closes on a branch.
      - high
      - A branch is held to 0.5% of its own current range at its held-out centres, and the stage its branches make up to 0.5 mV referred to the input.
-     - ciwave.branches.tabulate and build.stage_from_branches in every build, with the figures in build/summary.md. In node coordinates nand3_1's stage missed 0.5 mV next to v_out = 0, at 59.9 mV for arc A in the build of the CI run at cf7ef7e. BSIM4's step in d2I at zero channel voltage lay on the diagonal of a channel pair and on a rail line, where simple knots cannot follow it. Rotated pairs and knots at fixed channel ends bring it under the limit.
+     - tables.cores.tabulate (0.5% of each core current's range) and build.stage_from_devices (0.5 mV) in every build, with the figures in build/summary.md.
    * - 17
      - AC at every point of refined three-axis grids would take 52 to 62 minutes of CI on 2 cores.
      - high
      - Capacitances have a grid of their own, starting at 25 points on two axes and 13 on three, refined until the check between grid points holds or stops improving.
-     - The tabulation seconds of each CI run in build/summary.md. The refinement doubles a whole grid, not only where it misses (ciwave:csm:charge_refinement).
+     - The tabulation seconds of each CI run in build/summary.md. Device cores take their charges from BSIM4 in the DC sweeps and need no AC grid. Stage tables still double a whole grid, not only where it misses (ciwave:csm:charge_refinement).
    * - 18
      - A branch current measured at one channel terminal delivers the body current into the stack node, so the node between two off devices of a21oi_2 would settle at 1.68 V where ngspice has 0.023 V.
      - medium
      - Each branch has a current into each non-rail channel terminal, and a run starts from ngspice's operating point of the transistor netlist.
-     - tests/test_stack.py (a21oi_2 of hd, arc B1 with A1 and A2 low: both stack nodes at 0.0233 V from ngspice) and tests/test_build.py::test_branches_dc_solution_against_ngspice (nand3_1, within 1 mV).
+     - tests/test_devices.py (a21oi_2 of hd, arc B1 with A1 and A2 low: both stack nodes at 0.0233 V from ngspice) and tests/test_build.py::test_devices_dc_solution_against_ngspice (nand3_1 of both libraries, all 15 nodes within 1 mV).
    * - 19
      - The columns of the AC capacitance matrix sum to zero by Kirchhoff's law whatever the model, so a column-sum check cannot fail.
      - medium
      - Conservation rests on the residual of each charge field and on the up-and-down ramp.
      - ``ciwave check`` recomputes each residual from the written charges and runs the ramps (reports/table_quality.md). tests/test_check_faults.py plants a Meyer-type field, which must fail the residual.
+
+Third round: device cores
+-------------------------
+
+The plan was changed so that a branch is built from device cores, linear diffusion resistors and one-axis junction tables, and its review gave five findings. Numbers follow the architecture's review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 24 6 27 40
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - 20
+     - Zeroing a device's areas and perimeters leaves the gate-edge sidewall of its junction, so a junction table from the extracted geometry would count that part twice.
+     - high
+     - The core comes from a copy of the model card with its junction parameters at zero, and the junction table is the kit instance's own junction with its extracted geometry.
+     - tests/test_cores.py::test_core_has_no_junction (zero capbd and capbs, and gmin's current at both ends 0.78 V forward at ff, where the kit device conducts over 10 uA) on the three cores. A card at zero still needs a nonzero area or perimeter on the instance, since BSIM4 then gives a saturation current of 1e-14 A (doc/method.md).
+   * - 21
+     - Finding 15's step at zero bias belongs to a device with no areas and perimeters. With the extracted geometry the junction is smooth there, and the step that the rail lines follow is the channel's at zero drain-source voltage.
+     - medium
+     - The rail lines and their knots stand, with the reason corrected. In a core the step lies on u = 0, a grid line with a knot of full multiplicity.
+     - The check between grid points on every core, 128 centres of its own, in CI (reports/table_quality.md), and the build's 256 centres per core in build/summary.md.
+   * - 22
+     - Charges taken with the diffusion resistors shorted miss the kit device's AC capacitances by 21 to 27% of their range in the linear region, so a decomposition test against the kit device would refuse every core.
+     - high
+     - The resistors are linear elements of the engine, the channel ends of every device are solved, and the core is tabulated at its own channel ends with the resistors out.
+     - The decomposition test on every device of nand3_1 at every corner in each build (build/summary.md), and tests/test_resistors.py against the drop across the kit device.
+   * - 23
+     - Six cores at three corners with AC on a graded three-axis grid come to about 15 core-minutes before any refinement.
+     - medium
+     - Core refinement stops at a fixed count, and a core that misses is listed.
+     - The charges of a core come from BSIM4 in its DC sweeps, with no AC grid, and one core takes about 18 s on one core (tables.cores quality, build/csm/cores). A 13-point AC fit on the same core missed AC between grid points by 19.5% (a scratch run, not committed).
+   * - 24
+     - The stacked engine cost about as much per case as ngspice, and fifteen unknowns make it worse.
+     - high
+     - Every table of a stage is evaluated in one vectorised pass per Newton iteration, and the engine's cost per case is measured beside ngspice's.
+     - The engine-speed issue that follows. Here each core table is evaluated once per Newton iteration for all the devices it serves (tables.basis), and nand3_1's NLDM seconds stand in build/summary.md.
+
+Found while building
+--------------------
+
+These came up in building the branch tables and the table checks, before the device cores. B2 no longer applies, since cores are simulated past the box as they are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 24 6 27 40
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
      - Branch currents had knots of full multiplicity where the channel ends meet, so their slope could step there, which the Gummel continuity check fails by construction.
      - high
      - Currents are cubic splines with simple knots. Each current interval either side of the line where the channel ends meet is halved five times, and three-axis current grids start at 49 points.
-     - ``ciwave check`` on every branch table in CI. Without knots there and without grading, nand3_1's stage missed the 0.5 mV stage rule by 61.8 mV for arc A in hd at tt. With grading and 25 points on three axes it missed by 2.8 mV, and at 49 points it holds at 0.19 mV (scratch runs of ``ciwave tables --library hd --cell nand3_1``, not committed).
-   * - 21
+     - ``ciwave check`` on every core in CI. On the branch tables, without knots there and without grading, nand3_1's stage missed the 0.5 mV stage rule by 61.8 mV for arc A in hd at tt. With grading and 25 points on three axes it missed by 2.8 mV, and at 49 points it holds at 0.19 mV (scratch runs of ``ciwave tables --library hd --cell nand3_1``, not committed).
+   * - B2
      - Grid points of a rotated pair outside the node box were clamped into it, which put a kink on the box edge. It took three-axis currents to 97 points and left charge residuals of 5.16%.
      - medium
      - Node volts past the box follow a map that is the identity inside and levels off with two continuous derivatives (tables.grids.extended).
-     - tests/test_grids.py on the map and tests/test_cores.py on AC at its points. In the same scratch runs, three-axis currents held 0.4% of their range at 49 points, and the two-axis residuals fell to 0.44%.
-   * - 22
+     - Superseded: the map is gone with the branch tables. In the same scratch runs, three-axis currents held 0.4% of their range at 49 points, and the two-axis residuals fell to 0.44%.
+   * - B3
      - The AC capacitances of a channel vary over about 12 mV either side of zero channel voltage (scratch AC probes of nand3_1 in hd at tt, not committed), and an unweighted least-squares charge puts what fails to close around a loop of cells into the smallest cells of a graded grid.
      - medium
      - Charge grids are graded next to the rails and next to u = 0, and each equation of the fit is weighted as a slope over the dual face it crosses.
-     - reports/table_quality.md. In the scratch runs, the two-axis rotated branches of nand3_1 went from 2.35% at 97 points to 1.63 and 1.81% against the build's own sample, and inv_2's charge grid from 193 points to 49 in hd.
+     - reports/table_quality.md for the stage tables. In the scratch runs, the two-axis rotated branches of nand3_1 went from 2.35% at 97 points to 1.63 and 1.81% against the build's own sample, and inv_2's charge grid from 193 points to 49 in hd.

@@ -2,7 +2,7 @@
 
 ciwave characterises standard cells as current-source models and writes Liberty from them. Each stage of a cell is tabulated in ngspice as a static output current I(v_in, v_out) with its output charge and Miller charge, on cells that Magic extracts from the kit's layout. A batched TR-BDF2 engine drives a lumped load from those tables, and the NLDM delay and transition tables come from the engine. The design is in doc/ and in the architecture notes the project started from.
 
-This release tabulates inv_2 and nand3_1 of sky130_fd_sc_hd and sky130_fd_sc_hdll at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, and checks every table against ngspice. Liberty is written at tt_025C_1v80, and it holds inv_2 alone, because tables of nand3_1 fail the checks. nand3_1's stack nodes are solved nodes of the engine, with tables for each branch of transistors between them. It also extracts RC nets with Magic, reduces them to a pi with Elmore loads and to PRIMA models, compares both with the full RC in ngspice, and writes SPEF that OpenSTA reads. signoff/pending lists everything else.
+This release tabulates inv_2 and nand3_1 of sky130_fd_sc_hd and sky130_fd_sc_hdll at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, and checks every table against ngspice. Liberty is written at tt_025C_1v80 with both cells. nand3_1's transistors are built from device cores, which both libraries share, the kit's diffusion resistors and a junction table at each channel end, and the engine solves its stack nodes and channel ends. It also extracts RC nets with Magic, reduces them to a pi with Elmore loads and to PRIMA models, compares both with the full RC in ngspice, and writes SPEF that OpenSTA reads. signoff/pending lists everything else.
 
 ## Set-up
 
@@ -48,9 +48,10 @@ Corners and cells are read from signoff/hd.limits.toml and signoff/hdll.limits.t
 | Path | Contents |
 |---|---|
 | build/extracted/LIBRARY/CELL.spice | Magic netlist, flat, C only, in the kit's port order |
-| build/csm/LIBRARY/CELL__CORNER.json | dc_current, output_charge, miller_charge and the capacitance matrix of each arc, with the wiring capacitance matrix; for a stacked stage, its branches and their current and charge tables |
+| build/csm/LIBRARY/CELL__CORNER.json | dc_current, output_charge, miller_charge and the capacitance matrix of each arc, with the wiring capacitance matrix; for a stacked stage, its branches, and each device's core, diffusion resistors, junction tables and decomposition figures |
+| build/csm/cores/CORNER/CORE.npz | a device core's currents and charges over (v_g, u, m), with its grids and check figures |
 | build/lib/ciwave_LIBRARY__CORNER.lib | Liberty NLDM |
-| build/summary.md | grid, run counts, held-out error, indexes and pin capacitance of each cell |
+| build/summary.md | grid, run counts, held-out error, decomposition figures, indexes and pin capacitance of each cell |
 | build/tables.md | the same for `ciwave tables`, with no Liberty figures |
 | build/check/report.md | the table checks, as reports/table_quality.md |
 | build/nets/extracted/LIBRARY/NET.spice | generated net, RC from driver pin to load pins, with NET.gds beside it |
@@ -65,8 +66,8 @@ A cell whose model fails in the engine is left out of the Liberty, and its row i
 
 | Path | Contents |
 |---|---|
-| ciwave/ | kits, spice (runner), decks (ngspice templates), magic (extraction scripts), tcl (OpenSTA script), extract, netlist, logic, branches (a stage split into branches), stack, check, engine, measure, nldm, liberty, build, cli |
-| ciwave/tables/ | grids (grids, splines and pair coordinates), charge (charge fit), stage (stage tables), cores (branch tables) |
+| ciwave/ | kits (models and core cards), spice (runner), decks (ngspice templates), magic (extraction scripts), tcl (OpenSTA script), extract, netlist, logic, branches (a stage split into branches), devices (a stacked stage as a circuit of cores, resistors and junctions), decomposition, check, engine, measure, nldm, liberty, build, cli |
+| ciwave/tables/ | grids (grids, splines and pair coordinates), charge (charge fit), stage (stage tables), cores (device cores), junctions, resistors, basis (B-spline evaluation of many tables at once) |
 | ciwave/nets/ | layout, extract, rc (reading and moments), reduce, drive (engine loads), compare, spef, opensta, study |
 | signoff/ | sign-off configurations, locked limits, pending |
 | tests/ | unit tests, tests/cases (generated nets, routed gcd nets), tests/fixtures, tests/faults |

@@ -9,7 +9,7 @@ We model each stage of a cell by what it does quasi-statically: the current it d
 | extract | extract, magic/extract.tcl | Magic | flat netlist, devices and wiring capacitors, kit port order |
 | function | logic, decks/truth_table.sp | ngspice | Liberty function, sense and side states of every input |
 | tabulate | tables.stage, tables.grids, tables.charge, kits.fet_models, decks/dc_sweep.sp, decks/ac_points.sp | ngspice | dc_current, capacitance matrix, output_charge, miller_charge |
-| branches | branches, tables.cores, decks/branch_dc.sp, decks/branch_ac.sp | ngspice | current and charge tables of each branch of a stacked stage |
+| devices | branches, tables.cores, tables.junctions, tables.resistors, decomposition, decks/branch_dc.sp, decks/junction_sweep.sp, decks/resistors.sp, decks/device_points.sp | ngspice | device cores, junction tables and diffusion resistors of every stacked stage, and the decomposition test |
 | check | check, decks/line_sweep.sp, decks/ramp.sp | ngspice | the quality checks of every table, build/check/report.md |
 | engine | nldm, engine, measure | ciwave | delay and transition at the library's thresholds |
 | views | liberty | ciwave | Liberty with indexes refined from the kit's breakpoints |
@@ -39,40 +39,54 @@ Magic reads the kit's GDS, then the kit's netlist with `readspice` so that every
 
 ## Stacked stages
 
-A stage with nodes between series transistors is split into branches, the transistors in parallel between the same two channel nets with the same gate net. The internal nets become solved nodes of the engine.
+A stage with nodes between series transistors is split into branches, the transistors in parallel between the same two channel nets with the same gate net. A branch is not tabulated for itself. Each transistor is its device core between two channel ends of its own, the kit's diffusion resistors from those ends to the branch's nets, and a junction table at each end. The engine solves the output, the stack nodes and every channel end.
 
-- Each gate is bound to the switching input, a side level, a rail or a solved node. A branch's axes are the nets that vary, at most three.
-- Branches with the same devices, sizes and bound gates share one table per corner.
-- A branch has a current into each of its non-rail channel nets, on a grid with lines at 0 and VDD from 49 points (up to 97 on three axes). It is refined until every current meets 0.5% of its own range at the held-out cell centres.
-- BSIM4's current has a step in d2I/dv2 at zero channel voltage, and with xpart 0 its capacitances step there too. Where a channel end is a rail, that is a grid line.
-- Where both channel nets are axes, the step lies on the diagonal of their grid. Such a pair is tabulated over u = v_a - v_b, from -1.5 VDD to 1.5 VDD, and m = (v_a + v_b) / 2, with a line at u = 0. The model takes node voltages and returns node derivatives by the chain rule.
-- Grid points of a pair whose nodes fall outside -0.25 VDD to 1.25 VDD are simulated at node volts that level off past the box (tables.grids.extended). The map is the identity inside, has two continuous derivatives at the edge and goes at most 0.04 VDD past it, so no junction far past the grid enters the table and the table has no kink on the box edge. Held-out centres, samples and current ranges count only points inside.
-- Currents are cubic splines with simple knots, so they and their first two derivatives are continuous everywhere, as the Gummel check asks. To follow the step in d2I/dv2 where the channel ends meet, each current interval either side of that line is halved five times. Three-axis current grids start at 49 points, because at 25 the stage rule below missed by 2.8 mV for arc A of nand3_1 in hd at tt (a scratch run of `ciwave tables --library hd --cell nand3_1`, not committed).
-- Charges at every axis net are integrated on a charge grid of their own, from 25 points up to 193 on one axis and 97 on two, and at 13 points on three, with one-sided values either side of each line where they step, and knots of full multiplicity there. Coordinates off the pair are graded next to the rails as for single stages, and u is halved four times either side of u = 0, where the AC capacitances vary over about 12 mV at a gate-source voltage of 0.5 V (scratch AC probes of nand3_1's two-axis pair in hd at tt, not committed). m stays uniform, since the rails are diagonals in (u, m). Refinement stops once the check between grid points holds, or a doubling takes the worst miss down by less than 1.5 times.
-- The stage's own dc_current is still tabulated, with the internal nodes free, for 2-D readers. It has no charges.
-- The branches' DC solution at the stage's held-out centres inside the rails, started from ngspice's internal volts there, must give the stage current within 0.5 mV referred to the input. A stage that misses is left out of the Liberty.
-- A run starts from ngspice's operating point of the transistor netlist (stack.ngspice_start). It spans 12 time constants of the load on the stage current at mid-swing, doubling up to eight times until the output is past its last threshold.
-- Pin capacitance is the change of the pin net's whole charge between those operating points with the input low and high.
+| Part | Tabulated over | Contents | Shared by |
+|---|---|---|---|
+| core | v_g, u = v_d - v_s and m = (v_d + v_s) / 2 against the body rail | current into drain and into source, charge at gate, drain and source | every device of the same model, W, L and fingers at a corner, in both libraries |
+| diffusion resistors | none | drain and source ohms | the device |
+| junction | the end's volts, -0.5 VDD to 1.5 VDD, 801 points | current and charge of that end's junction | the channel end |
+| stage table | v_in, v_out | dc_current, with the stack nodes free | the stage, for 2-D readers and the 0.5 mV rule |
+
+- The core is the intrinsic transistor. kits.core_card copies the kit's subcircuit and its binned model cards under a name ending in __core, with CJS, CJSWS, CJSWGS, JSS, JSWS, JSWGS and their drain twins at zero. The copy goes to a folder outside the project, and decks include it beside the FET-only include.
+- A core instance has NRD = NRS = 0 and a nominal diffusion area and perimeter. BSIM4 gives a device with no area and no perimeter a saturation current of 1e-14 A whatever its card says, which at ff with both ends 0.78 V forward conducted 136 uA in a scratch probe. With the geometry and the zeroed card it conducts gmin's current, and ngspice reads back zero capbd and capbs (tests/test_cores.py).
+- Core grids run from -0.25 VDD to 1.25 VDD in v_g and m, with lines at 0 and VDD, and over 1.5 VDD either side of u = 0 with twice the intervals, each two steps further, so that no point of the box lies in an end interval of a not-a-knot spline. Without those steps a pfet core at ss missed its slope along v_g by 5.5% in the end interval. The u intervals either side of u = 0 are halved five times, where BSIM4's d2I/dv2 steps.
+- A core has no junction to conduct, so its (u, m) corners are simulated as they are, up to VDD past the box. Levelling the nodes off past the box, as the branch tables did, bent the splines next to the box's edges, and the core's charge slopes then missed AC by 4.6% there. Simulated as they are, the worst was 1.5% (scratch runs of cores.tabulate on the three tt cores, not committed).
+- Grids start at 49 points and stop at 97. A core is refined where its held-out currents or its charge slopes between grid points miss, and so is every core of a cell whose stage misses the 0.5 mV rule below. At ss the stage rule missed at 49 points by 0.563 mV in hd and 0.578 mV in hdll, where the channel is near cut-off and its current grows tenfold in about 60 mV, and at 97 it holds (scratch builds, not committed).
+- Currents come from one nested DC sweep and a second at the cell centres. A core is held to 0.5% of each current's range at the centres inside the box. Currents are cubic splines with simple knots.
+- Charges come from the same DC sweeps. BSIM4 reports its intrinsic charges (qg, qd, qs), multiplied by the device type and, where it runs the device reversed, with drain and source swapped. We undo both, and add the gate overlap charges, integrated from the overlap capacitances cgdo and cgso that a sweep of v_g with drain and source at zero reports, and cgbo times the gate-body voltage. At one operating point per device type, in forward and reversed mode, the slopes of the charges so built matched ngspice's AC matrix to within 0.05% of its entries (a scratch probe, not committed). Charges are cubic pieces with knots of full multiplicity at u = 0 and at the rails of v_g and m.
+- The charges are BSIM4's own conserved charges, so no capacitance field is fitted. The build checks each core's charge slopes against AC at 256 cell centres, within 2% of each slope's range over the box, and a core that misses is kept, listed in its cells' rows and keeps them out of the Liberty.
+- The diffusion resistors are RSH times NRD and NRS of the device as shipped, which ngspice reports for the instance (`showmod` and the instance's nrd and nrs). nfet_01v8 at W = 0.65 um has 125.05 ohm at each end, pfet_01v8_hvt at W = 1 um 259 ohm.
+- A junction table is the kit device with its extracted areas and perimeters and NRD = NRS = 0, less its core, both with that end swept and every other terminal at the body rail. The difference leaves out the core's own gmin current, which the core already carries. Its charge is the integral of ngspice's capbd or capbs over the same sweep, zero at the body rail.
+- Devices of one branch with the same core share their channel ends, so their cores act in parallel and their resistors and junctions meet at the shared ends. nand3_1 has 15 unknowns: the output, two stack nodes and twelve channel ends.
+- The decomposition test holds each device of a stacked cell, solved as core, resistors and junctions, to the kit device as shipped at 64 points of (v_g, v_d, v_s) drawn in the box with seed 3: DC drain and source currents within 0.5% of their range over the sample, and the 3 by 3 AC capacitance matrix at 1 MHz within 2% of each entry's range. A device that misses keeps its cell out of the Liberty.
+- The devices' DC solution at the stage's held-out centres inside the rails, stack nodes started from ngspice's volts there and each channel end from its net, must give the stage's dc_current within 0.5 mV referred to the input. A stage that misses is left out of the Liberty.
+- A run starts from ngspice's operating point of the transistor netlist (devices.operating_point). ngspice keeps no node for a BSIM4 device's inner drain and source, so each is found from the device's inner body node and its own vbs and vds, which BSIM4 reports multiplied by the device type. A run spans 12 time constants of the load on the stage current at mid-swing, doubling up to eight times until the output is past its last threshold.
+- Pin capacitance is the change of the pin net's whole charge between those operating points with the input low and high: the cores' gate charges and the wiring row of the pin's net.
 
 ## Table checks
 
-`ciwave check` judges every stage and branch table of the build with the compact-model tests of "BSIM6: Symmetric Bulk MOSFET Model" (section 3), applied to tables. It runs after `ciwave build` and `ciwave tables`, never inside them, so that a planted fault in the build still reaches signoff.
+`ciwave check` judges every stage, core and junction table of the build with the compact-model tests of "BSIM6: Symmetric Bulk MOSFET Model" (section 3), applied to tables. It runs after `ciwave build` and `ciwave tables`, never inside them, so that a planted fault in the build still reaches signoff.
 
 | Check | Where | Limit |
 |---|---|---|
 | continuity of I, dI/dv and d2I/dv2 at every grid crossing | Gummel lines of every current table | 1e-6 of that quantity's range along the line |
 | dI/dv against a dense ngspice DC sweep of the same line | Gummel lines of every current table | 2% of ngspice's range along the line |
-| residual of the written charges against the capacitance field | charges of single stages and branches | 1% of the norm of the trapezoid integrals |
+| residual of the written charges against the capacitance field | charges of single stages | 1% of the norm of the trapezoid integrals |
 | charge from an up-and-down ramp | three lines of each charge table | 2% of the table's charge range along the line |
 | charge slopes against AC at cell centres | 128 centres per table, seed 2 | 2% of that capacitance's range |
 
 - Gummel lines run over the box, -0.25 VDD to 1.25 VDD, in node volts. Each axis is swept three times with the others held at 0.2, 0.5 and 0.8 VDD, taken in turn so that no two other axes share a level and no channel pair sits at zero channel voltage. Each pair of axes is swept along its diagonal and its anti-diagonal (v_i = x, v_j = VDD - x) with the others at VDD / 2. Lines are sampled at ten points per interval of the finest table grid they cross. One-sided limits at a crossing are extrapolated from two points on each side, 1e-6 and 2e-6 of the finest grid step away.
 - ngspice drives each axis node of the line sweep from a behavioural source of the swept x, and its current has the table's sign (tests/test_check.py). The simulated dI/dx is the difference quotient at the sample midpoints.
+- A core is checked against a device of its own model card, and a junction against the kit device less its core, each in the same deck with the end copied from the swept node.
+- Along u = 0 a core carries only gmin's current, linear in the volts, so the range of its slope along that line is ngspice's rounding. A range along a line is therefore taken as no smaller than what the line sweeps resolve of that derivative, 1e-15 A, their abstol, over the sample step to the power of the derivative's order (check.resolved). On every other line the range is far above it.
+- A core's charges are BSIM4's and a junction's one axis has no loop, so only stage tables have a residual. Cores and junctions take the ramp and the check between grid points.
 - The residual is computed afresh from the charge in the table file, its capacitance field and the one-sided rail values stored beside them. It does not trust the residual that the fit reported.
 - Each ramp runs the first current net of the table across the box and back in 1 ns each way, with the other axes held at 0.2, 0.5 and 0.8 VDD, on the nearest charge grid line where the axis is not part of a rotated pair. Half the difference of the up and down currents cancels the DC current and leaves the rate times dQ/dv, which we integrate along the line. The samples at the turning points carry one direction's current and are left out.
 - The AC centres are a draw of their own, apart from the build's 256, and are never used in a fit.
 - A cell with a failing table is left out of every Liberty written for that corner, and the miss must stand in signoff/pending as ciwave:check:CELL/CORNER with its figure. A listed row whose tables pass is an error too.
-- Planted faults in tests/faults/, applied to a copy by tests/test_check_faults.py, must each fail their check: a bilinear current, a charge integrated along one path, a Meyer-type field, the charge fit that matched slopes at grid points only, and the swapped current axes of inv_2.
+- Planted faults in tests/faults/, applied to a copy by tests/test_check_faults.py, must each fail their check: a bilinear current, a charge integrated along one path, a Meyer-type field, the charge fit that matched slopes at grid points only, and the swapped current axes of inv_2. tests/test_decomposition.py applies a core card that keeps its junctions, which its core's check between grid points must fail.
+- The ramp decks run with chgtol 1e-18. At 1e-20, ngspice's step control gave up where the ramp turns, on a core's inner body nodes, which hold no junction charge.
 
 ## Engine
 
@@ -112,6 +126,5 @@ Two SPEF files per set are written, *D_NET with the full RC and *R_NET with the 
 ## Limits of this release
 
 - Only single-stage cells are built. A cell with more than one channel-connected component is refused.
-- The charges of the three-axis branches miss the check between grid points and the 1% residual, so nand3_1 fails `ciwave check` and is left out of the Liberty, with the figures in signoff/pending. CI's hour on 2 cores affords them 13 points.
-- The kit's FETs are subcircuits with drain and source resistors, and with them the AC capacitances are not the slopes of any charge. In scratch probes of nand3_1's two-axis pair in hd at tt, their curl reached 1.5 to 2.1% of the largest slope per volt, and with the resistors set to zero it fell to 0.2 to 0.3%. No charge table can follow them closer than that, which leaves little room under the 2% of the check between grid points.
-- The junction steps of each node are diagonals of a rotated grid, where no grid line can follow them.
+- The stacked engine evaluates each core table once per Newton iteration for all its instances, but its basis functions and contractions run in Python per table, and nand3_1's NLDM takes most of CI's build step (its engine seconds stand in build/summary.md).
+- The stage tables' charge grids are still doubled as a whole (ciwave:csm:charge_refinement).
