@@ -370,7 +370,11 @@ def run(root, libraries, corners, cells, build="build", log=print, liberty_views
 
     if not liberty_views:
         timings["total"] = time.time() - started
-        rows = [summary_row(library, corner.name, name, build, None, None, 0.0) for library, corner, name in plan]
+        rows = []
+        for library, corner, name in plan:
+            misses = cell_misses[library, corner.name, name]
+            row = summary_row(library, corner.name, name, build, None, None, 0.0)
+            rows.append(row | {"misses": misses, "status": f"misses: {misses[0]}" if misses else "tables only"})
         write_summary(build / "tables.md", rows, timings)
         return rows, timings
 

@@ -644,17 +644,17 @@ def pending_key(cell, corner):
     return f"{cell}/{corner}"
 
 
-def judge(failures, pending_text):
-    """Unlisted failures and listed rows that no longer fail, as messages; empty when all is listed."""
+def judge(failures, pending_text, prefix="ciwave:check:"):
+    """Unlisted failures and listed rows under prefix that no longer fail, as messages; empty when all is listed."""
     rows = set()
     for line in pending_text.splitlines():
         words = line.split()
-        if words and words[0].startswith("ciwave:check:"):
-            rows.add(words[0][len("ciwave:check:"):])
+        if words and words[0].startswith(prefix):
+            rows.add(words[0][len(prefix):])
     found = {pending_key(cell, corner): lines for (_, corner, cell), lines in failures.items()}
-    problems = [f"ciwave:check:{key} fails and is not in signoff/pending: {found[key][0]}"
+    problems = [f"{prefix}{key} fails and is not in signoff/pending: {found[key][0]}"
                 for key in sorted(set(found) - rows)]
-    problems += [f"ciwave:check:{key} is in signoff/pending but its tables pass or were not checked"
+    problems += [f"{prefix}{key} is in signoff/pending but its tables pass or were not checked"
                  for key in sorted(rows - set(found))]
     return problems
 

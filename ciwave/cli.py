@@ -51,13 +51,28 @@ def main(argv=None):
         if arguments.command == "check":
             return run_check(arguments)
         tables_only = arguments.command == "tables"
-        build.run(Path(arguments.root), arguments.library, arguments.corner, arguments.cell, arguments.build,
-                  liberty_views=not tables_only)
+        rows, _ = build.run(Path(arguments.root), arguments.library, arguments.corner, arguments.cell,
+                            arguments.build, liberty_views=not tables_only)
     except ERRORS as error:
         print(f"ciwave: {error}", file=sys.stderr)
         return 1
     print((Path(arguments.root) / arguments.build / ("tables.md" if tables_only else "summary.md")).read_text())
-    return 0
+    if not tables_only:
+        return 0
+
+    # A corner without Liberty leaves no cell out, so each table that misses must stand in signoff/pending
+    pending = Path(arguments.root) / "signoff" / "pending"
+    if not pending.exists():
+        print(f"ciwave: no {pending}", file=sys.stderr)
+        return 1
+    misses = {(row["library"], row["corner"], row["cell"]): row["misses"] for row in rows if row["misses"]}
+    for (library, corner, cell), lines in sorted(misses.items()):
+        for line in lines:
+            print(f"miss ciwave:tables:{check.pending_key(cell, corner)} ({library}): {line}")
+    problems = check.judge(misses, pending.read_text(), "ciwave:tables:")
+    for problem in problems:
+        print(f"ciwave: {problem}", file=sys.stderr)
+    return 1 if problems else 0
 
 
 def run_check(arguments):

@@ -5,7 +5,7 @@ import numpy as np
 from . import engine, kits, spice
 from .netlist import RAIL_LEVELS, SUPPLIES
 from .tables.basis import DEGREE, Tensor, basis
-from .tables.cores import key_of
+from .tables.cores import key_of, over_nodes
 
 
 class CircuitError(Exception):
@@ -26,13 +26,7 @@ class CoreModel:
         points = np.stack([gate, drain - source, (drain + source) / 2], axis=1)
         current, current_slopes = self.current(points)
         charge, charge_slopes = self.charge(points)
-        return current, to_nodes(current_slopes), charge, to_nodes(charge_slopes)
-
-
-def to_nodes(slopes):
-    """Slopes over (g, u, m) as slopes over (v_g, v_d, v_s): d/dv_d = d/du + d/dm / 2, d/dv_s = -d/du + d/dm / 2."""
-    gate, along_u, along_m = slopes[:, 0], slopes[:, 1], slopes[:, 2]
-    return np.stack([gate, along_u + along_m / 2, -along_u + along_m / 2], axis=1)
+        return current, over_nodes(current_slopes), charge, over_nodes(charge_slopes)
 
 
 @dataclass
@@ -74,7 +68,8 @@ class Circuit:
         position = {net: k for k, net in enumerate(self.columns)}
         size = len(self.columns)
         named = ({net for i in parts.instances for net in (i.gate, i.drain, i.source)}
-                 | {net for a, b, _ in parts.conductances for net in (a, b)} | set(parts.junctions))
+                 | {net for a, b, _ in parts.conductances for net in (a, b)} | set(parts.junctions)
+                 | set(parts.wiring_nets))
         missing = sorted(named - set(position))
         if missing:
             raise CircuitError(f"nets {missing} of the parts are not among the circuit's nets")
@@ -88,11 +83,8 @@ class Circuit:
             self.conductance[i, j] += siemens
             self.conductance[j, i] += siemens
         self.capacitance = np.zeros((size, size))
-        wired = [position.get(net) for net in parts.wiring_nets]
-        for i, row in zip(wired, np.asarray(parts.wiring, float)):
-            for j, value in zip(wired, row):
-                if i is not None and j is not None:
-                    self.capacitance[i, j] += value
+        wired = [position[net] for net in parts.wiring_nets]
+        self.capacitance[np.ix_(wired, wired)] += np.asarray(parts.wiring, float).reshape(len(wired), len(wired))
 
         # Cores grouped by table, so that each table is evaluated once for all its instances
         groups = {}

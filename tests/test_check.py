@@ -419,3 +419,11 @@ def test_a_failing_cell_is_taken_out_of_its_liberty(tmp_path, failing):
     summary = (tmp_path / "build" / "summary.md").read_text()
     assert f"| {failed} | left out: table check: core X: ramp charge misses |" in summary
     assert f"| sky130_fd_sc_hd__{kept} | in Liberty |" in summary
+
+
+def test_judge_of_tables_without_liberty():
+    misses = {("hd", "ss_n40C_1v44", "sky130_fd_sc_hd__nand3_1"): ["core X: held-out current misses"]}
+    assert check.judge(misses, "ciwave:tables:sky130_fd_sc_hd__nand3_1/ss_n40C_1v44 0.6%", "ciwave:tables:") == []
+    problems = check.judge(misses, "ciwave:check:sky130_fd_sc_hd__nand3_1/ss_n40C_1v44 0.6%", "ciwave:tables:")
+    assert problems == ["ciwave:tables:sky130_fd_sc_hd__nand3_1/ss_n40C_1v44 fails and is not in signoff/pending: "
+                        "core X: held-out current misses"]

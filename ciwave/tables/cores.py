@@ -416,7 +416,12 @@ def slope_ranges(core, corner):
 
 def node_slopes(table, points):
     """Slopes of a table spline over node volts (g, d, s) at table points: (m, 3)."""
-    along = np.stack([table(points, nu=unit(3, a)) for a in range(3)], axis=1)
+    return over_nodes(np.stack([table(points, nu=unit(3, a)) for a in range(3)], axis=1))
+
+
+def over_nodes(along):
+    """Slopes over (g, u, m) on axis 1 as slopes over (v_g, v_d, v_s): d/dv_d = d/du + d/dm / 2 and
+    d/dv_s = -d/du + d/dm / 2."""
     return np.stack([along[:, 0], along[:, 1] + along[:, 2] / 2, -along[:, 1] + along[:, 2] / 2], axis=1)
 
 

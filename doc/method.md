@@ -55,12 +55,13 @@ A stage with nodes between series transistors is split into branches, the transi
 - Grids start at 49 points and stop at 97. A core is refined where its held-out currents or its charge slopes between grid points miss, and so is every core of a cell whose stage misses the 0.5 mV rule below. At ss the stage rule missed at 49 points by 0.563 mV in hd and 0.578 mV in hdll, where the channel is near cut-off and its current grows tenfold in about 60 mV, and at 97 it holds (scratch builds, not committed).
 - Currents come from one nested DC sweep and a second at the cell centres. A core is held to 0.5% of each current's range at the centres inside the box. Currents are cubic splines with simple knots.
 - Charges come from the same DC sweeps. BSIM4 reports its intrinsic charges (qg, qd, qs), multiplied by the device type and, where it runs the device reversed, with drain and source swapped. We undo both, and add the gate overlap charges, integrated from the overlap capacitances cgdo and cgso that a sweep of v_g with drain and source at zero reports, and cgbo times the gate-body voltage. At one operating point per device type, in forward and reversed mode, the slopes of the charges so built matched ngspice's AC matrix to within 0.05% of its entries (a scratch probe, not committed). Charges are cubic pieces with knots of full multiplicity at u = 0 and at the rails of v_g and m.
-- The charges are BSIM4's own conserved charges, so no capacitance field is fitted. The build checks each core's charge slopes against AC at 256 cell centres, within 2% of each slope's range over the box, and a core that misses is kept, listed in its cells' rows and keeps them out of the Liberty.
+- The charges are BSIM4's own conserved charges, so no capacitance field is fitted. The build checks each core's charge slopes against AC at 256 cell centres, within 2% of each slope's range over the box, and a core that still misses at 97 points is kept, named in its cells' rows and keeps them out of the Liberty.
 - The diffusion resistors are RSH times NRD and NRS of the device as shipped, which ngspice reports for the instance (`showmod` and the instance's nrd and nrs). nfet_01v8 at W = 0.65 um has 125.05 ohm at each end, pfet_01v8_hvt at W = 1 um 259 ohm.
 - A junction table is the kit device with its extracted areas and perimeters and NRD = NRS = 0, less its core, both with that end swept and every other terminal at the body rail. The difference leaves out the core's own gmin current, which the core already carries. Its charge is the integral of ngspice's capbd or capbs over the same sweep, zero at the body rail.
 - Devices of one branch with the same core share their channel ends, so their cores act in parallel and their resistors and junctions meet at the shared ends. nand3_1 has 15 unknowns: the output, two stack nodes and twelve channel ends.
 - The decomposition test holds each device of a stacked cell, solved as core, resistors and junctions, to the kit device as shipped at 64 points of (v_g, v_d, v_s) drawn in the box with seed 3: DC drain and source currents within 0.5% of their range over the sample, and the 3 by 3 AC capacitance matrix at 1 MHz within 2% of each entry's range. A device that misses keeps its cell out of the Liberty.
 - The devices' DC solution at the stage's held-out centres inside the rails, stack nodes started from ngspice's volts there and each channel end from its net, must give the stage's dc_current within 0.5 mV referred to the input. A stage that misses is left out of the Liberty.
+- At a corner with Liberty, a cell whose tables, cores or decomposition test miss is left out and named in build/summary.md. At a corner with tables only (`ciwave tables`), the miss must stand in signoff/pending as ciwave:tables:CELL/CORNER, and a listed row that no longer misses is an error.
 - A run starts from ngspice's operating point of the transistor netlist (devices.operating_point). ngspice keeps no node for a BSIM4 device's inner drain and source, so each is found from the device's inner body node and its own vbs and vds, which BSIM4 reports multiplied by the device type. A run spans 12 time constants of the load on the stage current at mid-swing, doubling up to eight times until the output is past its last threshold.
 - Pin capacitance is the change of the pin net's whole charge between those operating points with the input low and high: the cores' gate charges and the wiring row of the pin's net.
 
