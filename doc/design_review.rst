@@ -156,7 +156,7 @@ The plan was changed so that a branch is built from device cores, linear diffusi
      - Six cores at three corners with AC on a graded three-axis grid come to about 15 core-minutes before any refinement.
      - medium
      - Core refinement stops at a fixed count, and a core that misses is listed.
-     - The charges of a core come from BSIM4 in its DC sweeps, with no AC grid, and one core takes about 18 s on one core (tables.cores quality, build/csm/cores). A 13-point AC fit on the same core missed AC between grid points by 19.5% (a scratch run, not committed).
+     - The charges of a core come from BSIM4 in its DC sweeps, with no AC grid. In the CI run at bc1e754 a core took 16 to 25 s of ngspice at 49 points and 89 to 117 s at 97, and four of the nine were refined to 97. A 13-point AC fit of the tt nfet core missed AC between grid points by 19.5% (a scratch run, not committed).
    * - 24
      - The stacked engine cost about as much per case as ngspice, and fifteen unknowns make it worse.
      - high
