@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -64,7 +64,6 @@ def body_level(device, vdd):
 
 def kit_job(device, corner, points, label):
     """The kit device as shipped at each point: DC terminal currents and AC capacitances at FREQUENCY."""
-    params = " ".join(f"{key}={value}" for key, value in device.params)
     names = [f"i_{p}" for p in ("d", "s")] + [f"c_{p}_{e}" for e in TERMINALS for p in TERMINALS]
     lines = []
     for point in points:
@@ -78,7 +77,7 @@ def kit_job(device, corner, points, label):
         lines.append("let k = k + 1")
     deck = spice.template("device_points.sp").substitute(
         title=f"kit device {label}", models=kits.fet_models(corner.process), temp=f"{corner.temp:g}",
-        device=f"x1 d g s b {device.model} {params}", body=f"{body_level(device, corner.vdd):.9g}",
+        device=replace(device, name="x1", drain="d", gate="g", source="s", bulk="b").line(), body=f"{body_level(device, corner.vdd):.9g}",
         count=len(points), allocate="\n".join(f"let {name} = vector(points)" for name in names),
         points="\n".join(lines), vectors=" ".join(names))
     return spice.Job(f"{label} kit device {device.name}", deck, ("device.raw",))

@@ -192,9 +192,6 @@ JUNCTION_PARAMETERS = ("cjs", "cjsws", "cjswgs", "jss", "jsws", "jswgs",
                        "cjd", "cjswd", "cjswgd", "jsd", "jswd", "jswgd")
 CORE_SUFFIX = "__core"
 
-# Instance parameters that a core keeps from the device; the rest are its junctions and resistors
-CORE_SIZES = ("w", "l", "nf")
-
 # BSIM4 gives a device with no diffusion area and perimeter a saturation current
 # of 1e-14 A whatever its card says, so a core instance carries these nominal
 # ones (um and um squared); with the junction parameters at zero they add nothing
@@ -214,8 +211,12 @@ def core_name(model):
     return model + CORE_SUFFIX
 
 
+@functools.lru_cache(maxsize=None)
 def model_block(model, library=None):
-    """Lines of the kit's subcircuit of model, with its binned model cards, from models_fet."""
+    """Lines of the kit's subcircuit of model, with its binned model cards, from models_fet.
+
+    Every core deck asks for them, and models_fet holds some 42,000 lines, so they are read once.
+    """
     library = Path(library or model_library())
     path = library.parent / "continuous" / "models_fet.spice"
     if not path.exists():
@@ -228,7 +229,7 @@ def model_block(model, library=None):
     stop = next((k for k in range(start, len(lines)) if lines[k].lower().startswith(".ends")), None)
     if stop is None:
         raise KitError(f"{path}: subcircuit {model} has no .ends")
-    return lines[start:stop + 1]
+    return tuple(lines[start:stop + 1])
 
 
 def core_card(model, library=None):

@@ -7,6 +7,7 @@ import pytest
 from ciwave import kits, spice
 from ciwave.netlist import Device
 from ciwave.tables import junctions
+from ciwave.tables.grids import integrated
 from ciwave.tables.stage import FREQUENCY
 
 TT = kits.Corner("tt_025C_1v80", "tt", 1.8, 25.0)
@@ -87,7 +88,7 @@ def test_sweep_without_its_vectors_fails():
 
 def test_charge_is_the_integral_of_the_capacitance():
     volts = np.linspace(-1.0, 2.0, 301)
-    charge = junctions.integrated(volts, 1e-15 / np.sqrt(1 + volts / 1.5), 0.0)
+    charge = integrated(volts, 1e-15 / np.sqrt(1 + volts / 1.5), 0.0)
     expected = 1e-15 * 3.0 * (np.sqrt(1 + volts / 1.5) - 1)
     assert np.abs(charge - expected).max() < 1e-6 * 1e-15
     assert math.isclose(charge[np.argmin(np.abs(volts))], 0.0, abs_tol=1e-30)

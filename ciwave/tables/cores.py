@@ -10,9 +10,8 @@ from scipy.interpolate import make_interp_spline
 
 from .. import kits, spice
 from ..netlist import Device
-from .grids import (centre_sample, centres_of, charge_axis, difference_axis, graded, grid_points, interpolant, spline, sweep, to_nodes, unit,
+from .grids import (centre_sample, centres_of, charge_axis, difference_axis, graded, integrated, grid_points, interpolant, spline, sweep, to_nodes, unit,
                     values_line, within)
-from .junctions import integrated
 from .stage import CENTRES, CENTRE_SEED, FREQUENCY, ac_capacitance
 
 # A core runs over its gate, drain and source volts against its body, tabulated

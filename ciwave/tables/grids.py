@@ -207,3 +207,9 @@ def centre_sample(grids, count, seed, pair=None, corner=None):
     generator = np.random.default_rng(seed)
     chosen = np.sort(generator.choice(len(centres), size=min(count, len(centres)), replace=False))
     return centres[chosen]
+
+
+def integrated(volts, capacitance, anchor):
+    """Charge with dQ/dv equal to the cubic spline of capacitance, zero at anchor."""
+    antiderivative = make_interp_spline(volts, capacitance, k=3).antiderivative()
+    return antiderivative(volts) - antiderivative(anchor)

@@ -1,10 +1,12 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy.interpolate import NdBSpline, make_interp_spline
 
 from .. import kits, spice
 from ..netlist import RAIL_LEVELS
+from .cores import key_of
+from .grids import integrated
 
 # Junction grids run over the end's volts from LOW to HIGH times VDD
 LOW = -0.5
@@ -46,16 +48,17 @@ def grid(vdd):
 
 def kit_line(name, device, end, node, rail):
     """The kit device with its own geometry and no diffusion resistors, its end at node and the rest at rail."""
-    params = " ".join(f"{key}={value}" for key, value in device.params if key.lower() not in ("nrd", "nrs"))
-    drain, source = (node, rail) if end == "drain" else (rail, node)
-    return f"{name} {drain} {rail} {source} {rail} {device.model} {params} nrd=0 nrs=0"
+    params = tuple((key, value) for key, value in device.params if key.lower() not in ("nrd", "nrs"))
+    return placed(replace(device, params=params + (("nrd", "0"), ("nrs", "0"))), name, end, node, rail)
 
 
 def core_line(name, device, end, node, rail):
-    params = " ".join(f"{key}={value}" for key, value in device.params if key.lower() in kits.CORE_SIZES)
-    geometry = " ".join(f"{key}={value}" for key, value in kits.CORE_GEOMETRY)
+    return placed(key_of(device).device(), name, end, node, rail)
+
+
+def placed(device, name, end, node, rail):
     drain, source = (node, rail) if end == "drain" else (rail, node)
-    return f"{name} {drain} {rail} {source} {rail} {kits.core_name(device.model)} {params} {geometry}"
+    return replace(device, name=name, drain=drain, gate=rail, source=source, bulk=rail).line()
 
 
 def instances(devices, vdd):
@@ -125,12 +128,6 @@ def read_sweep(result, devices, corner, label):
             tables[device.name, end] = Junction(device.name, end, net, body, volts, current, capacitance,
                                                 integrated(volts, capacitance, body))
     return tables
-
-
-def integrated(volts, capacitance, anchor):
-    """Charge with dQ/dv equal to the cubic spline of capacitance, zero at anchor."""
-    antiderivative = make_interp_spline(volts, capacitance, k=3).antiderivative()
-    return antiderivative(volts) - antiderivative(anchor)
 
 
 def spline(volts, values):

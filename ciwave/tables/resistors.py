@@ -1,4 +1,5 @@
 import re
+from dataclasses import replace
 
 from .. import kits, spice
 from ..netlist import RAIL_LEVELS
@@ -18,8 +19,7 @@ def job(devices, corner, label):
     lines, queries = [], []
     for device in devices:
         rail = "high" if RAIL_LEVELS.get(device.bulk, 0.0) > 0 else "low"
-        params = " ".join(f"{key}={value}" for key, value in device.params)
-        lines.append(f"{device.name} {rail} {rail} {rail} {rail} {device.model} {params}")
+        lines.append(replace(device, drain=rail, gate=rail, source=rail, bulk=rail).line())
         transistor = f"m.{device.name.lower()}.{kits.transistor_name(device.model)}"
         queries += [f"echo {MARK} {device.name}", f"showmod {transistor} : rsh",
                     f"print @{transistor}[nrd] @{transistor}[nrs]"]
