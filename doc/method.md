@@ -56,7 +56,7 @@ A stage with nodes between series transistors is split into branches, the transi
 - Currents come from one nested DC sweep and a second at the cell centres. A core is held to 0.5% of each current's range at the centres inside the box. Currents are cubic splines with simple knots.
 - Charges come from the same DC sweeps. BSIM4 reports its intrinsic charges (qg, qd, qs), multiplied by the device type and, where it runs the device reversed, with drain and source swapped. We undo both, and add the gate overlap charges, integrated from the overlap capacitances cgdo and cgso that a sweep of v_g with drain and source at zero reports, and cgbo times the gate-body voltage. At one operating point per device type, in forward and reversed mode, the slopes of the charges so built matched ngspice's AC matrix to within 0.05% of its entries (a scratch probe, not committed). Charges are cubic pieces with knots of full multiplicity at u = 0 and at the rails of v_g and m.
 - The charges are BSIM4's own conserved charges, so no capacitance field is fitted. The build checks each core's charge slopes against AC at 256 cell centres, within 2% of each slope's range over the box, and a core that still misses at 97 points is kept, named in its cells' rows and keeps them out of the Liberty.
-- The diffusion resistors are RSH times NRD and NRS of the device as shipped, which ngspice reports for the instance (`showmod` and the instance's nrd and nrs). nfet_01v8 at W = 0.65 um has 125.05 ohm at each end, pfet_01v8_hvt at W = 1 um 259 ohm.
+- The diffusion resistors are RSH times NRD and NRS of the device as shipped, which ngspice reports for the instance (`showmod` and the instance's nrd and nrs). nfet_01v8 at W = 0.65 um has 125.05 ohm at each end (tests/test_resistors.py), and pfet_01v8_hvt at W = 1 um 259 ohm (the CI run at bc1e754).
 - A junction table is the kit device with its extracted areas and perimeters and NRD = NRS = 0, less its core, both with that end swept and every other terminal at the body rail. The difference leaves out the core's own gmin current, which the core already carries. Its charge is the integral of ngspice's capbd or capbs over the same sweep, zero at the body rail.
 - Devices of one branch with the same core share their channel ends, so their cores act in parallel and their resistors and junctions meet at the shared ends. nand3_1 has 15 unknowns: the output, two stack nodes and twelve channel ends.
 - The decomposition test holds each device of a stacked cell, solved as core, resistors and junctions, to the kit device as shipped at 64 points of (v_g, v_d, v_s) drawn in the box with seed 3: DC drain and source currents within 0.5% of their range over the sample, and the 3 by 3 AC capacitance matrix at 1 MHz within 2% of each entry's range. A device that misses keeps its cell out of the Liberty.
