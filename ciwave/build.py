@@ -217,14 +217,15 @@ def nldm_path(build, library, cell, corner):
 def characterise(request):
     """Run in a worker: the liberty.Cell of one cell and corner, or the reason it was left out."""
     started = time.process_time()
+    tally = nldm.Tally()
     try:
-        cell = nldm.characterise_cell(request)
+        cell = nldm.characterise_cell(request, tally)
         miss = None
     except MODEL_FAILURES as error:
         lines = str(error).splitlines()
         more = f" (and {len(lines) - 1} more lines)" if len(lines) > 1 else ""
         cell, miss = None, lines[0] + more
-    return cell, miss, time.process_time() - started
+    return cell, miss, time.process_time() - started, tally.cases
 
 
 def run(root, libraries, corners, cells, build="build", log=print, liberty_views=True):
@@ -432,12 +433,12 @@ def write_liberty(root, build, library, specification, corner_name, left_out=(),
         path = nldm_path(build, library, name, corner_name)
         if not path.exists():
             continue
-        cell, miss, seconds = pickle.loads(path.read_bytes())
+        cell, miss, seconds, cases = pickle.loads(path.read_bytes())
         if name in left_out:
             cell, miss = None, left_out[name]
         if cell is not None:
             cells_in.append(cell)
-        rows.append(summary_row(library, corner_name, name, build, cell, miss, seconds))
+        rows.append(summary_row(library, corner_name, name, build, cell, miss, seconds, cases))
     header = liberty.read_kit(specification.kit.liberty_path(corner_name), specification.cells[0]).header
     target = Path(build) / "lib" / f"{library_name(specification.kit, corner_name)}.lib"
     target.parent.mkdir(parents=True, exist_ok=True)
@@ -448,7 +449,7 @@ def write_liberty(root, build, library, specification, corner_name, left_out=(),
     return rows
 
 
-def summary_row(library, corner, name, build, cell, miss, seconds):
+def summary_row(library, corner, name, build, cell, miss, seconds, cases=0):
     path = stage.table_path(build, library, name, corner)
     data, tables, _, _ = stage.read_tables(path)
     grids = sorted({t.quality["grid"] for t in tables})
@@ -479,7 +480,7 @@ def summary_row(library, corner, name, build, cell, miss, seconds):
         "charge_residual_pct": f"{100 * max(residuals):.2f}" if residuals else "",
         "charge_grid": "/".join(str(g) for g in charge_grids), "between_pct": between * 100,
         "decomposition_pct": decomposed,
-        "indexes": "", "pin_capacitance_ff": "", "engine_s": seconds,
+        "indexes": "", "pin_capacitance_ff": "", "engine_s": seconds, "engine_cases": cases,
     }
     if cell is not None:
         output = [p for p in cell.pins if p.direction == "output"][0]
@@ -495,15 +496,15 @@ def write_summary(path, rows, timings):
     lines = [
         "| library | corner | cell | status | grid | ngspice runs | held-out (mV) | charge grid "
         "| charge residual (%) | between points (%) | decomposition (%) | NLDM indexes | pin capacitance (fF) "
-        "| engine (s) |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "| engine (s) | engine cases |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for r in rows:
         lines.append(
             f"| {r['library']} | {r['corner']} | {r['cell']} | {r['status']} | {r['grid']} | {r['ngspice_runs']} "
             f"| {r['held_out_mv']:.3f} | {r['charge_grid']} | {r['charge_residual_pct']} "
             f"| {r['between_pct']:.2f} | {r['decomposition_pct']} | {r['indexes']} "
-            f"| {r['pin_capacitance_ff']} | {r['engine_s']:.1f} |"
+            f"| {r['pin_capacitance_ff']} | {r['engine_s']:.1f} | {r['engine_cases']} |"
         )
     lines.append("")
     lines.append("| step | seconds |")

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import time
 
-from . import branches, build, check, decomposition, devices, engine, extract, kits, liberty, logic, measure, nldm, spice
+from . import bench, branches, build, check, decomposition, devices, engine, extract, kits, liberty, logic, measure, nldm, spice
 from .nets import opensta, rc, study
 from .tables import cores, junctions, resistors
 from .tables.grids import TableError
@@ -13,7 +13,7 @@ ERRORS = (build.BuildError, kits.KitError, extract.ExtractError, spice.SpiceErro
           logic.LogicError, liberty.LibertyError, nldm.ArcError, study.StudyError, rc.NetError,
           opensta.ReadError, engine.EngineError, measure.MeasureError, check.CheckError, branches.BranchError,
           cores.CoreError, junctions.JunctionError, resistors.ResistorError, decomposition.DecompositionError,
-          devices.CircuitError)
+          devices.CircuitError, bench.BenchError)
 
 
 def main(argv=None):
@@ -44,8 +44,16 @@ def main(argv=None):
     nets.add_argument("--build", default="build", help="build folder under the project root")
     nets.add_argument("--root", default=".", help="project root holding signoff/ and tests/cases/")
 
+    speed = commands.add_parser("bench", help="engine seconds a case against ngspice's transient, on one core")
+    speed.add_argument("--library", default="hd")
+    speed.add_argument("--report", help="also write the report to this path, as for reports/engine_speed.md")
+    speed.add_argument("--build", default="build", help="build folder under the project root")
+    speed.add_argument("--root", default=".", help="project root holding signoff/")
+
     arguments = parser.parse_args(argv)
     try:
+        if arguments.command == "bench":
+            return run_bench(arguments)
         if arguments.command == "nets":
             return run_nets(arguments)
         if arguments.command == "check":
@@ -73,6 +81,17 @@ def main(argv=None):
     for problem in problems:
         print(f"ciwave: {problem}", file=sys.stderr)
     return 1 if problems else 0
+
+
+def run_bench(arguments):
+    root = Path(arguments.root)
+    figures = bench.run(root, arguments.build, arguments.library)
+    command = "ciwave bench" + (f" --report {arguments.report}" if arguments.report else "")
+    text = bench.report(figures, command, study.revision(root))
+    print(text)
+    if arguments.report:
+        Path(arguments.report).write_text(text)
+    return 0
 
 
 def run_check(arguments):

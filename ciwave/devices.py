@@ -4,8 +4,9 @@ import numpy as np
 
 from . import engine, kits, spice
 from .netlist import RAIL_LEVELS, SUPPLIES
-from .tables.basis import DEGREE, Tensor, basis
-from .tables.cores import key_of, over_nodes
+from .kernels import stamp
+from .tables.basis import Bank, stacked
+from .tables.cores import key_of
 
 
 class CircuitError(Exception):
@@ -15,18 +16,14 @@ class CircuitError(Exception):
 # PARTS
 
 class CoreModel:
-    """A device core over (v_g, u, m): currents into drain and source, charges at gate, drain and source."""
+    """A device core over (v_g, u, m): currents into drain and source, charges at gate, drain and source.
+
+    current and charge are lists of NdBSplines, each list on shared knots.
+    """
 
     def __init__(self, current, charge):
-        self.current = current if isinstance(current, Tensor) else Tensor.of(current)
-        self.charge = charge if isinstance(charge, Tensor) else Tensor.of(charge)
-
-    def __call__(self, gate, drain, source):
-        """Currents (m, 2), charges (m, 3) and their slopes over node volts (gate, drain, source)."""
-        points = np.stack([gate, drain - source, (drain + source) / 2], axis=1)
-        current, current_slopes = self.current(points)
-        charge, charge_slopes = self.charge(points)
-        return current, over_nodes(current_slopes), charge, over_nodes(charge_slopes)
+        self.current = stacked(current)
+        self.charge = stacked(charge)
 
 
 @dataclass
@@ -61,7 +58,11 @@ class Parts:
 
 
 class Circuit:
-    """Charges and currents of the parts at every net of columns, for a batch of net volts."""
+    """Charges and currents of the parts at every net of columns, for a batch of net volts.
+
+    Every core and junction table of the parts sits in one Bank, and one
+    compiled pass per call evaluates them all for every row and stamps them.
+    """
 
     def __init__(self, parts, columns):
         self.columns = list(columns)
@@ -86,65 +87,33 @@ class Circuit:
         wired = [position[net] for net in parts.wiring_nets]
         self.capacitance[np.ix_(wired, wired)] += np.asarray(parts.wiring, float).reshape(len(wired), len(wired))
 
-        # Cores grouped by table, so that each table is evaluated once for all its instances
-        groups = {}
+        # Each core's current and charge tables enter the bank once, however many instances share them
+        tables, first_table = [], {}
         for instance in parts.instances:
-            groups.setdefault(id(instance.core), (instance.core, []))[1].append(instance)
-        self.cores = []
-        for core, members in groups.values():
-            nodes = np.array([[position[i.gate], position[i.drain], position[i.source]] for i in members])
-            counts = np.array([i.count for i in members], float)
-            self.cores.append((core, nodes, counts))
+            if id(instance.core) not in first_table:
+                first_table[id(instance.core)] = len(tables)
+                tables += [instance.core.current, instance.core.charge]
+        self.instance_nodes = np.array([[position[i.gate], position[i.drain], position[i.source]]
+                                        for i in parts.instances], np.int64).reshape(-1, 3)
+        self.instance_counts = np.array([i.count for i in parts.instances], float)
+        self.instance_tables = np.array([first_table[id(i.core)] for i in parts.instances], np.int64)
 
-        # Junctions on shared knots, one coefficient column per node
-        self.junction_nodes = np.array([position[net] for net in parts.junctions], int)
-        if parts.junctions:
-            models = list(parts.junctions.values())
-            self.junction_knots = models[0].knots
-            if any(not np.array_equal(m.knots, self.junction_knots) for m in models):
-                raise CircuitError("junction tables of one circuit must share their grid")
-            self.junction_current = np.stack([m.current for m in models], axis=1)
-            self.junction_charge = np.stack([m.charge for m in models], axis=1)
+        self.junction_nodes = np.array([position[net] for net in parts.junctions], np.int64)
+        self.junction_tables = np.arange(len(tables), len(tables) + len(parts.junctions), dtype=np.int64)
+        tables += [([m.knots], np.stack([m.current, m.charge], axis=-1)) for m in parts.junctions.values()]
+        self.bank = Bank(tables)
 
-    def evaluate(self, volts):
+    def evaluate(self, volts, kept=None):
+        """q, dq, f and df of the first kept columns (all by default), each row's volts on every column."""
+        volts = np.ascontiguousarray(volts, float)
         m, size = volts.shape
-        q = volts @ self.capacitance.T
-        dq = np.broadcast_to(self.capacitance, (m, size, size)).copy()
-        f = volts @ self.conductance.T
-        df = np.broadcast_to(self.conductance, (m, size, size)).copy()
-
-        # Cores
-        for core, nodes, counts in self.cores:
-            k = len(nodes)
-            gate, drain, source = (volts[:, nodes[:, p]].T.ravel() for p in range(3))
-            current, current_slopes, charge, charge_slopes = core(gate, drain, source)
-            current = current.reshape(k, m, 2) * counts[:, None, None]
-            charge = charge.reshape(k, m, 3) * counts[:, None, None]
-            current_slopes = current_slopes.reshape(k, m, 3, 2) * counts[:, None, None, None]
-            charge_slopes = charge_slopes.reshape(k, m, 3, 3) * counts[:, None, None, None]
-            for n, columns in enumerate(nodes):
-                for quantity, row in enumerate(columns[1:]):
-                    f[:, row] += current[n, :, quantity]
-                    for p, column in enumerate(columns):
-                        df[:, row, column] += current_slopes[n, :, p, quantity]
-                for quantity, row in enumerate(columns):
-                    q[:, row] += charge[n, :, quantity]
-                    for p, column in enumerate(columns):
-                        dq[:, row, column] += charge_slopes[n, :, p, quantity]
-
-        # Junctions
-        if self.junction_nodes.size:
-            count = len(self.junction_nodes)
-            x = volts[:, self.junction_nodes].ravel()
-            first, weights, slopes = basis(self.junction_knots, x)
-            rows = first[:, None] + np.arange(DEGREE + 1)
-            columns = np.tile(np.arange(count), m)[:, None]
-            for table, values, derivatives in ((self.junction_current, f, df), (self.junction_charge, q, dq)):
-                block = table[rows, columns]
-                value = (block * weights).sum(axis=1).reshape(m, count)
-                slope = (block * slopes).sum(axis=1).reshape(m, count)
-                values[:, self.junction_nodes] += value
-                derivatives[:, self.junction_nodes, self.junction_nodes] += slope
+        if size != len(self.columns):
+            raise CircuitError(f"volts on {size} nets for a circuit of {len(self.columns)}")
+        kept = size if kept is None else kept
+        q, f = np.empty((m, kept)), np.empty((m, kept))
+        dq, df = np.empty((m, kept, kept)), np.empty((m, kept, kept))
+        stamp(volts, self.capacitance, self.conductance, *self.bank.arrays(), self.instance_nodes,
+              self.instance_counts, self.instance_tables, self.junction_nodes, self.junction_tables, q, dq, f, df)
         return q, dq, f, df
 
 
@@ -174,8 +143,7 @@ class StageSystem:
         m, n = x.shape
         volts = np.concatenate([x, self.input(t, cases)[:, None], np.broadcast_to(self.held, (m, len(self.held)))],
                                axis=1)
-        q, dq, f, df = self.circuit.evaluate(volts)
-        q, dq, f, df = q[:, :n], dq[:, :n, :n], f[:, :n], df[:, :n, :n]
+        q, dq, f, df = self.circuit.evaluate(volts, kept=n)
         q[:, 0] += self.load[cases] * x[:, 0]
         dq[:, 0, 0] += self.load[cases]
         return q, dq, f, df

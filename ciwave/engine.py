@@ -3,6 +3,8 @@ from typing import Protocol
 
 import numpy as np
 
+from . import kernels
+
 GAMMA = 2.0 - np.sqrt(2.0)
 ERROR_CONSTANT = (-3.0 * GAMMA**2 + 4.0 * GAMMA - 2.0) / (12.0 * (2.0 - GAMMA))
 STEP_LIMIT = 0.1
@@ -44,6 +46,7 @@ class Result:
     steps: np.ndarray
     rejected: np.ndarray
     newton: np.ndarray
+    stopped: np.ndarray = None
 
     @property
     def cases(self):
@@ -51,7 +54,7 @@ class Result:
 
     @property
     def final(self):
-        """State at t_stop of each case, (B, n)."""
+        """State at the last accepted point of each case, (B, n)."""
         return self.x[2 * self.steps, np.arange(self.cases)]
 
     def waveform(self, node):
@@ -67,61 +70,43 @@ class Result:
 # EVALUATION
 
 def _evaluate(system, x, t, cases):
-    q, dq_dx, f, df_dx = (np.asarray(value, dtype=float) for value in system.evaluate(x, t, cases))
+    q, dq_dx, f, df_dx = (np.ascontiguousarray(value, dtype=float) for value in system.evaluate(x, t, cases))
     m, n = x.shape
     if q.shape != (m, n) or f.shape != (m, n) or dq_dx.shape != (m, n, n) or df_dx.shape != (m, n, n):
         raise EngineError(
             f"system returned shapes q {q.shape}, dq_dx {dq_dx.shape}, f {f.shape}, "
             f"df_dx {df_dx.shape} for {m} rows of {n} nodes"
         )
-
-    # Sum first, since a NaN or infinity anywhere makes the sum non-finite
-    # and the full check per node is only needed to name the place.
-    if not np.isfinite(x.sum() + q.sum() + f.sum() + dq_dx.sum() + df_dx.sum()):
-        finite = (
-            np.isfinite(x) & np.isfinite(q) & np.isfinite(f)
-            & np.isfinite(dq_dx).all(axis=2) & np.isfinite(df_dx).all(axis=2)
-        )
-        if not finite.all():
-            row, node = np.argwhere(~finite)[0]
-            raise EngineError(
-                f"case {cases[row]}: non-finite value at t={t[row]:.6g} s, node {node} "
-                f"(x={x[row, node]:.6g} V, q={q[row, node]:.6g}, f={f[row, node]:.6g})"
-            )
     return q, dq_dx, f, df_dx
 
 
-def _solve(jacobian, residual, cases, t):
-    # Scalar fast path
-    if jacobian.shape[1] == 1:
-        pivot = jacobian[:, 0]
-        if (pivot != 0.0).all():
-            return residual / pivot
-    try:
-        return np.linalg.solve(jacobian, residual[..., None])[..., 0]
-    except np.linalg.LinAlgError:
-        singular = []
-        for row in range(len(cases)):
-            try:
-                np.linalg.solve(jacobian[row], residual[row])
-            except np.linalg.LinAlgError:
-                singular.append(row)
-        detail = ", ".join(f"case {cases[row]} at t={t[row]:.6g} s" for row in singular)
-        raise EngineError(f"singular Jacobian in {detail}") from None
+def _finite(x, q, dq_dx, f, df_dx, t, cases):
+    finite = (
+        np.isfinite(x) & np.isfinite(q) & np.isfinite(f)
+        & np.isfinite(dq_dx).all(axis=2) & np.isfinite(df_dx).all(axis=2)
+    )
+    if not finite.all():
+        row, node = np.argwhere(~finite)[0]
+        raise EngineError(
+            f"case {cases[row]}: non-finite value at t={t[row]:.6g} s, node {node} "
+            f"(x={x[row, node]:.6g} V, q={q[row, node]:.6g}, f={f[row, node]:.6g})"
+        )
 
 
-def _newton(system, guess, t, cases, terms, tolerance, max_iterations):
-    """Newton with limited updates on the residual and Jacobian from terms(rows, q, dq_dx, f, df_dx).
+def _newton(system, guess, t, cases, weights, tolerance, max_iterations):
+    """Newton with limited updates on the residual a q - b f + history and its Jacobian a dq - b df.
 
-    Returns x, q, dq_dx and f at the solution, the iterations per row, the
-    rows still moving after max_iterations, and the last update and residual
-    of every row. q and f are carried to the final x by the last Jacobian
-    instead of a further evaluation.
+    weights is (a, b, history), a and b per row. Returns x, q, the diagonal
+    of dq_dx and f at the solution, the iterations per row, the rows still
+    moving after max_iterations, and the last update and residual of every
+    row. q and f are carried to the final x by the last Jacobian instead of
+    a further evaluation.
     """
+    charge_weight, current_weight, history = weights
     x = guess.copy()
     q = np.empty_like(x)
     f = np.empty_like(x)
-    dq_dx = np.empty(x.shape + x.shape[1:])
+    capacitance = np.empty_like(x)
     iterations = np.zeros(len(x), dtype=int)
     update = np.zeros_like(x)
     residual = np.zeros_like(x)
@@ -130,25 +115,33 @@ def _newton(system, guess, t, cases, terms, tolerance, max_iterations):
     for iteration in range(1, max_iterations + 1):
         # Slice while every row is pending, since fancy indexing dominates small batches
         rows = slice(None) if pending.size == len(x) else pending
-        q_rows, dq_rows, f_rows, df_rows = _evaluate(system, x[rows], t[rows], cases[rows])
-        residual_rows, jacobian = terms(rows, q_rows, dq_rows, f_rows, df_rows)
-        step = -_solve(jacobian, residual_rows, cases[rows], t[rows])
-        limited = np.minimum(np.maximum(step, -STEP_LIMIT), STEP_LIMIT)
+        x_rows = x[rows].copy()
+        q_rows, dq_rows, f_rows, df_rows = _evaluate(system, x_rows, t[rows], cases[rows])
+        step = np.empty_like(x_rows)
+        residual_rows = np.empty_like(x_rows)
+        done = np.empty(len(x_rows), dtype=bool)
+        status, row = kernels.newton_update(x_rows, q_rows, dq_rows, f_rows, df_rows, charge_weight[rows],
+                                            current_weight[rows], history[rows], tolerance[rows], STEP_LIMIT,
+                                            residual_rows, step, done)
+        if status == kernels.NOT_FINITE:
+            _finite(x[rows], q_rows, dq_rows, f_rows, df_rows, t[rows], cases[rows])
+        if status != kernels.SOLVED:
+            row = np.arange(len(x))[rows][row]
+            raise EngineError(f"case {cases[row]}: singular Jacobian at t={t[row]:.6g} s")
 
-        x[rows] += limited
-        q[rows] = q_rows + (dq_rows @ limited[:, :, None])[:, :, 0]
-        f[rows] = f_rows + (df_rows @ limited[:, :, None])[:, :, 0]
-        dq_dx[rows] = dq_rows
+        x[rows] = x_rows
+        q[rows] = q_rows
+        f[rows] = f_rows
+        capacitance[rows] = np.diagonal(dq_rows, axis1=1, axis2=2)
         iterations[rows] = iteration
         update[rows] = step
         residual[rows] = residual_rows
 
-        done = (np.abs(step) <= tolerance[rows]).all(axis=1)
         pending = pending[~done]
         if not pending.size:
             break
 
-    return x, q, dq_dx, f, iterations, pending, update, residual
+    return x, q, capacitance, f, iterations, pending, update, residual
 
 
 # INPUT WAVEFORMS
@@ -177,11 +170,10 @@ def operating_point(system, x_guess, t=0.0, cases=None, max_iterations=50, toler
     times = np.broadcast_to(np.asarray(t, dtype=float), (rows,)).copy()
     tolerances = np.full_like(guess, tolerance)
 
-    def terms(rows, q, dq_dx, f, df_dx):
-        return f, df_dx
-
+    # The residual is f itself
+    weights = (np.zeros(rows), np.full(rows, -1.0), np.zeros_like(guess))
     x, _, _, _, _, unconverged, update, residual = _newton(
-        system, guess, times, cases, terms, tolerances, max_iterations
+        system, guess, times, cases, weights, tolerances, max_iterations
     )
     if unconverged.size:
         detail = "; ".join(
@@ -222,8 +214,13 @@ def simulate(
     max_steps=200_000,
     max_newton=50,
     first_step=None,
+    until=None,
 ):
-    """Integrate d/dt q(x, t) = f(x, t) from t = 0 by TR-BDF2 for every case of a batch."""
+    """Integrate d/dt q(x, t) = f(x, t) from t = 0 by TR-BDF2 for every case of a batch.
+
+    A case ends at t_stop, or at its first accepted point where until(x, cases)
+    is true if until is given; Result.stopped marks the cases that until ended.
+    """
     x = np.array(x0, dtype=float, ndmin=2)
     cases, nodes = x.shape
     if nodes != system.size:
@@ -244,7 +241,8 @@ def simulate(
 
     # Initial state
     t = np.zeros(cases)
-    q, _, f, _ = _evaluate(system, x, t, everyone)
+    q, dq, f, df = _evaluate(system, x, t, everyone)
+    _finite(x, q, dq, f, df, t, everyone)
     slope = np.zeros_like(x)
     h = restart.copy()
 
@@ -252,6 +250,7 @@ def simulate(
     rejected = np.zeros(cases, dtype=int)
     newton = np.zeros(cases, dtype=int)
     worst_node = np.zeros(cases, dtype=int)
+    stopped = np.zeros(cases, dtype=bool)
 
     capacity = 1024
     t_rows = np.full((capacity, cases), np.nan)
@@ -285,13 +284,9 @@ def simulate(
         x_n, q_n, f_n = x[a], q[a], f[a]
         tolerance = NEWTON_FRACTION * (atol + rtol * np.abs(x_n))
 
-        # Trapezoidal stage
-        half_step = 0.5 * GAMMA * step[:, None]
-
-        def trapezoid(rows, q_rows, dq_rows, f_rows, df_rows):
-            residual = q_rows - q_n[rows] - half_step[rows] * (f_n[rows] + f_rows)
-            jacobian = dq_rows - half_step[rows, :, None] * df_rows
-            return residual, jacobian
+        # Trapezoidal stage, q - q_n - h gamma / 2 (f_n + f) = 0
+        half_step = 0.5 * GAMMA * step
+        trapezoid = (np.ones(len(step)), half_step, -q_n - half_step[:, None] * f_n)
 
         # A stage that Newton cannot solve within max_newton raises EngineError rather than being retried with
         # a shorter step
@@ -302,17 +297,12 @@ def simulate(
         if failed.size:
             _newton_failure(active, failed, t_gamma, update, tolerance, max_newton, "trapezoidal")
 
-        # BDF2 stage
-        weight = ((1.0 - GAMMA) * step)[:, None]
+        # BDF2 stage, (2 - gamma) q + ((1 - gamma)^2 q_n - q_gamma) / gamma - (1 - gamma) h f = 0
         history = ((1.0 - GAMMA) ** 2 * q_n - q_g) / GAMMA
-
-        def bdf2(rows, q_rows, dq_rows, f_rows, df_rows):
-            residual = (2.0 - GAMMA) * q_rows + history[rows] - weight[rows] * f_rows
-            jacobian = (2.0 - GAMMA) * dq_rows - weight[rows, :, None] * df_rows
-            return residual, jacobian
+        bdf2 = (np.full(len(step), 2.0 - GAMMA), (1.0 - GAMMA) * step, history)
 
         guess = x_n + (x_g - x_n) / GAMMA
-        x_1, q_1, dq_1, f_1, count_1, failed, update, _ = _newton(
+        x_1, q_1, diagonal, f_1, count_1, failed, update, _ = _newton(
             system, guess, t_next, active, bdf2, tolerance, max_newton
         )
         if failed.size:
@@ -320,7 +310,7 @@ def simulate(
         newton[a] += count_g + count_1
 
         # Truncation error
-        capacitance = np.abs(np.diagonal(dq_1, axis1=1, axis2=2))
+        capacitance = np.abs(diagonal)
         if not (capacitance > 0.0).all():
             row, node = np.argwhere(~(capacitance > 0.0))[0]
             raise EngineError(
@@ -377,10 +367,12 @@ def simulate(
         q[done] = q_1[accept]
         f[done] = f_1[accept]
         pointer[done] = (marks[done] <= t[done, None]).sum(axis=1)
-        active = active[t[active] < t_stop[active]]
+        if until is not None:
+            stopped[done] = until(x[done], done)
+        active = active[(t[active] < t_stop[active]) & ~stopped[active]]
 
     end = 2 * steps.max() + 1
-    return Result(t_rows[:end].copy(), x_rows[:end].copy(), steps, rejected, newton)
+    return Result(t_rows[:end].copy(), x_rows[:end].copy(), steps, rejected, newton, stopped)
 
 
 def _newton_failure(active, failed, times, update, tolerance, max_newton, stage):

@@ -9,10 +9,10 @@ from .tables.stage import REFERRED_LIMIT, StageModel
 SETTLE_TIME_CONSTANTS = 12.0
 
 # Stacked stages: the limit on the stage current their devices give, the first span
-# after the input ramp, and how often that span may double
+# after the input ramp, and how many times longer than that first run a run may last
 STAGE_REFERRED_LIMIT = REFERRED_LIMIT
 STACK_FIRST_SPAN = 200e-12
-SPAN_DOUBLINGS = 8
+SPAN_LIMIT = 128
 
 
 class ArcError(Exception):
@@ -56,11 +56,11 @@ class ArcSystem:
     def evaluate(self, x, t, cases):
         v_in = self.input(t, cases)
         v_out = x[:, 0]
+        m = len(v_out)
         points = np.stack([v_in, v_out], axis=1)
-        current = self.model.current(points)
-        current_slope = self.model.current(points, nu=(0, 1))
-        charge = self.model.output_charge(points)
-        charge_slope = self.model.output_charge(points, nu=(0, 1))
+        values, slopes = self.model.bank(np.repeat([0, 1], m), np.concatenate([points, points]))
+        current, charge = values[:m, 0], values[m:, 0]
+        current_slope, charge_slope = slopes[:m, 1, 0], slopes[m:, 1, 0]
         linear = self.output_output + self.load[cases]
         q = charge + linear * v_out + self.output_input * v_in
         dq = charge_slope + linear
@@ -236,27 +236,25 @@ class StackCharacteriser:
 
         last = (limits.upper_rise if output_rising else limits.lower_fall) * self.vdd
 
-        # Runs end once the output is past its last threshold, doubling the span up to SPAN_DOUBLINGS times
-        span = times[:, -1] + self.first_span(loads, volts[:, -1])
-        for _ in range(SPAN_DOUBLINGS):
-            try:
-                result = engine.simulate(system, x0, span, breakpoints=times)
-            except engine.EngineError as error:
-                raise ArcError(f"{self.label}: {error}") from None
-            final = result.final[:, 0]
-            short = final < last if output_rising else final > last
-            if not short.any():
-                break
-            span = np.where(short, 2.0 * span, span)
-        else:
-            raise ArcError(f"{self.label}: the output has not passed {last:.3f} V after {SPAN_DOUBLINGS} doublings "
-                           f"of the run, {span.max():.3g} s")
+        # Each case ends once its output is past the last threshold
+        first = times[:, -1] + self.first_span(loads, volts[:, -1])
+        stop = SPAN_LIMIT * first
+        try:
+            result = engine.simulate(system, x0, stop, breakpoints=times, first_step=1e-6 * first,
+                                     until=lambda x, cases: x[:, 0] >= last if output_rising else x[:, 0] <= last)
+        except engine.EngineError as error:
+            raise ArcError(f"{self.label}: {error}") from None
+        if not result.stopped.all():
+            case = int(np.argmin(result.stopped))
+            raise ArcError(f"{self.label}: case {case}: the output has not passed {last:.3f} V by "
+                           f"{stop[case]:.3g} s, {SPAN_LIMIT} times the first run")
 
         outside = (result.x < self.low) | (result.x > self.high)
-        if np.any(outside & np.isfinite(result.x)):
-            node = int(np.argwhere(outside)[0][2])
-            raise ArcError(f"{self.label}: {self.solved[node]} left the table grid "
-                           f"({np.nanmin(result.x[:, :, node]):.3f} to {np.nanmax(result.x[:, :, node]):.3f} V)")
+        if np.any(outside):
+            row, case, node = np.argwhere(outside)[0]
+            raise ArcError(f"{self.label}: case {case}: {self.solved[node]} left the table grid at "
+                           f"t={result.t[row, case]:.6g} s ({result.x[row, case, node]:.3f} V against "
+                           f"{self.low:.3f} to {self.high:.3f} V)")
         return arc_timing(limits, self.vdd, times, volts, result.t, result.x[:, :, 0], input_rising, output_rising,
                           self.label)
 
@@ -340,7 +338,13 @@ def characteriser(request, table, limits):
                               table)
 
 
-def characterise_cell(request):
+@dataclass
+class Tally:
+    """Engine transients run for one cell, one per slew, load, side state and input edge."""
+    cases: int = 0
+
+
+def characterise_cell(request, tally=None):
     """NLDM tables and pin capacitances of a single-stage cell, as a liberty.Cell."""
     from . import liberty
 
@@ -372,6 +376,8 @@ def characterise_cell(request):
             def evaluate(slews, loads):
                 cases = [c.run(slews, loads, input_rising, output_rising)
                          for c in characterisers for input_rising in EDGES[sense, output_rising]]
+                if tally is not None:
+                    tally.cases += len(cases) * len(slews)
                 delay, transition = slowest(cases)
                 return {delay_name: delay, transition_name: transition}
 

@@ -93,10 +93,12 @@ def spline_of(grid, current, charge):
 
 
 def test_core_slopes_over_node_volts_from_table_coordinates():
-    core = linear_core()
-    current, current_slopes, _, _ = core(np.array([0.5]), np.array([1.2]), np.array([0.3]))
-    assert current[0, 0] == pytest.approx(CHANNEL * (0.3 - 1.2))
-    np.testing.assert_allclose(current_slopes[0, :, 0], [0.0, -CHANNEL, CHANNEL], atol=1e-15)
+    parts = devices.Parts([devices.Instance(linear_core(), "A", "d~", "s~")], [], {}, [], np.zeros((0, 0)))
+    circuit = devices.Circuit(parts, ["A", "d~", "s~"])
+    _, _, f, df = circuit.evaluate(np.array([[0.5, 1.2, 0.3]]))
+    assert f[0, 1] == pytest.approx(CHANNEL * (0.3 - 1.2))
+    np.testing.assert_allclose(df[0, 1], [0.0, -CHANNEL, CHANNEL], atol=1e-15)
+    np.testing.assert_allclose(df[0, 2], [0.0, CHANNEL, -CHANNEL], atol=1e-15)
 
 
 def test_parts_on_unknown_nets_fail():

@@ -1,123 +1,116 @@
 import numpy as np
 
-DEGREE = 3
+from ..kernels import AXES, DEGREE, evaluate_many
+
+BINS = 4096
 
 
-def locate(knots, x, degree=DEGREE):
-    """Knot interval of each x, clipped to the spline's first and last, as NdBSpline extrapolates."""
-    count = len(knots) - degree - 1
-    return np.clip(np.searchsorted(knots, x, side="right") - 1, degree, count - 1)
+class Bank:
+    """Cubic B-spline tables of one to three axes, flattened so that compiled loops evaluate any of them.
 
-
-def padded(knots):
-    """Knot vectors of several axes as rows of one array, each padded with its last knot."""
-    width = max(len(t) for t in knots)
-    return np.stack([np.pad(np.asarray(t, float), (0, width - len(t)), mode="edge") for t in knots])
-
-
-def basis_of_axes(knots, x, degree=DEGREE, rows_of_knots=None):
-    """First index, values and slopes of the nonzero basis functions of several axes at once.
-
-    knots is a list of knot vectors, one per axis, and x is (m, axes).
-    Returns first (m, axes) and values and slopes (m, axes, degree + 1),
-    by Cox-de Boor's recursion, whose last but one stage gives the slopes.
-    """
-    x = np.asarray(x, float)
-    m, axes = x.shape
-    padded_knots = padded(knots) if rows_of_knots is None else rows_of_knots
-    interval = np.stack([locate(t, x[:, a], degree) for a, t in enumerate(knots)], axis=1)
-    rows = np.arange(axes)[None, :]
-
-    def knot(offset):
-        return padded_knots[rows, interval + offset]
-
-    result = np.zeros((m, axes, degree + 1))
-    result[..., 0] = 1.0
-    left = np.zeros((m, axes, degree + 1))
-    right = np.zeros((m, axes, degree + 1))
-    lower = None
-    for j in range(1, degree + 1):
-        if j == degree:
-            lower = result[..., :degree].copy()
-        left[..., j] = x - knot(1 - j)
-        right[..., j] = knot(j) - x
-        saved = np.zeros((m, axes))
-        for r in range(j):
-            span = right[..., r + 1] + left[..., j - r]
-            share = np.divide(result[..., r], span, out=np.zeros((m, axes)), where=span != 0.0)
-            result[..., r] = saved + right[..., r + 1] * share
-            saved = left[..., j - r] * share
-        result[..., j] = saved
-
-    # Slopes from the basis of one degree less: d/dx N_k = degree (N_k-1 / (t_k+p - t_k) - N_k / (t_k+p+1 - t_k+1))
-    slopes = np.zeros((m, axes, degree + 1))
-    for r in range(degree + 1):
-        first = interval - degree + r
-        if r > 0:
-            span = padded_knots[rows, first + degree] - padded_knots[rows, first]
-            slopes[..., r] += np.divide(lower[..., r - 1], span, out=np.zeros((m, axes)), where=span != 0.0)
-        if r < degree:
-            span = padded_knots[rows, first + degree + 1] - padded_knots[rows, first + 1]
-            slopes[..., r] -= np.divide(lower[..., r], span, out=np.zeros((m, axes)), where=span != 0.0)
-    return interval - degree, result, degree * slopes
-
-
-def basis(knots, x, degree=DEGREE):
-    """First index, values and slopes of the nonzero basis functions of one knot vector at x, each (m, degree + 1)."""
-    first, values, slopes = basis_of_axes([knots], np.asarray(x, float)[:, None], degree)
-    return first[:, 0], values[:, 0], slopes[:, 0]
-
-
-class Tensor:
-    """Tensor-product cubic B-splines sharing knots, evaluated for every quantity at once.
-
-    coefficients has one axis per knot vector and a last axis of quantities.
-    A call gives values (m, Q) and slopes (m, axes, Q) at points (m, axes).
+    tables is a list of (knots, coefficients), knots one vector per axis and
+    coefficients with one axis per knot vector and a last axis of quantities.
+    A call gives values (m, Q) and slopes (m, 3, Q) of tables (m,) at points
+    (m, 3), with Q the most quantities of any table; unused places are zero.
     """
 
-    def __init__(self, knots, coefficients):
-        self.knots = [np.asarray(t, float) for t in knots]
-        self.rows_of_knots = padded(self.knots)
-        self.coefficients = np.asarray(coefficients, float)
-        if self.coefficients.ndim != len(self.knots) + 1:
-            raise ValueError(f"coefficients of {self.coefficients.ndim} axes for {len(self.knots)} knot vectors "
-                             "and a quantity axis")
-        for axis, t in enumerate(self.knots):
-            if self.coefficients.shape[axis] != len(t) - DEGREE - 1:
-                raise ValueError(f"axis {axis} has {self.coefficients.shape[axis]} coefficients for "
-                                 f"{len(t)} knots")
+    def __init__(self, tables):
+        vectors, starts, offsets, blocks = [], [], [], []
+        self.ranks = np.zeros(len(tables), np.int64)
+        self.vectors = np.zeros((len(tables), AXES), np.int64)
+        self.shapes = np.ones((len(tables), AXES), np.int64)
+        self.quantities = np.zeros(len(tables), np.int64)
+        start = offset = 0
+        for n, (knots, coefficients) in enumerate(tables):
+            knots = [np.asarray(t, float) for t in knots]
+            coefficients = np.asarray(coefficients, float)
+            if not 1 <= len(knots) <= AXES or coefficients.ndim != len(knots) + 1:
+                raise ValueError(f"table {n}: coefficients of {coefficients.ndim} axes for {len(knots)} knot vectors "
+                                 "and a quantity axis")
+            for axis, t in enumerate(knots):
+                if coefficients.shape[axis] != len(t) - DEGREE - 1:
+                    raise ValueError(f"table {n}: axis {axis} has {coefficients.shape[axis]} coefficients for "
+                                     f"{len(t)} knots")
+                if np.any(np.diff(t) < 0.0):
+                    raise ValueError(f"table {n}: knots of axis {axis} are not in order")
+                self.vectors[n, axis] = len(vectors)
+                self.shapes[n, axis] = coefficients.shape[axis]
+                vectors.append(t)
+                starts.append(start)
+                start += len(t)
+            self.ranks[n] = len(knots)
+            self.quantities[n] = coefficients.shape[-1]
+            offsets.append(offset)
+            blocks.append(coefficients.ravel())
+            offset += coefficients.size
+        self.knots = np.concatenate(vectors) if vectors else np.zeros(0)
+        self.inverses = np.concatenate([inverses(t) for t in vectors]) if vectors else np.zeros((0, DEGREE))
+        self.axes = np.zeros((len(vectors), 4), np.int64)
+        self.scales = np.zeros((len(vectors), 2))
+        found = []
+        for n, (t, start) in enumerate(zip(vectors, starts)):
+            origin, scale, lookup = bins(t)
+            self.axes[n] = start, len(t), sum(len(b) for b in found), len(lookup)
+            self.scales[n] = origin, scale
+            found.append(lookup + start)
+        self.bins = np.concatenate(found) if found else np.zeros(0, np.int64)
+        self.offsets = np.array(offsets, np.int64)
+        self.coefficients = np.concatenate(blocks) if blocks else np.zeros(0)
+        self.width = int(self.quantities.max()) if tables else 0
 
     @classmethod
-    def of(cls, splines):
-        """One Tensor from NdBSplines with equal knots."""
-        knots = splines[0].t
-        for spline in splines[1:]:
-            if len(spline.t) != len(knots) or any(not np.array_equal(a, b) for a, b in zip(spline.t, knots)):
-                raise ValueError("splines with different knots cannot share a Tensor")
-        return cls(knots, np.stack([spline.c for spline in splines], axis=-1))
+    def of(cls, groups):
+        """A bank whose table n holds the NdBSplines of groups[n], which share their knots, as its quantities."""
+        return cls([stacked(splines) for splines in groups])
 
-    def __call__(self, points):
+    def arrays(self):
+        """The flattened bank as the compiled kernels take it."""
+        return (self.knots, self.inverses, self.bins, self.axes, self.scales, self.ranks, self.vectors, self.shapes,
+                self.quantities, self.offsets, self.coefficients)
+
+    def __call__(self, tables, points):
+        tables = np.ascontiguousarray(tables, np.int64)
         points = np.asarray(points, float)
-        axes = len(self.knots)
-        first, weights, slopes = basis_of_axes(self.knots, points, rows_of_knots=self.rows_of_knots)
-        found = [(first[:, a], weights[:, a], slopes[:, a]) for a in range(axes)]
-        offsets = np.arange(DEGREE + 1)
-        index = []
-        for a, (first, _, _) in enumerate(found):
-            shape = [len(points)] + [1] * axes
-            shape[1 + a] = DEGREE + 1
-            index.append((first[:, None] + offsets).reshape(shape))
-        partial = {None: self.coefficients[tuple(index)]}
+        if points.ndim != 2 or points.shape[1] > AXES or len(points) != len(tables):
+            raise ValueError(f"points {points.shape} for {len(tables)} tables")
+        if tables.size and not (0 <= tables.min() and tables.max() < len(self.ranks)):
+            raise ValueError(f"table numbers {tables.min()} to {tables.max()} of a bank of {len(self.ranks)}")
+        padded = np.zeros((len(points), AXES))
+        padded[:, :points.shape[1]] = points
+        values = np.zeros((len(points), self.width))
+        slopes = np.zeros((len(points), AXES, self.width))
+        evaluate_many(*self.arrays(), tables, padded, values, slopes)
+        return values, slopes
 
-        # Contract the last axis first; each partial sum carries at most one slope
-        for a in reversed(range(axes)):
-            _, weights, slopes = found[a]
-            contracted = {}
-            for state, block in partial.items():
-                shape = (len(points),) + (1,) * (block.ndim - 3) + (DEGREE + 1, 1)
-                moved = block.swapaxes(-1, -2)
-                contracted[state] = (moved @ weights.reshape(shape))[..., 0]
-                if state is None:
-                    contracted[a] = (moved @ slopes.reshape(shape))[..., 0]
-            partial = contracted
-        return partial[None], np.stack([partial[a] for a in range(axes)], axis=1)
+
+def bins(knots):
+    """Origin, bins per volt and the knot interval at each bin's lower edge, for bins no wider than the closest
+    distinct knots and at most BINS of them."""
+    low, high = DEGREE, len(knots) - DEGREE - 2
+    origin, end = knots[low], knots[high + 1]
+    steps = np.diff(knots[low:high + 2])
+    closest = steps[steps > 0.0].min() if np.any(steps > 0.0) else end - origin
+    count = int(min(BINS, max(1, np.ceil((end - origin) / closest))))
+    scale = count / (end - origin) if end > origin else 0.0
+    edges = origin + np.arange(count) / scale if scale else np.full(count, origin)
+    return origin, scale, np.clip(np.searchsorted(knots, edges, side="right") - 1, low, high)
+
+
+def inverses(knots):
+    """1 / (knots[i + k] - knots[i]) at [i, k - 1] for k of 1 to DEGREE, zero where the knots coincide or end."""
+    found = np.zeros((len(knots), DEGREE))
+    for k in range(1, DEGREE + 1):
+        span = knots[k:] - knots[:-k]
+        found[:-k, k - 1] = np.divide(1.0, span, out=np.zeros_like(span), where=span > 0.0)
+    return found
+
+
+def stacked(splines):
+    """Knots and coefficients (n..., Q) of NdBSplines with equal knots, one quantity each."""
+    knots = splines[0].t
+    for spline in splines[1:]:
+        if len(spline.t) != len(knots) or any(not np.array_equal(a, b) for a, b in zip(spline.t, knots)):
+            raise ValueError("splines with different knots cannot share a table")
+    if any(degree != DEGREE for spline in splines for degree in np.atleast_1d(spline.k)):
+        raise ValueError(f"tables are cubic B-splines, of degree {DEGREE} on every axis")
+    return list(knots), np.stack([spline.c for spline in splines], axis=-1)

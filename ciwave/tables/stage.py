@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import kits, spice
+from .basis import Bank
 from .charge import potential, read_sides, sides_data
 from .grids import (RAIL_OFFSET, TableError, axis, centre_sample_2d, charge_grid, charge_interpolant, interpolant,
                     rail_positions, sweep, values_line)
@@ -522,3 +523,6 @@ class StageModel:
         charge_grids = [table.charge_index_1, table.charge_index_2]
         self.output_charge = charge_interpolant(charge_grids, table.output_charge, table.rails)
         self.miller_charge = charge_interpolant(charge_grids, table.miller_charge, table.rails)
+
+        # Current and output charge, as the engine evaluates them
+        self.bank = Bank.of([[self.current], [self.output_charge]])

@@ -20,7 +20,7 @@ make test       # the build, the tables at ss and ff, the table checks, the nets
 
 | Tool | Used for |
 |---|---|
-| Python 3.11 | the package, with numpy, scipy, spicelib, liberty-parser, tqdm, matplotlib and klayout |
+| Python 3.11 | the package, with numpy, scipy, numba (the engine's compiled loops), spicelib, liberty-parser, tqdm, matplotlib and klayout |
 | ngspice | every current, capacitance, truth table and check in the project |
 | Magic | flat C-only extraction of each cell, and RC extraction of nets, from the kit's GDS |
 | OpenSTA (`sta`) | reads our SPEF with the Liberty and reports its capacitance and Elmore delays |
@@ -40,6 +40,7 @@ signoff is the sign-off. Its configurations are signoff/hd.toml and signoff/hdll
 | `ciwave check ... --report reports/table_quality.md` | the same, and the committed report |
 | `ciwave nets` | lay out and extract the generated nets, reduce them with the routed ones, compare with ngspice, write SPEF and read it with OpenSTA; needs the Liberty of `ciwave build` |
 | `ciwave nets --report reports/nets.md` | the same, and the committed report |
+| `ciwave bench --report reports/engine_speed.md` | the engine's time a case on one core for inv_2 and nand3_1 at batches of 25, 100 and 400, against ngspice's transient of the transistor netlist; needs the tables of `ciwave build`, and is not part of `make test` |
 
 Corners and cells are read from signoff/hd.limits.toml and signoff/hdll.limits.toml, which are locked copies of the specification.
 
@@ -51,7 +52,7 @@ Corners and cells are read from signoff/hd.limits.toml and signoff/hdll.limits.t
 | build/csm/LIBRARY/CELL__CORNER.json | dc_current, output_charge, miller_charge and the capacitance matrix of each arc, with the wiring capacitance matrix; for a stacked stage, its branches, and each device's core, diffusion resistors, junction tables and decomposition figures |
 | build/csm/cores/CORNER/CORE.npz | a device core's currents and charges over (v_g, u, m), with its grids and check figures |
 | build/lib/ciwave_LIBRARY__CORNER.lib | Liberty NLDM |
-| build/summary.md | grid, run counts, held-out error, decomposition figures, indexes and pin capacitance of each cell |
+| build/summary.md | grid, run counts, held-out error, decomposition figures, indexes, pin capacitance, and the engine's seconds and cases of each cell |
 | build/tables.md | the same for `ciwave tables`, with no Liberty figures |
 | build/check/report.md | the table checks, as reports/table_quality.md |
 | build/nets/extracted/LIBRARY/NET.spice | generated net, RC from driver pin to load pins, with NET.gds beside it |
@@ -66,8 +67,8 @@ A cell whose model fails in the engine is left out of the Liberty, and its row i
 
 | Path | Contents |
 |---|---|
-| ciwave/ | kits (models and core cards), spice (runner), decks (ngspice templates), magic (extraction scripts), tcl (OpenSTA script), extract, netlist, logic, branches (a stage split into branches), devices (a stacked stage as a circuit of cores, resistors and junctions), decomposition, check, engine, measure, nldm, liberty, build, cli |
-| ciwave/tables/ | grids (grids, splines and pair coordinates), charge (charge fit), stage (stage tables), cores (device cores), junctions, resistors, basis (B-spline evaluation of many tables at once) |
+| ciwave/ | kits (models and core cards), spice (runner), decks (ngspice templates), magic (extraction scripts), tcl (OpenSTA script), extract, netlist, logic, branches (a stage split into branches), devices (a stacked stage as a circuit of cores, resistors and junctions), decomposition, check, engine, kernels (every compiled loop), measure, nldm, liberty, build, bench, cli |
+| ciwave/tables/ | grids (grids, splines and pair coordinates), charge (charge fit), stage (stage tables), cores (device cores), junctions, resistors, basis (a bank of tables for the compiled B-spline loops) |
 | ciwave/nets/ | layout, extract, rc (reading and moments), reduce, drive (engine loads), compare, spef, opensta, study |
 | signoff/ | sign-off configurations, locked limits, pending |
 | tests/ | unit tests, tests/cases (generated nets, routed gcd nets), tests/fixtures, tests/faults |

@@ -35,7 +35,7 @@ Magic reads the kit's GDS, then the kit's netlist with `readspice` so that every
 - The kit's junction and gate capacitances step at the rails, and the AC value on a rail line is one side's or the mean of both (reports/probes.md, "Output capacitance at the rails"). So the intervals next to a rail take the one-sided values measured 10 uV either side.
 - The charges are interpolated by cubic pieces between the rails, joined at knots of full multiplicity on the rail lines, so the charge is continuous there and its slope steps.
 - The charge grid is doubled until each charge slope follows AC at the 256 centres within 2% of that capacitance's range. A table that still misses at 193 points is an error.
-- The current interpolant is scipy's NdBSpline, cubic and not-a-knot on both axes with simple knots, so its analytic derivatives give the Newton Jacobian.
+- The current interpolant is cubic and not-a-knot on both axes with simple knots, so its analytic derivatives give the Newton Jacobian. scipy's NdBSpline builds it, and the tests hold our own evaluation to it.
 
 ## Stacked stages
 
@@ -93,6 +93,16 @@ A stage with nodes between series transistors is split into branches, the transi
 
 The engine integrates d/dt q(x, t) = f(x, t) with TR-BDF2, local truncation error control and Newton iteration on the analytic Jacobian, batched over all points of a table. For one stage driven by an ideal input, x is the output voltage, q is output_charge plus the wiring row of the output net plus the load, and f is dc_current. Limits are counts: 50 Newton iterations a step and 200,000 steps a run. A piecewise-linear input is evaluated with its corners included, and the engine lands on every corner. Crossings are interpolated by a quadratic through each step and its TR stage point. An output that leaves the table's grid is an error.
 
+Each Newton iteration evaluates the whole stage once for every case still running.
+
+- Every spline of a stage, each core's current and charge tables, each junction table and the stage tables, sits in one bank (tables.basis). Its knots, coefficients and shapes are flat arrays, and compiled loops (ciwave/kernels.py, numba) take them.
+- For each case, one pass finds the knot interval of every axis of every table, computes the four cubic basis values and their slopes once, contracts them with the table's coefficients for all its quantities, and stamps the values and slopes into q, f and their Jacobians, with the linear parts.
+- A second pass forms each case's residual and Jacobian, solves it by Gaussian elimination with partial pivoting, limits the step and carries q and f along it. Cases whose step is within tolerance leave the Newton loop, and cases that have reached their end leave the run.
+- A stacked stage's run ends for each case at its first accepted point past the last output threshold, and at 128 times its first run's length at most. A case that never passes, a table point outside the grid, a non-finite value and a Newton stage that does not converge each fail with the cell, the arc, the case and the time.
+- numba caches each compiled function on disk keyed on its own file, so a kernel that called one in another file would keep the old callee after an edit. All kernels are therefore in the one file.
+
+`ciwave bench` times the engine per case against ngspice's transient of the transistor netlist on one core, and writes reports/engine_speed.md.
+
 ## Liberty
 
 - The input is a straight ramp whose time between the slew thresholds is the table slew times slew_derate_from_library, as the kit library defines them.
@@ -127,5 +137,5 @@ Two SPEF files per set are written, *D_NET with the full RC and *R_NET with the 
 ## Limits of this release
 
 - Only single-stage cells are built. A cell with more than one channel-connected component is refused.
-- The stacked engine evaluates each core table once per Newton iteration for all its instances, but its basis functions and contractions run in Python per table, and nand3_1's NLDM takes most of CI's build step (its engine seconds stand in build/summary.md).
+- The stacked engine misses the targets of 5 ms a case at a batch of 400 and 50 times ngspice's speed on nand3_1 (reports/engine_speed.md, ciwave:engine:speed in signoff/pending). Each case still takes about a thousand Newton iterations, each evaluating twelve three-axis tables, and ngspice's own transient of the cell at its default tolerances is shorter than the 0.3 s the target was set from.
 - The stage tables' charge grids are still doubled as a whole (ciwave:csm:charge_refinement).
