@@ -15,6 +15,9 @@ ARCS = (("inv_2", "A"), ("nand3_1", "A"), ("nand3_1", "C"))
 BATCHES = (25, 100, 400)
 SEED = 1
 
+# Each figure is the least of this many runs, since the machine's other load only ever adds time
+REPEATS = 3
+
 # ngspice at its default tolerances with gear integration, the setting a characteriser's deck starts from
 TRANSIENT = re.compile(r"Transient analysis time\s*=\s*([0-9.eE+-]+)")
 
@@ -87,11 +90,14 @@ def cases(subject_, batch):
 
 
 def engine_seconds(subject_, batch):
-    """Seconds a case of one run of the batch, input rising, output falling."""
+    """Seconds a case of a run of the batch, input rising, output falling."""
     slews, loads = cases(subject_, batch)
-    started = time.perf_counter()
-    subject_.characteriser.run(slews, loads, True, False)
-    return (time.perf_counter() - started) / batch
+    found = []
+    for _ in range(REPEATS):
+        started = time.perf_counter()
+        subject_.characteriser.run(slews, loads, True, False)
+        found.append((time.perf_counter() - started) / batch)
+    return min(found)
 
 
 def ngspice_seconds(subject_, slew, load):
@@ -110,11 +116,15 @@ def ngspice_seconds(subject_, slew, load):
         sources="\n".join(f"v_{pin.lower()} {pin} 0 {volts:.9g}" for pin, volts in held.items()),
         input=subject_.arc.input, ramp=f"{times[0, -1]:.6g}", vdd=f"{vdd:g}", output=subject_.arc.output,
         load=f"{load:.6g}", step=f"{stop / 1000:.6g}", stop=f"{stop:.6g}")
-    result = spice.run(spice.Job(label, deck))
-    found = TRANSIENT.findall(result.log)
-    if not found:
-        raise BenchError(f"{label}: ngspice printed no transient analysis time")
-    return float(found[-1]), result.seconds
+    analysis, wall = [], []
+    for _ in range(REPEATS):
+        result = spice.run(spice.Job(label, deck))
+        found = TRANSIENT.findall(result.log)
+        if not found:
+            raise BenchError(f"{label}: ngspice printed no transient analysis time")
+        analysis.append(float(found[-1]))
+        wall.append(result.seconds)
+    return min(analysis), min(wall)
 
 
 def run(root, build_folder, library="hd", batches=BATCHES, log=print):
@@ -143,8 +153,8 @@ def report(figures, command, where):
         f"Made by `{command}` (ciwave/bench.py) at {where}, on one core, from the tables of `ciwave build` at "
         f"{CORNER}.",
         "",
-        "Each batch is one run of the NLDM engine with the input rising, over slews and loads spread across the "
-        "kit's indexes. The time a case leaves out the two ngspice operating points that start every run of an arc. "
+        f"Each figure is the least of {REPEATS} runs. A batch is one run of the NLDM engine with the input rising, "
+        "over slews and loads spread across the kit's indexes. The time a case leaves out the two ngspice operating points that start every run of an arc. "
         "ngspice's figure is its own transient analysis time, at its default tolerances with gear integration, "
         "for the transistor netlist at the middle slew and load. The wall time of that ngspice run adds starting "
         "ngspice, reading the kit's models and the operating point.",
