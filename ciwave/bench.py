@@ -15,7 +15,8 @@ ARCS = (("inv_2", "A"), ("nand3_1", "A"), ("nand3_1", "C"))
 BATCHES = (25, 100, 400)
 SEED = 1
 
-# Each figure is the least of this many runs, since the machine's other load only ever adds time
+# Each figure is the least of this many rounds, since the machine's other load only ever adds time. A round
+# runs ngspice and then every batch, so that a slow spell of the machine slows both.
 REPEATS = 3
 
 # ngspice at its default tolerances with gear integration, the setting a characteriser's deck starts from
@@ -90,14 +91,11 @@ def cases(subject_, batch):
 
 
 def engine_seconds(subject_, batch):
-    """Seconds a case of a run of the batch, input rising, output falling."""
+    """Seconds a case of one run of the batch, input rising, output falling."""
     slews, loads = cases(subject_, batch)
-    found = []
-    for _ in range(REPEATS):
-        started = time.perf_counter()
-        subject_.characteriser.run(slews, loads, True, False)
-        found.append((time.perf_counter() - started) / batch)
-    return min(found)
+    started = time.perf_counter()
+    subject_.characteriser.run(slews, loads, True, False)
+    return (time.perf_counter() - started) / batch
 
 
 def ngspice_seconds(subject_, slew, load):
@@ -116,15 +114,11 @@ def ngspice_seconds(subject_, slew, load):
         sources="\n".join(f"v_{pin.lower()} {pin} 0 {volts:.9g}" for pin, volts in held.items()),
         input=subject_.arc.input, ramp=f"{times[0, -1]:.6g}", vdd=f"{vdd:g}", output=subject_.arc.output,
         load=f"{load:.6g}", step=f"{stop / 1000:.6g}", stop=f"{stop:.6g}")
-    analysis, wall = [], []
-    for _ in range(REPEATS):
-        result = spice.run(spice.Job(label, deck))
-        found = TRANSIENT.findall(result.log)
-        if not found:
-            raise BenchError(f"{label}: ngspice printed no transient analysis time")
-        analysis.append(float(found[-1]))
-        wall.append(result.seconds)
-    return min(analysis), min(wall)
+    result = spice.run(spice.Job(label, deck))
+    found = TRANSIENT.findall(result.log)
+    if not found:
+        raise BenchError(f"{label}: ngspice printed no transient analysis time")
+    return float(found[-1]), result.seconds
 
 
 def run(root, build_folder, library="hd", batches=BATCHES, log=print):
@@ -137,10 +131,16 @@ def run(root, build_folder, library="hd", batches=BATCHES, log=print):
 
         # The first run loads the compiled kernels and ngspice's operating points, which later runs reuse
         found.characteriser.run(found.slews[:1], found.loads[:1], True, False)
-        reference, wall = ngspice_seconds(found, float(np.sqrt(found.slews[0] * found.slews[-1])),
-                                    float(np.sqrt(found.loads[0] * found.loads[-1])))
+        middle = float(np.sqrt(found.slews[0] * found.slews[-1])), float(np.sqrt(found.loads[0] * found.loads[-1]))
+        engine, analysis, wall = {batch: [] for batch in batches}, [], []
+        for _ in range(REPEATS):
+            seconds, elapsed = ngspice_seconds(found, *middle)
+            analysis.append(seconds)
+            wall.append(elapsed)
+            for batch in batches:
+                engine[batch].append(engine_seconds(found, batch))
         for batch in batches:
-            figures.append(Figure(found.cell, found.arc.name, batch, engine_seconds(found, batch), reference, wall))
+            figures.append(Figure(found.cell, found.arc.name, batch, min(engine[batch]), min(analysis), min(wall)))
             log(f"{short} {pin} batch {batch}: {figures[-1].engine * 1e3:.2f} ms a case, "
                 f"{figures[-1].ratio:.0f} times faster than ngspice")
     return figures
@@ -153,7 +153,7 @@ def report(figures, command, where):
         f"Made by `{command}` (ciwave/bench.py) at {where}, on one core, from the tables of `ciwave build` at "
         f"{CORNER}.",
         "",
-        f"Each figure is the least of {REPEATS} runs. A batch is one run of the NLDM engine with the input rising, "
+        f"Each figure is the least of {REPEATS} rounds, each of which runs ngspice and then every batch. A batch is one run of the NLDM engine with the input rising, "
         "over slews and loads spread across the kit's indexes. The time a case leaves out the two ngspice operating points that start every run of an arc. "
         "ngspice's figure is its own transient analysis time, at its default tolerances with gear integration, "
         "for the transistor netlist at the middle slew and load. The wall time of that ngspice run adds starting "

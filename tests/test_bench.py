@@ -40,12 +40,19 @@ def test_cases_span_the_indexes_and_repeat():
     assert np.array_equal(loads, again[1])
 
 
-def test_least_of_the_repeats(monkeypatch):
+def test_least_of_the_rounds(monkeypatch):
+    # The least engine and ngspice figures come from different rounds, and in both orders
     logs = iter(["Transient analysis time = 0.05\n", "Transient analysis time = 0.03\n",
                  "Transient analysis time = 0.04\n"])
-    seconds = iter([0.3, 0.2, 0.25])
-    monkeypatch.setattr(spice, "run", lambda job: spice.Result(job.label, {}, next(logs), next(seconds)))
-    assert bench.ngspice_seconds(subject(), 0.1e-9, 5e-15) == (0.03, 0.2)
+    walls = iter([0.2, 0.3, 0.25])
+    engine = iter([4e-3, 2e-3, 3e-3])
+    monkeypatch.setattr(spice, "run", lambda job: spice.Result(job.label, {}, next(logs), next(walls)))
+    monkeypatch.setattr(bench, "subject", lambda *_: subject())
+    monkeypatch.setattr(bench, "engine_seconds", lambda found, batch: next(engine))
+    monkeypatch.setattr(bench, "ARCS", (("cell", "A"),))
+    monkeypatch.setattr(bench.os, "sched_setaffinity", lambda *_: None)
+    [figure] = bench.run(ROOT, "build", batches=(400,), log=lambda _: None)
+    assert (figure.engine, figure.ngspice, figure.wall) == (2e-3, 0.03, 0.2)
 
 
 def test_ngspice_log_without_its_time_fails(monkeypatch):
