@@ -161,7 +161,7 @@ The plan was changed so that a branch is built from device cores, linear diffusi
      - The stacked engine cost about as much per case as ngspice, and fifteen unknowns make it worse.
      - high
      - Every table of a stage is evaluated in one vectorised pass per Newton iteration, and the engine's cost per case is measured beside ngspice's.
-     - The engine-speed issue that follows. Here each core table is evaluated once per Newton iteration for all the devices it serves (tables.basis), and nand3_1's NLDM seconds stand in build/summary.md.
+     - reports/engine_speed.md from ``ciwave bench`` (engine and ngspice on one core, in one run), and the engine seconds and cases of each cell in build/summary.md. Every table of a stage is now evaluated in one compiled pass per Newton iteration (ciwave/kernels.py). nand3_1 still misses the targets of 5 ms a case and 50 times ngspice's speed, which stand in signoff/pending as ciwave:engine:speed.
 
 Found while building
 --------------------

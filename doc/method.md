@@ -137,5 +137,5 @@ Two SPEF files per set are written, *D_NET with the full RC and *R_NET with the 
 ## Limits of this release
 
 - Only single-stage cells are built. A cell with more than one channel-connected component is refused.
-- The stacked engine misses the targets of 5 ms a case at a batch of 400 and 50 times ngspice's speed on nand3_1 (reports/engine_speed.md, ciwave:engine:speed in signoff/pending). Each case still takes about a thousand Newton iterations, each evaluating twelve three-axis tables, and ngspice's own transient of the cell at its default tolerances is shorter than the 0.3 s the target was set from.
+- The stacked engine misses two targets on nand3_1, 5 ms a case at a batch of 400 and 50 times the speed of ngspice's transient of the cell (reports/engine_speed.md, ciwave:engine:speed in signoff/pending).
 - The stage tables' charge grids are still doubled as a whole (ciwave:csm:charge_refinement).
