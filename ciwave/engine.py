@@ -127,7 +127,8 @@ def _newton(system, guess, t, cases, weights, tolerance, max_iterations):
             _finite(x[rows], q_rows, dq_rows, f_rows, df_rows, t[rows], cases[rows])
         if status != kernels.SOLVED:
             row = np.arange(len(x))[rows][row]
-            raise EngineError(f"case {cases[row]}: singular Jacobian at t={t[row]:.6g} s")
+            problem = "singular Jacobian" if status == kernels.SINGULAR else "finite values whose sum overflows"
+            raise EngineError(f"case {cases[row]}: {problem} at t={t[row]:.6g} s")
 
         x[rows] = x_rows
         q[rows] = q_rows

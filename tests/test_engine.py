@@ -196,6 +196,19 @@ def test_operating_point_of_tanh_current():
     assert np.allclose(operating_point(system, np.zeros((1, 1)), cases=[1]), 1.5, atol=1e-9, rtol=0)
 
 
+def test_singular_jacobian_names_case_and_time():
+    # The current is flat where the second case starts, so its operating point has no Newton step
+    system = Function(lambda x, t, c: np.where(x > 1.0, 0.0, x - 0.5), lambda x, t, c: np.where(x > 1.0, 0.0, 1.0))
+    with pytest.raises(EngineError, match=r"case 1: singular Jacobian at t=0 s"):
+        operating_point(system, np.array([[0.2], [1.5]]))
+
+
+def test_values_whose_sum_overflows_fail():
+    system = Function(lambda x, t, c: np.full_like(x, 1e308), lambda x, t, c: np.full_like(x, 1e308))
+    with pytest.raises(EngineError, match=r"case 0: finite values whose sum overflows at t=0 s"):
+        operating_point(system, np.array([[0.2]]))
+
+
 def test_operating_point_without_solution_raises():
     system = Function(lambda x, t, c: 1e-3 * (2.0 + np.tanh(x)), lambda x, t, c: 1e-3 / np.cosh(x) ** 2)
     message = r"not converged within max_iterations=50 for 2 of 2 cases.*case 0 residual"
