@@ -83,6 +83,8 @@ def test_garbled_tables_and_calls_fail(tables):
     knots, coefficients = [np.asarray(t) for t in tables[0].t], tables[0].c[..., None]
     with pytest.raises(ValueError, match=r"axis 1 has \d+ coefficients for \d+ knots"):
         Bank([(knots, coefficients[:, :-1])])
+    with pytest.raises(ValueError, match="where a cubic needs four or more"):
+        Bank([([np.r_[[0.0] * 4, [1.0] * 3]], np.zeros((3, 1)))])
     with pytest.raises(ValueError, match="not in order"):
         Bank([([knots[0][::-1], knots[1], knots[2]], coefficients)])
     bank = Bank.of([tables])

@@ -28,9 +28,9 @@ class Bank:
                 raise ValueError(f"table {n}: coefficients of {coefficients.ndim} axes for {len(knots)} knot vectors "
                                  "and a quantity axis")
             for axis, t in enumerate(knots):
-                if coefficients.shape[axis] != len(t) - DEGREE - 1:
+                if coefficients.shape[axis] != len(t) - DEGREE - 1 or coefficients.shape[axis] <= DEGREE:
                     raise ValueError(f"table {n}: axis {axis} has {coefficients.shape[axis]} coefficients for "
-                                     f"{len(t)} knots")
+                                     f"{len(t)} knots, where a cubic needs four or more")
                 if np.any(np.diff(t) < 0.0):
                     raise ValueError(f"table {n}: knots of axis {axis} are not in order")
                 self.vectors[n, axis] = len(vectors)
