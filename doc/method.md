@@ -11,7 +11,7 @@ We model each stage of a cell by what it does quasi-statically: the current it d
 | tabulate | tables.stage, tables.grids, tables.charge, kits.fet_models, decks/dc_sweep.sp, decks/ac_points.sp | ngspice | dc_current, capacitance matrix, output_charge, miller_charge |
 | devices | branches, tables.cores, tables.junctions, tables.resistors, decomposition, decks/branch_dc.sp, decks/junction_sweep.sp, decks/resistors.sp, decks/device_points.sp | ngspice | device cores, junction tables and diffusion resistors of every stacked stage, and the decomposition test |
 | check | check, decks/line_sweep.sp, decks/ramp.sp | ngspice | the quality checks of every table, build/check/report.md |
-| engine | nldm, engine, measure | ciwave | delay and transition at the library's thresholds |
+| engine | nldm, engine, kernels, devices, measure | ciwave | delay and transition at the library's thresholds |
 | views | liberty | ciwave | Liberty with indexes refined from the kit's breakpoints |
 | nets | nets.layout, nets.extract, magic/net.tcl | KLayout, Magic | generated nets laid out and extracted, RC from the driver pin to each load pin |
 | reduce | nets.rc, nets.reduce | ciwave | moments, pi with Elmore loads, PRIMA |
