@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import build, kits, liberty, nldm, spice
-from .netlist import RAIL_LEVELS, parse
+from . import build, devices, kits, liberty, nldm, spice
+from .netlist import parse
 from .tables import stage
 
 CORNER = "tt_025C_1v80"
@@ -19,7 +19,6 @@ SEED = 1
 # runs ngspice and then every batch, so that a slow spell of the machine slows both.
 REPEATS = 3
 
-# ngspice at its default tolerances with gear integration, the setting a characteriser's deck starts from
 TRANSIENT = re.compile(r"Transient analysis time\s*=\s*([0-9.eE+-]+)")
 
 
@@ -98,15 +97,15 @@ def engine_seconds(subject_, batch):
     return (time.perf_counter() - started) / batch
 
 
-def ngspice_seconds(subject_, slew, load):
-    """ngspice's own transient analysis time of the transistor netlist at one slew and load, and the wall time of
-    its whole run."""
+def transient(subject_, slew, load):
+    """Label and deck of ngspice's transient of the transistor netlist at one slew and load, run until our engine's
+    output is past its last threshold and as long again."""
     vdd = subject_.corner.vdd
     delay, transition = subject_.characteriser.run(np.array([slew]), np.array([load]), True, False)
     times, _ = nldm.input_ramp(subject_.limits, vdd, np.array([slew]), True)
     stop = times[0, -1] + delay[0] + 2.0 * transition[0]
-    held = {pin: RAIL_LEVELS[pin] * vdd for pin in subject_.netlist.ports if pin in RAIL_LEVELS}
-    held.update({pin: level * vdd for pin, level in subject_.arc.side})
+    held = devices.levels(subject_.netlist, subject_.arc, subject_.corner, 0.0)
+    del held[subject_.arc.input]
     label = f"{subject_.cell} {subject_.arc.name} transient"
     deck = spice.template("cell_ramp.sp").substitute(
         title=label, models=kits.fet_models(subject_.corner.process), temp=f"{subject_.corner.temp:g}",
@@ -114,6 +113,11 @@ def ngspice_seconds(subject_, slew, load):
         sources="\n".join(f"v_{pin.lower()} {pin} 0 {volts:.9g}" for pin, volts in held.items()),
         input=subject_.arc.input, ramp=f"{times[0, -1]:.6g}", vdd=f"{vdd:g}", output=subject_.arc.output,
         load=f"{load:.6g}", step=f"{stop / 1000:.6g}", stop=f"{stop:.6g}")
+    return label, deck
+
+
+def ngspice_seconds(label, deck):
+    """ngspice's own transient analysis time of a deck, and the wall time of its whole run."""
     result = spice.run(spice.Job(label, deck))
     found = TRANSIENT.findall(result.log)
     if not found:
@@ -131,10 +135,11 @@ def run(root, build_folder, library="hd", batches=BATCHES, log=print):
 
         # The first run loads the compiled kernels and ngspice's operating points, which later runs reuse
         found.characteriser.run(found.slews[:1], found.loads[:1], True, False)
-        middle = float(np.sqrt(found.slews[0] * found.slews[-1])), float(np.sqrt(found.loads[0] * found.loads[-1]))
+        label, deck = transient(found, float(np.sqrt(found.slews[0] * found.slews[-1])),
+                                float(np.sqrt(found.loads[0] * found.loads[-1])))
         engine, analysis, wall = {batch: [] for batch in batches}, [], []
         for _ in range(REPEATS):
-            seconds, elapsed = ngspice_seconds(found, *middle)
+            seconds, elapsed = ngspice_seconds(label, deck)
             analysis.append(seconds)
             wall.append(elapsed)
             for batch in batches:

@@ -344,7 +344,7 @@ class Tally:
     cases: int = 0
 
 
-def characterise_cell(request, tally=None):
+def characterise_cell(request, tally):
     """NLDM tables and pin capacitances of a single-stage cell, as a liberty.Cell."""
     from . import liberty
 
@@ -376,8 +376,7 @@ def characterise_cell(request, tally=None):
             def evaluate(slews, loads):
                 cases = [c.run(slews, loads, input_rising, output_rising)
                          for c in characterisers for input_rising in EDGES[sense, output_rising]]
-                if tally is not None:
-                    tally.cases += len(cases) * len(slews)
+                tally.cases += len(cases) * len(slews)
                 delay, transition = slowest(cases)
                 return {delay_name: delay, transition_name: transition}
 

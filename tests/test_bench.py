@@ -58,7 +58,13 @@ def test_least_of_the_rounds(monkeypatch):
 def test_ngspice_log_without_its_time_fails(monkeypatch):
     monkeypatch.setattr(spice, "run", lambda job: spice.Result(job.label, {}, "Total elapsed time = 0.2\n", 0.2))
     with pytest.raises(bench.BenchError, match="printed no transient analysis time"):
-        bench.ngspice_seconds(subject(), 0.1e-9, 5e-15)
+        bench.ngspice_seconds(*bench.transient(subject(), 0.1e-9, 5e-15))
+
+
+def test_deck_holds_rails_and_ramps_the_input():
+    _, deck = bench.transient(subject(), 0.1e-9, 5e-15)
+    assert "v_vpwr VPWR 0 1.8" in deck and "v_vgnd VGND 0 0" in deck and "v_a A 0 " not in deck
+    assert "v_A A 0 pwl(0 0 1.66667e-10 1.8)" in deck and "c_load Y 0 5e-15" in deck
 
 
 def test_missing_build_fails(tmp_path):

@@ -1,6 +1,7 @@
 * ${title}
 ${models}
 .temp ${temp}
+* ngspice's default tolerances with gear integration, where a characteriser's deck starts
 .options method=gear
 ${cell}
 x1 ${ports} ${name}
