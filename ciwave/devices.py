@@ -154,6 +154,16 @@ class StageSystem:
 # a hundred iterations to settle it (hdll nand3_1, arc C, at tt)
 DC_ITERATIONS = 200
 
+# A node held only by leakage, with about 1e-10 S to the rest, sees the rounding of
+# milliampere table sums as nanovolt noise, so Newton's step stops shrinking there. A
+# case whose step stops halving below ngspice's default vntol has converged.
+ROUNDING_FLOOR = 1e-6
+
+
+def settled(size, previous, tolerance):
+    """Cases whose Newton step is within tolerance, or has stopped halving below ROUNDING_FLOOR."""
+    return (size <= tolerance) | ((size <= ROUNDING_FLOOR) & (size > 0.5 * previous))
+
 
 def solve_dc(parts, unknown, given, guess, max_iterations=DC_ITERATIONS, tolerance=1e-9):
     """Volts of the unknown nets where their currents vanish, the other nets given per case.
@@ -170,6 +180,7 @@ def solve_dc(parts, unknown, given, guess, max_iterations=DC_ITERATIONS, toleran
     circuit = Circuit(parts, unknown + names)
 
     active = np.arange(m)
+    previous = np.full(m, np.inf)
     for _ in range(max_iterations):
         volts = np.concatenate([x[active], held[active]], axis=1)
         _, _, f, df = circuit.evaluate(volts)
@@ -178,7 +189,9 @@ def solve_dc(parts, unknown, given, guess, max_iterations=DC_ITERATIONS, toleran
         except np.linalg.LinAlgError:
             raise CircuitError("singular Jacobian in the DC solution; a net has no DC path") from None
         x[active] += np.clip(step, -engine.STEP_LIMIT, engine.STEP_LIMIT)
-        moving = np.abs(step).max(axis=1) > tolerance
+        size = np.abs(step).max(axis=1)
+        moving = ~settled(size, previous[active], tolerance)
+        previous[active] = size
         if not moving.any():
             _, _, f, _ = circuit.evaluate(np.concatenate([x, held], axis=1))
             return x, f[:, k:]

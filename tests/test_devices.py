@@ -159,3 +159,13 @@ def test_a21oi_stack_node_between_off_devices(cells, corner):
     assert nets["a_27_297#"] == pytest.approx(VDD, abs=1e-6)
     assert nets["a_285_47#"] == pytest.approx(0.02327, abs=1e-3)
     assert nets["a_114_47#"] == pytest.approx(0.02325, abs=1e-3)
+
+
+def test_newton_settles_at_its_tolerance_or_at_the_rounding_floor():
+    tolerance, floor = 1e-9, devices.ROUNDING_FLOOR
+    size = np.array([0.9e-9, 1.1e-9, 0.9 * floor, 1.1 * floor, 0.9 * floor])
+    previous = np.array([1e-3, 1e-3, 0.9 * floor, 1.1 * floor, 2.0 * floor])
+    settled = devices.settled(size, previous, tolerance)
+
+    # Within tolerance; a step above it still halving; stalled below the floor; stalled above it; halving below it
+    assert settled.tolist() == [True, False, True, False, False]
