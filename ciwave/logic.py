@@ -1,8 +1,15 @@
 import itertools
+import re
+from pathlib import Path
 
 from . import kits, spice
 
 RAIL_MARGIN = 0.1
+
+# A resistor from the output to mid-rail. It moves a driven output by under a
+# millivolt and pulls one held only by leakage to mid-rail, where read_truth_table
+# refuses it. Without it such an output settles at a rail and reads as a wrong bit.
+PROBE_OHMS = 1e7
 
 
 class LogicError(Exception):
@@ -20,6 +27,8 @@ def truth_table_job(netlist, corner, inputs, output, label):
             sources.append(f"v_{pin.lower()} {pin} 0 0")
         elif pin != output:
             raise LogicError(f"{label}: pin {pin} is neither an input, the output nor a supply")
+    sources.append(f"v_probe probe 0 {corner.vdd / 2:.9g}")
+    sources.append(f"r_probe {output} probe {PROBE_OHMS:g}")
     lines = []
     for index, vector in enumerate(itertools.product((0, 1), repeat=len(inputs))):
         for pin, bit in zip(inputs, vector):
@@ -62,6 +71,139 @@ def truth_table(netlist, corner, inputs, output, label, executor=None):
     """Output bit for every input vector, from ngspice operating points of the transistor netlist."""
     job = truth_table_job(netlist, corner, inputs, output, label)
     return read_truth_table(spice.run_all([job], executor)[0], inputs, corner.vdd, label)
+
+
+# VERILOG MODELS
+
+GATES = {
+    "and": lambda bits: int(all(bits)),
+    "nand": lambda bits: int(not all(bits)),
+    "or": lambda bits: int(any(bits)),
+    "nor": lambda bits: int(not any(bits)),
+    "xor": lambda bits: sum(bits) % 2,
+    "xnor": lambda bits: 1 - sum(bits) % 2,
+    "buf": lambda bits: bits[0],
+    "not": lambda bits: 1 - bits[0],
+}
+IGNORED = ("`timescale", "`default_nettype", "`celldefine", "`endcelldefine")
+HEADER = re.compile(r"^module\s+(\w+)\s*\(([\w\s,]*)\)$")
+DECLARATION = re.compile(r"^(input|output|wire)\s+(\w+(?:\s*,\s*\w+)*)$")
+INSTANCE = re.compile(r"^([\w$]+)\s+(?:[\w$]+\s*)?\(\s*(\w+(?:\s*,\s*\w+)*)\s*\)$")
+
+
+def functional_model(path, module):
+    """Statements of the kit's functional model of module without power pins, as (line, text) pairs.
+
+    The kit file holds four models of each cell under `ifdef USE_POWER_PINS and
+    `ifdef FUNCTIONAL. We keep the text that is active with FUNCTIONAL defined alone.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise LogicError(f"{module}: no Verilog file at {path}")
+    text = re.sub(r"/\*.*?\*/", lambda match: "\n" * match.group().count("\n"), path.read_text(), flags=re.S)
+    defines, branches, active = {"FUNCTIONAL"}, [], True
+    models, body = [], None
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("//")[0].strip()
+        words = line.split()
+        if not words or words[0] in IGNORED:
+            continue
+        if words[0] in ("`ifdef", "`ifndef", "`define") and len(words) != 2 \
+                or words[0] in ("`else", "`endif") and not branches \
+                or line.startswith("`") and words[0] not in ("`ifdef", "`ifndef", "`define", "`else", "`endif"):
+            raise LogicError(f"{module}: line {number} of {path} not understood: {line}")
+        if words[0] in ("`ifdef", "`ifndef"):
+            taken = (words[1] in defines) == (words[0] == "`ifdef")
+            branches.append((active, taken))
+            active = active and taken
+        elif words[0] == "`else":
+            enclosing, taken = branches[-1]
+            active = enclosing and not taken
+        elif words[0] == "`endif":
+            active = branches.pop()[0]
+        elif not active:
+            continue
+        elif words[0] == "`define":
+            defines.add(words[1])
+        elif body is not None:
+            if line == "endmodule":
+                models.append(body)
+                body = None
+            else:
+                body.append((number, line))
+        elif re.match(rf"module\s+{re.escape(module)}\b", line):
+            body = [(number, line)]
+    if branches or body is not None:
+        raise LogicError(f"{module}: {path} ends inside an `ifdef or a module")
+    if len(models) != 1:
+        raise LogicError(f"{module}: {len(models)} functional models without power pins in {path}")
+
+    statements, start, words = [], None, []
+    for number, line in models[0]:
+        parts = line.split(";")
+        for position, part in enumerate(parts):
+            if part.strip():
+                start = start or number
+                words.append(part.strip())
+            if position < len(parts) - 1:
+                statements.append((start, " ".join(words)))
+                start, words = None, []
+    if words:
+        raise LogicError(f"{module}: line {start} of {path} has no semicolon: {' '.join(words)}")
+    return statements
+
+
+def verilog_truth_table(path, module, inputs, output):
+    """Output bit for every input vector from the kit's Verilog functional model, in read_truth_table's form."""
+    ports, directions, gates = [], {}, []
+    for number, statement in functional_model(path, module):
+        where = f"{module}: line {number} of {path}"
+        if match := HEADER.match(statement):
+            ports = re.findall(r"\w+", match.group(2))
+        elif match := DECLARATION.match(statement):
+            directions.update(dict.fromkeys(re.findall(r"\w+", match.group(2)), match.group(1)))
+        elif match := INSTANCE.match(statement):
+            kind, nets = match.group(1), re.findall(r"\w+", match.group(2))
+            if kind not in GATES:
+                raise LogicError(f"{where}: primitive {kind} not understood: {statement}")
+            if (len(nets) != 2) if kind in ("buf", "not") else (len(nets) < 3):
+                raise LogicError(f"{where}: {kind} with {len(nets)} terminals: {statement}")
+            gates.append((number, kind, nets[0], nets[1:]))
+        else:
+            raise LogicError(f"{where}: not understood: {statement}")
+
+    # PINS
+    declared = sorted(p for p in ports if directions.get(p) == "input")
+    if sorted(ports) != sorted(declared + [output]) or directions.get(output) != "output" \
+            or declared != sorted(inputs):
+        raise LogicError(f"{module}: Verilog ports {ports} are not inputs {sorted(inputs)} and output {output}")
+
+    # GATE ORDER
+    known, ordered = set(inputs), []
+    for number, kind, driven, nets in gates:
+        if directions.get(driven) not in ("wire", "output"):
+            raise LogicError(f"{module}: line {number} of {path} drives {driven}, neither a wire nor the output")
+    while len(ordered) < len(gates):
+        ready = [gate for gate in gates if gate not in ordered and set(gate[3]) <= known]
+        if not ready:
+            number, _, _, nets = next(gate for gate in gates if gate not in ordered)
+            raise LogicError(f"{module}: line {number} of {path} reads {sorted(set(nets) - known)}, "
+                             "which no gate drives first")
+        for gate in ready:
+            if gate[2] in known:
+                raise LogicError(f"{module}: line {gate[0]} of {path} drives {gate[2]} a second time")
+            known.add(gate[2])
+        ordered += ready
+    if output not in known:
+        raise LogicError(f"{module}: no gate drives {output}")
+
+    table = {}
+    for vector in itertools.product((0, 1), repeat=len(inputs)):
+        levels = dict(zip(inputs, vector))
+        for _, kind, driven, nets in ordered:
+            levels[driven] = GATES[kind]([levels[net] for net in nets])
+        table[vector] = levels[output]
+    return table
 
 
 def order(term):

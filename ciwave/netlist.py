@@ -163,13 +163,19 @@ def parse(text, name):
                 width, length = value(sizes["w"]), value(sizes["l"])
             except KeyError:
                 raise NetlistError(f"{name}: device without w and l: {line}") from None
+            except NetlistError as error:
+                raise NetlistError(f"{name}: {error} in line: {line}") from None
             drain, gate, source, bulk = positional[1:5]
             body.devices.append(Device(positional[0], drain, gate, source, bulk,
                                        positional[5], width, length, params))
         elif head[0] == "c":
             if len(words) < 4:
                 raise NetlistError(f"{name}: capacitor line not understood: {line}")
-            body.capacitors.append((words[1], words[2], value(words[3])))
+            try:
+                capacitance = value(words[3])
+            except NetlistError as error:
+                raise NetlistError(f"{name}: {error} in line: {line}") from None
+            body.capacitors.append((words[1], words[2], capacitance))
         else:
             raise NetlistError(f"{name}: element not understood: {line}")
     if body is None:
