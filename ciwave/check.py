@@ -349,14 +349,13 @@ def ramp_lines(view):
 
 
 def ramp_job(view, line, label):
-    """v of the ramped node up over the box and down again at the same rate; the others held."""
+    """v of the ramped node up over the box and, in a second run, down again at the same rate; the others held."""
     ramped = int(np.flatnonzero(line.direction)[0])
     sources = []
     for k, node in enumerate(view.fields["nodes"]):
         name = f"v_{node.lower()}"
         if k == ramped:
-            sources.append(f"{name} {node} 0 pwl(0 {line.start:.12g} {RAMP_TIME:.12g} {line.stop:.12g} "
-                           f"{2 * RAMP_TIME:.12g} {line.start:.12g})")
+            sources.append(f"{name} {node} 0 pwl(0 {line.start:.12g} {RAMP_TIME:.12g} {line.stop:.12g})")
         else:
             sources.append(f"{name} {node} 0 dc {line.origin[k]:.12g}")
     vectors = " ".join([f"i(v_{node.lower()})" for node in view.fields["nodes"]]
@@ -364,25 +363,39 @@ def ramp_job(view, line, label):
     deck = spice.template("ramp.sp").substitute(
         title=f"ramp {label}", models=view.fields["models"], temp=view.fields["temp"],
         circuit=view.fields["circuit"], sources=view.fields["sources"], ramp_source="\n".join(sources),
-        step=f"{RAMP_TIME / RAMP_STEPS:.6g}", stop=f"{2 * RAMP_TIME:.12g}", vectors=f"v({view.fields['nodes'][ramped]}) {vectors}")
-    return spice.Job(f"{label} {line.name}", deck, ("ramp.raw",))
+        step=f"{RAMP_TIME / RAMP_STEPS:.12g}", ramp_time=f"{RAMP_TIME:.12g}",
+        ramped=f"v_{view.fields['nodes'][ramped].lower()}", start=f"{line.start:.12g}", stop=f"{line.stop:.12g}",
+        vectors=f"v({view.fields['nodes'][ramped]}) {vectors}")
+    return spice.Job(f"{label} {line.name}", deck, ("up.raw", "down.raw"))
+
+
+def ramp_arrays(result):
+    """The two runs of a ramp job as one ramp up and back, the way down after the way up in time."""
+    up, down = result.arrays["up.raw"], result.arrays["down.raw"]
+    if set(up) != set(down) or "time" not in up:
+        raise CheckError(f"{result.label}: the ramp's two runs gave vectors {sorted(up)} and {sorted(down)}")
+    joined = {name: np.concatenate([up[name].real, down[name].real]) for name in up if name != "time"}
+    step = RAMP_TIME / RAMP_STEPS
+    joined["time"] = np.concatenate([up["time"].real, up["time"].real[-1] + step + down["time"].real])
+    return joined
 
 
 def ramp_charge(time, volts, current, start, stop):
     """Charge into a pin against the ramped volts, from half the difference of the up and down currents.
 
     current is ngspice's source current, which flows out of the pin. The
-    samples at the start, the peak and the end are left out, since each holds
-    one direction's current or none. Returns the volts and the charge from the
-    first of them.
+    samples at the start, at the top and at the end are left out, since each
+    holds one direction's current or none. Returns the volts and the charge
+    from the first of them.
     """
     time, volts, current = (np.asarray(values, float) for values in (time, volts, current))
-    middle = int(np.argmax(volts))
-    if not (np.isclose(volts[0], start) and np.isclose(volts[middle], stop) and np.isclose(volts[-1], start)):
+    top = np.flatnonzero(np.isclose(volts, volts.max(), rtol=0.0, atol=1e-9))
+    first, last = int(top[0]), int(top[-1])
+    if not (np.isclose(volts[0], start) and np.isclose(volts[first], stop) and np.isclose(volts[-1], start)):
         raise CheckError(f"ramp does not run {start:g} V to {stop:g} V and back")
-    up_v, up_i = volts[1:middle], current[1:middle]
-    down_v, down_i = volts[middle + 1:-1][::-1], current[middle + 1:-1][::-1]
-    rate = (volts[middle] - volts[0]) / (time[middle] - time[0])
+    up_v, up_i = volts[1:first], current[1:first]
+    down_v, down_i = volts[last + 1:-1][::-1], current[last + 1:-1][::-1]
+    rate = (volts[first] - volts[0]) / (time[first] - time[0])
     low, high = max(up_v[0], down_v[0]), min(up_v[-1], down_v[-1])
     grid = np.linspace(low, high, len(up_v))
     half = (np.interp(grid, up_v, up_i) - np.interp(grid, down_v, down_i)) / 2
@@ -393,7 +406,7 @@ def ramp_charge(time, volts, current, start, stop):
 
 def ramp_error(view, line, result):
     """Worst gap of each net's ramp charge to its table along the line, as a share of the table's range there."""
-    arrays = result.arrays["ramp.raw"]
+    arrays = ramp_arrays(result)
     ramped = int(np.flatnonzero(line.direction)[0])
     node = view.fields["nodes"][ramped]
     worst = 0.0
@@ -402,8 +415,8 @@ def ramp_error(view, line, result):
         subtracted = view.fields.get("subtract", {}).get(net)
         if any(vector not in arrays for vector in (name, "time", subtracted or name)):
             raise CheckError(f"{view.name}: ramp gave no {name} or {subtracted}")
-        current = arrays[name].real - (arrays[subtracted].real if subtracted else 0.0)
-        volts, charge = ramp_charge(arrays["time"].real, arrays[f"v({node.lower()})"].real, current,
+        current = arrays[name] - (arrays[subtracted] if subtracted else 0.0)
+        volts, charge = ramp_charge(arrays["time"], arrays[f"v({node.lower()})"], current,
                                     line.start, line.stop)
         table_points = view.to_table(line.points(volts))
         tabulated = view.charges[net](table_points)

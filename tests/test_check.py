@@ -214,15 +214,18 @@ def test_between_points_limit(share, fails):
     assert (max(worst.values()) > check.BETWEEN_LIMIT) is fails
 
 
-def ramp_arrays(capacitances, misses, count=3000):
-    """A ramp of v_y up and down over the box, each pin's current that of a capacitance missed by a share."""
-    time = np.linspace(0.0, 2 * check.RAMP_TIME, 2 * count + 1)
-    volts = LOW + (HIGH - LOW) * (1 - np.abs(time / check.RAMP_TIME - 1))
-    rate = np.where(time <= check.RAMP_TIME, 1.0, -1.0) * (HIGH - LOW) / check.RAMP_TIME
-    arrays = {"time": time, "v(y)": volts}
-    for (net, capacitance), miss in zip(capacitances.items(), misses):
-        arrays[f"i(v_{net.lower()})"] = -(1 + miss) * capacitance * rate
-    return arrays
+def ramp_runs(capacitances, misses, count=3000):
+    """Runs of v_y up and then down over the box, each pin's current that of a capacitance missed by a share."""
+    time = np.linspace(0.0, check.RAMP_TIME, count + 1)
+    runs = {}
+    for name, sense in (("up.raw", 1.0), ("down.raw", -1.0)):
+        volts = LOW + (HIGH - LOW) * time / check.RAMP_TIME
+        arrays = {"time": time, "v(y)": volts if sense > 0 else volts[::-1]}
+        for (net, capacitance), miss in zip(capacitances.items(), misses):
+            arrays[f"i(v_{net.lower()})"] = np.full_like(time, -(1 + miss) * capacitance * sense * (HIGH - LOW)
+                                                         / check.RAMP_TIME)
+        runs[name] = arrays
+    return runs
 
 
 @pytest.mark.parametrize("first, second", [(0.03, 0.01), (0.01, 0.03)])
@@ -232,7 +235,7 @@ def test_worst_ramp_over_nets(first, second):
                       charges={net: (lambda points, c=c: c * points[:, 1]) for net, c in capacitances.items()},
                       fields={"nodes": ("A", "Y")})
     line = check.Line("ramp of Y", (0.9, 0.0), (0.0, 1.0), LOW, HIGH)
-    result = spice.Result("ramp", {"ramp.raw": ramp_arrays(capacitances, (first, second))}, "")
+    result = spice.Result("ramp", ramp_runs(capacitances, (first, second)), "")
     assert check.ramp_error(view, line, result) == pytest.approx(max(first, second), rel=1e-3)
 
 
@@ -241,7 +244,7 @@ def rc_ramp():
     fields = {"models": "", "temp": "25", "circuit": "r1 n1 0 1k\nc1 n1 0 1p", "sources": "", "nodes": ("n1",)}
     view = check.View("stage", "rc", TT, ("n1",), None, [GRID], {}, fields=fields)
     line = check.Line("ramp of n1", (0.0,), (1.0,), LOW, HIGH)
-    arrays = spice.run(check.ramp_job(view, line, "rc")).arrays["ramp.raw"]
+    arrays = check.ramp_arrays(spice.run(check.ramp_job(view, line, "rc")))
     return check.ramp_charge(arrays["time"], arrays["v(n1)"], arrays["i(v_n1)"], LOW, HIGH)
 
 
@@ -427,3 +430,10 @@ def test_judge_of_tables_without_liberty():
     problems = check.judge(misses, "ciwave:check:sky130_fd_sc_hd__nand3_1/ss_n40C_1v44 0.6%", "ciwave:tables:")
     assert problems == ["ciwave:tables:sky130_fd_sc_hd__nand3_1/ss_n40C_1v44 fails and is not in signoff/pending: "
                         "core X: held-out current misses"]
+
+
+def test_ramp_runs_that_differ_fail():
+    runs = ramp_runs({"A": 2e-15}, (0.0,))
+    del runs["down.raw"]["i(v_a)"]
+    with pytest.raises(check.CheckError, match="the ramp's two runs gave vectors"):
+        check.ramp_arrays(spice.Result("ramp", runs, ""))

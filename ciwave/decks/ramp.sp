@@ -7,8 +7,14 @@ ${models}
 ${circuit}
 ${sources}
 ${ramp_source}
+* The way up and the way down are two runs, each from its own operating point. Run as one
+* ramp that turns, some junction ramps of a21oi_2 and o21ai_2 failed at the turn as timestep
+* too small, and which ones changed with every maximum step and tolerance we tried.
 .control
-tran ${step} ${stop} 0 ${step}
-write ramp.raw ${vectors}
+tran ${step} ${ramp_time} 0 ${step}
+write up.raw ${vectors}
+alter @${ramped}[pwl] = [ 0 ${stop} ${ramp_time} ${start} ]
+tran ${step} ${ramp_time} 0 ${step}
+write down.raw ${vectors}
 .endc
 .end
