@@ -2,14 +2,11 @@ PYTHON ?= python3.11
 VENV := .venv
 BIN := $(VENV)/bin
 LIBRARIES := hd hdll
-# Corners with tables but no Liberty yet, and every corner the table checks cover
-TABLE_CORNERS := ss_n40C_1v44 ff_100C_1v95
-CHECK_CORNERS := tt_025C_1v80 $(TABLE_CORNERS)
 
 # The fault builds run `python -m ciwave` in signoff's copy of the project
 export PATH := $(abspath $(BIN)):$(PATH)
 
-.PHONY: all build tables check nets test unit signoff clean
+.PHONY: all build check nets test unit signoff median clean
 
 all: build
 
@@ -22,11 +19,8 @@ $(BIN)/ciwave: pyproject.toml
 build: $(BIN)/ciwave
 	$(BIN)/ciwave build
 
-tables: $(BIN)/ciwave
-	$(BIN)/ciwave tables --corner $(TABLE_CORNERS)
-
 check: $(BIN)/ciwave
-	$(BIN)/ciwave check --corner $(CHECK_CORNERS)
+	$(BIN)/ciwave check
 
 nets: $(BIN)/ciwave
 	$(BIN)/ciwave nets
@@ -39,7 +33,10 @@ signoff:
 	  signoff run signoff/$$library.toml || status=1; \
 	done; exit $$status
 
-test: build tables check nets unit signoff
+median: $(BIN)/ciwave
+	$(BIN)/ciwave median
+
+test: build check nets unit signoff median
 
 clean:
 	rm -rf build

@@ -1,7 +1,8 @@
 import json
 import pickle
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -13,8 +14,8 @@ from .tables.grids import TableError, interpolant
 
 # The embedded default: the libraries, corners and cells built so far
 DEFAULT_LIBRARIES = ("hd", "hdll")
-DEFAULT_CORNERS = ("tt_025C_1v80",)
-DEFAULT_CELLS = ("inv_2", "nand3_1")
+DEFAULT_CORNERS = ("tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95")
+DEFAULT_CELLS = ("inv_2", "nand3_1", "a21oi_2", "o21ai_2")
 
 # A cell whose engine run fails is left out of the Liberty and listed
 MODEL_FAILURES = (nldm.ArcError, engine.EngineError, measure.MeasureError, liberty.LibertyError,
@@ -214,6 +215,18 @@ def nldm_path(build, library, cell, corner):
     return Path(build) / "nldm" / library / f"{cell}__{corner}.pickle"
 
 
+@dataclass
+class Outcome:
+    """One cell and corner from the NLDM run: the cell or the reason it was left out, the arcs left out of
+    it, {related pin: reason}, and nldm.Tally's side-state gap in seconds."""
+    cell: object
+    miss: str | None
+    seconds: float
+    cases: int
+    left_out: dict
+    side_gap: float
+
+
 def characterise(request):
     """Run in a worker: the liberty.Cell of one cell and corner, or the reason it was left out."""
     started = time.process_time()
@@ -225,7 +238,7 @@ def characterise(request):
         lines = str(error).splitlines()
         more = f" (and {len(lines) - 1} more lines)" if len(lines) > 1 else ""
         cell, miss = None, lines[0] + more
-    return cell, miss, time.process_time() - started, tally.cases
+    return Outcome(cell, miss, time.process_time() - started, tally.cases, tally.left_out, tally.side_gap)
 
 
 def run(root, libraries, corners, cells, build="build", log=print, liberty_views=True):
@@ -368,6 +381,9 @@ def run(root, libraries, corners, cells, build="build", log=print, liberty_views
         cell_misses[owner] = misses
         stage.write_tables(stage.table_path(build, library, name, corner_name), name, corner,
                            netlist, netlist.nets, cell_tables, extra)
+        if not spice.on_terminal():
+            status = f"misses: {misses[0]}" if misses else "no misses"
+            log(f"tables {library} {name} {corner_name}: {len(cell_tables)} stage tables, {status}")
 
     if not liberty_views:
         timings["total"] = time.time() - started
@@ -393,15 +409,16 @@ def run(root, libraries, corners, cells, build="build", log=print, liberty_views
             stacks=cell_stacks.get((library, corner.name, name), {}),
             misses=cell_misses[library, corner.name, name],
         ))
-    if len(cell_requests) > 1 and spice.workers() > 1:
-        with ProcessPoolExecutor(max_workers=min(spice.workers(), len(cell_requests))) as pool:
-            outcomes = list(pool.map(characterise, cell_requests))
-    else:
-        outcomes = [characterise(r) for r in cell_requests]
-    for request, outcome in zip(cell_requests, outcomes):
+    # Stacked cells with the most arcs go first, so that the pool ends together
+    cell_requests.sort(key=lambda r: (len(r.stacks), len(r.tables)), reverse=True)
+    for request, outcome in spice.progress(nldm_runs(cell_requests), len(cell_requests), "NLDM"):
         path = nldm_path(build, request.library, request.cell, request.corner.name)
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_bytes(pickle.dumps(outcome))
+        if not spice.on_terminal():
+            status = "done" if outcome.cell is not None else f"left out: {outcome.miss}"
+            status += "".join(f", arc {pin} left out" for pin in outcome.left_out)
+            log(f"NLDM {request.label}: {status} ({outcome.seconds:.0f} s, {outcome.cases} engine cases)")
     timings["nldm"] = time.time() - clock
 
     # LIBERTY
@@ -414,6 +431,18 @@ def run(root, libraries, corners, cells, build="build", log=print, liberty_views
     write_summary(build / "summary.md", rows, timings)
     (build / "timings.json").write_text(json.dumps(timings))
     return rows, timings
+
+
+def nldm_runs(requests):
+    """(request, outcome) of each cell and corner, as each finishes."""
+    if len(requests) > 1 and spice.workers() > 1:
+        with ProcessPoolExecutor(max_workers=min(spice.workers(), len(requests))) as pool:
+            futures = {pool.submit(characterise, request): request for request in requests}
+            for future in as_completed(futures):
+                yield futures[future], future.result()
+    else:
+        for request in requests:
+            yield request, characterise(request)
 
 
 def built_liberty(build):
@@ -433,20 +462,43 @@ def write_liberty(root, build, library, specification, corner_name, left_out=(),
         path = nldm_path(build, library, name, corner_name)
         if not path.exists():
             continue
-        cell, miss, seconds, cases = pickle.loads(path.read_bytes())
+        outcome = pickle.loads(path.read_bytes())
+        cell, miss = outcome.cell, outcome.miss
         if name in left_out:
             cell, miss = None, left_out[name]
         if cell is not None:
             cells_in.append(cell)
-        rows.append(summary_row(library, corner_name, name, build, cell, miss, seconds, cases))
+        row = summary_row(library, corner_name, name, build, cell, miss, outcome.seconds, outcome.cases)
+        row["side_gap_ps"] = f"{outcome.side_gap * 1e12:.3f}"
+        if cell is not None and outcome.left_out:
+            row["status"] += "".join(f"; arc {pin} left out: {reason}" for pin, reason in outcome.left_out.items())
+        rows.append(row | {"left_out": outcome.left_out if cell is not None else {}})
     header = liberty.read_kit(specification.kit.liberty_path(corner_name), specification.cells[0]).header
     target = Path(build) / "lib" / f"{library_name(specification.kit, corner_name)}.lib"
     target.parent.mkdir(parents=True, exist_ok=True)
     conditions = liberty.OperatingConditions(corner_name, header.operating_conditions.process, corner.vdd, corner.temp)
     liberty.write_library(target, liberty.Library(library_name(specification.kit, corner_name), header, conditions,
                                                   cells_in))
-    log(f"wrote {target.relative_to(root)} with {len(cells_in)} cells")
+    log(f"wrote {target} with {len(cells_in)} cells")
     return rows
+
+
+LEFT_OUT = "ciwave:left_out:"
+
+
+def left_out_problems(rows, pending_text):
+    """Arcs left out of a written cell that signoff/pending does not list under LEFT_OUT, and listed arcs of
+    the cells and corners of rows that are in, as messages."""
+    built = {f"{row['cell']}/{row['corner']}" for row in rows}
+    found = {f"{row['cell']}/{row['corner']}/{pin}": reason for row in rows for pin, reason in row["left_out"].items()}
+    listed = {words[0][len(LEFT_OUT):] for words in map(str.split, pending_text.splitlines())
+              if words and words[0].startswith(LEFT_OUT)}
+    listed = {key for key in listed if key.rsplit("/", 1)[0] in built}
+    problems = [f"{LEFT_OUT}{key} is left out and not in signoff/pending: {found[key]}"
+                for key in sorted(set(found) - listed)]
+    problems += [f"{LEFT_OUT}{key} is in signoff/pending but the arc is in the Liberty"
+                 for key in sorted(listed - set(found))]
+    return problems
 
 
 def summary_row(library, corner, name, build, cell, miss, seconds, cases=0):
@@ -480,7 +532,7 @@ def summary_row(library, corner, name, build, cell, miss, seconds, cases=0):
         "charge_residual_pct": f"{100 * max(residuals):.2f}" if residuals else "",
         "charge_grid": "/".join(str(g) for g in charge_grids), "between_pct": between * 100,
         "decomposition_pct": decomposed,
-        "indexes": "", "pin_capacitance_ff": "", "engine_s": seconds, "engine_cases": cases,
+        "indexes": "", "pin_capacitance_ff": "", "engine_s": seconds, "engine_cases": cases, "side_gap_ps": "",
     }
     if cell is not None:
         output = [p for p in cell.pins if p.direction == "output"][0]
@@ -496,15 +548,15 @@ def write_summary(path, rows, timings):
     lines = [
         "| library | corner | cell | status | grid | ngspice runs | held-out (mV) | charge grid "
         "| charge residual (%) | between points (%) | decomposition (%) | NLDM indexes | pin capacitance (fF) "
-        "| engine (s) | engine cases |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "| engine (s) | engine cases | side-state gap (ps) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for r in rows:
         lines.append(
             f"| {r['library']} | {r['corner']} | {r['cell']} | {r['status']} | {r['grid']} | {r['ngspice_runs']} "
             f"| {r['held_out_mv']:.3f} | {r['charge_grid']} | {r['charge_residual_pct']} "
             f"| {r['between_pct']:.2f} | {r['decomposition_pct']} | {r['indexes']} "
-            f"| {r['pin_capacitance_ff']} | {r['engine_s']:.1f} | {r['engine_cases']} |"
+            f"| {r['pin_capacitance_ff']} | {r['engine_s']:.1f} | {r['engine_cases']} | {r['side_gap_ps']} |"
         )
     lines.append("")
     lines.append("| step | seconds |")

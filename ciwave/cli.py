@@ -4,7 +4,8 @@ from pathlib import Path
 
 import time
 
-from . import bench, branches, build, check, decomposition, devices, engine, extract, kits, liberty, logic, measure, nldm, spice
+from . import (bench, branches, build, check, decomposition, devices, engine, extract, kits, liberty, logic, measure, median,
+               nldm, spice)
 from .nets import opensta, rc, study
 from .tables import cores, junctions, resistors
 from .tables.grids import TableError
@@ -13,7 +14,7 @@ ERRORS = (build.BuildError, kits.KitError, extract.ExtractError, spice.SpiceErro
           logic.LogicError, liberty.LibertyError, nldm.ArcError, study.StudyError, rc.NetError,
           opensta.ReadError, engine.EngineError, measure.MeasureError, check.CheckError, branches.BranchError,
           cores.CoreError, junctions.JunctionError, resistors.ResistorError, decomposition.DecompositionError,
-          devices.CircuitError, bench.BenchError)
+          devices.CircuitError, bench.BenchError, median.MedianError)
 
 
 def main(argv=None):
@@ -50,10 +51,18 @@ def main(argv=None):
     speed.add_argument("--build", default="build", help="build folder under the project root")
     speed.add_argument("--root", default=".", help="project root holding signoff/")
 
+    kit_median = commands.add_parser("median", help="kit median of each library and corner from signoff's report.json")
+    kit_median.add_argument("--library", nargs="+", default=list(build.DEFAULT_LIBRARIES))
+    kit_median.add_argument("--report", help="also write the report to this path, as for reports/kit_median.md")
+    kit_median.add_argument("--build", default="build", help="build folder under the project root")
+    kit_median.add_argument("--root", default=".", help="project root holding signoff/")
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "bench":
             return run_bench(arguments)
+        if arguments.command == "median":
+            return run_median(arguments)
         if arguments.command == "nets":
             return run_nets(arguments)
         if arguments.command == "check":
@@ -65,14 +74,20 @@ def main(argv=None):
         print(f"ciwave: {error}", file=sys.stderr)
         return 1
     print((Path(arguments.root) / arguments.build / ("tables.md" if tables_only else "summary.md")).read_text())
-    if not tables_only:
-        return 0
-
-    # A corner without Liberty leaves no cell out, so each table that misses must stand in signoff/pending
     pending = Path(arguments.root) / "signoff" / "pending"
     if not pending.exists():
         print(f"ciwave: no {pending}", file=sys.stderr)
         return 1
+    if not tables_only:
+        for row in rows:
+            for pin, reason in row["left_out"].items():
+                print(f"left out {build.LEFT_OUT}{row['cell']}/{row['corner']}/{pin} ({row['library']}): {reason}")
+        problems = build.left_out_problems(rows, pending.read_text())
+        for problem in problems:
+            print(f"ciwave: {problem}", file=sys.stderr)
+        return 1 if problems else 0
+
+    # A corner without Liberty leaves no cell out, so each table that misses must stand in signoff/pending
     misses = {(row["library"], row["corner"], row["cell"]): row["misses"] for row in rows if row["misses"]}
     for (library, corner, cell), lines in sorted(misses.items()):
         for line in lines:
@@ -148,3 +163,16 @@ def run_nets(arguments):
     for problem in problems:
         print(f"ciwave: {problem}", file=sys.stderr)
     return 1 if problems else 0
+
+
+def run_median(arguments):
+    root = Path(arguments.root)
+    figures = median.run(root, arguments.library, arguments.build)
+    command = f"ciwave median --library {' '.join(arguments.library)}"
+    if arguments.report:
+        command += f" --report {arguments.report}"
+    text = median.report(figures, command, study.revision(root))
+    if arguments.report:
+        Path(arguments.report).write_text(text)
+    print(text)
+    return 0

@@ -314,13 +314,12 @@ EDGES = {
 }
 
 
-def slowest(cases):
-    """Per point, the delay and transition of the case with the largest delay."""
-    delays = np.stack([delay for delay, _ in cases])
-    transitions = np.stack([transition for _, transition in cases])
-    pick = np.argmax(delays, axis=0)
-    columns = np.arange(delays.shape[1])
-    return delays[pick, columns], transitions[pick, columns]
+def slowest(delays):
+    """Position of the case whose delays, taken at the same points, add up to the most, and by how much
+    another case's delay exceeds it at its worst point (0 where none does)."""
+    delays = np.stack(delays)
+    pick = int(np.argmax(delays.sum(axis=1)))
+    return pick, max(float((delays - delays[pick]).max()), 0.0)
 
 
 def characteriser(request, table, limits):
@@ -340,8 +339,16 @@ def characteriser(request, table, limits):
 
 @dataclass
 class Tally:
-    """Engine transients run for one cell, one per slew, load, side state and input edge."""
+    """Engine transients run for one cell, one per slew, load, side state and input edge; the arcs left
+    out of it with the reason, {related pin: message}; and the most by which a side state not taken is
+    slower than the one taken, at a point of the kit's index, in seconds."""
     cases: int = 0
+    left_out: dict = field(default_factory=dict)
+    side_gap: float = 0.0
+
+
+# An arc whose model fails is left out of the cell, and the cell stays in with its other arcs
+ARC_FAILURES = (ArcError, engine.EngineError, measure.MeasureError, devices.CircuitError)
 
 
 def characterise_cell(request, tally):
@@ -369,22 +376,10 @@ def characterise_cell(request, tally):
         if not kit_arcs:
             raise ArcError(f"{request.label}: the kit ships no table for {pin} to {output}")
         characterisers = [characteriser(request, t, limits) for t in tables]
-        arc = liberty.Arc(related_pin=pin, timing_sense=sense)
-        for output_rising, delay_name, transition_name in (
-            (True, "cell_rise", "rise_transition"), (False, "cell_fall", "fall_transition"),
-        ):
-            def evaluate(slews, loads):
-                cases = [c.run(slews, loads, input_rising, output_rising)
-                         for c in characterisers for input_rising in EDGES[sense, output_rising]]
-                tally.cases += len(cases) * len(slews)
-                delay, transition = slowest(cases)
-                return {delay_name: delay, transition_name: transition}
-
-            index_1, index_2 = kit_arcs[0].indexes[delay_name]
-            index_1, index_2, values = liberty.refine(evaluate, index_1, index_2)
-            setattr(arc, delay_name, liberty.Table(index_1, index_2, values[delay_name]))
-            setattr(arc, transition_name, liberty.Table(index_1, index_2, values[transition_name]))
-        timing.append(arc)
+        try:
+            timing.append(arc_tables(characterisers, kit_arcs[0], pin, sense, tally, request.label))
+        except ARC_FAILURES + (liberty.LibertyError,) as error:
+            tally.left_out[pin] = str(error).splitlines()[0]
 
         capacitance = max(c.pin_capacitance() if isinstance(c, StackCharacteriser)
                           else pin_capacitance(c.model, request.wiring_nets, request.wiring, vdd)
@@ -392,10 +387,13 @@ def characterise_cell(request, tally):
         pins.append(liberty.Pin(
             name=pin, direction="input", capacitance=capacitance,
             rise_capacitance=capacitance, fall_capacitance=capacitance,
-            max_transition=max(a.cell_rise.index_1[-1] for a in timing if a.related_pin == pin),
+            max_transition=kit_arcs[0].indexes["cell_rise"][0][-1] if pin in tally.left_out
+            else max(a.cell_rise.index_1[-1] for a in timing if a.related_pin == pin),
             related_power_pin=power_pin(kit_cell, "primary_power"),
             related_ground_pin=power_pin(kit_cell, "primary_ground"),
         ))
+    if not timing:
+        raise ArcError(f"{request.label}: every arc is left out, {', '.join(tally.left_out.values())}")
 
     pins.append(liberty.Pin(
         name=output, direction="output", function=request.function,
@@ -405,6 +403,51 @@ def characterise_cell(request, tally):
         timing=timing,
     ))
     return liberty.Cell(name=request.cell, area=kit_cell.area, pg_pins=kit_cell.pg_pins, pins=pins)
+
+
+def arc_tables(characterisers, kit_arc, pin, sense, tally, label):
+    """The timing group of one related pin on the kit's index refined.
+
+    Each table holds one side state and input edge, the slowest on the kit's
+    index. Taking the slowest point by point instead makes the transition
+    table jump where two side states of equal delay and unequal transition
+    cross, which no refinement can follow (o21ai_2 B1 at ff).
+    """
+    from . import liberty
+
+    arc = liberty.Arc(related_pin=pin, timing_sense=sense)
+    for output_rising, delay_name, transition_name in (
+        (True, "cell_rise", "rise_transition"), (False, "cell_fall", "fall_transition"),
+    ):
+        # Slowest case on the kit's index
+        index_1, index_2 = kit_arc.indexes[delay_name]
+        slews, loads = (grid.ravel() for grid in np.meshgrid(index_1, index_2, indexing="ij"))
+        cases = [(c, input_rising) for c in characterisers for input_rising in EDGES[sense, output_rising]]
+        first = [c.run(slews, loads, input_rising, output_rising) for c, input_rising in cases]
+        tally.cases += len(cases) * len(slews)
+        pick, gap = slowest([delay for delay, _ in first])
+        tally.side_gap = max(tally.side_gap, gap)
+        chosen, input_rising = cases[pick]
+        known = {point: values for point, values in zip(zip(slews, loads), zip(*first[pick]))}
+
+        def evaluate(slews, loads):
+            points = list(zip(slews, loads))
+            new = [point for point in points if point not in known]
+            if new:
+                delay, transition = chosen.run(np.array([a for a, _ in new]), np.array([b for _, b in new]),
+                                               input_rising, output_rising)
+                tally.cases += len(new)
+                known.update(zip(new, zip(delay, transition)))
+            return {delay_name: np.array([known[point][0] for point in points]),
+                    transition_name: np.array([known[point][1] for point in points])}
+
+        try:
+            index_1, index_2, values = liberty.refine(evaluate, index_1, index_2)
+        except liberty.LibertyError as error:
+            raise ArcError(f"{label} {pin} {delay_name}: {error}") from None
+        setattr(arc, delay_name, liberty.Table(index_1, index_2, values[delay_name]))
+        setattr(arc, transition_name, liberty.Table(index_1, index_2, values[transition_name]))
+    return arc
 
 
 def power_pin(kit_cell, kind):

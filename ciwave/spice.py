@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import tempfile
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -14,6 +15,7 @@ from string import Template
 import numpy as np
 from spicelib import RawRead
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+from tqdm import tqdm
 
 logging.getLogger("spicelib").setLevel(logging.ERROR)
 
@@ -119,12 +121,27 @@ def workers():
     return int(os.environ.get("CIWAVE_JOBS", len(os.sched_getaffinity(0))))
 
 
+def on_terminal():
+    return sys.stderr.isatty()
+
+
+def progress(items, total, description):
+    """A tqdm bar over items on a terminal; the items alone otherwise."""
+    if not on_terminal():
+        return items
+    return tqdm(items, total=total, desc=description, leave=False, file=sys.stderr)
+
+
 def run_all(jobs, executor=None):
-    """Run jobs on a process pool sized to the cores; results keep the jobs' order."""
+    """Run jobs on a process pool sized to the cores; results keep the jobs' order.
+
+    On a terminal a bar counts the finished runs, named by the labels' common start.
+    """
     jobs = list(jobs)
+    description = os.path.commonprefix([job.label for job in jobs]).strip() or "ngspice"
     if executor is not None:
-        return list(executor.map(run, jobs))
+        return list(progress(executor.map(run, jobs), len(jobs), description))
     if len(jobs) <= 1 or workers() == 1:
-        return [run(job) for job in jobs]
+        return [run(job) for job in progress(jobs, len(jobs), description)]
     with ProcessPoolExecutor(max_workers=min(workers(), len(jobs))) as pool:
-        return list(pool.map(run, jobs))
+        return list(progress(pool.map(run, jobs), len(jobs), description))

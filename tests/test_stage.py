@@ -1,3 +1,4 @@
+import itertools
 import math
 
 import numpy as np
@@ -62,14 +63,17 @@ def test_output_off_the_grid_fails():
         characteriser.run([10e-12], [1e-15], input_rising=False, output_rising=True)
 
 
-@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+@pytest.mark.parametrize("order", list(itertools.permutations(range(3))))
 def test_slowest_side_state(order):
-    delays = [np.array([1.0, 5.0]), np.array([3.0, 2.0]), np.array([2.0, 4.0])]
-    transitions = [np.array([10.0, 50.0]), np.array([30.0, 20.0]), np.array([20.0, 40.0])]
-    cases = [(delays[k], transitions[k]) for k in order]
-    delay, transition = nldm.slowest(cases)
-    np.testing.assert_array_equal(delay, [3.0, 5.0])
-    np.testing.assert_array_equal(transition, [30.0, 50.0])
+    # Case 0 adds up to the most, though case 1 is slower by 2 s at the first point
+    delays = [np.array([1.0, 5.5]), np.array([3.0, 2.0]), np.array([2.0, 4.0])]
+    pick, gap = nldm.slowest([delays[k] for k in order])
+    assert order[pick] == 0
+    assert gap == 2.0
+
+
+def test_slowest_of_one_case_has_no_gap():
+    assert nldm.slowest([np.array([1.0, 2.0])]) == (0, 0.0)
 
 
 def test_input_waveform_off_its_corners():

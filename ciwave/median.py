@@ -1,0 +1,142 @@
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import kits
+
+LIMIT = "reference_extracted_pct"
+WITHIN = "within the limit"
+DROPPED = "over the limit: dropped from the Liberty"
+
+
+class MedianError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Median:
+    library: str
+    corner: str
+    value: float
+    limit: float
+
+    @property
+    def over(self):
+        return self.value > self.limit
+
+    @property
+    def verdict(self):
+        return DROPPED if self.over else WITHIN
+
+
+@dataclass(frozen=True)
+class Signoff:
+    library: str
+    verdict: str
+    medians: tuple
+
+
+def figure_key(corner):
+    return f"kit_median_error_{corner}_extracted_pct"
+
+
+def number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def limit(specification, path):
+    value = specification.limits.get(LIMIT)
+    if value is None:
+        raise MedianError(f"{path}: no [limits] {LIMIT}")
+    if not number(value):
+        raise MedianError(f"{path}: [limits] {LIMIT} is {value!r}, not a number")
+    return float(value)
+
+
+def load(path):
+    if not path.exists():
+        raise MedianError(f"no signoff report at {path} (make signoff writes it)")
+    try:
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise MedianError(f"{path}: not readable as JSON ({error})") from None
+    if not isinstance(data, dict):
+        raise MedianError(f"{path}: holds a {type(data).__name__}, not signoff's report object")
+    return data
+
+
+def section(data, key, path):
+    value = data.get(key)
+    if not isinstance(value, dict):
+        raise MedianError(f"{path}: no \"{key}\" object")
+    return value
+
+
+def gate(data, corner, path):
+    name = f"{corner}/extracted"
+    items = section(section(data, "checks", path), "reference", path).get("items")
+    if not isinstance(items, list):
+        raise MedianError(f"{path}: the reference check has no items")
+    for item in items:
+        if isinstance(item, dict) and item.get("name") == name:
+            return item.get("status")
+    raise MedianError(f"{path}: the reference check has no item {name}")
+
+
+def read(root, library, build="build"):
+    specification_path = Path(root) / "signoff" / f"{library}.limits.toml"
+    specification = kits.read_specification(specification_path)
+    bound = limit(specification, specification_path)
+
+    path = Path(root) / build / "signoff" / library / "report.json"
+    data = load(path)
+    figures = section(data, "figures", path)
+    verdict = data.get("verdict")
+    if not isinstance(verdict, str):
+        raise MedianError(f"{path}: no signoff verdict")
+
+    medians = []
+    for corner in specification.corners:
+        key = figure_key(corner.name)
+        if key not in figures:
+            raise MedianError(f"{path}: no figure {key} for corner {corner.name} of {specification_path}")
+        value = figures[key]
+        if not number(value):
+            raise MedianError(f"{path}: figure {key} is {value!r}, not a number")
+        median = Median(library, corner.name, float(value), bound)
+
+        # Signoff judged the median against the limit of its own run, which may predate this specification
+        status = gate(data, corner.name, path)
+        if status not in ("pass", "fail"):
+            raise MedianError(f"{path}: signoff's item {corner.name}/extracted has status {status!r}")
+        if (status == "fail") != median.over:
+            raise MedianError(f"{path}: signoff's item {corner.name}/extracted is a {status} at {value:.4f}%, "
+                              f"but {specification_path} sets {LIMIT} = {bound:g}")
+        medians.append(median)
+    return Signoff(library, verdict, tuple(medians))
+
+
+def run(root, libraries, build="build"):
+    return [read(root, library, build) for library in libraries]
+
+
+def report(figures, command, where):
+    lines = [
+        "# Kit median",
+        "",
+        f"Made by `{command}` (ciwave/median.py) at {where}, from the report.json that `make signoff` writes for "
+        "each library under build/signoff.",
+        "",
+        "Signoff's reference check takes the median error of our delays and slews against the kit's tables of "
+        f"each corner. The specification bounds it by [limits] {LIMIT}, and a corner over that bound is dropped "
+        "from the Liberty.",
+        "",
+        "| Library | Corner | Kit median (%) | Limit (%) | Verdict |",
+        "|---|---|---|---|---|",
+    ]
+    lines += [f"| {median.library} | {median.corner} | {median.value:.4f} | {median.limit:g} | {median.verdict} |"
+              for signoff in figures for median in signoff.medians]
+    lines += ["", "Signoff's own verdict on each library:", ""]
+    lines += [f"- {signoff.library}: {signoff.verdict}" for signoff in figures]
+    return "\n".join(lines) + "\n"

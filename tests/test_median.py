@@ -1,0 +1,104 @@
+import json
+
+import pytest
+
+from ciwave import median
+
+TT = "tt_025C_1v80"
+SS = "ss_n40C_1v44"
+
+
+def specification(root, corners=(TT, SS), limits="reference_extracted_pct = 10\n"):
+    lines = ['kind = "models"', 'kit = "sky130hd"', ""]
+    for corner in corners:
+        lines += ["[[corner]]", f'name = "{corner}"', 'process = "tt"', "vdd = 1.8", "temp = 25", ""]
+    lines += ["[library]", 'cells = ["sky130_fd_sc_hd__inv_2"]', "", "[limits]", limits]
+    (root / "signoff").mkdir(exist_ok=True)
+    (root / "signoff" / "hd.limits.toml").write_text("\n".join(lines))
+
+
+def signoff_report(root, values, statuses=None, verdict="OPEN"):
+    statuses = statuses or {corner: "pass" if value <= 10 else "fail" for corner, value in values.items()}
+    data = {
+        "name": "hd",
+        "verdict": verdict,
+        "figures": {median.figure_key(corner): value for corner, value in values.items()},
+        "checks": {"reference": {"status": "pass", "items": [
+            {"name": f"{corner}/extracted", "status": status, "text": "", "gate": True}
+            for corner, status in statuses.items()], "figures": {}, "notes": []}},
+    }
+    path = root / "build" / "signoff" / "hd" / "report.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data))
+    return path
+
+
+@pytest.mark.parametrize("values", [{TT: 10.001, SS: 9.999}, {TT: 9.999, SS: 10.001}])
+def test_each_corner_is_judged_on_its_own_median(tmp_path, values):
+    specification(tmp_path)
+    signoff_report(tmp_path, values)
+    [found] = median.run(tmp_path, ["hd"])
+    assert {m.corner: m.value for m in found.medians} == values
+    assert {m.corner: m.verdict for m in found.medians} == {
+        corner: median.DROPPED if value > 10 else median.WITHIN for corner, value in values.items()}
+
+
+def test_median_at_the_limit_is_within(tmp_path):
+    specification(tmp_path, corners=(TT,))
+    signoff_report(tmp_path, {TT: 10.0})
+    [found] = median.run(tmp_path, ["hd"])
+    assert found.medians[0].verdict == median.WITHIN
+
+
+def test_report_has_a_row_a_corner_and_the_signoff_verdict(tmp_path):
+    specification(tmp_path)
+    signoff_report(tmp_path, {TT: 8.3185505, SS: 10.001})
+    text = median.report(median.run(tmp_path, ["hd"]), "ciwave median --library hd", "commit 0000000")
+    assert "Made by `ciwave median --library hd` (ciwave/median.py) at commit 0000000" in text
+    assert "| hd | tt_025C_1v80 | 8.3186 | 10 | within the limit |" in text
+    assert "| hd | ss_n40C_1v44 | 10.0010 | 10 | over the limit: dropped from the Liberty |" in text
+    assert text.endswith("- hd: OPEN\n")
+
+
+def test_missing_report_fails(tmp_path):
+    specification(tmp_path)
+    with pytest.raises(median.MedianError, match=r"no signoff report at .*build/signoff/hd/report\.json"):
+        median.run(tmp_path, ["hd"])
+
+
+def test_missing_corner_figure_fails(tmp_path):
+    specification(tmp_path)
+    signoff_report(tmp_path, {TT: 8.3})
+    with pytest.raises(median.MedianError,
+                       match=f"no figure kit_median_error_{SS}_extracted_pct for corner {SS} of .*hd.limits.toml"):
+        median.run(tmp_path, ["hd"])
+
+
+def test_garbled_report_fails(tmp_path):
+    specification(tmp_path)
+    path = signoff_report(tmp_path, {TT: 8.3, SS: 9.1})
+    path.write_text(path.read_text()[:40])
+    with pytest.raises(median.MedianError, match=r"report\.json: not readable as JSON"):
+        median.run(tmp_path, ["hd"])
+
+
+@pytest.mark.parametrize("value", ["8.3", None, True, float("nan")])
+def test_figure_that_is_not_a_number_fails(tmp_path, value):
+    specification(tmp_path, corners=(TT,))
+    signoff_report(tmp_path, {TT: value}, statuses={TT: "pass"})
+    with pytest.raises(median.MedianError, match=f"figure kit_median_error_{TT}_extracted_pct is .*, not a number"):
+        median.run(tmp_path, ["hd"])
+
+
+def test_signoff_judging_another_limit_fails(tmp_path):
+    specification(tmp_path, corners=(TT,))
+    signoff_report(tmp_path, {TT: 10.001}, statuses={TT: "pass"})
+    with pytest.raises(median.MedianError, match=f"{TT}/extracted is a pass at 10.0010%, but .* sets"):
+        median.run(tmp_path, ["hd"])
+
+
+def test_specification_without_the_limit_fails(tmp_path):
+    specification(tmp_path, limits="arc_error_pct = 5\n")
+    signoff_report(tmp_path, {TT: 8.3, SS: 9.1})
+    with pytest.raises(median.MedianError, match="no \\[limits\\] reference_extracted_pct"):
+        median.run(tmp_path, ["hd"])

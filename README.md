@@ -2,16 +2,16 @@
 
 ciwave characterises standard cells as current-source models and writes Liberty from them. Each stage of a cell is tabulated in ngspice as a static output current I(v_in, v_out) with its output charge and Miller charge, on cells that Magic extracts from the kit's layout. A batched TR-BDF2 engine drives a lumped load from those tables, and the NLDM delay and transition tables come from the engine. The design is in doc/ and in the architecture notes the project started from.
 
-This release tabulates inv_2 and nand3_1 of sky130_fd_sc_hd and sky130_fd_sc_hdll at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, and checks every table against ngspice. Liberty is written at tt_025C_1v80 with both cells. nand3_1's transistors are built from device cores, which both libraries share, the kit's diffusion resistors and a junction table at each channel end, and the engine solves its stack nodes and channel ends. It also extracts RC nets with Magic, reduces them to a pi with Elmore loads and to PRIMA models, compares both with the full RC in ngspice, and writes SPEF that OpenSTA reads. signoff/pending lists everything else.
+This release characterises inv_2, nand3_1, a21oi_2 and o21ai_2 of sky130_fd_sc_hd and sky130_fd_sc_hdll at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, checks every table against ngspice and writes Liberty at all three corners. The transistors of the stacked cells are built from device cores, the kit's diffusion resistors and a junction table at each channel end, and the engine solves their stack nodes and channel ends. Cells share a core wherever model, W, L and fingers agree, in both libraries. It also extracts RC nets with Magic, reduces them to a pi with Elmore loads and to PRIMA models, compares both with the full RC in ngspice, and writes SPEF that OpenSTA reads. signoff/pending lists everything else.
 
 ## Set-up
 
 On a fresh machine, from the project root:
 
 ```
-make            # both libraries at tt for the cells built so far: build/lib/ and build/summary.md
+make            # both libraries at every corner for the cells built so far: build/lib/ and build/summary.md
 make nets       # the nets study: build/nets/ and build/nets/report.md
-make test       # the build, the tables at ss and ff, the table checks, the nets study, the unit tests, then signoff on both libraries
+make test       # the build, the table checks, the nets study, the unit tests, signoff on both libraries and the kit median
 ```
 
 `make` creates `.venv` with Python 3.11 and installs the package into it. The `ciwave` command is then `.venv/bin/ciwave`. `make test` builds first, because some tests read the netlists and tables that the build wrote.
@@ -35,11 +35,12 @@ signoff is the sign-off. Its configurations are signoff/hd.toml and signoff/hdll
 |---|---|
 | `ciwave build` | extract, take the function from a DC truth table, tabulate, write tables and Liberty |
 | `ciwave build --library hd --corner tt_025C_1v80 --cell inv_2` | the same for a chosen part |
-| `ciwave tables --corner ss_n40C_1v44 ff_100C_1v95` | extract and tabulate only, with no Liberty |
-| `ciwave check --corner tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95` | the quality checks of every table of the build against ngspice; a cell whose tables fail is taken out of its Liberty |
+| `ciwave tables --corner ss_n40C_1v44` | extract and tabulate only, with no Liberty |
+| `ciwave check` | the quality checks of every table of the build against ngspice; a cell whose tables fail is taken out of its Liberty |
 | `ciwave check ... --report reports/table_quality.md` | the same, and the committed report |
 | `ciwave nets` | lay out and extract the generated nets, reduce them with the routed ones, compare with ngspice, write SPEF and read it with OpenSTA; needs the Liberty of `ciwave build` |
 | `ciwave nets --report reports/nets.md` | the same, and the committed report |
+| `ciwave median --report reports/kit_median.md` | the kit median of each library and corner from signoff's report.json; needs `make signoff` |
 | `ciwave bench --report reports/engine_speed.md` | the engine's time a case on one core for inv_2 and nand3_1 at batches of 25, 100 and 400, against ngspice's transient of the transistor netlist; needs the tables of `ciwave build`, and is not part of `make test` |
 
 Corners and cells are read from signoff/hd.limits.toml and signoff/hdll.limits.toml, which are locked copies of the specification.
@@ -62,6 +63,8 @@ Corners and cells are read from signoff/hd.limits.toml and signoff/hdll.limits.t
 | reports/ | committed short reports |
 
 A cell whose model fails in the engine is left out of the Liberty, and its row in build/summary.md says why. A cell whose tables fail `ciwave check` is left out too, and the check's report names the table and the figure.
+
+An arc whose engine run fails, for instance because a node leaves the grid of -0.25 to 1.25 VDD, is left out of its cell, which stays in with its other arcs and every pin capacitance. Its row in build/summary.md gives the reason, and `ciwave build` fails unless signoff/pending lists it as `ciwave:left_out:CELL/CORNER/PIN`. Signoff only notes a missing arc, so that row is our own record of it.
 
 ## Layout
 

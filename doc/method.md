@@ -61,6 +61,7 @@ A stage with nodes between series transistors is split into branches, the transi
 - Devices of one branch with the same core share their channel ends, so their cores act in parallel and their resistors and junctions meet at the shared ends. nand3_1 has 15 unknowns: the output, two stack nodes and twelve channel ends.
 - The decomposition test holds each device of a stacked cell, solved as core, resistors and junctions, to the kit device as shipped at 64 points of (v_g, v_d, v_s) drawn in the box with seed 3: DC drain and source currents within 0.5% of their range over the sample, and the 3 by 3 AC capacitance matrix at 1 MHz within 2% of each entry's range. A device that misses keeps its cell out of the Liberty.
 - The devices' DC solution at the stage's held-out centres inside the rails, stack nodes started from ngspice's volts there and each channel end from its net, must give the stage's dc_current within 0.5 mV referred to the input. A stage that misses is left out of the Liberty.
+- Newton stops once its step is within 1 nV. A node held by leakage alone, such as the PMOS middle node of a21oi_2 with both of its upper devices off, sees the rounding of the table sums as a step of a few nV that no longer shrinks. A case whose step stays below 1 uV, ngspice's default vntol, and stops halving has converged.
 - At a corner with Liberty, a cell whose tables, cores or decomposition test miss is left out and named in build/summary.md. At a corner with tables only (`ciwave tables`), the miss must stand in signoff/pending as ciwave:tables:CELL/CORNER, and a listed row that no longer misses is an error.
 - A run starts from ngspice's operating point of the transistor netlist (devices.operating_point). ngspice keeps no node for a BSIM4 device's inner drain and source, so each is found from the device's inner body node and its own vbs and vds, which BSIM4 reports multiplied by the device type. A run spans 12 time constants of the load on the stage current at mid-swing, doubling up to eight times until the output is past its last threshold.
 - Pin capacitance is the change of the pin net's whole charge between those operating points with the input low and high: the cores' gate charges and the wiring row of the pin's net.
@@ -107,9 +108,13 @@ Each Newton iteration evaluates the whole stage once for every case still runnin
 
 - The input is a straight ramp whose time between the slew thresholds is the table slew times slew_derate_from_library, as the kit library defines them.
 - Each index starts from the kit's breakpoints for that arc. A round probes every interval midpoint on both axes and every cell centre, and splits an interval where the engine differs from bilinear interpolation by more than 1% or 0.4 ps, whichever is larger. An index that reaches 24 points is an error.
-- Where a side state is free, each point holds the side state with the largest delay, and its transition.
+- Where a side state is free, each table holds the side state whose delays on the kit's index add up to the most, with its transitions. The kit's a21oi_2 and o21ai_2 put no `when` on their arcs, so B1's three side states fold into one group. build/summary.md gives the side-state gap, the most by which a side state not taken is slower at a point of the kit's index.
+- We take one side state a table, not the slowest point by point, because two side states of equal delay can differ in transition by a fifth. Point by point, the transition table jumps where they cross, and no refinement of the index follows a jump (o21ai_2 B1 at ff_100C_1v95).
+- The pin capacitance is the greatest over the side states.
 - Pin capacitance is the change of the input net's charge between the settled states before and after a full swing, divided by the swing. For a single stage the rising and falling figures are equal.
-- A cell whose engine run fails is left out of its Liberty, and build/summary.md names it with the error.
+- An arc whose engine run fails, or whose index reaches 24 points, is left out of its cell, and the cell keeps its other arcs and every pin capacitance. The usual cause is a node carried past the grid by Miller feed-through on the fastest input slew. build/summary.md gives the reason, and `ciwave build` fails unless signoff/pending lists the arc as ciwave:left_out:CELL/CORNER/PIN.
+- A cell whose every arc, or whose pin capacitance, fails is left out of its Liberty, and build/summary.md names it with the error.
+- On a terminal, the ngspice runs and the NLDM runs show a progress bar. Otherwise the build prints one line as each cell and corner finishes its tables and its NLDM run.
 
 ## Nets
 
