@@ -20,6 +20,8 @@ class Median:
     corner: str
     value: float
     limit: float
+    arcs_passed: int = 0
+    arcs: int = 0
 
     @property
     def over(self):
@@ -84,6 +86,15 @@ def gate(data, corner, path):
     raise MedianError(f"{path}: the reference check has no item {name}")
 
 
+def arcs_items(data, corner, path):
+    """Passed and total arcs items of a corner in signoff's arcs check."""
+    items = section(section(data, "checks", path), "arcs", path).get("items")
+    if not isinstance(items, list):
+        raise MedianError(f"{path}: the arcs check has no items")
+    found = [item for item in items if isinstance(item, dict) and f"/{corner}/" in str(item.get("name"))]
+    return sum(item.get("status") == "pass" for item in found), len(found)
+
+
 def read(root, library, build="build"):
     specification_path = Path(root) / "signoff" / f"{library}.limits.toml"
     specification = kits.read_specification(specification_path)
@@ -104,7 +115,7 @@ def read(root, library, build="build"):
         value = figures[key]
         if not number(value):
             raise MedianError(f"{path}: figure {key} is {value!r}, not a number")
-        median = Median(library, corner.name, float(value), bound)
+        median = Median(library, corner.name, float(value), bound, *arcs_items(data, corner.name, path))
 
         # Signoff judged the median against the limit of its own run, which may predate this specification
         status = gate(data, corner.name, path)
@@ -132,10 +143,14 @@ def report(figures, command, where):
         f"each corner. The specification bounds it by [limits] {LIMIT}, and a corner over that bound is dropped "
         "from the Liberty.",
         "",
-        "| Library | Corner | Kit median (%) | Limit (%) | Verdict |",
-        "|---|---|---|---|---|",
+        "The arcs column counts signoff's items of that corner that agree with its own ngspice runs within "
+        "[limits] arc_error_pct or arc_error_ps.",
+        "",
+        "| Library | Corner | Kit median (%) | Limit (%) | Verdict | Arcs items passed |",
+        "|---|---|---|---|---|---|",
     ]
-    lines += [f"| {median.library} | {median.corner} | {median.value:.4f} | {median.limit:g} | {median.verdict} |"
+    lines += [f"| {median.library} | {median.corner} | {median.value:.4f} | {median.limit:g} | {median.verdict} "
+              f"| {median.arcs_passed} of {median.arcs} |"
               for signoff in figures for median in signoff.medians]
     lines += ["", "Signoff's own verdict on each library:", ""]
     lines += [f"- {signoff.library}: {signoff.verdict}" for signoff in figures]

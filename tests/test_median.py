@@ -25,7 +25,11 @@ def signoff_report(root, values, statuses=None, verdict="OPEN"):
         "figures": {median.figure_key(corner): value for corner, value in values.items()},
         "checks": {"reference": {"status": "pass", "items": [
             {"name": f"{corner}/extracted", "status": status, "text": "", "gate": True}
-            for corner, status in statuses.items()], "figures": {}, "notes": []}},
+            for corner, status in statuses.items()], "figures": {}, "notes": []},
+            "arcs": {"status": "pass", "items": [
+                {"name": f"sky130_fd_sc_hd__inv_2/{corner}/delay/A-Y/{edge}", "status": status}
+                for corner in values for edge, status in (("rise", "pass"), ("fall", "fail"))],
+                "figures": {}, "notes": []}},
     }
     path = root / "build" / "signoff" / "hd" / "report.json"
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -55,8 +59,8 @@ def test_report_has_a_row_a_corner_and_the_signoff_verdict(tmp_path):
     signoff_report(tmp_path, {TT: 8.3185505, SS: 10.001})
     text = median.report(median.run(tmp_path, ["hd"]), "ciwave median --library hd", "commit 0000000")
     assert "Made by `ciwave median --library hd` (ciwave/median.py) at commit 0000000" in text
-    assert "| hd | tt_025C_1v80 | 8.3186 | 10 | within the limit |" in text
-    assert "| hd | ss_n40C_1v44 | 10.0010 | 10 | over the limit: dropped from the Liberty |" in text
+    assert "| hd | tt_025C_1v80 | 8.3186 | 10 | within the limit | 1 of 2 |" in text
+    assert "| hd | ss_n40C_1v44 | 10.0010 | 10 | over the limit: dropped from the Liberty | 1 of 2 |" in text
     assert text.endswith("- hd: OPEN\n")
 
 
@@ -101,4 +105,14 @@ def test_specification_without_the_limit_fails(tmp_path):
     specification(tmp_path, limits="arc_error_pct = 5\n")
     signoff_report(tmp_path, {TT: 8.3, SS: 9.1})
     with pytest.raises(median.MedianError, match="no \\[limits\\] reference_extracted_pct"):
+        median.run(tmp_path, ["hd"])
+
+
+def test_report_without_an_arcs_check_fails(tmp_path):
+    specification(tmp_path, corners=(TT,))
+    path = signoff_report(tmp_path, {TT: 5.0})
+    data = json.loads(path.read_text())
+    del data["checks"]["arcs"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(median.MedianError, match='no "arcs" object'):
         median.run(tmp_path, ["hd"])
