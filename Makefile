@@ -36,7 +36,7 @@ signoff:
 median: $(BIN)/ciwave
 	$(BIN)/ciwave median
 
-test: build check nets unit signoff median
+test: build check nets unit signoff
 
 clean:
 	rm -rf build

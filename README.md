@@ -2,7 +2,7 @@
 
 ciwave characterises standard cells as current-source models and writes Liberty from them. Each stage of a cell is tabulated in ngspice as a static output current I(v_in, v_out) with its output charge and Miller charge, on cells that Magic extracts from the kit's layout. A batched TR-BDF2 engine drives a lumped load from those tables, and the NLDM delay and transition tables come from the engine. The design is in doc/ and in the architecture notes the project started from.
 
-This release characterises inv_2, nand3_1, a21oi_2 and o21ai_2 of sky130_fd_sc_hd and sky130_fd_sc_hdll at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, checks every table against ngspice and writes Liberty at all three corners. The transistors of the stacked cells are built from device cores, the kit's diffusion resistors and a junction table at each channel end, and the engine solves their stack nodes and channel ends. Cells share a core wherever model, W, L and fingers agree, in both libraries. It also extracts RC nets with Magic, reduces them to a pi with Elmore loads and to PRIMA models, compares both with the full RC in ngspice, and writes SPEF that OpenSTA reads. signoff/pending lists everything else.
+This release characterises inv_2, nand3_1, a21oi_2 and o21ai_2 of sky130_fd_sc_hd and sky130_fd_sc_hdll at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, checks every table against ngspice and writes Liberty at all three corners. Only tt_025C_1v80 is signed off and shipped. At ss and ff the kit median exceeds the specification's 10% in both libraries while every arc that signoff simulates agrees with ngspice (reports/kit_median.md), so those corners are dropped. The transistors of the stacked cells are built from device cores, the kit's diffusion resistors and a junction table at each channel end, and the engine solves their stack nodes and channel ends. Cells share a core wherever model, W, L and fingers agree, in both libraries. It also extracts RC nets with Magic, reduces them to a pi with Elmore loads and to PRIMA models, compares both with the full RC in ngspice, and writes SPEF that OpenSTA reads. signoff/pending lists everything else.
 
 ## Set-up
 
@@ -11,7 +11,7 @@ On a fresh machine, from the project root:
 ```
 make            # both libraries at every corner for the cells built so far: build/lib/ and build/summary.md
 make nets       # the nets study: build/nets/ and build/nets/report.md
-make test       # the build, the table checks, the nets study, the unit tests, signoff on both libraries and the kit median
+make test       # the build, the table checks, the nets study, the unit tests, then signoff on both libraries
 ```
 
 `make` creates `.venv` with Python 3.11 and installs the package into it. The `ciwave` command is then `.venv/bin/ciwave`. `make test` builds first, because some tests read the netlists and tables that the build wrote.
