@@ -378,7 +378,7 @@ def characterise_cell(request, tally):
         characterisers = [characteriser(request, t, limits) for t in tables]
         try:
             timing.append(arc_tables(characterisers, kit_arcs[0], pin, sense, tally, request.label))
-        except ARC_FAILURES + (liberty.LibertyError,) as error:
+        except ARC_FAILURES as error:
             tally.left_out[pin] = str(error).splitlines()[0]
 
         capacitance = max(c.pin_capacitance() if isinstance(c, StackCharacteriser)
