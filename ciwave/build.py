@@ -416,8 +416,10 @@ def run(root, libraries, corners, cells, build="build", log=print, liberty_views
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_bytes(pickle.dumps(outcome))
         if not spice.on_terminal():
-            status = "done" if outcome.cell is not None else f"left out: {outcome.miss}"
-            status += "".join(f", arc {pin} left out" for pin in outcome.left_out)
+            if outcome.cell is None:
+                status = f"left out: {outcome.miss}"
+            else:
+                status = "done" + "".join(f", arc {pin} left out" for pin in outcome.left_out)
             log(f"NLDM {request.label}: {status} ({outcome.seconds:.0f} s, {outcome.cases} engine cases)")
     timings["nldm"] = time.time() - clock
 

@@ -36,3 +36,13 @@ def test_missing_output_fails():
     deck = "* no output\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end\n"
     with pytest.raises(spice.SpiceError, match="wrote no op.raw"):
         spice.run(spice.Job("no output", deck, ("op.raw",)))
+
+
+def test_progress_bar_only_on_a_terminal(monkeypatch):
+    monkeypatch.setattr(spice, "on_terminal", lambda: False)
+    items = [1, 2, 3]
+    assert spice.progress(items, 3, "ngspice") is items
+
+    monkeypatch.setattr(spice, "on_terminal", lambda: True)
+    bar = spice.progress(items, 3, "ngspice")
+    assert bar is not items and list(bar) == items and bar.desc.startswith("ngspice")
