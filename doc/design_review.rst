@@ -193,12 +193,12 @@ B1 to B3 came up in building the branch tables and the table checks, before the 
      - Charge grids are graded next to the rails and next to u = 0, and each equation of the fit is weighted as a slope over the dual face it crosses.
      - reports/table_quality.md for the stage tables. In the scratch runs, the two-axis rotated branches of nand3_1 went from 2.35% at 97 points to 1.63 and 1.81% against the build's own sample, and inv_2's charge grid from 193 points to 49 in hd.
    * - B4
-     - Taking the slowest side state point by point makes a transition table jump where two side states of equal delay cross. On o21ai_2 B1 at ff_100C_1v95 in hd, side states A1 A2 = 10 and 11 cross at a slew of 1.5 ns and 6.5 fF, with transitions of 282 and 228 ps, and the index reached 24 points.
+     - Taking the slowest side state point by point makes a transition table jump where two side states of equal delay cross. On o21ai_2 B1 at ff_100C_1v95 in hd, side states A1 A2 = 10 and 11 cross at a slew of 1.5 ns and 6.5 fF, with transitions of 282 and 228 ps, and the index reached 24 points (a scratch rerun of the refinement, not committed).
      - high
      - Each table holds one side state, the one whose delays on the kit's index add up to the most. build/summary.md gives the most by which a side state not taken is slower at a point of the kit's index.
-     - tests/test_side_states.py (three side states in every order, crossing side states and the gap) and tests/test_stage.py::test_slowest_side_state. The largest gap in the build is 0.541 ps, o21ai_2 of hd at ff_100C_1v95.
+     - tests/test_side_states.py (three side states in every order, crossing side states and the gap) and tests/test_stage.py::test_slowest_side_state. The largest gap in the CI build at 7183559 is 0.541 ps, o21ai_2 of hd at ff_100C_1v95.
    * - B5
-     - The grid ends at -0.25 and 1.25 VDD, and on the kit's fastest ramp (10 ps) into its smallest load (0.5 fF) Miller feed-through carries outputs past it at ss_n40C_1v44. ngspice on the transistor netlist takes inv_2's output to -0.411 V in hd and -0.452 V in hdll, past -0.360 V.
+     - The grid ends at -0.25 and 1.25 VDD, and on the kit's fastest ramp (10 ps) into its smallest load (0.5 fF) Miller feed-through carries outputs past it at ss_n40C_1v44. Scratch ngspice runs of the transistor netlist, not committed, take inv_2's output to -0.411 V in hd and -0.452 V in hdll, past -0.360 V.
      - high
      - None in the method. As the architecture has it, a solution outside the grid is an error. The arc is left out, and the cell with it where it has no other arc.
      - The rows of signoff/pending under hd:liberty, hdll:liberty and ciwave:left_out, each with the excursion the engine and ngspice reached.
