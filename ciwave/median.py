@@ -20,16 +20,13 @@ class Median:
     corner: str
     value: float
     limit: float
+    status: str
     arcs_passed: int = 0
     arcs: int = 0
 
     @property
-    def over(self):
-        return self.value > self.limit
-
-    @property
     def verdict(self):
-        return DROPPED if self.over else WITHIN
+        return DROPPED if self.status == "fail" else WITHIN
 
 
 @dataclass(frozen=True)
@@ -115,15 +112,12 @@ def read(root, library, build="build"):
         value = figures[key]
         if not number(value):
             raise MedianError(f"{path}: figure {key} is {value!r}, not a number")
-        median = Median(library, corner.name, float(value), bound, *arcs_items(data, corner.name, path))
 
-        # Signoff judged the median against the limit of its own run, which may predate this specification
+        # The verdict is signoff's own item, not our reading of the figure against the limit
         status = gate(data, corner.name, path)
         if status not in ("pass", "fail"):
             raise MedianError(f"{path}: signoff's item {corner.name}/extracted has status {status!r}")
-        if (status == "fail") != median.over:
-            raise MedianError(f"{path}: signoff's item {corner.name}/extracted is a {status} at {value:.4f}%, "
-                              f"but {specification_path} sets {LIMIT} = {bound:g}")
+        median = Median(library, corner.name, float(value), bound, status, *arcs_items(data, corner.name, path))
         medians.append(median)
     return Signoff(library, verdict, tuple(medians))
 

@@ -94,10 +94,18 @@ def test_figure_that_is_not_a_number_fails(tmp_path, value):
         median.run(tmp_path, ["hd"])
 
 
-def test_signoff_judging_another_limit_fails(tmp_path):
+def test_verdict_is_signoffs_item(tmp_path):
     specification(tmp_path, corners=(TT,))
     signoff_report(tmp_path, {TT: 10.001}, statuses={TT: "pass"})
-    with pytest.raises(median.MedianError, match=f"{TT}/extracted is a pass at 10.0010%, but .* sets"):
+    [found] = median.run(tmp_path, ["hd"])
+    assert found.medians[0].verdict == median.WITHIN
+
+
+@pytest.mark.parametrize("status", ["n/a", None])
+def test_item_that_is_neither_pass_nor_fail_fails(tmp_path, status):
+    specification(tmp_path, corners=(TT,))
+    signoff_report(tmp_path, {TT: 5.0}, statuses={TT: status})
+    with pytest.raises(median.MedianError, match=f"item {TT}/extracted has status"):
         median.run(tmp_path, ["hd"])
 
 
