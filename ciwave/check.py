@@ -369,33 +369,31 @@ def ramp_job(view, line, label):
     return spice.Job(f"{label} {line.name}", deck, ("up.raw", "down.raw"))
 
 
-def ramp_arrays(result):
-    """The two runs of a ramp job as one ramp up and back, the way down after the way up in time."""
+def ramp_runs(result):
+    """The vectors of a ramp job's way up and way down."""
     up, down = result.arrays["up.raw"], result.arrays["down.raw"]
     if set(up) != set(down) or "time" not in up:
         raise CheckError(f"{result.label}: the ramp's two runs gave vectors {sorted(up)} and {sorted(down)}")
-    joined = {name: np.concatenate([up[name].real, down[name].real]) for name in up if name != "time"}
-    step = RAMP_TIME / RAMP_STEPS
-    joined["time"] = np.concatenate([up["time"].real, up["time"].real[-1] + step + down["time"].real])
-    return joined
+    return ({name: values.real for name, values in up.items()}, {name: values.real for name, values in down.items()})
 
 
-def ramp_charge(time, volts, current, start, stop):
+def ramp_charge(up, down, start, stop):
     """Charge into a pin against the ramped volts, from half the difference of the up and down currents.
 
-    current is ngspice's source current, which flows out of the pin. The
-    samples at the start, at the top and at the end are left out, since each
+    up holds the way up as (time, volts, current), down the way down as
+    (volts, current). current is ngspice's source current, which flows out of
+    the pin. The first and last samples of each way are left out, since each
     holds one direction's current or none. Returns the volts and the charge
     from the first of them.
     """
-    time, volts, current = (np.asarray(values, float) for values in (time, volts, current))
-    top = np.flatnonzero(np.isclose(volts, volts.max(), rtol=0.0, atol=1e-9))
-    first, last = int(top[0]), int(top[-1])
-    if not (np.isclose(volts[0], start) and np.isclose(volts[first], stop) and np.isclose(volts[-1], start)):
+    time, up_v, up_i = (np.asarray(values, float) for values in up)
+    down_v, down_i = (np.asarray(values, float) for values in down)
+    if not (np.isclose(up_v[0], start) and np.isclose(up_v[-1], stop) and np.isclose(down_v[0], stop)
+            and np.isclose(down_v[-1], start)):
         raise CheckError(f"ramp does not run {start:g} V to {stop:g} V and back")
-    up_v, up_i = volts[1:first], current[1:first]
-    down_v, down_i = volts[last + 1:-1][::-1], current[last + 1:-1][::-1]
-    rate = (volts[first] - volts[0]) / (time[first] - time[0])
+    rate = (up_v[-1] - up_v[0]) / (time[-1] - time[0])
+    up_v, up_i = up_v[1:-1], up_i[1:-1]
+    down_v, down_i = down_v[1:-1][::-1], down_i[1:-1][::-1]
     low, high = max(up_v[0], down_v[0]), min(up_v[-1], down_v[-1])
     grid = np.linspace(low, high, len(up_v))
     half = (np.interp(grid, up_v, up_i) - np.interp(grid, down_v, down_i)) / 2
@@ -406,19 +404,19 @@ def ramp_charge(time, volts, current, start, stop):
 
 def ramp_error(view, line, result):
     """Worst gap of each net's ramp charge to its table along the line, as a share of the table's range there."""
-    arrays = ramp_arrays(result)
+    up, down = ramp_runs(result)
     ramped = int(np.flatnonzero(line.direction)[0])
-    node = view.fields["nodes"][ramped]
+    volts = f"v({view.fields['nodes'][ramped].lower()})"
     worst = 0.0
     for k, net in enumerate(view.nets):
         name = f"i(v_{view.fields['nodes'][k].lower()})"
         subtracted = view.fields.get("subtract", {}).get(net)
-        if any(vector not in arrays for vector in (name, "time", subtracted or name)):
-            raise CheckError(f"{view.name}: ramp gave no {name} or {subtracted}")
-        current = arrays[name] - (arrays[subtracted] if subtracted else 0.0)
-        volts, charge = ramp_charge(arrays["time"], arrays[f"v({node.lower()})"], current,
-                                    line.start, line.stop)
-        table_points = view.to_table(line.points(volts))
+        if any(vector not in up for vector in (name, volts, subtracted or name)):
+            raise CheckError(f"{view.name}: ramp gave no {name}, {volts} or {subtracted}")
+        currents = [run[name] - (run[subtracted] if subtracted else 0.0) for run in (up, down)]
+        points, charge = ramp_charge((up["time"], up[volts], currents[0]), (down[volts], currents[1]),
+                                     line.start, line.stop)
+        table_points = view.to_table(line.points(points))
         tabulated = view.charges[net](table_points)
         tabulated = tabulated - tabulated[0]
         span = float(tabulated.max() - tabulated.min())

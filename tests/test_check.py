@@ -244,8 +244,8 @@ def rc_ramp():
     fields = {"models": "", "temp": "25", "circuit": "r1 n1 0 1k\nc1 n1 0 1p", "sources": "", "nodes": ("n1",)}
     view = check.View("stage", "rc", TT, ("n1",), None, [GRID], {}, fields=fields)
     line = check.Line("ramp of n1", (0.0,), (1.0,), LOW, HIGH)
-    arrays = check.ramp_arrays(spice.run(check.ramp_job(view, line, "rc")))
-    return check.ramp_charge(arrays["time"], arrays["v(n1)"], arrays["i(v_n1)"], LOW, HIGH)
+    up, down = check.ramp_runs(spice.run(check.ramp_job(view, line, "rc")))
+    return check.ramp_charge((up["time"], up["v(n1)"], up["i(v_n1)"]), (down["v(n1)"], down["i(v_n1)"]), LOW, HIGH)
 
 
 @pytest.mark.ngspice
@@ -436,4 +436,13 @@ def test_ramp_runs_that_differ_fail():
     runs = ramp_runs({"A": 2e-15}, (0.0,))
     del runs["down.raw"]["i(v_a)"]
     with pytest.raises(check.CheckError, match="the ramp's two runs gave vectors"):
-        check.ramp_arrays(spice.Result("ramp", runs, ""))
+        check.ramp_runs(spice.Result("ramp", runs, ""))
+
+
+def test_ramp_short_of_its_end_fails():
+    time = np.linspace(0.0, check.RAMP_TIME, 11)
+    volts = np.linspace(LOW, HIGH, 11)
+    current = np.full(11, -1e-6)
+    check.ramp_charge((time, volts, current), (volts[::-1], -current), LOW, HIGH)
+    with pytest.raises(check.CheckError, match="does not run"):
+        check.ramp_charge((time, 0.9 * volts, current), (volts[::-1], -current), LOW, HIGH)
