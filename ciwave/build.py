@@ -2,20 +2,20 @@ import json
 import pickle
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from . import branches, decomposition, devices, engine, extract, kits, liberty, logic, measure, nldm, spice
-from .netlist import SUPPLIES, channel_components
+from . import branches, decomposition, devices, engine, extract, kits, liberty, logic, measure, nldm, spice, stages
+from .netlist import RAIL_LEVELS
 from .tables import cores, junctions, resistors, stage
 from .tables.grids import TableError, interpolant
 
 # The embedded default: the libraries, corners and cells built so far
 DEFAULT_LIBRARIES = ("hd", "hdll")
 DEFAULT_CORNERS = ("tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95")
-DEFAULT_CELLS = ("inv_2", "nand3_1", "a21oi_2", "o21ai_2")
+DEFAULT_CELLS = ("inv_2", "nand3_1", "a21oi_2", "o21ai_2", "mux2_1", "buf_8")
 
 # A cell whose engine run fails is left out of the Liberty and listed
 MODEL_FAILURES = (nldm.ArcError, engine.EngineError, measure.MeasureError, liberty.LibertyError,
@@ -29,11 +29,6 @@ class BuildError(Exception):
 
 def library_name(kit, corner):
     return f"ciwave_{kit.library}__{corner}"
-
-
-def stage_count(netlist):
-    """Channel-connected components of the cell, joined through sources and drains."""
-    return len(set(channel_components(netlist.devices, SUPPLIES).values()))
 
 
 def internal_nodes(netlist):
@@ -61,9 +56,11 @@ def stage_from_devices(netlist, table, parts, corner):
     v_in, v_out = (grid.ravel() for grid in np.meshgrid(c_in, c_out, indexing="ij"))
     inside = (v_in >= 0.0) & (v_in <= corner.vdd) & (v_out >= 0.0) & (v_out <= corner.vdd)
     v_in, v_out = v_in[inside], v_out[inside]
-    given = {net: np.full(len(v_in), volts) for net, volts in devices.levels(netlist, arc, corner, 0.0).items()
-             if net != arc.input}
+    complements = dict(table.complements)
+    given = {net: np.full(len(v_in), volts)
+             for net, volts in devices.levels(netlist, arc, corner, 0.0, driven=complements).items() if net != arc.input}
     given.update({arc.input: v_in, arc.output: v_out})
+    given.update({net: corner.vdd - given[other] for net, other in complements.items()})
     known = dict(given) | {net: volts.ravel()[inside] for net, volts in internal_volts.items()}
     unknown = sorted(internal_volts) + list(parts.ends)
     guess = np.stack([known[net] if net in known else known[end_net(netlist, parts, net)] for net in unknown], axis=1)
@@ -76,6 +73,112 @@ def stage_from_devices(netlist, table, parts, corner):
     with np.errstate(divide="ignore"):
         referred = np.where(slope > 0.0, error / slope, np.inf)
     return float(referred.max())
+
+
+def chain_plan(netlist, found, senses, output, corner, label):
+    """Stage table requests of a cell of several stages, the branches of its stacked stages and each arc's
+    chain of stages.
+
+    A stage with no internal node is tabulated once, over its one input. A
+    stacked stage is tabulated on its own devices for each arc whose chain it
+    is on, over its switching gate (see stage_arc). Returns the requests, the
+    stacked stages as [(table arc, branches, netlist)] and {arc: (chain,
+    table arcs of its stacked stages)}.
+    """
+    requests, stacked, chains, seen = [], [], {}, set()
+    for item in found:
+        if item.stacked:
+            continue
+        if len(item.inputs) != 1:
+            raise BuildError(f"{netlist.name}: the stage driving {item.output} has inputs {list(item.inputs)}; "
+                             "a stage without internal nodes is tabulated over one")
+        part = stages.sub_netlist(netlist, item.names, item.output)
+        requests.append(stage.Request(part, stage.Arc(item.inputs[0], item.output), corner, label))
+    for pin, (_, sides) in senses.items():
+        try:
+            chain = stages.chain(found, pin, output)
+        except stages.StageError as error:
+            raise BuildError(f"{netlist.name}: {error}") from None
+        off = [item.output for item in stages.cone(found, chain[-1]) if item.stacked and item not in chain]
+        if off:
+            raise BuildError(f"{netlist.name}: the stacked stages driving {off} are off the chain from {pin}; "
+                             "ciwave solves stacked stages on the chain only")
+        for side in sides:
+            try:
+                levels = stages.side_levels(netlist, found, side)
+            except stages.StageError as error:
+                raise BuildError(str(error)) from None
+            keys = []
+            for item in chain:
+                if not item.stacked:
+                    continue
+                arc, complements = stage_arc(netlist, found, chain, item, pin, levels)
+                keys.append(arc)
+                if arc in seen:
+                    continue
+                seen.add(arc)
+                part = stages.sub_netlist(netlist, item.names, item.output)
+                internal = tuple(net for net in part.nets if net not in part.ports)
+                requests.append(stage.Request(part, arc, corner, label, charges=False, internal=internal,
+                                              complements=complements))
+                held = tuple((net, level) for net, level in side)
+                try:
+                    found_branches = branches.stage_branches(netlist, stage.Arc(arc.input, item.output, held),
+                                                             corner.vdd)
+                except branches.BranchError as error:
+                    raise BuildError(f"{netlist.name} {arc.name}: {error}") from None
+                stacked.append((arc, found_branches, part))
+            chains[stage.Arc(pin, output, side)] = (chain, keys)
+    return requests, stacked, chains
+
+
+def charges_missed(table):
+    """Whether a stage table's charges miss the check between grid points at their largest grid."""
+    return table.quality["charge_rounds"][-1]["between_points"] > stage.BETWEEN_LIMIT
+
+
+def device_stage(netlist, table, corner):
+    """Turn a stage table whose charges miss into the current-only view of a stage solved from its devices.
+
+    The charges and their figures move to quality["dropped_charges"] and
+    their miss leaves the table's misses, since the engine takes the
+    stage's charges from its device cores and junction tables instead.
+    Returns the stage's branches.
+    """
+    names = ("charge_grid", "output_charge_residual", "miller_charge_residual", "between_points", "charge_rounds")
+    table.quality["dropped_charges"] = {name: table.quality.pop(name) for name in names}
+    table.quality["misses"] = [miss for miss in table.quality["misses"] if not miss.startswith(stage.CHARGE_MISS)]
+    table.output_charge = table.miller_charge = None
+    table.capacitance, table.sides = {}, None
+    try:
+        return branches.stage_branches(netlist, table.arc, corner.vdd)
+    except branches.BranchError as error:
+        raise BuildError(f"{netlist.name} {table.arc.name}: {error}") from None
+
+
+def stage_arc(netlist, found, chain, item, pin, levels):
+    """The arc of a stacked stage's own table and the gates driven as complements of its input.
+
+    The table's input is the one gate that switches with the arc. A gate
+    driven by an inverter from that input switches too, and is driven in the
+    table as its ideal complement, since the stage's current then follows the
+    input through both. Every other gate is held at the level that the side
+    state gives it.
+    """
+    driver = {s.output: s for s in found}
+    switching = {pin} | {s.output for s in chain}
+    moving = [gate for gate in item.inputs if gate in switching]
+    complements = tuple((gate, driver[gate].inputs[0]) for gate in moving
+                        if gate in driver and not driver[gate].stacked and driver[gate].inputs[0] in moving)
+    inputs = [gate for gate in moving if gate not in dict(complements)]
+    if len(inputs) != 1:
+        raise BuildError(f"{netlist.name}: the gates {moving} of the stage driving {item.output} switch together; "
+                         "ciwave tabulates a stacked stage over one input and its complements")
+    held = [gate for gate in item.inputs if gate not in switching and gate not in RAIL_LEVELS]
+    missing = [gate for gate in held if gate not in levels]
+    if missing:
+        raise BuildError(f"{netlist.name}: no level for the gates {missing} of the stage driving {item.output}")
+    return stage.Arc(inputs[0], item.output, tuple(sorted((gate, levels[gate]) for gate in held))), complements
 
 
 def end_net(netlist, parts, node):
@@ -105,27 +208,28 @@ def tabulate_cores(counts, corners, build, tables, executor=None):
             for corner_key, core in tables.items()}
 
 
-def measure_devices(stacked, netlists, corners, executor=None):
-    """Diffusion resistors, junction tables and the kit device at the decomposition sample, for every
-    device of every stacked cell: {(library, corner, cell): {"resistors", "junctions", "kit", "points"}}."""
+def measure_devices(used, netlists, corners, executor=None):
+    """Diffusion resistors, junction tables and the kit device at the decomposition sample, for the devices
+    of the stacked stages of each cell, {(library, corner, cell): [Device]}:
+    {(library, corner, cell): {"resistors", "junctions", "kit", "points"}}."""
     corner_of = {corner.name: corner for corner in corners}
     jobs, plan = [], []
-    for library, corner_name, name in stacked:
-        netlist, corner = netlists[library][name], corner_of[corner_name]
+    for (library, corner_name, name), chosen in used.items():
+        corner = corner_of[corner_name]
         label = f"{library} {name} {corner_name}"
         points = decomposition.sample(corner)
-        jobs += [resistors.job(netlist.devices, corner, label), junctions.sweep_job(netlist.devices, corner, label)]
-        jobs += [decomposition.kit_job(device, corner, points, label) for device in netlist.devices]
-        plan.append(((library, corner_name, name), netlist, corner, label, points))
+        jobs += [resistors.job(chosen, corner, label), junctions.sweep_job(chosen, corner, label)]
+        jobs += [decomposition.kit_job(device, corner, points, label) for device in chosen]
+        plan.append(((library, corner_name, name), chosen, corner, label, points))
     results = iter(spice.run_all(jobs, executor))
     found = {}
-    for owner, netlist, corner, label, points in plan:
+    for owner, chosen, corner, label, points in plan:
         try:
             found[owner] = {
-                "resistors": resistors.read(next(results), netlist.devices, label),
-                "junctions": junctions.read_sweep(next(results), netlist.devices, corner, label),
+                "resistors": resistors.read(next(results), chosen, label),
+                "junctions": junctions.read_sweep(next(results), chosen, corner, label),
                 "kit": {device.name: decomposition.read_kit(next(results), len(points), f"{label} {device.name}")
-                        for device in netlist.devices},
+                        for device in chosen},
                 "points": points,
             }
         except (resistors.ResistorError, junctions.JunctionError, decomposition.DecompositionError) as error:
@@ -133,10 +237,10 @@ def measure_devices(stacked, netlists, corners, executor=None):
     return found
 
 
-def decompose(netlist, measured, models, corner_name):
-    """The decomposition test of every device of a cell against the kit device."""
+def decompose(chosen, measured, models, corner_name):
+    """The decomposition test of every device of a cell's stacked stages against the kit device."""
     outcomes = []
-    for device in netlist.devices:
+    for device in chosen:
         parts = decomposition.device_parts(models[corner_name, cores.key_of(device)],
                                            measured["resistors"][device.name],
                                            measured["junctions"][device.name, "drain"],
@@ -144,17 +248,17 @@ def decompose(netlist, measured, models, corner_name):
         try:
             ours = decomposition.composite(parts, measured["points"])
         except devices.CircuitError as error:
-            raise BuildError(f"{netlist.name} {device.name}: {error}") from None
+            raise BuildError(f"{device.name}: {error}") from None
         outcomes.append(decomposition.judge(device.name, measured["kit"][device.name], ours))
     return outcomes
 
 
-def device_data(build, arcs, netlist, corner_name, found, outcomes):
-    """Table file entries of a stacked cell: its arcs' branches, and each device's core, resistors,
-    junctions and decomposition figures."""
+def device_data(build, arcs, chosen, corner_name, found, outcomes):
+    """Table file entries of a cell with stacked stages: its arcs' branches, and each device's core,
+    resistors, junctions and decomposition figures."""
     outcomes = {outcome.device: outcome for outcome in outcomes}
     entries = []
-    for device in netlist.devices:
+    for device in chosen:
         key = cores.key_of(device)
         outcome = outcomes[device.name]
         entries.append({
@@ -255,7 +359,7 @@ def run(root, libraries, corners, cells, build="build", log=print, liberty_views
     # EXTRACTION
     clock = time.time()
     plan = []
-    netlists = {}
+    netlists, layouts = {}, {}
     for library, specification in specifications.items():
         if specification.parasitics != "c":
             raise BuildError(f"{library}: parasitics = {specification.parasitics!r}; ciwave extracts C only")
@@ -265,10 +369,12 @@ def run(root, libraries, corners, cells, build="build", log=print, liberty_views
             extracted = extract.extract(specification.kit, names)
         except extract.ExtractError as error:
             raise BuildError(str(error)) from None
+        layouts[library] = {}
         for name, netlist in extracted.items():
-            stages = stage_count(netlist)
-            if stages != 1:
-                raise BuildError(f"{name}: {stages} stages; ciwave builds single-stage cells so far")
+            try:
+                layouts[library][name] = stages.cell_stages(netlist)
+            except stages.StageError as error:
+                raise BuildError(str(error)) from None
         write_netlists(build, library, extracted)
         netlists[library] = extracted
         plan += [(library, corner, name) for corner in chosen for name in names]
@@ -300,41 +406,62 @@ def run(root, libraries, corners, cells, build="build", log=print, liberty_views
     functions = {}
     for (library, corner, name), (inputs, output), result in zip(plan, pins, results):
         table = logic.read_truth_table(result, inputs, corner.vdd, f"{name} {corner.name}")
-        functions[library, corner.name, name] = (logic.minimise(inputs, table), logic.arcs(inputs, table), output)
+        functions[library, corner.name, name] = (logic.minimise(inputs, table), logic.arcs(inputs, table), output,
+                                                 logic.side_senses(inputs, table))
     timings["function"] = time.time() - clock
 
     # TABULATION
     clock = time.time()
     requests, owners = [], []
-    stacked = {}
+    stacked, parts_of, chains, used = {}, {}, {}, {}
     for library, corner, name in plan:
         netlist = netlists[library][name]
+        owner = (library, corner.name, name)
+        _, senses, output, _ = functions[owner]
+        label = f"{library} {name} {corner.name}"
+        found = layouts[library][name]
+        if len(found) > 1:
+            cell_requests, cell_stacked, chains[owner] = chain_plan(netlist, found, senses, output, corner, label)
+            requests += cell_requests
+            owners += [owner] * len(cell_requests)
+            stacked[owner] = [(arc, arc_branches) for arc, arc_branches, _ in cell_stacked]
+            parts_of[owner] = {arc: part for arc, _, part in cell_stacked}
+            continue
         internal = tuple(internal_nodes(netlist))
-        _, senses, output = functions[library, corner.name, name]
         for pin, (_, sides) in senses.items():
             for side in sides:
                 arc = stage.Arc(pin, output, side)
-                requests.append(stage.Request(netlist, arc, corner, f"{library} {name} {corner.name}",
-                                              charges=not internal, internal=internal))
-                owners.append((library, corner.name, name))
+                requests.append(stage.Request(netlist, arc, corner, label, charges=not internal, internal=internal))
+                owners.append(owner)
                 if internal:
                     try:
-                        found = branches.stage_branches(netlist, arc, corner.vdd)
+                        arc_branches = branches.stage_branches(netlist, arc, corner.vdd)
                     except branches.BranchError as error:
                         raise BuildError(f"{name} {arc.name}: {error}") from None
-                    stacked.setdefault((library, corner.name, name), []).append((arc, found))
+                    stacked.setdefault(owner, []).append((arc, arc_branches))
     tables = stage.tabulate(requests)
+    for request, owner, table in zip(requests, owners, tables):
+        if request.netlist is not netlists[owner[0]][owner[2]]:
+            table.devices = tuple(device.name for device in request.netlist.devices)
+        if owner in chains and table.output_charge is not None and charges_missed(table):
+            stacked[owner].append((table.arc, device_stage(netlists[owner[0]][owner[2]], table, request.corner)))
+            parts_of[owner][table.arc] = request.netlist
+    stacked = {owner: arcs for owner, arcs in stacked.items() if arcs}
+    for owner, arcs in stacked.items():
+        named = {device.name for _, arc_branches in arcs for branch in arc_branches for device in branch.devices}
+        used[owner] = [device for device in netlists[owner[0]][owner[2]].devices if device.name in named]
 
     # Devices of every stacked stage: cores once per corner, resistors, junctions and the decomposition
     # test per cell. A core that misses its own checks, and the cores of a cell whose stage misses the
     # 0.5 mV rule, are refined up to their limit.
     corner_list = list({corner.name: corner for _, corner, _ in plan}.values())
-    measured = measure_devices(stacked, netlists, corner_list)
-    counts = {(corner_name, cores.key_of(device)): cores.FIRST_COUNT for (library, corner_name, name) in stacked
-              for device in netlists[library][name].devices}
+    measured = measure_devices(used, netlists, corner_list)
+    counts = {(owner[1], cores.key_of(device)): cores.FIRST_COUNT for owner in stacked for device in used[owner]}
     by_cell = {}
     for owner, table in zip(owners, tables):
         by_cell.setdefault(owner, []).append(table)
+    elements = {owner: {t.arc.output: devices.StageElement.of(t) for t in by_cell[owner] if t.output_charge is not None}
+                for owner in chains}
     core_tables = {}
     while True:
         models = tabulate_cores(counts, corner_list, build, core_tables)
@@ -346,18 +473,24 @@ def run(root, libraries, corners, cells, build="build", log=print, liberty_views
             cell_stacks[owner] = {arc: devices.stage_parts(netlist, arc_branches, corner_models,
                                                            measured[owner]["resistors"], measured[owner]["junctions"])
                                   for arc, arc_branches in arcs}
-            outcomes[owner] = decompose(netlist, measured[owner], models, corner_name)
+            outcomes[owner] = decompose(used[owner], measured[owner], models, corner_name)
             for table in by_cell[owner]:
+                if table.arc not in cell_stacks[owner]:
+                    continue
+                parts, target = cell_stacks[owner][table.arc], netlist
+                if owner in chains:
+                    target = parts_of[owner][table.arc]
+                    parts = replace(parts, wiring_nets=[], wiring=np.zeros((0, 0)))
                 try:
-                    table.quality["devices_referred_inside_v"] = stage_from_devices(
-                        netlist, table, cell_stacks[owner][table.arc], corner)
+                    table.quality["devices_referred_inside_v"] = stage_from_devices(target, table, parts, corner)
                     table.quality.pop("devices_error", None)
                 except devices.CircuitError as error:
                     table.quality["devices_referred_inside_v"] = None
                     table.quality["devices_error"] = str(error)
         refine = {(owner[1], cores.key_of(device)) for owner in stacked for table in by_cell[owner]
-                  if not (table.quality["devices_referred_inside_v"] or np.inf) < nldm.STAGE_REFERRED_LIMIT
-                  for device in netlists[owner[0]][owner[2]].devices}
+                  if "devices_referred_inside_v" in table.quality
+                  and not (table.quality["devices_referred_inside_v"] or np.inf) < nldm.STAGE_REFERRED_LIMIT
+                  for device in used[owner]}
         refine |= {corner_key for corner_key, core in core_tables.items() if core.misses}
         refine = {corner_key for corner_key in refine if 2 * counts[corner_key] - 1 <= cores.COUNT_LIMIT}
         if not refine:
@@ -365,6 +498,21 @@ def run(root, libraries, corners, cells, build="build", log=print, liberty_views
         counts.update({corner_key: 2 * counts[corner_key] - 1 for corner_key in refine})
     timings["tabulate"] = time.time() - clock
     log(f"tabulated {len(tables)} stage tables and {len(core_tables)} device cores in {timings['tabulate']:.0f} s")
+
+    # Each arc through a chain solves every stage of the cell, the stacked stages on its chain as devices
+    chain_models = {}
+    for owner, arcs in chains.items():
+        netlist = netlists[owner[0]][owner[2]]
+        corner_models = {key: model for (owner_corner, key), model in models.items() if owner_corner == owner[1]}
+        found = measured.get(owner, {"resistors": {}, "junctions": {}})
+        solved = [t.arc for t in by_cell[owner] if t.arc.side == () and "dropped_charges" in t.quality]
+        for arc, (_, on_chain) in arcs.items():
+            chosen = [branch for key, arc_branches in stacked.get(owner, []) if key in on_chain + solved
+                      for branch in arc_branches]
+            parts = devices.stage_parts(netlist, chosen, corner_models, found["resistors"], found["junctions"])
+            parts.stages = list(elements[owner].values())
+            checked = [table for table in by_cell[owner] if table.arc in on_chain + solved]
+            chain_models.setdefault(owner, {})[arc] = nldm.ArcModel(parts, checked, elements[owner].get(arc.output))
 
     cell_misses = {}
     for (library, corner_name, name), cell_tables in by_cell.items():
@@ -375,9 +523,9 @@ def run(root, libraries, corners, cells, build="build", log=print, liberty_views
         owner = (library, corner_name, name)
         if owner in stacked:
             misses += [miss for outcome in outcomes[owner] for miss in outcome.failures]
-            keys = sorted({cores.key_of(device) for device in netlist.devices}, key=lambda key: key.name)
+            keys = sorted({cores.key_of(device) for device in used[owner]}, key=lambda key: key.name)
             misses += [f"core {key.name}: {miss}" for key in keys for miss in core_tables[corner_name, key].misses]
-            extra = device_data(build, stacked[owner], netlist, corner_name, measured[owner], outcomes[owner])
+            extra = device_data(build, stacked[owner], used[owner], corner_name, measured[owner], outcomes[owner])
         cell_misses[owner] = misses
         stage.write_tables(stage.table_path(build, library, name, corner_name), name, corner,
                            netlist, netlist.nets, cell_tables, extra)
@@ -400,7 +548,7 @@ def run(root, libraries, corners, cells, build="build", log=print, liberty_views
     cell_requests = []
     for library, corner, name in plan:
         netlist = netlists[library][name]
-        function, senses, _ = functions[library, corner.name, name]
+        function, senses, _, side_senses = functions[library, corner.name, name]
         cell_requests.append(nldm.CellRequest(
             library=library, cell=name, corner=corner, tables=by_cell[library, corner.name, name],
             wiring_nets=netlist.nets, wiring=netlist.wiring_matrix(netlist.nets),
@@ -408,9 +556,10 @@ def run(root, libraries, corners, cells, build="build", log=print, liberty_views
             label=f"{library} {name} {corner.name}", netlist=netlist,
             stacks=cell_stacks.get((library, corner.name, name), {}),
             misses=cell_misses[library, corner.name, name],
+            chains=chain_models.get((library, corner.name, name), {}), side_senses=side_senses,
         ))
-    # Stacked cells with the most arcs go first, so that the pool ends together
-    cell_requests.sort(key=lambda r: (len(r.stacks), len(r.tables)), reverse=True)
+    # Stacked and chained cells with the most arcs go first, so that the pool ends together
+    cell_requests.sort(key=lambda r: (len(r.stacks) + len(r.chains), len(r.tables)), reverse=True)
     for request, outcome in spice.progress(nldm_runs(cell_requests), len(cell_requests), "NLDM"):
         path = nldm_path(build, request.library, request.cell, request.corner.name)
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -519,7 +668,8 @@ def summary_row(library, corner, name, build, cell, miss, seconds, cases=0):
         for core in (cores.read(Path(build) / "csm" / name_) for name_ in sorted(used)):
             figures.append((core.quality["grid"], None, max(core.quality["between_points"].values())))
             runs += core.quality["ngspice_runs"]
-        referred = max([referred] + [t.quality["devices_referred_inside_v"] or np.inf for t in tables])
+        referred = max([referred] + [t.quality["devices_referred_inside_v"] or np.inf for t in tables
+                                     if "devices_referred_inside_v" in t.quality])
         worst_current = max(max(e["decomposition"]["currents"].values()) for e in data["devices"])
         worst_capacitance = max(max(e["decomposition"]["capacitances"].values()) for e in data["devices"])
         decomposed = f"DC {100 * worst_current:.3f}, AC {100 * worst_capacitance:.2f}"

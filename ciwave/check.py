@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import branches, build as builder, kits, spice
+from . import branches, build as builder, kits, spice, stages
 from .netlist import parse
 from .tables import charge, cores, junctions, stage
 from .tables.grids import GRID_HIGH, GRID_LOW, centre_sample_2d, charge_interpolant, interpolant, sweep, to_table
@@ -214,7 +214,7 @@ class View:
 def stage_view(netlist, table, corner, label):
     arc = table.arc
     nets = (arc.input, arc.output)
-    fields = stage.stage_fields(netlist, arc, corner, label)
+    fields = stage.stage_fields(netlist, arc, corner, label, table.complements)
     fixed = [line for line in fields["sources"].splitlines()
              if line.split()[0] not in (stage.source_name(arc.input), stage.source_name(arc.output))]
     view = View(
@@ -566,7 +566,13 @@ def views_of(path, netlist_path, corner, label):
         if table.output_charge is not None:
             validate(f"{path} stage {table.arc.name} charges", [table.charge_index_1, table.charge_index_2],
                      [table.output_charge, table.miller_charge])
-        found.append(stage_view(netlist, table, corner, label))
+        own = netlist
+        if table.devices is not None:
+            try:
+                own = stages.sub_netlist(netlist, table.devices, table.arc.output)
+            except stages.StageError as error:
+                raise CheckError(f"{path}: stage {table.arc.name}: {error}") from None
+        found.append(stage_view(own, table, corner, label))
     devices = {device.name: device for device in netlist.devices}
     core_paths = []
     for entry in data.get("devices", []):

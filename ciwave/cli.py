@@ -5,7 +5,7 @@ from pathlib import Path
 import time
 
 from . import (bench, branches, build, check, decomposition, devices, engine, extract, kits, liberty, logic, measure, median,
-               nldm, spice)
+               nldm, spice, stages)
 from .nets import opensta, rc, study
 from .tables import cores, junctions, resistors
 from .tables.grids import TableError
@@ -14,7 +14,7 @@ ERRORS = (build.BuildError, kits.KitError, extract.ExtractError, spice.SpiceErro
           logic.LogicError, liberty.LibertyError, nldm.ArcError, study.StudyError, rc.NetError,
           opensta.ReadError, engine.EngineError, measure.MeasureError, check.CheckError, branches.BranchError,
           cores.CoreError, junctions.JunctionError, resistors.ResistorError, decomposition.DecompositionError,
-          devices.CircuitError, bench.BenchError, median.MedianError)
+          devices.CircuitError, bench.BenchError, median.MedianError, stages.StageError)
 
 
 def main(argv=None):

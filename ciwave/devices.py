@@ -36,6 +36,17 @@ class JunctionModel:
 
 # CIRCUIT
 
+def box(knots):
+    """Lowest and highest grid point of each axis of a cubic spline with these knot vectors."""
+    from .kernels import DEGREE
+
+    return (np.array([t[DEGREE] for t in knots]), np.array([t[len(t) - DEGREE - 1] for t in knots]))
+
+
+def names(parts, instance):
+    return next((node.split("~")[0] for node in (instance.drain, instance.source) if "~" in node), instance.drain)
+
+
 @dataclass
 class Instance:
     core: CoreModel
@@ -46,8 +57,27 @@ class Instance:
 
 
 @dataclass
+class StageElement:
+    """A stage with no internal node as its tables: the current into its output, its output charge and its
+    Miller charge, each a spline over (input, output) volts; the two charges share their knots."""
+    input: str
+    output: str
+    current: object
+    output_charge: object
+    miller_charge: object
+
+    @classmethod
+    def of(cls, table):
+        from .tables.stage import StageModel
+
+        model = StageModel(table)
+        return cls(table.arc.input, table.arc.output, model.current, model.output_charge, model.miller_charge)
+
+
+@dataclass
 class Parts:
-    """A stage as device cores, linear conductances, junctions and wiring capacitance over its nets."""
+    """Stages as device cores, linear conductances, junctions, stage tables and wiring capacitance over
+    their nets."""
     instances: list
     conductances: list
     junctions: dict
@@ -55,6 +85,12 @@ class Parts:
     wiring: np.ndarray
     ends: list = field(default_factory=list)
     sides: dict = field(default_factory=dict)
+    stages: list = field(default_factory=list)
+
+    def nets(self):
+        return ({net for i in self.instances for net in (i.gate, i.drain, i.source)}
+                | {net for a, b, _ in self.conductances for net in (a, b)} | set(self.junctions)
+                | {net for e in self.stages for net in (e.input, e.output)} | set(self.wiring_nets))
 
 
 class Circuit:
@@ -68,10 +104,7 @@ class Circuit:
         self.columns = list(columns)
         position = {net: k for k, net in enumerate(self.columns)}
         size = len(self.columns)
-        named = ({net for i in parts.instances for net in (i.gate, i.drain, i.source)}
-                 | {net for a, b, _ in parts.conductances for net in (a, b)} | set(parts.junctions)
-                 | set(parts.wiring_nets))
-        missing = sorted(named - set(position))
+        missing = sorted(parts.nets() - set(position))
         if missing:
             raise CircuitError(f"nets {missing} of the parts are not among the circuit's nets")
 
@@ -101,7 +134,36 @@ class Circuit:
         self.junction_nodes = np.array([position[net] for net in parts.junctions], np.int64)
         self.junction_tables = np.arange(len(tables), len(tables) + len(parts.junctions), dtype=np.int64)
         tables += [([m.knots], np.stack([m.current, m.charge], axis=-1)) for m in parts.junctions.values()]
+
+        # Boxes of the tables, for the check that a solution stays on their grids
+        self.boxes = [(f"core of {names(parts, i)}", "g u m", box(i.core.current[0])) for i in parts.instances]
+        self.boxes += [(f"junctions at {net}", "v", box([m.knots])) for net, m in parts.junctions.items()]
+        self.boxes += [(f"stage table {e.input} to {e.output}", "in out", box(e.current.t)) for e in parts.stages]
+
+        self.stage_nodes = np.array([[position[e.input], position[e.output]] for e in parts.stages],
+                                    np.int64).reshape(-1, 2)
+        self.stage_tables = np.arange(len(tables), len(tables) + 2 * len(parts.stages), 2, dtype=np.int64)
+        for element in parts.stages:
+            tables += [stacked([element.current]), stacked([element.output_charge, element.miller_charge])]
         self.bank = Bank(tables)
+
+    def outside(self, volts):
+        """The first row of volts (m, columns) at which a table is read off its grid, and what it reads, or None."""
+        volts = np.asarray(volts, float)
+        found = []
+        for n in range(len(self.instance_nodes)):
+            gate, drain, source = (volts[:, k] for k in self.instance_nodes[n])
+            found.append(np.stack([gate, drain - source, (drain + source) / 2], axis=1))
+        found += [volts[:, [node]] for node in self.junction_nodes]
+        found += [volts[:, list(nodes)] for nodes in self.stage_nodes]
+        for (what, axes, (low, high)), points in zip(self.boxes, found):
+            off = np.any((points < low) | (points > high), axis=1)
+            if off.any():
+                row = int(np.argmax(off))
+                point = ", ".join(f"{name} {value:.4f}" for name, value in zip(axes.split(), points[row]))
+                limits = ", ".join(f"{a:.4f} to {b:.4f}" for a, b in zip(low, high))
+                return row, f"{what} is read at {point} V, off its grid of {limits} V"
+        return None
 
     def evaluate(self, volts, kept=None):
         """q, dq, f and df of the first kept columns (all by default), each row's volts on every column."""
@@ -113,7 +175,8 @@ class Circuit:
         q, f = np.empty((m, kept)), np.empty((m, kept))
         dq, df = np.empty((m, kept, kept)), np.empty((m, kept, kept))
         stamp(volts, self.capacitance, self.conductance, *self.bank.arrays(), self.instance_nodes,
-              self.instance_counts, self.instance_tables, self.junction_nodes, self.junction_tables, q, dq, f, df)
+              self.instance_counts, self.instance_tables, self.junction_nodes, self.junction_tables, self.stage_nodes,
+              self.stage_tables, q, dq, f, df)
         return q, dq, f, df
 
 
@@ -215,8 +278,9 @@ def junction_model(junctions):
 
 # OPERATING POINT
 
-def levels(netlist, arc, corner, input_volts):
-    """Volts of every port that ngspice holds: rails, side pins and the input."""
+def levels(netlist, arc, corner, input_volts, driven=()):
+    """Volts of every port that ngspice holds: rails, side pins and the input; pins in driven are left
+    to the caller."""
     ports = set(netlist.ports)
     named = [arc.input, arc.output] + [pin for pin, _ in arc.side]
     wrong = [pin for pin in named if pin not in ports]
@@ -231,7 +295,7 @@ def levels(netlist, arc, corner, input_volts):
                              "a side pin is a signal pin at 0 or 1")
         held[pin] = level * corner.vdd
     held[arc.input] = float(input_volts)
-    free = [pin for pin in netlist.ports if pin not in held and pin != arc.output]
+    free = [pin for pin in netlist.ports if pin not in held and pin != arc.output and pin not in driven]
     if free:
         raise CircuitError(f"{netlist.name} {arc.name}: no level for pins {free}")
     return held

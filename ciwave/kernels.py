@@ -176,13 +176,15 @@ def evaluate_many(knots, inverses, bins, axes, scales, ranks, vectors, shapes, q
 @njit(cache=True)
 def stamp(volts, capacitance, conductance, knots, inverses, bins, axes, scales, ranks, vectors, shapes, quantities,
           offsets, coefficients, instance_nodes, instance_counts, instance_tables, junction_nodes, junction_tables,
-          q, dq, f, df):
+          stage_nodes, stage_tables, q, dq, f, df):
     """Charges, currents and their slopes at the kept nets, the leading columns, for every row of volts.
 
     An instance's table instance_tables[n] gives the currents into drain and
     source and the next table the charges at gate, drain and source, over
     (g, u, m). Their slopes over the nodes (g, d, s) follow from
-    d/dv_d = d/du + d/dm / 2 and d/dv_s = -d/du + d/dm / 2.
+    d/dv_d = d/du + d/dm / 2 and d/dv_s = -d/du + d/dm / 2. A stage's table
+    stage_tables[n] gives the current into its output and the next table its
+    output and Miller charges, over the (input, output) of stage_nodes[n].
     """
     rows, size = volts.shape
     kept = q.shape[1]
@@ -249,6 +251,31 @@ def stamp(volts, capacitance, conductance, knots, inverses, bins, axes, scales, 
             df[row, node, node] += slopes[0, 0, 0]
             q[row, node] += values[0, 1]
             dq[row, node, node] += slopes[0, 0, 1]
+
+        # Stages, current and output charge at the output and Miller charge at the input
+        point[2] = 0.0
+        for n in range(len(stage_tables)):
+            source, node = stage_nodes[n, 0], stage_nodes[n, 1]
+            point[0] = v[source]
+            point[1] = v[node]
+            for part in range(2):
+                evaluate(knots, inverses, bins, axes, scales, ranks, vectors, shapes, quantities, offsets, coefficients,
+                         stage_tables[n] + part, point, values, slopes, 0, work, first)
+                for k in range(1 + part):
+                    target = node if k == 0 else source
+                    if target >= kept:
+                        continue
+                    if part == 0:
+                        f[row, target] += values[0, 0]
+                    else:
+                        q[row, target] += values[0, k]
+                    for p in range(2):
+                        column = stage_nodes[n, p]
+                        if column < kept:
+                            if part == 0:
+                                df[row, target, column] += slopes[0, p, 0]
+                            else:
+                                dq[row, target, column] += slopes[0, p, k]
 
 
 # NEWTON

@@ -279,3 +279,19 @@ def arcs(inputs, table):
         sense = "non_unate" if rises and falls else "positive_unate" if rises else "negative_unate"
         found[pin] = (sense, sides)
     return found
+
+
+def side_senses(inputs, table):
+    """The sense of every input under each side state that sensitises it, {pin: {side state: sense}}."""
+    found = {}
+    for position, pin in enumerate(inputs):
+        others = [p for p in inputs if p != pin]
+        for rest in itertools.product((0, 1), repeat=len(others)):
+            low, high = list(rest), list(rest)
+            low.insert(position, 0)
+            high.insert(position, 1)
+            before, after = table[tuple(low)], table[tuple(high)]
+            if before != after:
+                sense = "positive_unate" if after > before else "negative_unate"
+                found.setdefault(pin, {})[tuple(zip(others, rest))] = sense
+    return found

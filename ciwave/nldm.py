@@ -3,8 +3,8 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import devices, engine, measure
-from .tables.grids import GRID_HIGH, GRID_LOW, interpolant
-from .tables.stage import REFERRED_LIMIT, StageModel
+from .tables.grids import interpolant
+from .tables.stage import REFERRED_LIMIT, Arc, StageModel
 
 SETTLE_TIME_CONSTANTS = 12.0
 
@@ -194,8 +194,9 @@ class StackCharacteriser:
     where leakage puts it.
     """
 
-    def __init__(self, parts, netlist, arc, corner, limits, label, stage=None):
+    def __init__(self, parts, netlist, arc, corner, limits, label, stage=None, last=None):
         self.parts = parts
+        self.last = last
         self.stage = None if stage is None else interpolant([stage.index_1, stage.index_2], stage.dc_current)
         self.netlist = netlist
         self.arc = arc
@@ -207,11 +208,11 @@ class StackCharacteriser:
         self.label = label
         self.fixed = {net: volts for net, volts in devices.levels(netlist, arc, corner, 0.0).items()
                       if net != arc.input}
-        inner = sorted({net for a, b, _ in parts.conductances for net in (a, b)} - set(parts.ends)
-                       - set(self.fixed) - {arc.input, arc.output})
+        touched = ({net for i in parts.instances for net in (i.gate, i.drain, i.source)}
+                   | {net for a, b, _ in parts.conductances for net in (a, b)}
+                   | {net for e in parts.stages for net in (e.input, e.output)})
+        inner = sorted(touched - set(parts.ends) - set(self.fixed) - {arc.input, arc.output})
         self.solved = [arc.output] + inner + list(parts.ends)
-        self.low = GRID_LOW * self.vdd
-        self.high = GRID_HIGH * self.vdd
         self.starts = {}
 
     def start(self, level):
@@ -237,7 +238,7 @@ class StackCharacteriser:
         last = (limits.upper_rise if output_rising else limits.lower_fall) * self.vdd
 
         # Each case ends once its output is past the last threshold
-        first = times[:, -1] + self.first_span(loads, volts[:, -1])
+        first = times[:, -1] + self.first_span(loads, volts[:, -1], float(volts[0, -1]))
         stop = SPAN_LIMIT * first
         try:
             result = engine.simulate(system, x0, stop, breakpoints=times, first_step=1e-6 * first,
@@ -249,20 +250,31 @@ class StackCharacteriser:
             raise ArcError(f"{self.label}: case {case}: the output has not passed {last:.3f} V by "
                            f"{stop[case]:.3g} s, {SPAN_LIMIT} times the first run")
 
-        outside = (result.x < self.low) | (result.x > self.high)
-        if np.any(outside):
-            row, case, node = np.argwhere(outside)[0]
-            raise ArcError(f"{self.label}: case {case}: {self.solved[node]} left the table grid at "
-                           f"t={result.t[row, case]:.6g} s ({result.x[row, case, node]:.3f} V against "
-                           f"{self.low:.3f} to {self.high:.3f} V)")
+        rows, columns = np.nonzero(np.isfinite(result.t))
+        nets = np.concatenate([result.x[rows, columns], system.input(result.t[rows, columns], columns)[:, None],
+                               np.broadcast_to(system.held, (len(rows), len(system.held)))], axis=1)
+        off = system.circuit.outside(nets)
+        if off is not None:
+            row, what = off
+            raise ArcError(f"{self.label}: case {columns[row]}: at t={result.t[rows[row], columns[row]]:.6g} s the "
+                           f"{what}")
         return arc_timing(limits, self.vdd, times, volts, result.t, result.x[:, :, 0], input_rising, output_rising,
                           self.label)
 
-    def first_span(self, loads, final_input):
-        """SETTLE_TIME_CONSTANTS of the load and the output's wiring on the stage's drive at mid-swing."""
-        if self.stage is None:
+    def first_span(self, loads, final_input, final_level):
+        """SETTLE_TIME_CONSTANTS of the load and the output's wiring on the last stage's drive at mid-swing.
+
+        The last stage of a chain is driven from its input's settled volts
+        with the cell's input at its final level.
+        """
+        if self.last is not None:
+            settled = self.start(final_level)[self.solved.index(self.last.input)]
+            points = np.stack([np.full_like(final_input, settled), np.full_like(final_input, self.vdd / 2)], axis=1)
+            drive = np.abs(self.last.current(points))
+        elif self.stage is not None:
+            drive = np.abs(self.stage(np.stack([final_input, np.full_like(final_input, self.vdd / 2)], axis=1)))
+        else:
             return STACK_FIRST_SPAN
-        drive = np.abs(self.stage(np.stack([final_input, np.full_like(final_input, self.vdd / 2)], axis=1)))
         output = self.nets.index(self.arc.output)
         with np.errstate(divide="ignore"):
             settle = SETTLE_TIME_CONSTANTS * (loads + self.wiring[output, output]) * self.vdd / drive
@@ -288,6 +300,16 @@ class StackCharacteriser:
 # CELL
 
 @dataclass
+class ArcModel:
+    """The engine's circuit of one arc through a chain of stages: its parts, the tables of the stacked stages
+    on the chain, whose devices must give their current within the 0.5 mV rule, and the last stage's tables
+    where it has no internal node."""
+    parts: object
+    checked: list
+    last: object = None
+
+
+@dataclass
 class CellRequest:
     library: str
     cell: str
@@ -302,6 +324,8 @@ class CellRequest:
     netlist: object = None
     stacks: dict = field(default_factory=dict)
     misses: list = field(default_factory=list)
+    chains: dict = field(default_factory=dict)
+    side_senses: dict = field(default_factory=dict)
 
 
 EDGES = {
@@ -337,6 +361,35 @@ def characteriser(request, table, limits):
                               table)
 
 
+def chain_characteriser(request, arc, limits):
+    """The characteriser of an arc through a chain of stages, once the devices of its stacked stages pass."""
+    label = f"{request.label} {arc.name}"
+    if arc not in request.chains:
+        raise ArcError(f"{label}: no chain of stages")
+    model = request.chains[arc]
+    for table in model.checked:
+        referred = table.quality["devices_referred_inside_v"]
+        if referred is None:
+            raise ArcError(f"{label}: stage {table.arc.output}: {table.quality['devices_error']}")
+        if not referred < STAGE_REFERRED_LIMIT:
+            raise ArcError(f"{label}: the devices give the current of stage {table.arc.output} within "
+                           f"{referred * 1e3:.3g} mV referred to the input, against {STAGE_REFERRED_LIMIT * 1e3:g} mV")
+    return StackCharacteriser(model.parts, request.netlist, arc, request.corner, limits, label, last=model.last)
+
+
+def groups(pin, sense, sides, side_senses):
+    """Timing groups of one related pin as (sense, side states). A non-unate pin whose every side state is
+    unate gets a group for each sense, as the kit writes a select pin; otherwise one group holds them all."""
+    found = side_senses.get(pin, {})
+    if sense != "non_unate" or not found or any(found.get(side) not in SENSES for side in sides):
+        return [(sense, list(sides))]
+    return [(kind, [side for side in sides if found[side] == kind]) for kind in SENSES
+            if any(found[side] == kind for side in sides)]
+
+
+SENSES = ("positive_unate", "negative_unate")
+
+
 @dataclass
 class Tally:
     """Engine transients run for one cell, one per slew, load, side state and input edge; the arcs left
@@ -368,22 +421,28 @@ def characterise_cell(request, tally):
 
     pins = []
     timing = []
-    for pin, (sense, _) in sorted(request.senses.items()):
-        tables = [t for t in request.tables if t.arc.input == pin and t.arc.output == output]
-        if not tables:
-            raise ArcError(f"{request.label}: no tables for {pin} to {output}")
+    for pin, (sense, sides) in sorted(request.senses.items()):
         kit_arcs = [a for a in kit_cell.arcs if a.related_pin == pin and a.pin == output]
         if not kit_arcs:
             raise ArcError(f"{request.label}: the kit ships no table for {pin} to {output}")
-        characterisers = [characteriser(request, t, limits) for t in tables]
-        try:
-            timing.append(arc_tables(characterisers, kit_arcs[0], pin, sense, tally, request.label))
-        except ARC_FAILURES as error:
-            tally.left_out[pin] = str(error).splitlines()[0]
+        if request.chains:
+            characterisers = {side: chain_characteriser(request, Arc(pin, output, side), limits) for side in sides}
+        else:
+            tables = [t for t in request.tables if t.arc.input == pin and t.arc.output == output]
+            if not tables:
+                raise ArcError(f"{request.label}: no tables for {pin} to {output}")
+            characterisers = {t.arc.side: characteriser(request, t, limits) for t in tables}
+        for kind, chosen in groups(pin, sense, sides, request.side_senses):
+            kit_arc = next((a for a in kit_arcs if a.timing_sense == kind), kit_arcs[0])
+            try:
+                timing.append(arc_tables([characterisers[side] for side in chosen], kit_arc, pin, kind, tally,
+                                         request.label))
+            except ARC_FAILURES as error:
+                tally.left_out.setdefault(pin, str(error).splitlines()[0])
 
         capacitance = max(c.pin_capacitance() if isinstance(c, StackCharacteriser)
                           else pin_capacitance(c.model, request.wiring_nets, request.wiring, vdd)
-                          for c in characterisers)
+                          for c in characterisers.values())
         pins.append(liberty.Pin(
             name=pin, direction="input", capacitance=capacitance,
             rise_capacitance=capacitance, fall_capacitance=capacitance,

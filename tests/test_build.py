@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ciwave import build, engine, kits, logic, nldm, spice
+from ciwave import build, engine, kits, logic, nldm, spice, stages
 from ciwave.netlist import Device, Netlist, parse
 from ciwave.tables import stage
 from ciwave.tables.grids import centre_sample_2d
@@ -117,8 +117,8 @@ def test_stage_count():
         Device("X2", "X", "Y", "VPWR", "VPWR", "p", 1, 0.15, ()),
         Device("X3", "X", "Y", "VGND", "VGND", "n", 1, 0.15, ()),
     ])
-    assert build.stage_count(inverter) == 1
-    assert build.stage_count(buffer) == 2
+    assert len(stages.cell_stages(inverter)) == 1
+    assert [stage.output for stage in stages.cell_stages(buffer)] == ["Y", "X"]
 
 
 def test_internal_nodes():
@@ -129,7 +129,7 @@ def test_internal_nodes():
         Device("X3", "middle", "B", "VGND", "VGND", "n", 1, 0.15, ()),
     ])
     assert build.internal_nodes(nand) == ["middle"]
-    assert build.stage_count(nand) == 1
+    assert len(stages.cell_stages(nand)) == 1
 
 
 @pytest.mark.ngspice

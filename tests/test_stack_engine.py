@@ -68,10 +68,17 @@ def test_batch_gives_each_case_the_result_of_a_batch_of_one():
 
 
 def test_point_outside_the_grid_names_cell_arc_and_time():
+    # u = v(d~) - v(s~) starts just past the core's last grid line, 3 V
     found = characteriser()
-    found.starts[0.0] = np.array([VDD, 1.3 * VDD, 0.0])
-    with pytest.raises(nldm.ArcError, match=r"cell tt_025C_1v80 A-Y: case 0: d~ left the table grid at t=0 s"):
+    found.starts[0.0] = np.array([VDD, 3.01, 0.0])
+    with pytest.raises(nldm.ArcError, match=r"cell tt_025C_1v80 A-Y: case 0: at t=0 s the core of d is read at "
+                                            r"g 0.0000, u 3.0100, m 1.5050 V, off its grid"):
         found.run(np.array([50e-12]), np.array([5e-15]), True, False)
+
+    # A node past -0.25 VDD whose tables all stay on their grids is no error
+    found = characteriser()
+    found.starts[0.0] = np.array([VDD, VDD, -0.3 * VDD])
+    found.run(np.array([50e-12]), np.array([5e-15]), True, False)
 
 
 def test_nan_in_a_table_names_cell_arc_and_time():

@@ -29,6 +29,8 @@ CHARGE_COUNT_LIMIT = 193
 CENTRES = 256
 CENTRE_SEED = 1
 
+CHARGE_MISS = "a charge slope still misses AC between grid points"
+
 
 @dataclass(frozen=True)
 class Arc:
@@ -57,6 +59,11 @@ class Table:
     charge_index_2: np.ndarray = None
     sides: dict = None
 
+    # Devices of the stage's own netlist, where it is a part of the cell, and its pins driven as the
+    # complement of another, as (pin, other) pairs
+    devices: tuple = None
+    complements: tuple = ()
+
     def __post_init__(self):
         # Charges share the current grid unless they have their own
         if self.charge_index_1 is None:
@@ -69,7 +76,9 @@ def source_name(pin):
     return f"v_{pin.lower()}"
 
 
-def stage_fields(netlist, arc, corner, title):
+def stage_fields(netlist, arc, corner, title, complements=()):
+    """Deck fields of a stage with its pins at the arc's levels. Each (net, of) of complements is driven
+    to VDD less the volts of of, as an ideal inverter would drive it."""
     levels = {}
     for pin in netlist.ports:
         if pin in ("VPWR", "VPB"):
@@ -80,11 +89,13 @@ def stage_fields(netlist, arc, corner, title):
         levels[pin] = level * corner.vdd
     for pin in (arc.input, arc.output):
         levels[pin] = 0.0
-    missing = [pin for pin in netlist.ports if pin not in levels]
+    driven = dict(complements)
+    missing = [pin for pin in netlist.ports if pin not in levels and pin not in driven]
     if missing:
         raise TableError(f"{netlist.name} {arc.name}: no level for pins {missing}")
     sources = "\n".join(
-        f"{source_name(pin)} {pin} 0 dc {levels[pin]:.9g} ac 0" for pin in netlist.ports
+        f"b_{pin.lower()} {pin} 0 v = {corner.vdd:.9g} - v({driven[pin]})" if pin in driven
+        else f"{source_name(pin)} {pin} 0 dc {levels[pin]:.9g} ac 0" for pin in netlist.ports
     )
     return {
         "title": title,
@@ -102,10 +113,10 @@ def internal_vector(net):
     return f"v(x1.{net.lower()})"
 
 
-def dc_job(netlist, arc, corner, count, label, internal=()):
+def dc_job(netlist, arc, corner, count, label, internal=(), complements=()):
     grid = axis(corner, count)
     step = grid[1] - grid[0]
-    fields = stage_fields(netlist, arc, corner, f"dc_current {label}")
+    fields = stage_fields(netlist, arc, corner, f"dc_current {label}", complements)
     fields.update(
         output_sweep=sweep(grid[0], step, count),
         input_sweep=sweep(grid[0], step, count),
@@ -296,6 +307,7 @@ class Request:
     label: str
     charges: bool = True
     internal: tuple = ()
+    complements: tuple = ()
 
 
 def tabulate(requests, executor=None):
@@ -310,7 +322,7 @@ def tabulate(requests, executor=None):
 
     while pending:
         jobs = [dc_job(r.netlist, r.arc, r.corner, counts[r], f"{r.label} {r.arc.name} grid {counts[r]}",
-                       r.internal)
+                       r.internal, r.complements)
                 for r in pending]
         results = spice.run_all(jobs, executor)
         again = []
@@ -364,7 +376,7 @@ def tabulate(requests, executor=None):
             if worst <= BETWEEN_LIMIT or 2 * count - 1 > CHARGE_COUNT_LIMIT:
                 charges[r] = fitted
                 if worst > BETWEEN_LIMIT:
-                    misses[r].append(f"a charge slope still misses AC between grid points by {100 * worst:.3g}% "
+                    misses[r].append(f"{CHARGE_MISS} by {100 * worst:.3g}% "
                                      f"of its range at {count} points")
             else:
                 charge_counts[r] = 2 * count - 1
@@ -377,7 +389,7 @@ def tabulate(requests, executor=None):
         if not r.charges:
             # A stacked stage has no conserved charges of its own; its devices carry them
             quality = {"grid": counts[r], "ngspice_runs": runs[r], "held_out": history[r], "misses": misses[r]}
-            table = Table(r.arc, v_in, v_out, current, {}, None, None, quality)
+            table = Table(r.arc, v_in, v_out, current, {}, None, None, quality, complements=r.complements)
             table.centres = centres
             tables.append(table)
             continue
@@ -396,6 +408,7 @@ def tabulate(requests, executor=None):
         grid = charge_grid(r.corner, charge_counts[r])
         tables.append(Table(r.arc, v_in, v_out, current, fitted["capacitance"], fitted["output_charge"],
                             fitted["miller_charge"], quality, (0.0, r.corner.vdd), grid, grid.copy(), fitted["sides"]))
+        tables[-1].centres = centres
     return tables
 
 
@@ -455,6 +468,8 @@ def write_tables(path, cell, corner, netlist, nets, tables, extra=None):
                 "index_2": t.index_2.tolist(),
                 "dc_current": t.dc_current.tolist(),
                 "quality": t.quality,
+                **({} if t.devices is None else {"devices": list(t.devices)}),
+                **({} if not t.complements else {"complements": [list(pair) for pair in t.complements]}),
                 **({} if t.output_charge is None else {
                     "output_charge": t.output_charge.tolist(),
                     "miller_charge": t.miller_charge.tolist(),
@@ -489,8 +504,11 @@ def read_tables(path):
             index_1 = np.asarray(stage["index_1"], float)
             index_2 = np.asarray(stage["index_2"], float)
             current = np.asarray(stage["dc_current"], float)
+            devices = tuple(str(name) for name in stage["devices"]) if "devices" in stage else None
+            complements = tuple((str(net), str(other)) for net, other in stage.get("complements", []))
             if "output_charge" not in stage:
-                tables.append(Table(arc, index_1, index_2, current, {}, None, None, stage["quality"]))
+                tables.append(Table(arc, index_1, index_2, current, {}, None, None, stage["quality"], devices=devices,
+                                    complements=complements))
                 continue
             tables.append(Table(
                 arc, index_1, index_2, current,
@@ -503,6 +521,7 @@ def read_tables(path):
                 np.asarray(stage["charge_index_1"], float),
                 np.asarray(stage["charge_index_2"], float),
                 {pin: read_sides(axes) for pin, axes in stage["rail_capacitance"].items()} or None,
+                devices,
             ))
         wiring = data["wiring_capacitance"]
         return data, tables, wiring["nets"], np.asarray(wiring["values"], float)
