@@ -280,7 +280,7 @@ def line_job(view, lines, samples, label):
     line_sources = []
     for k, node in enumerate(view.fields["nodes"]):
         line_sources += [f"v_base{k + 1} base{k + 1} 0 dc 0", f"v_slope{k + 1} slope{k + 1} 0 dc 0",
-                         f"b_{node.lower()} {node} 0 v = v(base{k + 1}) + v(slope{k + 1}) * v(x)"]
+                         f"b_{node.lower()} {node} 0 v = v(base{k + 1}) + v(slope{k + 1}) * v(line)"]
     vectors = " ".join([f"i(b_{node.lower()})" for node in view.fields["currents"].values()]
                        + list(view.fields.get("subtract", {}).values()))
     sweeps, outputs = [], []
@@ -289,7 +289,7 @@ def line_job(view, lines, samples, label):
             sweeps.append(f"alter v_base{k + 1} dc = {line.origin[k]:.12g}")
             sweeps.append(f"alter v_slope{k + 1} dc = {line.direction[k]:.12g}")
         step = (x[-1] - x[0]) / (len(x) - 1)
-        sweeps += [f"dc v_x {sweep(x[0], step, len(x))}", f"write line{number}.raw {vectors}", "destroy all"]
+        sweeps += [f"dc v_line {sweep(x[0], step, len(x))}", f"write line{number}.raw {vectors}", "destroy all"]
         outputs.append(f"line{number}.raw")
     deck = spice.template("line_sweep.sp").substitute(
         title=f"line sweeps {label}", models=view.fields["models"], temp=view.fields["temp"],

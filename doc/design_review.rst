@@ -166,7 +166,7 @@ The plan was changed so that a branch is built from device cores, linear diffusi
 Found while building
 --------------------
 
-B1 to B3 came up in building the branch tables and the table checks, before the device cores. B2 no longer applies, since cores are simulated past the box as they are. B4 to B6 came up in building a21oi_2 and o21ai_2 at every corner.
+B1 to B3 came up in building the branch tables and the table checks, before the device cores. B2 no longer applies, since cores are simulated past the box as they are. B4 to B6 came up in building a21oi_2 and o21ai_2 at every corner, and B7 to B9 in building mux2_1 and buf_8.
 
 .. list-table::
    :header-rows: 1
@@ -200,10 +200,25 @@ B1 to B3 came up in building the branch tables and the table checks, before the 
    * - B5
      - The grid ends at -0.25 and 1.25 VDD, and on the kit's fastest ramp (10 ps) into its smallest load (0.5 fF) Miller feed-through carries outputs past it at ss_n40C_1v44. Scratch ngspice runs of the transistor netlist, not committed, take inv_2's output to -0.411 V in hd and -0.452 V in hdll, past -0.360 V.
      - high
-     - None in the method. As the architecture has it, a solution outside the grid is an error. The arc is left out, and the cell with it where it has no other arc.
-     - The rows of signoff/pending under hd:liberty, hdll:liberty and ciwave:left_out, each with the excursion the engine and ngspice reached.
+     - None in the method. As the architecture has it, a solution outside the grid is an error. The arc is left out, and the cell with it where it has no other arc. Since B9 the grid is each table's own, so only inv_2, whose stage table ends at -0.25 VDD in v_out, is still left out at ss_n40C_1v44. The four arcs of a21oi_2 and o21ai_2 that B5 first left out, channel ends up to 5 mV past the box, read every table on its grid.
+     - The rows of signoff/pending under hd:liberty and hdll:liberty, each with the excursion the engine and ngspice reached.
    * - B6
      - A check ramp that turns at its top failed in ngspice as timestep too small on some junction ramps of a21oi_2 and o21ai_2, and which ones changed with every maximum step and tolerance tried.
      - medium
      - The way up and the way down are two runs, each from its own operating point.
      - All 1125 ramp runs of ``ciwave check`` in CI.
+   * - B7
+     - mux2_1's core, tabulated for S with the select inverter inside its netlist, moves with S only through the complement where A0 is high and A1 low, since both paths that S gates directly are blocked. The inverter holds the complement at a rail over most of the sweep, so dI/dv_S is nearly zero and the held-out error referred to v_S reached 16 V at 257 points (a scratch build of hd at tt, not committed).
+     - high
+     - A stacked stage is tabulated on its own devices over its one switching gate. A gate that an inverter drives from that gate is driven as its ideal complement, VDD less the input, and a gate that the chain does not drive is held at its switch-level value for the side state. The engine still solves the complement from the select inverter.
+     - tests/test_stages.py (the chain, the held levels and the complement of a mux-like netlist), and the 0.5 mV rule and ``ciwave check`` on every such table in CI.
+   * - B8
+     - The stage table of mux2_1's select inverter in hd misses the check between grid points by 2.77% at 193 points. Its narrow devices give an output-to-input capacitance that spans only 0.18 fF, and at v_out = 1.25 VDD its drain junction conducts, which the diffusion resistors make non-conservative as the architecture measured for device cores (a scratch build at tt, not committed).
+     - medium
+     - In a cell of several stages, a stage table whose charges still miss at 193 points keeps only its dc_current, as a stacked stage's table does, and the engine solves that stage from its device cores, resistors and junction tables, held to the 0.5 mV rule.
+     - The dropped_charges entry of the table file and the 0.5 mV figure in build/summary.md. The select inverters of both libraries are solved this way in the CI build.
+   * - B9
+     - Checking every solved node against -0.25 to 1.25 VDD refuses mux2_1's S arc in hd at tt. The stack node between X2 and X4, held by leakage with A0 high, rises to 2.252 V as S rises in 10 ps, and ngspice's transient of the transistor netlist takes it to 2.259 V (a scratch run, not committed). No table is read off its grid there: its core reads m halfway to VPWR and its junction table runs to 1.5 VDD.
+     - high
+     - A run fails when it reads any table off that table's grid: a core at (v_g, u, m), a junction at its end's volts, a stage table at its input and output.
+     - tests/test_stack_engine.py (a core read just past its u grid, and a node past -0.25 VDD whose tables stay on their grids) and tests/test_chain_engine.py (a stage table read past each edge).

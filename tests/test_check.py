@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import shutil
 from pathlib import Path
@@ -270,10 +271,21 @@ def inverter():
     return extract.extract(kits.kit("sky130hd"), [INVERTER])[INVERTER]
 
 
+def renamed(netlist, old, new):
+    def net(name):
+        return new if name == old else name
+
+    devices = [dataclasses.replace(d, drain=net(d.drain), gate=net(d.gate), source=net(d.source))
+               for d in netlist.devices]
+    return dataclasses.replace(netlist, ports=[net(p) for p in netlist.ports], devices=devices, capacitors=[])
+
+
+# An output named X once met the sweep's own node x, as ngspice's names ignore case
 @pytest.mark.magic
 @pytest.mark.ngspice
-def test_line_sweep_has_the_table_sign():
-    netlist, arc = inverter(), stage.Arc("A", "Y")
+@pytest.mark.parametrize("output", ["Y", "X"])
+def test_line_sweep_has_the_table_sign(output):
+    netlist, arc = renamed(inverter(), "Y", output), stage.Arc("A", output)
     grid = axis(TT, 7)
     table = stage.Table(arc, grid, grid, np.zeros((7, 7)), {}, None, None)
     view = check.stage_view(netlist, table, TT, "inv_2")
@@ -284,7 +296,7 @@ def test_line_sweep_has_the_table_sign():
     currents, = check.line_currents(swept, view, [line], [grid])
     _, _, reference = stage.unpack_dc(tabulated.arrays["dc.raw"], arc, 7, "inv_2")
     assert np.ptp(np.sign(reference[3])) == 2
-    np.testing.assert_allclose(currents["Y"], reference[3], rtol=1e-6, atol=1e-15)
+    np.testing.assert_allclose(currents[output], reference[3], rtol=1e-6, atol=1e-15)
 
 
 def test_junction_current_is_the_kit_device_less_its_core():

@@ -44,6 +44,18 @@ def test_senses_and_side_states():
     assert logic.arcs(["A", "B"], table(lambda a, b: a, 2)) == {"A": ("positive_unate", [(("B", 0),), (("B", 1),)])}
 
 
+def test_sense_of_each_side_state():
+    mux = logic.side_senses(["A0", "A1", "S"], table(lambda a0, a1, s: a1 if s else a0, 3))
+    assert mux["S"] == {(("A0", 0), ("A1", 1)): "positive_unate", (("A0", 1), ("A1", 0)): "negative_unate"}
+    assert set(mux["A0"].values()) == {"positive_unate"} and len(mux["A0"]) == 2
+
+    # An xor input changes sense with its side state
+    xor = logic.side_senses(["A", "B"], table(lambda a, b: a != b, 2))
+    assert xor["A"] == {(("B", 0),): "positive_unate", (("B", 1),): "negative_unate"}
+    assert logic.side_senses(["A", "B"], table(lambda a, b: a, 2)) == {"A": {(("B", 0),): "positive_unate",
+                                                                          (("B", 1),): "positive_unate"}}
+
+
 class Result:
     def __init__(self, levels):
         self.arrays = {"truth.raw": {"out": levels}}

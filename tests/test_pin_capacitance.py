@@ -287,6 +287,8 @@ def test_garbled_liberty_fails(tmp_path):
 @pytest.mark.parametrize("library, short, pin, count", [
     ("hd", "nand3_1", "A", 1),
     ("hd", "a21oi_2", "B1", 3),
+    ("hd", "mux2_1", "S", 2),
+    ("hdll", "mux2_1", "S", 2),
 ])
 def test_liberty_capacitance_against_transient(library, short, pin, count):
     written, figures = pin_figures(library, short, pin)

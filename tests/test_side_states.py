@@ -144,3 +144,16 @@ def test_crossing_side_states_give_one_side_state_a_table_and_the_gap(kit, monke
     # Side 0 is slower by 1 ps less 0.05 of the kit's smallest slew
     smallest = min(kit_arc.indexes["cell_rise"][0][0] for kit_arc in kit.cell.arcs if kit_arc.related_pin == "B1")
     assert tally.side_gap == pytest.approx(1e-12 - 0.05 * smallest, rel=1e-9)
+
+
+def test_a_select_pin_gets_a_group_for_each_sense():
+    up, down = (("A0", 0), ("A1", 1)), (("A0", 1), ("A1", 0))
+    senses = {"S": {up: "positive_unate", down: "negative_unate"}}
+    expected = [("positive_unate", [up]), ("negative_unate", [down])]
+    assert nldm.groups("S", "non_unate", [up, down], senses) == expected
+    assert nldm.groups("S", "non_unate", [down, up], senses) == expected
+
+    # A unate pin, or a non-unate one whose side states are not all known, keeps one group
+    assert nldm.groups("A0", "positive_unate", [up, down], {}) == [("positive_unate", [up, down])]
+    assert nldm.groups("S", "non_unate", [up, down], {"S": {up: "positive_unate"}}) == [("non_unate", [up, down])]
+    assert nldm.groups("S", "non_unate", [up], senses) == [("positive_unate", [up])]

@@ -2,7 +2,7 @@
 
 ciwave characterises standard cells as current-source models and writes Liberty from them. Each stage of a cell is tabulated in ngspice as a static output current I(v_in, v_out) with its output charge and Miller charge, on cells that Magic extracts from the kit's layout. A batched TR-BDF2 engine drives a lumped load from those tables, and the NLDM delay and transition tables come from the engine. The design is in doc/ and in the architecture notes the project started from.
 
-This release characterises inv_2, nand3_1, a21oi_2 and o21ai_2 of sky130_fd_sc_hd and sky130_fd_sc_hdll at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, checks every table against ngspice and writes Liberty at all three corners. Only tt_025C_1v80 is signed off and shipped. At ss and ff the kit median exceeds the specification's 10% in both libraries while every arc that signoff simulates agrees with ngspice (reports/kit_median.md), so those corners are dropped. The transistors of the stacked cells are built from device cores, the kit's diffusion resistors and a junction table at each channel end, and the engine solves their stack nodes and channel ends. Cells share a core wherever model, W, L and fingers agree, in both libraries. It also extracts RC nets with Magic, reduces them to a pi with Elmore loads and to PRIMA models, compares both with the full RC in ngspice, and writes SPEF that OpenSTA reads. signoff/pending lists everything else.
+This release characterises inv_2, nand3_1, a21oi_2, o21ai_2, mux2_1 and buf_8 of sky130_fd_sc_hd and sky130_fd_sc_hdll at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, checks every table against ngspice and writes Liberty at all three corners. Only tt_025C_1v80 is signed off and shipped. At ss and ff the kit median exceeds the specification's 10% in both libraries while every arc that signoff simulates agrees with ngspice (reports/kit_median.md), so those corners are dropped. The transistors of the stacked cells are built from device cores, the kit's diffusion resistors and a junction table at each channel end, and the engine solves their stack nodes and channel ends. In buf_8 and mux2_1 it solves the nets between stages too, each arc through its chain of stages. Cells share a core wherever model, W, L and fingers agree, in both libraries. It also extracts RC nets with Magic, reduces them to a pi with Elmore loads and to PRIMA models, compares both with the full RC in ngspice, and writes SPEF that OpenSTA reads. signoff/pending lists everything else.
 
 ## Set-up
 
@@ -64,13 +64,13 @@ Corners and cells are read from signoff/hd.limits.toml and signoff/hdll.limits.t
 
 A cell whose model fails in the engine is left out of the Liberty, and its row in build/summary.md says why. A cell whose tables fail `ciwave check` is left out too, and the check's report names the table and the figure.
 
-An arc whose engine run fails, for instance because a node leaves the grid of -0.25 to 1.25 VDD, is left out of its cell, which stays in with its other arcs and every pin capacitance. Its row in build/summary.md gives the reason, and `ciwave build` fails unless signoff/pending lists it as `ciwave:left_out:CELL/CORNER/PIN`. Signoff only notes a missing arc, so that row is our own record of it.
+An arc whose engine run fails, for instance because a solution reads a table off its grid, is left out of its cell, which stays in with its other arcs and every pin capacitance. Its row in build/summary.md gives the reason, and `ciwave build` fails unless signoff/pending lists it as `ciwave:left_out:CELL/CORNER/PIN`. Signoff only notes a missing arc, so that row is our own record of it.
 
 ## Layout
 
 | Path | Contents |
 |---|---|
-| ciwave/ | kits (models and core cards), spice (runner), decks (ngspice templates), magic (extraction scripts), tcl (OpenSTA script), extract, netlist, logic, branches (a stage split into branches), devices (a stacked stage as a circuit of cores, resistors and junctions), decomposition, check, engine, kernels (every compiled loop), measure, nldm, liberty, build, bench, cli |
+| ciwave/ | kits (models and core cards), spice (runner), decks (ngspice templates), magic (extraction scripts), tcl (OpenSTA script), extract, netlist, logic, stages (a cell's stages and the chain of each arc), branches (a stage split into branches), devices (a stacked stage as a circuit of cores, resistors and junctions), decomposition, check, engine, kernels (every compiled loop), measure, nldm, liberty, build, bench, cli |
 | ciwave/tables/ | grids (grids, splines and pair coordinates), charge (charge fit), stage (stage tables), cores (device cores), junctions, resistors, basis (a bank of tables for the compiled B-spline loops) |
 | ciwave/nets/ | layout, extract, rc (reading and moments), reduce, drive (engine loads), compare, spef, opensta, study |
 | signoff/ | sign-off configurations, locked limits, pending |

@@ -34,7 +34,7 @@ Magic reads the kit's GDS, then the kit's netlist with `readspice` so that every
 - output_charge and miller_charge are integrated on the charge grid. Each grid interval gives the difference of the charge across it as the trapezoid of the capacitance, and a least-squares solve anchored at zero at the first grid corner gives the charge at every grid point. Each equation is weighted as a slope over the face of the dual grid that it crosses. Unweighted, what fails to close around a loop of cells lands in the smallest cells of a graded grid as a large slope error. The unweighted relative residual is kept in the table file.
 - The kit's junction and gate capacitances step at the rails, and the AC value on a rail line is one side's or the mean of both (reports/probes.md, "Output capacitance at the rails"). So the intervals next to a rail take the one-sided values measured 10 uV either side.
 - The charges are interpolated by cubic pieces between the rails, joined at knots of full multiplicity on the rail lines, so the charge is continuous there and its slope steps.
-- The charge grid is doubled until each charge slope follows AC at the 256 centres within 2% of that capacitance's range. A table that still misses at 193 points is an error.
+- The charge grid is doubled until each charge slope follows AC at the 256 centres within 2% of that capacitance's range. A table that still misses at 193 points is an error, save in a cell of several stages (see Chains of stages).
 - The current interpolant is cubic and not-a-knot on both axes with simple knots, so its analytic derivatives give the Newton Jacobian. scipy's NdBSpline builds it, and the tests hold our own evaluation to it.
 
 ## Stacked stages
@@ -66,6 +66,23 @@ A stage with nodes between series transistors is split into branches, the transi
 - A run starts from ngspice's operating point of the transistor netlist (devices.operating_point). ngspice keeps no node for a BSIM4 device's inner drain and source, so each is found from the device's inner body node and its own vbs and vds, which BSIM4 reports multiplied by the device type. A run spans 12 time constants of the load on the stage current at mid-swing, doubling up to eight times until the output is past its last threshold.
 - Pin capacitance is the change of the pin net's whole charge between those operating points with the input low and high: the cores' gate charges and the wiring row of the pin's net.
 
+## Chains of stages
+
+buf_8 and mux2_1 have more than one stage. A stage is a channel-connected component with the supplies held, and it drives one net, a pin or a gate of another stage (stages.cell_stages). Stages are ordered so that each follows the stages that drive its gates, and a loop between stages is an error. The chain of an arc is every stage on a path from its input pin to the output.
+
+| Cell | Stages | Chain from |
+|---|---|---|
+| buf_8 | inverter A to a_27_47#, inverter to X | A: both |
+| mux2_1 | select inverter S to its complement, stacked core gated by A0, A1, S and the complement, output inverter | A0 and A1: core and output inverter; S: all three |
+
+- An arc's engine system holds every stage of the cell, with every net between stages solved like a stack node. A stage with no internal node enters as its stage table, current into its output with its output and Miller charges at its two nets. A stacked stage enters as its device cores, resistors and junction tables. A stage off the chain, such as the select inverter of a data arc, is solved with its input held. doc/unknowns.md counts the unknowns and tables of every arc.
+- A stage with no internal node is tabulated once, on its own devices, over its one input and its output.
+- A stacked stage is tabulated on its own devices for each arc whose chain it is on, over its one switching gate and its output. A gate that no stage of the chain drives is held at the level that the side state gives it, found by switch-level evaluation of the stages that drive it (stages.side_levels). A gate that an inverter drives from the switching gate is driven in the table as its ideal complement, VDD less the input. Without that, mux2_1's core for S with A0 high and A1 low moves only through the complement, whose inverter holds it at a rail over most of the sweep, so its current barely depends on v_S and no error can be referred to v_S. Tabulated with the select inverter inside, that table missed the 0.5 mV rule by 16 V referred at 257 points (a scratch build at tt, not committed).
+- The table file names each such table's devices, and the complements it drives, so that `ciwave check` sweeps the same circuit.
+- A stage table whose charges still miss the check between grid points at 193 points is kept as a current-only view, its charge figures under dropped_charges, and the engine solves that stage from its devices instead. mux2_1's select inverter in hd, narrow devices whose output-to-input capacitance spans only 0.18 fF, misses by 2.77% at v_out = 1.25 VDD, where its drain junction conducts (a scratch build at tt, not committed).
+- Pin capacitance counts every stage that the pin drives. S of mux2_1 takes the select inverter's Miller charge, the core's gate charges and the wiring row of S, between ngspice's operating points before and after the swing.
+- A non-unate pin whose side states are each unate gets one timing group per sense, as the kit writes mux2_1's S. A pin whose side states are one sense keeps one group, holding the slowest of them as above.
+
 ## Table checks
 
 `ciwave check` judges every stage, core and junction table of the build with the compact-model tests of "BSIM6: Symmetric Bulk MOSFET Model" (section 3), applied to tables. It runs after `ciwave build` and `ciwave tables`, never inside them, so that a planted fault in the build still reaches signoff.
@@ -92,14 +109,15 @@ A stage with nodes between series transistors is split into branches, the transi
 
 ## Engine
 
-The engine integrates d/dt q(x, t) = f(x, t) with TR-BDF2, local truncation error control and Newton iteration on the analytic Jacobian, batched over all points of a table. For one stage driven by an ideal input, x is the output voltage, q is output_charge plus the wiring row of the output net plus the load, and f is dc_current. Limits are counts: 50 Newton iterations a step and 200,000 steps a run. A piecewise-linear input is evaluated with its corners included, and the engine lands on every corner. Crossings are interpolated by a quadratic through each step and its TR stage point. An output that leaves the table's grid is an error.
+The engine integrates d/dt q(x, t) = f(x, t) with TR-BDF2, local truncation error control and Newton iteration on the analytic Jacobian, batched over all points of a table. For one stage driven by an ideal input, x is the output voltage, q is output_charge plus the wiring row of the output net plus the load, and f is dc_current. Limits are counts: 50 Newton iterations a step and 200,000 steps a run. A piecewise-linear input is evaluated with its corners included, and the engine lands on every corner. Crossings are interpolated by a quadratic through each step and its TR stage point. A solution that reads any table off its grid is an error: a core at (v_g, u, m), a junction at its end's volts, a stage table at its input and output.
 
 Each Newton iteration evaluates the whole stage once for every case still running.
 
 - Every spline of a stage, each core's current and charge tables, each junction table and the stage tables, sits in one bank (tables.basis). Its knots, coefficients and shapes are flat arrays, and compiled loops (ciwave/kernels.py, numba) take them.
 - For each case, one pass finds the knot interval of every axis of every table, computes the four cubic basis values and their slopes once, contracts them with the table's coefficients for all its quantities, and stamps the values and slopes into q, f and their Jacobians, with the linear parts.
 - A second pass forms each case's residual and Jacobian, solves it by Gaussian elimination with partial pivoting, limits the step and carries q and f along it. Cases whose step is within tolerance leave the Newton loop, and cases that have reached their end leave the run.
-- A stacked stage's run ends for each case at its first accepted point past the last output threshold, and at 128 times its first run's length at most. A case that never passes, a table point outside the grid, a non-finite value and a Newton stage that does not converge each fail with the cell, the arc, the case and the time.
+- A stacked stage's or a chain's run ends for each case at its first accepted point past the last output threshold, and at 128 times its first run's length at most. A case that never passes, a table read off its grid, a non-finite value and a Newton stage that does not converge each fail with the cell, the arc, the case and the time.
+- A solved node may lie past -0.25 or 1.25 VDD while every table it feeds stays on its grid. A channel end beside a rail reads its core at m, halfway between the rail and the end, and its junction table runs to 1.5 VDD. mux2_1's stack node between X2 and X4 in hd rises to 2.252 V as S rises in 10 ps with A0 high, and ngspice's transient of the transistor netlist takes it to 2.259 V (a scratch run, not committed).
 - numba caches each compiled function on disk keyed on its own file, so a kernel that called one in another file would keep the old callee after an edit. All kernels are therefore in the one file.
 
 `ciwave bench` times the engine per case against ngspice's transient of the transistor netlist on one core, and writes reports/engine_speed.md.
@@ -141,7 +159,7 @@ Two SPEF files per set are written, *D_NET with the full RC and *R_NET with the 
 
 ## Limits of this release
 
-- Only single-stage cells are built. A cell with more than one channel-connected component is refused.
+- A stacked stage off every chain, or a stacked stage with two switching gates that are not an input and its complement, is refused. None of the six cells has one.
 - ss_n40C_1v44 and ff_100C_1v95 are built and checked, but their kit medians exceed 10% in both libraries, so their Liberty is dropped (reports/kit_median.md).
 - On the kit's fastest input ramp, Miller feed-through carries some outputs and channel ends past the grid at ss_n40C_1v44, and one at ff_100C_1v95. Those arcs are left out, and inv_2 with them at ss_n40C_1v44 (signoff/pending).
 - The stacked engine misses two targets on nand3_1, 5 ms a case at a batch of 400 and 50 times the speed of ngspice's transient of the cell (reports/engine_speed.md, ciwave:engine:speed in signoff/pending).
