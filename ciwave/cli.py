@@ -17,6 +17,17 @@ ERRORS = (build.BuildError, kits.KitError, extract.ExtractError, spice.SpiceErro
           devices.CircuitError, bench.BenchError, median.MedianError, stages.StageError)
 
 
+PLAN = (f"cell names, short or full; with neither --corner nor --cell, {' '.join(build.DEFAULT_CELLS)} at tt and "
+        f"{' '.join(build.SAMPLE_CELLS)} at the other corners")
+
+
+def plan(arguments):
+    """Corners and cells: the default plan, or every given cell at every given corner."""
+    if arguments.corner is None and arguments.cell is None:
+        return list(build.DEFAULT_CORNERS), build.default_plan()
+    return arguments.corner or list(build.DEFAULT_CORNERS), arguments.cell or list(build.DEFAULT_CELLS)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ciwave", description="Current-source characterisation of standard cells")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -24,18 +35,18 @@ def main(argv=None):
     run = commands.add_parser("build", help="extract, tabulate and write Liberty")
     run.add_argument("--library", nargs="+", default=list(build.DEFAULT_LIBRARIES),
                      help="specifications under signoff/, by name (default: %(default)s)")
-    run.add_argument("--corner", nargs="+", default=list(build.DEFAULT_CORNERS))
-    run.add_argument("--cell", nargs="+", default=list(build.DEFAULT_CELLS),
-                     help="cell names, short or full (default: %(default)s)")
+    run.add_argument("--corner", nargs="+", help=f"corners (default: {' '.join(build.DEFAULT_CORNERS)})")
+    run.add_argument("--cell", nargs="+", help=PLAN)
     run.add_argument("--build", default="build", help="build folder under the project root")
     run.add_argument("--root", default=".", help="project root holding signoff/")
+    run.add_argument("--report", help="also write the summary to this path, as for reports/three_corners.md")
 
     tables = commands.add_parser("tables", help="extract and tabulate only, for corners without Liberty yet")
     checked = commands.add_parser("check", help="quality checks of the built tables against ngspice")
     for parser_ in (tables, checked):
         parser_.add_argument("--library", nargs="+", default=list(build.DEFAULT_LIBRARIES))
-        parser_.add_argument("--corner", nargs="+", default=list(build.DEFAULT_CORNERS))
-        parser_.add_argument("--cell", nargs="+", default=list(build.DEFAULT_CELLS))
+        parser_.add_argument("--corner", nargs="+", help=f"corners (default: {' '.join(build.DEFAULT_CORNERS)})")
+        parser_.add_argument("--cell", nargs="+", help=PLAN)
         parser_.add_argument("--build", default="build", help="build folder under the project root")
         parser_.add_argument("--root", default=".", help="project root holding signoff/")
     checked.add_argument("--report", help="also write the report to this path, as for reports/table_quality.md")
@@ -68,12 +79,18 @@ def main(argv=None):
         if arguments.command == "check":
             return run_check(arguments)
         tables_only = arguments.command == "tables"
-        rows, _ = build.run(Path(arguments.root), arguments.library, arguments.corner, arguments.cell,
-                            arguments.build, liberty_views=not tables_only)
+        corners, cells = plan(arguments)
+        rows, _ = build.run(Path(arguments.root), arguments.library, corners, cells, arguments.build,
+                            liberty_views=not tables_only)
     except ERRORS as error:
         print(f"ciwave: {error}", file=sys.stderr)
         return 1
-    print((Path(arguments.root) / arguments.build / ("tables.md" if tables_only else "summary.md")).read_text())
+    summary = (Path(arguments.root) / arguments.build / ("tables.md" if tables_only else "summary.md")).read_text()
+    print(summary)
+    if getattr(arguments, "report", None):
+        Path(arguments.report).write_text(
+            f"# Build summary\n\nMade by `{command_line(arguments)}` at {study.revision(Path(arguments.root))}.\n\n"
+            + summary)
     pending = Path(arguments.root) / "signoff" / "pending"
     if not pending.exists():
         print(f"ciwave: no {pending}", file=sys.stderr)
@@ -98,6 +115,17 @@ def main(argv=None):
     return 1 if problems else 0
 
 
+def command_line(arguments):
+    """The command as given, for the line of a report that names the run."""
+    words = [f"ciwave {arguments.command}"]
+    for name in ("library", "corner", "cell"):
+        if getattr(arguments, name, None):
+            words.append(f"--{name} {' '.join(getattr(arguments, name))}")
+    if getattr(arguments, "report", None):
+        words.append(f"--report {arguments.report}")
+    return " ".join(words)
+
+
 def run_bench(arguments):
     root = Path(arguments.root)
     figures = bench.run(root, arguments.build, arguments.library)
@@ -116,14 +144,11 @@ def run_check(arguments):
         print(f"ciwave: no {pending}", file=sys.stderr)
         return 1
     started = time.time()
-    outcomes, failures = check.run(root, arguments.library, arguments.corner, arguments.cell, arguments.build)
+    corners, cells = plan(arguments)
+    outcomes, failures = check.run(root, arguments.library, corners, cells, arguments.build)
     check.keep_out(root, arguments.build, failures)
 
-    command = "ciwave check " + " ".join(
-        f"--{name} {' '.join(getattr(arguments, name))}" for name in ("library", "corner", "cell"))
-    if arguments.report:
-        command += f" --report {arguments.report}"
-    text = check.report(outcomes, command, time.time() - started, study.revision(root))
+    text = check.report(outcomes, command_line(arguments), time.time() - started, study.revision(root))
     (root / arguments.build / "check").mkdir(parents=True, exist_ok=True)
     (root / arguments.build / "check" / "report.md").write_text(text)
     if arguments.report:
