@@ -130,8 +130,9 @@ def report(figures, command, where):
     lines = [
         "# Kit median",
         "",
-        f"Made by `{command}` (ciwave/median.py) at {where}, from the report.json that `make signoff` writes for "
-        "each library under build/signoff.",
+        f"Made by `{command}` (ciwave/median.py) at {where}, from the report.json that signoff writes for each "
+        "library under build/signoff. `make signoff` judges tt alone, so the figures of the dropped corners come "
+        "from a signoff run whose configuration lists every corner's Liberty.",
         "",
         "Signoff's reference check takes the median error of our delays and slews against the kit's tables of "
         f"each corner. The specification bounds it by [limits] {LIMIT}, and a corner over that bound is dropped "
