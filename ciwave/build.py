@@ -222,7 +222,7 @@ def tabulate_cores(counts, corners, build, tables, executor=None):
             for corner_key, core in tables.items()}
 
 
-def measure_devices(used, netlists, corners, executor=None):
+def measure_devices(used, corners, executor=None):
     """Diffusion resistors, junction tables and the kit device at the decomposition sample, for the devices
     of the stacked stages of each cell, {(library, corner, cell): [Device]}:
     {(library, corner, cell): {"resistors", "junctions", "kit", "points"}}."""
@@ -251,7 +251,7 @@ def measure_devices(used, netlists, corners, executor=None):
     return found
 
 
-def decompose(chosen, measured, models, corner_name):
+def decompose(cell, chosen, measured, models, corner_name):
     """The decomposition test of every device of a cell's stacked stages against the kit device."""
     outcomes = []
     for device in chosen:
@@ -262,7 +262,7 @@ def decompose(chosen, measured, models, corner_name):
         try:
             ours = decomposition.composite(parts, measured["points"])
         except devices.CircuitError as error:
-            raise BuildError(f"{device.name}: {error}") from None
+            raise BuildError(f"{cell} {device.name}: {error}") from None
         outcomes.append(decomposition.judge(device.name, measured["kit"][device.name], ours))
     return outcomes
 
@@ -470,7 +470,7 @@ def run(root, libraries, corners, cells, build="build", log=print, liberty_views
     # test per cell. A core that misses its own checks, and the cores of a cell whose stage misses the
     # 0.5 mV rule, are refined up to their limit.
     corner_list = list({corner.name: corner for _, corner, _ in plan}.values())
-    measured = measure_devices(used, netlists, corner_list)
+    measured = measure_devices(used, corner_list)
     counts = {(owner[1], cores.key_of(device)): cores.FIRST_COUNT for owner in stacked for device in used[owner]}
     by_cell = {}
     for owner, table in zip(owners, tables):
@@ -488,7 +488,7 @@ def run(root, libraries, corners, cells, build="build", log=print, liberty_views
             cell_stacks[owner] = {arc: devices.stage_parts(netlist, arc_branches, corner_models,
                                                            measured[owner]["resistors"], measured[owner]["junctions"])
                                   for arc, arc_branches in arcs}
-            outcomes[owner] = decompose(used[owner], measured[owner], models, corner_name)
+            outcomes[owner] = decompose(name, used[owner], measured[owner], models, corner_name)
             for table in by_cell[owner]:
                 if table.arc not in cell_stacks[owner]:
                     continue
@@ -514,19 +514,20 @@ def run(root, libraries, corners, cells, build="build", log=print, liberty_views
     timings["tabulate"] = time.time() - clock
     log(f"tabulated {len(tables)} stage tables and {len(core_tables)} device cores in {timings['tabulate']:.0f} s")
 
-    # Each arc through a chain solves every stage of the cell, the stacked stages on its chain as devices
+    # An arc through a chain solves every stage of the cell, the stacked ones and those whose charges were
+    # dropped as devices, the others as their stage tables
     chain_models = {}
     for owner, arcs in chains.items():
         netlist = netlists[owner[0]][owner[2]]
         corner_models = {key: model for (owner_corner, key), model in models.items() if owner_corner == owner[1]}
         found = measured.get(owner, {"resistors": {}, "junctions": {}})
-        solved = [t.arc for t in by_cell[owner] if t.arc.side == () and "dropped_charges" in t.quality]
+        by_devices = [t.arc for t in by_cell[owner] if "dropped_charges" in t.quality]
         for arc, (_, on_chain) in arcs.items():
-            chosen = [branch for key, arc_branches in stacked.get(owner, []) if key in on_chain + solved
+            chosen = [branch for key, arc_branches in stacked.get(owner, []) if key in on_chain + by_devices
                       for branch in arc_branches]
             parts = devices.stage_parts(netlist, chosen, corner_models, found["resistors"], found["junctions"])
             parts.stages = list(elements[owner].values())
-            checked = [table for table in by_cell[owner] if table.arc in on_chain + solved]
+            checked = [table for table in by_cell[owner] if table.arc in on_chain + by_devices]
             chain_models.setdefault(owner, {})[arc] = nldm.ArcModel(parts, checked, elements[owner].get(arc.output))
 
     cell_misses = {}

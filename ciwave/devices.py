@@ -43,7 +43,8 @@ def box(knots):
     return (np.array([t[DEGREE] for t in knots]), np.array([t[len(t) - DEGREE - 1] for t in knots]))
 
 
-def names(parts, instance):
+def device_names(instance):
+    """The devices that a core instance stands for, as its channel end nodes name them."""
     return next((node.split("~")[0] for node in (instance.drain, instance.source) if "~" in node), instance.drain)
 
 
@@ -87,10 +88,10 @@ class Parts:
     sides: dict = field(default_factory=dict)
     stages: list = field(default_factory=list)
 
-    def nets(self):
+    def nets(self, wiring=True):
         return ({net for i in self.instances for net in (i.gate, i.drain, i.source)}
                 | {net for a, b, _ in self.conductances for net in (a, b)} | set(self.junctions)
-                | {net for e in self.stages for net in (e.input, e.output)} | set(self.wiring_nets))
+                | {net for e in self.stages for net in (e.input, e.output)} | set(self.wiring_nets if wiring else ()))
 
 
 class Circuit:
@@ -136,7 +137,7 @@ class Circuit:
         tables += [([m.knots], np.stack([m.current, m.charge], axis=-1)) for m in parts.junctions.values()]
 
         # Boxes of the tables, for the check that a solution stays on their grids
-        self.boxes = [(f"core of {names(parts, i)}", "g u m", box(i.core.current[0])) for i in parts.instances]
+        self.boxes = [(f"core of {device_names(i)}", "g u m", box(i.core.current[0])) for i in parts.instances]
         self.boxes += [(f"junctions at {net}", "v", box([m.knots])) for net, m in parts.junctions.items()]
         self.boxes += [(f"stage table {e.input} to {e.output}", "in out", box(e.current.t)) for e in parts.stages]
 

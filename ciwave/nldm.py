@@ -208,10 +208,7 @@ class StackCharacteriser:
         self.label = label
         self.fixed = {net: volts for net, volts in devices.levels(netlist, arc, corner, 0.0).items()
                       if net != arc.input}
-        touched = ({net for i in parts.instances for net in (i.gate, i.drain, i.source)}
-                   | {net for a, b, _ in parts.conductances for net in (a, b)}
-                   | {net for e in parts.stages for net in (e.input, e.output)})
-        inner = sorted(touched - set(parts.ends) - set(self.fixed) - {arc.input, arc.output})
+        inner = sorted(parts.nets(wiring=False) - set(parts.ends) - set(self.fixed) - {arc.input, arc.output})
         self.solved = [arc.output] + inner + list(parts.ends)
         self.starts = {}
 
