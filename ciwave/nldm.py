@@ -348,14 +348,19 @@ def characteriser(request, table, limits):
     label = f"{request.label} {table.arc.name}"
     if table.arc not in request.stacks:
         return ArcCharacteriser(table, request.wiring_nets, request.wiring, request.corner.vdd, limits, label)
-    referred = table.quality["devices_referred_inside_v"]
-    if referred is None:
-        raise ArcError(f"{label}: {table.quality['devices_error']}")
-    if not referred < STAGE_REFERRED_LIMIT:
-        raise ArcError(f"{label}: the devices give the stage current within {referred * 1e3:.3g} mV referred "
-                       f"to the input, against {STAGE_REFERRED_LIMIT * 1e3:g} mV")
+    devices_pass(table, label)
     return StackCharacteriser(request.stacks[table.arc], request.netlist, table.arc, request.corner, limits, label,
                               table)
+
+
+def devices_pass(table, label):
+    """Raise ArcError unless the devices of a stacked stage give its table's current by the 0.5 mV rule."""
+    referred = table.quality["devices_referred_inside_v"]
+    if referred is None:
+        raise ArcError(f"{label}: stage {table.arc.output}: {table.quality['devices_error']}")
+    if not referred < STAGE_REFERRED_LIMIT:
+        raise ArcError(f"{label}: the devices give the current of stage {table.arc.output} within "
+                       f"{referred * 1e3:.3g} mV referred to the input, against {STAGE_REFERRED_LIMIT * 1e3:g} mV")
 
 
 def chain_characteriser(request, arc, limits):
@@ -365,12 +370,7 @@ def chain_characteriser(request, arc, limits):
         raise ArcError(f"{label}: no chain of stages")
     model = request.chains[arc]
     for table in model.checked:
-        referred = table.quality["devices_referred_inside_v"]
-        if referred is None:
-            raise ArcError(f"{label}: stage {table.arc.output}: {table.quality['devices_error']}")
-        if not referred < STAGE_REFERRED_LIMIT:
-            raise ArcError(f"{label}: the devices give the current of stage {table.arc.output} within "
-                           f"{referred * 1e3:.3g} mV referred to the input, against {STAGE_REFERRED_LIMIT * 1e3:g} mV")
+        devices_pass(table, label)
     return StackCharacteriser(model.parts, request.netlist, arc, request.corner, limits, label, last=model.last)
 
 
