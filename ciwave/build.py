@@ -17,20 +17,6 @@ DEFAULT_LIBRARIES = ("hd", "hdll")
 DEFAULT_CORNERS = ("tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95")
 DEFAULT_CELLS = ("inv_2", "nand3_1", "a21oi_2", "o21ai_2", "mux2_1", "buf_8")
 
-# The architecture's sample for ss and ff once the whole three-corner build would take CI past
-# 55 minutes on 2 cores; the whole build runs outside CI with its report
-SAMPLE_CELLS = ("inv_2", "nand3_1", "mux2_1")
-
-
-def default_plan():
-    """Cells of each corner in the default build: every cell at tt and the sample at ss and ff."""
-    return {corner: DEFAULT_CELLS if corner == "tt_025C_1v80" else SAMPLE_CELLS for corner in DEFAULT_CORNERS}
-
-
-def cells_at(cells, corner):
-    """The cells of a corner, where cells is a list for every corner or a plan of cells by corner."""
-    return cells[corner] if isinstance(cells, dict) else cells
-
 # A cell whose engine run fails is left out of the Liberty and listed
 MODEL_FAILURES = (nldm.ArcError, engine.EngineError, measure.MeasureError, liberty.LibertyError,
                   devices.CircuitError)
@@ -378,8 +364,7 @@ def run(root, libraries, corners, cells, build="build", log=print, liberty_views
         if specification.parasitics != "c":
             raise BuildError(f"{library}: parasitics = {specification.parasitics!r}; ciwave extracts C only")
         chosen = {corner: specification.corner(corner) for corner in corners}
-        by_corner = {corner: [specification.cell(cell) for cell in cells_at(cells, corner)] for corner in corners}
-        names = list(dict.fromkeys(name for found in by_corner.values() for name in found))
+        names = [specification.cell(cell) for cell in cells]
         try:
             extracted = extract.extract(specification.kit, names)
         except extract.ExtractError as error:
@@ -392,7 +377,7 @@ def run(root, libraries, corners, cells, build="build", log=print, liberty_views
                 raise BuildError(str(error)) from None
         write_netlists(build, library, extracted)
         netlists[library] = extracted
-        plan += [(library, chosen[corner], name) for corner in corners for name in by_corner[corner]]
+        plan += [(library, chosen[corner], name) for corner in corners for name in names]
     timings["extract"] = time.time() - clock
     log(f"extracted {sum(len(n) for n in netlists.values())} cells in {timings['extract']:.0f} s")
 

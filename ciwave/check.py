@@ -608,7 +608,7 @@ def run(root, libraries, corners, cells, build="build", log=print):
         specification = kits.read_specification(root / "signoff" / f"{library}.limits.toml")
         for corner_name in corners:
             corner = specification.corner(corner_name)
-            for cell in builder.cells_at(cells, corner_name):
+            for cell in cells:
                 name = specification.cell(cell)
                 path = stage.table_path(folder, library, name, corner_name)
                 netlist = folder / "extracted" / library / f"{name}.spice"

@@ -17,17 +17,6 @@ ERRORS = (build.BuildError, kits.KitError, extract.ExtractError, spice.SpiceErro
           devices.CircuitError, bench.BenchError, median.MedianError, stages.StageError)
 
 
-PLAN = (f"cell names, short or full; with neither --corner nor --cell, {' '.join(build.DEFAULT_CELLS)} at tt and "
-        f"{' '.join(build.SAMPLE_CELLS)} at the other corners")
-
-
-def plan(arguments):
-    """Corners and cells: the default plan, or every given cell at every given corner."""
-    if arguments.corner is None and arguments.cell is None:
-        return list(build.DEFAULT_CORNERS), build.default_plan()
-    return arguments.corner or list(build.DEFAULT_CORNERS), arguments.cell or list(build.DEFAULT_CELLS)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ciwave", description="Current-source characterisation of standard cells")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -35,8 +24,9 @@ def main(argv=None):
     run = commands.add_parser("build", help="extract, tabulate and write Liberty")
     run.add_argument("--library", nargs="+", default=list(build.DEFAULT_LIBRARIES),
                      help="specifications under signoff/, by name (default: %(default)s)")
-    run.add_argument("--corner", nargs="+", help=f"corners (default: {' '.join(build.DEFAULT_CORNERS)})")
-    run.add_argument("--cell", nargs="+", help=PLAN)
+    run.add_argument("--corner", nargs="+", default=list(build.DEFAULT_CORNERS))
+    run.add_argument("--cell", nargs="+", default=list(build.DEFAULT_CELLS),
+                     help="cell names, short or full (default: %(default)s)")
     run.add_argument("--build", default="build", help="build folder under the project root")
     run.add_argument("--root", default=".", help="project root holding signoff/")
     run.add_argument("--report", help="also write the summary to this path, as for reports/three_corners.md")
@@ -45,8 +35,8 @@ def main(argv=None):
     checked = commands.add_parser("check", help="quality checks of the built tables against ngspice")
     for parser_ in (tables, checked):
         parser_.add_argument("--library", nargs="+", default=list(build.DEFAULT_LIBRARIES))
-        parser_.add_argument("--corner", nargs="+", help=f"corners (default: {' '.join(build.DEFAULT_CORNERS)})")
-        parser_.add_argument("--cell", nargs="+", help=PLAN)
+        parser_.add_argument("--corner", nargs="+", default=list(build.DEFAULT_CORNERS))
+        parser_.add_argument("--cell", nargs="+", default=list(build.DEFAULT_CELLS))
         parser_.add_argument("--build", default="build", help="build folder under the project root")
         parser_.add_argument("--root", default=".", help="project root holding signoff/")
     checked.add_argument("--report", help="also write the report to this path, as for reports/table_quality.md")
@@ -79,9 +69,8 @@ def main(argv=None):
         if arguments.command == "check":
             return run_check(arguments)
         tables_only = arguments.command == "tables"
-        corners, cells = plan(arguments)
-        rows, _ = build.run(Path(arguments.root), arguments.library, corners, cells, arguments.build,
-                            liberty_views=not tables_only)
+        rows, _ = build.run(Path(arguments.root), arguments.library, arguments.corner, arguments.cell,
+                            arguments.build, liberty_views=not tables_only)
     except ERRORS as error:
         print(f"ciwave: {error}", file=sys.stderr)
         return 1
@@ -144,8 +133,7 @@ def run_check(arguments):
         print(f"ciwave: no {pending}", file=sys.stderr)
         return 1
     started = time.time()
-    corners, cells = plan(arguments)
-    outcomes, failures = check.run(root, arguments.library, corners, cells, arguments.build)
+    outcomes, failures = check.run(root, arguments.library, arguments.corner, arguments.cell, arguments.build)
     check.keep_out(root, arguments.build, failures)
 
     text = check.report(outcomes, command_line(arguments), time.time() - started, study.revision(root))

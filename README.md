@@ -9,7 +9,7 @@ This release characterises inv_2, nand3_1, a21oi_2, o21ai_2, mux2_1 and buf_8 of
 On a fresh machine, from the project root:
 
 ```
-make            # both libraries, every cell at tt and inv_2, nand3_1 and mux2_1 at ss and ff: build/lib/ and build/summary.md
+make            # both libraries at every corner for the cells built so far: build/lib/ and build/summary.md
 make nets       # the nets study: build/nets/ and build/nets/report.md
 make test       # the build, the table checks, the nets study, the unit tests, then signoff on both libraries
 ```
@@ -35,7 +35,7 @@ signoff is the sign-off. Its configurations are signoff/hd.toml and signoff/hdll
 |---|---|
 | `ciwave build` | extract, take the function from a DC truth table, tabulate, write tables and Liberty |
 | `ciwave build --library hd --corner tt_025C_1v80 --cell inv_2` | the same for a chosen part, every given cell at every given corner |
-| `ciwave build --corner tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95 --cell inv_2 nand3_1 a21oi_2 o21ai_2 mux2_1 buf_8 --report reports/three_corners.md` | the whole three-corner build, outside CI, and its committed summary |
+| `ciwave build --report reports/three_corners.md` | the whole build, and the committed copy of its summary |
 | `ciwave tables --corner ss_n40C_1v44` | extract and tabulate only, with no Liberty |
 | `ciwave check` | the quality checks of every table of the build against ngspice; a cell whose tables fail is taken out of its Liberty |
 | `ciwave check ... --report reports/table_quality.md` | the same, and the committed report |
@@ -44,7 +44,7 @@ signoff is the sign-off. Its configurations are signoff/hd.toml and signoff/hdll
 | `ciwave median --report reports/kit_median.md` | the kit median of each library and corner from signoff's report.json; needs `make signoff` |
 | `ciwave bench --report reports/engine_speed.md` | the engine's time a case on one core for inv_2 and nand3_1 at batches of 25, 100 and 400, against ngspice's transient of the transistor netlist; needs the tables of `ciwave build`, and is not part of `make test` |
 
-Corners and cells are read from signoff/hd.limits.toml and signoff/hdll.limits.toml, which are locked copies of the specification. With neither `--corner` nor `--cell`, `ciwave build`, `ciwave tables` and `ciwave check` take every cell at tt_025C_1v80 and inv_2, nand3_1 and mux2_1 at the other two corners. The whole three-corner build would take CI past 55 minutes on 2 cores, and the architecture then has CI build that sample of ss and ff, with every device core it uses.
+Corners and cells are read from signoff/hd.limits.toml and signoff/hdll.limits.toml, which are locked copies of the specification.
 
 ## Outputs
 
