@@ -121,9 +121,8 @@ def chain_plan(netlist, found, senses, output, corner, label):
                 internal = tuple(net for net in part.nets if net not in part.ports)
                 requests.append(stage.Request(part, arc, corner, label, charges=False, internal=internal,
                                               complements=complements))
-                held = tuple((net, level) for net, level in side)
                 try:
-                    found_branches = branches.stage_branches(netlist, stage.Arc(arc.input, item.output, held),
+                    found_branches = branches.stage_branches(netlist, stage.Arc(arc.input, item.output, side),
                                                              corner.vdd)
                 except branches.BranchError as error:
                     raise BuildError(f"{netlist.name} {arc.name}: {error}") from None

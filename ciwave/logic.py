@@ -261,23 +261,9 @@ def arcs(inputs, table):
     (pin, level) pairs of the other inputs, for inputs that change the output.
     """
     found = {}
-    for position, pin in enumerate(inputs):
-        rises, falls, sides = False, False, []
-        others = [p for p in inputs if p != pin]
-        for rest in itertools.product((0, 1), repeat=len(others)):
-            low = list(rest)
-            low.insert(position, 0)
-            high = list(rest)
-            high.insert(position, 1)
-            before, after = table[tuple(low)], table[tuple(high)]
-            if before != after:
-                sides.append(tuple(zip(others, rest)))
-                rises |= after > before
-                falls |= after < before
-        if not sides:
-            continue
-        sense = "non_unate" if rises and falls else "positive_unate" if rises else "negative_unate"
-        found[pin] = (sense, sides)
+    for pin, senses in side_senses(inputs, table).items():
+        kinds = set(senses.values())
+        found[pin] = ("non_unate" if len(kinds) > 1 else kinds.pop(), list(senses))
     return found
 
 

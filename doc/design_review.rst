@@ -216,7 +216,7 @@ B1 to B3 came up in building the branch tables and the table checks, before the 
      - The stage table of mux2_1's select inverter in hd misses the check between grid points by 2.77% at 193 points. Its narrow devices give an output-to-input capacitance that spans only 0.18 fF, and at v_out = 1.25 VDD its drain junction conducts, which the diffusion resistors make non-conservative as the architecture measured for device cores (a scratch build at tt, not committed).
      - medium
      - In a cell of several stages, a stage table whose charges still miss at 193 points keeps only its dc_current, as a stacked stage's table does, and the engine solves that stage from its device cores, resistors and junction tables, held to the 0.5 mV rule.
-     - The dropped_charges entry of the table file and the 0.5 mV figure in build/summary.md. The select inverters of both libraries are solved this way in the CI build.
+     - The dropped_charges entry of the table file and the 0.5 mV figure in build/summary.md. In the build at 00ee44c (reports/three_corners.md) hd's select inverter is solved this way at tt_025C_1v80 and ff_100C_1v95. Its table at ss_n40C_1v44 passes the build's check and misses ``ciwave check``'s own, so there mux2_1 is left out and listed (ciwave:check:sky130_fd_sc_hd__mux2_1/ss_n40C_1v44).
    * - B9
      - Checking every solved node against -0.25 to 1.25 VDD refuses mux2_1's S arc in hd at tt. The stack node between X2 and X4, held by leakage with A0 high, rises to 2.252 V as S rises in 10 ps, and ngspice's transient of the transistor netlist takes it to 2.259 V (a scratch run, not committed). No table is read off its grid there: its core reads m halfway to VPWR and its junction table runs to 1.5 VDD.
      - high
