@@ -6,7 +6,7 @@ LIBRARIES := hd hdll
 # The fault builds run `python -m ciwave` in signoff's copy of the project
 export PATH := $(abspath $(BIN)):$(PATH)
 
-.PHONY: all build check nets test unit signoff median clean
+.PHONY: all build check nets plain test unit signoff median clean
 
 all: build
 
@@ -36,7 +36,10 @@ signoff:
 median: $(BIN)/ciwave
 	$(BIN)/ciwave median
 
-test: build check nets unit signoff
+plain: $(BIN)/ciwave
+	$(BIN)/ciwave median --plain
+
+test: build check nets plain unit signoff
 
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@ from pathlib import Path
 import time
 
 from . import (bench, branches, build, check, decomposition, devices, engine, extract, kits, liberty, logic, measure, median,
-               nldm, spice, stages)
+               nldm, plain, probes, spice, stages)
 from .nets import opensta, rc, study
 from .tables import cores, junctions, resistors
 from .tables.grids import TableError
@@ -14,7 +14,7 @@ ERRORS = (build.BuildError, kits.KitError, extract.ExtractError, spice.SpiceErro
           logic.LogicError, liberty.LibertyError, nldm.ArcError, study.StudyError, rc.NetError,
           opensta.ReadError, engine.EngineError, measure.MeasureError, check.CheckError, branches.BranchError,
           cores.CoreError, junctions.JunctionError, resistors.ResistorError, decomposition.DecompositionError,
-          devices.CircuitError, bench.BenchError, median.MedianError, stages.StageError)
+          devices.CircuitError, bench.BenchError, median.MedianError, stages.StageError, plain.PlainError, probes.ProbeError)
 
 
 def main(argv=None):
@@ -52,8 +52,16 @@ def main(argv=None):
     speed.add_argument("--build", default="build", help="build folder under the project root")
     speed.add_argument("--root", default=".", help="project root holding signoff/")
 
-    kit_median = commands.add_parser("median", help="kit median of each library and corner from signoff's report.json")
+    probed = commands.add_parser("probes", help="probes of the landed model on inv_2 and nand3_1 at tt")
+    probed.add_argument("--report", help="also write the report to this path, as for reports/probes.md")
+    probed.add_argument("--build", default="build", help="build folder under the project root")
+    probed.add_argument("--root", default=".", help="project root holding signoff/")
+
+    kit_median = commands.add_parser("median", help="kit median of each library and corner from signoff's report.json, "
+                                     "beside the median of the kit's own netlists in ngspice")
     kit_median.add_argument("--library", nargs="+", default=list(build.DEFAULT_LIBRARIES))
+    kit_median.add_argument("--plain", action="store_true",
+                            help="the kit's own netlists alone, without signoff's report, as CI runs it")
     kit_median.add_argument("--report", help="also write the report to this path, as for reports/kit_median.md")
     kit_median.add_argument("--build", default="build", help="build folder under the project root")
     kit_median.add_argument("--root", default=".", help="project root holding signoff/")
@@ -62,6 +70,8 @@ def main(argv=None):
     try:
         if arguments.command == "bench":
             return run_bench(arguments)
+        if arguments.command == "probes":
+            return run_probes(arguments)
         if arguments.command == "median":
             return run_median(arguments)
         if arguments.command == "nets":
@@ -126,6 +136,16 @@ def run_bench(arguments):
     return 0
 
 
+def run_probes(arguments):
+    root = Path(arguments.root)
+    command = "ciwave probes" + (f" --report {arguments.report}" if arguments.report else "")
+    text = probes.run(root, arguments.build, command, study.revision(root))
+    print(text)
+    if arguments.report:
+        Path(arguments.report).write_text(text)
+    return 0
+
+
 def run_check(arguments):
     root = Path(arguments.root)
     pending = root / "signoff" / "pending"
@@ -180,11 +200,19 @@ def run_nets(arguments):
 
 def run_median(arguments):
     root = Path(arguments.root)
-    figures = median.run(root, arguments.library, arguments.build)
     command = f"ciwave median --library {' '.join(arguments.library)}"
+    if arguments.plain:
+        command += " --plain"
     if arguments.report:
         command += f" --report {arguments.report}"
-    text = median.report(figures, command, study.revision(root))
+
+    # Signoff's report is read before the ngspice runs, so that a missing one fails at once
+    figures = None if arguments.plain else median.run(root, arguments.library, arguments.build)
+    samples = plain.run(root, arguments.library)
+    if figures is None:
+        text = median.plain_report(samples, command, study.revision(root))
+    else:
+        text = median.report(figures, samples, command, study.revision(root))
     if arguments.report:
         Path(arguments.report).write_text(text)
     print(text)

@@ -121,6 +121,9 @@ class Header:
     # The kit waveform's driver_waveform_name, an empty string for an unnamed one, None for no waveform
     normalized_driver_waveform: str | None = None
 
+    # The characteriser's input driver that a kit names in its own attribute, such as snps_predriver
+    driver_model: str | None = None
+
 
 @dataclass
 class PgPin:
@@ -133,7 +136,8 @@ class PgPin:
 
 @dataclass
 class KitArc:
-    """One timing group of the kit with the indexes of its delay tables in seconds and farads."""
+    """One timing group of the kit with the indexes of its delay tables in seconds and farads, and their values
+    in seconds by slew and load."""
 
     pin: str
     related_pin: str
@@ -141,6 +145,7 @@ class KitArc:
     timing_sense: str | None
     timing_type: str
     indexes: dict = field(default_factory=dict)
+    values: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -280,6 +285,7 @@ def _read_header(library, path):
         operating_conditions=operating,
         voltage_map=voltage_map,
         normalized_driver_waveform=waveform,
+        driver_model=_string(library, "driver_model", where, required=False),
     )
 
 
@@ -298,7 +304,7 @@ def _read_arc(timing, pin, templates, units, where):
     if related is None:
         related = _string(timing, "related_bus_pins", where, required=False)
     where = f"{where}, timing from {related}"
-    indexes = {}
+    indexes, values = {}, {}
     for name in TABLES:
         tables = timing.get_groups(name)
         if len(tables) > 1:
@@ -326,6 +332,16 @@ def _read_arc(timing, pin, templates, units, where):
             axes[variable] = _numbers(value, f"{where}, {name} {key}")
         indexes[name] = (axes[SLEW] * units.time, axes[LOAD] * units.capacitance)
 
+        value = _attribute(table, "values", f"{where}, {name}", required=False)
+        if value is None:
+            raise LibertyError(f"{where}: {name} has no values")
+        numbers = _numbers(value, f"{where}, {name} values")
+        shape = tuple(len(axes[variable]) for variable in variables)
+        if numbers.size != shape[0] * shape[1]:
+            raise LibertyError(f"{where}: {name} has {numbers.size} values for an index of {shape[0]} by {shape[1]}")
+        grid = numbers.reshape(shape)
+        values[name] = (grid if variables[0] == SLEW else grid.T) * units.time
+
     if not indexes:
         return None
     if related is None:
@@ -337,6 +353,7 @@ def _read_arc(timing, pin, templates, units, where):
         timing_sense=_string(timing, "timing_sense", where, required=False),
         timing_type=_string(timing, "timing_type", where, required=False) or "combinational",
         indexes=indexes,
+        values=values,
     )
 
 

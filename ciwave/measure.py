@@ -151,8 +151,13 @@ def delay_and_slew(
     lower,
     upper,
     derate,
+    quadratic=True,
 ):
-    """Liberty delay and output transition from input and output waveforms."""
+    """Liberty delay and output transition from input and output waveforms.
+
+    The output is read by quadratics through the engine's step layout, or by straight lines with quadratic
+    False, as for an ngspice waveform.
+    """
     single = np.ndim(output_times) == 1
 
     def columns(values):
@@ -162,11 +167,11 @@ def delay_and_slew(
     t_in, v_in = columns(input_times), columns(input_volts)
     t_out, v_out = columns(output_times), columns(output_volts)
 
-    # Straight lines join the input, exact for a PWL source, and quadratics the engine's output
+    # Straight lines join the input, exact for a PWL source
     start = _first_crossings(t_in, v_in, input_threshold * vdd, input_rising, False, "input", not single)
-    middle = _first_crossings(t_out, v_out, output_threshold * vdd, output_rising, True, "output", not single)
-    low = _first_crossings(t_out, v_out, lower * vdd, output_rising, True, "output", not single)
-    high = _first_crossings(t_out, v_out, upper * vdd, output_rising, True, "output", not single)
+    middle = _first_crossings(t_out, v_out, output_threshold * vdd, output_rising, quadratic, "output", not single)
+    low = _first_crossings(t_out, v_out, lower * vdd, output_rising, quadratic, "output", not single)
+    high = _first_crossings(t_out, v_out, upper * vdd, output_rising, quadratic, "output", not single)
 
     delay = middle - start
     transition = (high - low if output_rising else low - high) / derate

@@ -3,7 +3,9 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kits
+import numpy as np
+
+from . import kits, plain
 
 LIMIT = "reference_extracted_pct"
 WITHIN = "within the limit"
@@ -126,27 +128,135 @@ def run(root, libraries, build="build"):
     return [read(root, library, build) for library in libraries]
 
 
-def report(figures, command, where):
+# REPORT
+
+def table(header, rows):
+    return ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)] + \
+        ["| " + " | ".join(row) + " |" for row in rows]
+
+
+def sample_of(samples, library, corner):
+    for sample in samples:
+        if (sample.library, sample.corner) == (library, corner):
+            return sample
+    raise MedianError(f"no plain netlist sample for {library} {corner}")
+
+
+def signed(points):
+    return f"{float(np.median([point.error for point in points])):+.1f}"
+
+
+def plain_section(samples):
+    tables = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+    lines = [
+        "## Plain netlists",
+        "",
+        "The plain netlist median is the median error of the kit's own netlists against the kit's tables, so it "
+        "shows how far the tables lie from ngspice before any model of ours enters.",
+        "",
+        f"- The sample is arc {' and '.join(f'{pin} of {cell}' for cell, pin in plain.SAMPLE)}, with the side "
+        "state that ngspice's operating points of the netlist sensitise, at the first, middle and last point of "
+        "both kit indexes, for both input edges. That gives "
+        f"{len(plain.SAMPLE) * 9 * 4} delays and slews for each library and corner.",
+        "- The netlist is the kit's SPICE or CDL with the parameters that the FET models declare. CDL's layout "
+        "annotations are dropped.",
+        "- The deck (ciwave/decks/plain_ramp.sp) loads the whole `.lib` section of the corner and keeps ngspice's "
+        "default tolerances with gear integration. It drives a straight ramp set by the kit's slew thresholds "
+        "and slew_derate_from_library, and measures at the kit's thresholds.",
+        "- Each error is (ngspice - kit) / kit, and the median is taken of their sizes. A delay near zero gives "
+        "a large error, which the median takes as it is.",
+        "",
+        "Signed medians of each table kind (%):",
+        "",
+    ]
+    lines += table(["Library", "Corner", "Plain netlist median (%)"] + list(tables), [
+        [sample.library, sample.corner, f"{sample.median:.2f}"]
+        + [signed([point for point in sample.points if point.table == name]) for name in tables]
+        for sample in samples])
+    return lines + [""] + driver_section(samples)
+
+
+def position_medians(sample, axis):
+    """Median size of the delay errors at the first, middle and last index of one axis."""
+    delays = [point for point in sample.points if point.table.startswith("cell_")]
+    positions = sorted({getattr(point, axis) for point in delays})
+    if len(positions) != len(plain.POSITIONS):
+        raise MedianError(f"{sample.library} {sample.corner}: the sample's delays lie at {axis} indexes {positions}, "
+                          f"not at {len(plain.POSITIONS)} positions")
+    return [plain.median([point.error for point in delays if getattr(point, axis) == position])
+            for position in positions]
+
+
+def ramp_driven(sample):
+    return sample.driver_model in (None, "ramp")
+
+
+def driver_section(samples):
+    lines = [
+        "## Input driver",
+        "",
+        "The kit's Liberty names the input driver of its characteriser in driver_model. Our deck drives a "
+        "straight ramp in every library. A predriver's waveform departs from a ramp more as the slew grows, so "
+        "where the kit used one, its delays would part from the plain netlist's more at the last slew than at "
+        "the first. The table gives the median size of the delay errors at each index position.",
+        "",
+    ]
+    lines += table(["Library", "driver_model", "Corner", "First slew (%)", "Middle slew (%)", "Last slew (%)",
+                    "First load (%)", "Middle load (%)", "Last load (%)"], [
+        [sample.library, str(sample.driver_model), sample.corner]
+        + [f"{value:.1f}" for value in position_medians(sample, "slew") + position_medians(sample, "load")]
+        for sample in samples])
+
+    driven = [sample for sample in samples if not ramp_driven(sample)]
+    ramps = [sample for sample in samples if ramp_driven(sample)]
+    if not driven:
+        return lines + ["", "No library of this run names a driver other than a ramp."]
+    lines += ["", "Growth of the delay error from the first slew to the last, in points:", ""]
+    rows = []
+    for sample in driven:
+        slews = position_medians(sample, "slew")
+        growth = slews[-1] - slews[0]
+        others = [other for other in ramps if other.corner == sample.corner]
+        ramp_growth = [position_medians(other, "slew")[-1] - position_medians(other, "slew")[0] for other in others]
+        exceeds = bool(ramp_growth) and growth > max([0.0] + ramp_growth)
+        rows.append([sample.library, sample.corner, f"{growth:+.1f}",
+                     ", ".join(f"{other.library} {value:+.1f}" for other, value in zip(others, ramp_growth)) or "none",
+                     "yes" if exceeds else "no"])
+    lines += table(["Library", "Corner", "Growth", "Ramp-driven libraries", "Grows, and more than every ramp library"],
+                   rows)
+    lines += ["", "We have not simulated a predriver waveform, so this compares libraries, not waveforms. A growth "
+              "beyond the ramp libraries' is a difference that a predriver would explain, not a proof of one."]
+    return lines
+
+
+def report(figures, samples, command, where):
     lines = [
         "# Kit median",
         "",
-        f"Made by `{command}` (ciwave/median.py) at {where}, from the report.json that signoff writes for each "
-        "library under build/signoff. `make signoff` judges tt alone, so the figures of the dropped corners come "
-        "from a signoff run whose configuration lists every corner's Liberty.",
+        f"Made by `{command}` (ciwave/median.py and ciwave/plain.py) at {where}. Signoff's medians come from the "
+        "report.json that signoff writes for each library under build/signoff. `make signoff` judges tt alone, so "
+        "the figures of the dropped corners come from a signoff run whose configuration lists every corner's "
+        "Liberty. The plain netlist medians come from the ngspice runs of the same command.",
         "",
         "Signoff's reference check takes the median error of our delays and slews against the kit's tables of "
         f"each corner. The specification bounds it by [limits] {LIMIT}, and a corner over that bound is dropped "
-        "from the Liberty.",
+        "from the Liberty. The arcs column counts signoff's items of that corner that agree with its own ngspice "
+        "runs within [limits] arc_error_pct or arc_error_ps.",
         "",
-        "The arcs column counts signoff's items of that corner that agree with its own ngspice runs within "
-        "[limits] arc_error_pct or arc_error_ps.",
-        "",
-        "| Library | Corner | Kit median (%) | Limit (%) | Verdict | Arcs items passed |",
-        "|---|---|---|---|---|---|",
     ]
-    lines += [f"| {median.library} | {median.corner} | {median.value:.4f} | {median.limit:g} | {median.verdict} "
-              f"| {median.arcs_passed} of {median.arcs} |"
-              for signoff in figures for median in signoff.medians]
+    lines += table(["Library", "Corner", "Signoff median (%)", "Plain netlist median (%)", "Limit (%)", "Verdict",
+                    "Arcs items passed"], [
+        [median.library, median.corner, f"{median.value:.4f}",
+         f"{sample_of(samples, median.library, median.corner).median:.2f}", f"{median.limit:g}", median.verdict,
+         f"{median.arcs_passed} of {median.arcs}"]
+        for signoff in figures for median in signoff.medians])
     lines += ["", "Signoff's own verdict on each library:", ""]
     lines += [f"- {signoff.library}: {signoff.verdict}" for signoff in figures]
+    lines += [""] + plain_section(samples)
+    return "\n".join(lines) + "\n"
+
+
+def plain_report(samples, command, where):
+    lines = ["# Plain netlist median", "", f"Made by `{command}` (ciwave/plain.py) at {where}.", ""]
+    lines += plain_section(samples)
     return "\n".join(lines) + "\n"

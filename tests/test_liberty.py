@@ -131,10 +131,12 @@ def test_refine_tolerance_edge(size, relative, added):
 # KIT READER
 
 def kit_index(path, cell):
+    """Slew index, load index and first row of values of the cell's first cell_rise, read from the text."""
     text = gzip.open(path, "rt").read() if path.suffix == ".gz" else path.read_text()
     group = text[text.index(f'cell ("{cell}")'):]
-    table = re.search(r'cell_rise \("del_1_7_7"\) \{\s*index_1\("([^"]+)"\);\s*index_2\("([^"]+)"\)', group)
-    return [np.array([float(value) for value in table.group(k).split(",")]) for k in (1, 2)]
+    table = re.search(r'cell_rise \("del_1_7_7"\) \{\s*index_1\("([^"]+)"\);\s*index_2\("([^"]+)"\);'
+                      r'\s*values\("([^"]+)"', group)
+    return [np.array([float(value) for value in table.group(k).split(",")]) for k in (1, 2, 3)]
 
 
 @pytest.mark.parametrize("name, derate, waveform", [("sky130hd", 1.0, "ramp"), ("sky130hdll", 0.75, None)])
@@ -156,9 +158,11 @@ def test_read_kit_inv_2(name, derate, waveform):
 
     [arc] = result.cell.arcs
     assert (arc.pin, arc.related_pin, arc.timing_sense) == ("Y", "A", "negative_unate")
-    slews, loads = kit_index(path, cell)
+    slews, loads, first_row = kit_index(path, cell)
     np.testing.assert_allclose(arc.indexes["cell_rise"][0], slews * NS, rtol=1e-12)
     np.testing.assert_allclose(arc.indexes["cell_rise"][1], loads * PF, rtol=1e-12)
+    assert arc.values["cell_rise"].shape == (len(slews), len(loads))
+    np.testing.assert_allclose(arc.values["cell_rise"][0], first_row * NS, rtol=1e-12)
 
 
 def garble(text, how):
@@ -240,6 +244,45 @@ def test_write_library_reads_back(tmp_path, waveform):
     for read, written in zip(again.cell.arcs[0].indexes["cell_rise"], (rise.index_1, rise.index_2)):
         np.testing.assert_allclose(read, written, rtol=1e-9)
     assert again.header.normalized_driver_waveform == waveform
+
+
+def load_first(text, name, table):
+    """The text with one table's group rewritten on a template whose first variable is the load."""
+    rows = ", ".join(f'"{", ".join(f"{value / NS:.9g}" for value in row)}"' for row in table.values.T)
+    group = (f'{name} ("load_first") {{ index_1 ("{", ".join(f"{load / PF:.9g}" for load in table.index_2)}"); '
+             f'index_2 ("{", ".join(f"{slew / NS:.9g}" for slew in table.index_1)}"); values ({rows}); }}')
+    text = re.sub(rf"{name} \(\"del_1_\d_\d\"\) \{{[^}}]*\}}", group, text, count=1)
+    template = ('lu_table_template ("load_first") { variable_1 : "total_output_net_capacitance"; '
+                'variable_2 : "input_net_transition"; }\n')
+    return text.replace("    lu_table_template (", "    " + template + "    lu_table_template (", 1)
+
+
+def test_kit_values_by_slew_and_load(tmp_path):
+    path = tmp_path / "inv.lib"
+    library = inverter()
+    write_library(path, library)
+    timing = library.cells[0].pins[1].timing[0]
+    arc = read_kit(path, "test_inv_2").cell.arcs[0]
+    for name in ("cell_rise", "cell_fall"):
+        np.testing.assert_allclose(arc.values[name], getattr(timing, name).values, rtol=1e-9)
+
+    # A template with the load first holds the values transposed, and they read back by slew and load
+    path.write_text(load_first(path.read_text(), "cell_rise", timing.cell_rise))
+    assert 'cell_rise ("load_first")' in path.read_text()
+    again = read_kit(path, "test_inv_2").cell.arcs[0]
+    np.testing.assert_allclose(again.values["cell_rise"], timing.cell_rise.values, rtol=1e-9)
+    np.testing.assert_allclose(again.indexes["cell_rise"][0], timing.cell_rise.index_1, rtol=1e-9)
+
+
+def test_kit_values_of_the_wrong_count_fail(tmp_path):
+    path = tmp_path / "inv.lib"
+    write_library(path, inverter())
+    text = path.read_text()
+    start = text.index('cell_rise ("del_1_3_4")')
+    cut = text[:start] + text[start:].replace('"0.019, ', '"', 1)
+    path.write_text(cut)
+    with pytest.raises(LibertyError, match="cell_rise has 11 values for an index of 3 by 4"):
+        read_kit(path, "test_inv_2")
 
 
 def test_ramp_spans_the_derated_slew():

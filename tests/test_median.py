@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from ciwave import median
+from ciwave import median, plain
 
 TT = "tt_025C_1v80"
 SS = "ss_n40C_1v44"
@@ -54,14 +54,32 @@ def test_median_at_the_limit_is_within(tmp_path):
     assert found.medians[0].verdict == median.WITHIN
 
 
+def plain_sample(corner, error):
+    """Delays and slews of the kit's netlist, each `error` percent off the kit."""
+    points = [plain.Point("hd", corner, "sky130_fd_sc_hd__inv_2", "A", table, slew, load, 1e-10,
+                          1e-10 * (1 + error / 100))
+              for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+              for slew in (0, 3, 6) for load in (0, 3, 6)]
+    return plain.Sample("hd", corner, "ramp", tuple(points))
+
+
 def test_report_has_a_row_a_corner_and_the_signoff_verdict(tmp_path):
     specification(tmp_path)
     signoff_report(tmp_path, {TT: 8.3185505, SS: 10.001})
-    text = median.report(median.run(tmp_path, ["hd"]), "ciwave median --library hd", "commit 0000000")
-    assert "Made by `ciwave median --library hd` (ciwave/median.py) at commit 0000000" in text
-    assert "| hd | tt_025C_1v80 | 8.3186 | 10 | within the limit | 1 of 2 |" in text
-    assert "| hd | ss_n40C_1v44 | 10.0010 | 10 | over the limit: dropped from the Liberty | 1 of 2 |" in text
-    assert text.endswith("- hd: OPEN\n")
+    samples = [plain_sample(TT, -7.5), plain_sample(SS, 14.0)]
+    text = median.report(median.run(tmp_path, ["hd"]), samples, "ciwave median --library hd", "commit 0000000")
+    assert "Made by `ciwave median --library hd` (ciwave/median.py and ciwave/plain.py) at commit 0000000" in text
+    assert "| hd | tt_025C_1v80 | 8.3186 | 7.50 | 10 | within the limit | 1 of 2 |" in text
+    assert "| hd | ss_n40C_1v44 | 10.0010 | 14.00 | 10 | over the limit: dropped from the Liberty | 1 of 2 |" in text
+    assert "- hd: OPEN\n" in text
+    assert "| hd | tt_025C_1v80 | 7.50 | -7.5 | -7.5 | -7.5 | -7.5 |" in text
+
+
+def test_report_without_a_plain_sample_of_a_corner_fails(tmp_path):
+    specification(tmp_path)
+    signoff_report(tmp_path, {TT: 8.0, SS: 12.0})
+    with pytest.raises(median.MedianError, match=f"no plain netlist sample for hd {SS}"):
+        median.report(median.run(tmp_path, ["hd"]), [plain_sample(TT, 5.0)], "ciwave median", "commit 0000000")
 
 
 def test_missing_report_fails(tmp_path):

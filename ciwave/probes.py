@@ -1,5 +1,3 @@
-import subprocess
-import sys
 import time
 from dataclasses import replace
 from pathlib import Path
@@ -7,13 +5,11 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from ciwave import extract, kits, logic, netlist, nldm, spice
-from ciwave.tables import stage
-from ciwave.tables.charge import potential
-from ciwave.tables.grids import charge_axis
+from . import extract, kits, logic, netlist, nldm, spice
+from .tables import stage
+from .tables.charge import potential
+from .tables.grids import charge_axis
 
-ROOT = Path(__file__).resolve().parents[1]
-BUILD = ROOT / "build"
 CORNER = "tt_025C_1v80"
 LIBRARIES = ("hd", "hdll")
 PROBE_INPUT = 0.394
@@ -23,24 +19,31 @@ LOAD_RUNS = 3
 STACK_GRID = 49
 
 
-def specification(library):
-    return kits.read_specification(ROOT / "signoff" / f"{library}.limits.toml")
+class ProbeError(Exception):
+    pass
 
 
-def inv_2(library):
+def specification(root, library):
+    return kits.read_specification(Path(root) / "signoff" / f"{library}.limits.toml")
+
+
+def inv_2_files(build, library):
     name = f"sky130_fd_sc_{library}__inv_2"
-    path = stage.table_path(BUILD, library, name, CORNER)
-    if not path.exists():
-        sys.exit(f"{path} is missing: run `ciwave build` first")
+    return stage.table_path(build, library, name, CORNER), Path(build) / "extracted" / library / f"{name}.spice"
+
+
+def inv_2(build, library):
+    name = f"sky130_fd_sc_{library}__inv_2"
+    path, extracted = inv_2_files(build, library)
     _, tables, nets, wiring = stage.read_tables(path)
-    cell = netlist.parse((BUILD / "extracted" / library / f"{name}.spice").read_text(), name)
+    cell = netlist.parse(extracted.read_text(), name)
     return cell, tables[0], nets, wiring
 
 
 # STACKED STAGES
 
-def stack_residuals(library):
-    spec = specification(library)
+def stack_residuals(root, library):
+    spec = specification(root, library)
     name = spec.cell("nand3_1")
     corner = spec.corner(CORNER)
     cell = extract.extract(spec.kit, [name])[name]
@@ -73,10 +76,10 @@ def stack_residuals(library):
 
 # PIN CAPACITANCE
 
-def pin_capacitance(library):
-    _, table, nets, wiring = inv_2(library)
+def pin_capacitance(root, build, library):
+    _, table, nets, wiring = inv_2(build, library)
     model = stage.StageModel(table)
-    vdd = specification(library).corner(CORNER).vdd
+    vdd = specification(root, library).corner(CORNER).vdd
     whole = nldm.pin_capacitance(model, nets, wiring, vdd)
     devices = nldm.pin_capacitance(model, nets, np.zeros_like(wiring), vdd)
     return f"| {library} | {whole * 1e15:.3f} | {devices * 1e15:.3f} | {(whole - devices) / whole * 100:.1f} |"
@@ -91,9 +94,9 @@ def output_capacitance(cell, table, corner, v_in, start, step, count):
     return found[table.arc.output][table.arc.output]
 
 
-def charge_slope(library):
-    cell, table, _, _ = inv_2(library)
-    corner = specification(library).corner(CORNER)
+def charge_slope(root, build, library):
+    cell, table, _, _ = inv_2(build, library)
+    corner = specification(root, library).corner(CORNER)
     index = table.charge_index_2
     step = index[1] - index[0]
     v_in = table.charge_index_1[np.argmin(abs(table.charge_index_1 - PROBE_INPUT))]
@@ -114,10 +117,10 @@ def charge_slope(library):
 
 # INPUT AT INTERIOR CORNERS
 
-def input_corners():
+def input_corners(build):
     times = np.array([[0.0, 10e-12, 30e-12, 60e-12, 100e-12]])
     volts = np.array([[1.8, 1.5, 1.0, 0.6, 0.0]])
-    _, table, nets, wiring = inv_2("hd")
+    _, table, nets, wiring = inv_2(build, "hd")
     system = nldm.ArcSystem(None, nets, wiring, table.arc, np.zeros(1), times, volts)
     read = system.input(times[0], np.zeros(5, dtype=int))
     return [f"| {t * 1e12:.0f} | {v:.3f} | {r:.3f} |" for t, v, r in zip(times[0], volts[0], read)]
@@ -125,10 +128,10 @@ def input_corners():
 
 # RAILS
 
-def rail_capacitance():
+def rail_capacitance(root, build):
     """inv_2 of hd: output capacitance just below, on and just above v_out = 0 and VDD."""
-    cell, table, _, _ = inv_2("hd")
-    corner = specification("hd").corner(CORNER)
+    cell, table, _, _ = inv_2(build, "hd")
+    corner = specification(root, "hd").corner(CORNER)
     levels = [rail + offset for rail in (0.0, corner.vdd) for offset in (-1e-4, 0.0, 1e-4)]
     points = np.array([[RAIL_PROBE_INPUT, v_out] for v_out in levels])
     result = spice.run(stage.ac_points_job(cell, table.arc, corner, points, "rail probe"))
@@ -137,10 +140,10 @@ def rail_capacitance():
     return [f"| {v_out:.4f} | {c * 1e15:.3f} |" for v_out, c in zip(levels, values[output][output])]
 
 
-def current_kink():
+def current_kink(root, build):
     """inv_2 of hd with the input high: d2I/dv_out2 either side of v_out = 0, from a 1 mV DC sweep."""
-    cell, table, _, _ = inv_2("hd")
-    corner = specification("hd").corner(CORNER)
+    cell, table, _, _ = inv_2(build, "hd")
+    corner = specification(root, "hd").corner(CORNER)
     fields = stage.stage_fields(cell, table.arc, corner, "current kink probe")
     source = stage.source_name(table.arc.output)
     fields.update(output_sweep="-0.02 0.02001 0.001", input_sweep=f"{KINK_INPUT} {KINK_INPUT + 1e-4} 0.01",
@@ -171,8 +174,8 @@ def model_loading():
 
 # AXIS-SWAP FAULT
 
-def swapped_settling():
-    _, table, _, _ = inv_2("hd")
+def swapped_settling(build):
+    _, table, _, _ = inv_2(build, "hd")
     model = stage.StageModel(replace(table, dc_current=table.dc_current.T))
     grid = np.linspace(table.index_2[0], table.index_2[-1], 2701)
     rows = []
@@ -190,13 +193,21 @@ def section(title, text, columns, rows):
             "|" + "---|" * len(columns)] + rows
 
 
-def main():
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                            capture_output=True, text=True).stdout.strip()
+def run(root, build_folder, command, where):
+    """The text of the report, every probe run in turn."""
+    build = Path(root) / build_folder
+
+    # The stacked stage's probe extracts and runs ngspice before any table is read, so the build is
+    # checked first
+    for library in LIBRARIES:
+        for path in inv_2_files(build, library):
+            if not path.exists():
+                raise ProbeError(f"{path} is missing: run `ciwave build` first")
+
     lines = [
         "# Probes of the landed model",
         "",
-        f"Generated by `python reports/probes.py` at commit {commit}, after `make build`, on the tables and "
+        f"Made by `{command}` (ciwave/probes.py) at {where}, after `make build`, on the tables and "
         "netlists that build wrote. Each section is one probe of a case from the project's issues.",
     ]
     lines += section(
@@ -204,35 +215,35 @@ def main():
         "nand3_1 with side inputs at 1, its 2-D capacitance fields taken by AC on a charge grid of 49 points "
         "and integrated as the tables of this release are. The charge check of the design allows a residual of 1%.",
         ["Library", "Arc", "Grid", "output_charge residual (%)", "miller_charge residual (%)"],
-        [row for library in LIBRARIES for row in stack_residuals(library)])
+        [row for library in LIBRARIES for row in stack_residuals(root, library)])
     lines += section(
         "Pin capacitance and the input wiring",
         "inv_2 pin A at tt, from the charge over the swing with the wiring capacitance matrix and from "
         "miller_charge alone.",
         ["Library", "With wiring (fF)", "Devices alone (fF)", "Wiring share (%)"],
-        [pin_capacitance(library) for library in LIBRARIES])
+        [pin_capacitance(root, build, library) for library in LIBRARIES])
     lines += section(
         "Output capacitance between grid points",
         "inv_2 at tt along one line of v_in of its charge grid, ngspice AC at 1 MHz at every grid point and "
         "midpoint against the slope of output_charge.",
         ["Library", "v_in (V)", "v_out (V)", "ngspice (fF)", "Slope at grid points (fF)", "Slope at midpoints (fF)"],
-        [charge_slope(library) for library in LIBRARIES])
+        [charge_slope(root, build, library) for library in LIBRARIES])
     lines += section(
         "Piecewise-linear input at its corners",
         "`nldm.ArcSystem.input` of a five-corner falling input, read at each corner.",
         ["Corner (ps)", "Waveform (V)", "Read (V)"],
-        input_corners())
+        input_corners(build))
     lines += section(
         "Output capacitance at the rails",
         f"inv_2 of hd at tt, v_in = {RAIL_PROBE_INPUT} V, AC at 1 MHz 0.1 mV either side of each rail and on it.",
         ["v_out (V)", "Output capacitance (fF)"],
-        rail_capacitance())
+        rail_capacitance(root, build))
     lines += section(
         "Current at zero drain-source voltage",
         f"inv_2 of hd at tt, v_in = {KINK_INPUT} V, the second difference of the output current over a 1 mV DC sweep "
         "from -20 to 20 mV, averaged more than 5 mV either side of 0.",
         ["Side", "d2I/dv_out2 (mA/V2)"],
-        current_kink())
+        current_kink(root, build))
     lines += section(
         "Model loading",
         f"An ngspice run of one resistor that loads the models of tt, {LOAD_RUNS} runs each, one at a time.",
@@ -243,9 +254,5 @@ def main():
         "inv_2 of hd with its dc_current transposed, as tests/faults/swap_current_axes.patch builds it. "
         "Output voltages where the current is zero with the input held at each rail.",
         ["v_in (V)", "Settled v_out (V)"],
-        swapped_settling())
-    (ROOT / "reports" / "probes.md").write_text("\n".join(lines) + "\n")
-
-
-if __name__ == "__main__":
-    main()
+        swapped_settling(build))
+    return "\n".join(lines) + "\n"

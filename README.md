@@ -11,7 +11,8 @@ On a fresh machine, from the project root:
 ```
 make            # both libraries at every corner for the cells built so far: build/lib/ and build/summary.md
 make nets       # the nets study: build/nets/ and build/nets/report.md
-make test       # the build, the table checks, the nets study, the unit tests, then signoff on both libraries
+make test       # the build, the table checks, the nets study, the kit netlists' median, the unit tests,
+                # then signoff on both libraries
 ```
 
 `make` creates `.venv` with Python 3.11 and installs the package into it. The `ciwave` command is then `.venv/bin/ciwave`. `make test` builds first, because some tests read the netlists and tables that the build wrote.
@@ -41,8 +42,10 @@ signoff is the sign-off. Its configurations are signoff/hd.toml and signoff/hdll
 | `ciwave check ... --report reports/table_quality.md` | the same, and the committed report |
 | `ciwave nets` | lay out and extract the generated nets, reduce them with the routed ones, compare with ngspice, write SPEF and read it with OpenSTA; needs the Liberty of `ciwave build` |
 | `ciwave nets --report reports/nets.md` | the same, and the committed report |
-| `ciwave median --report reports/kit_median.md` | the kit median of each library and corner from signoff's report.json; needs `make signoff` |
+| `ciwave median --report reports/kit_median.md` | signoff's kit median of each library and corner from its report.json, beside the median of the kit's own netlists in ngspice; needs a signoff run whose configuration lists every corner's Liberty |
+| `ciwave median --plain` | the kit's own netlists alone, as `make test` runs it |
 | `ciwave bench --report reports/engine_speed.md` | the engine's time a case on one core for inv_2 and nand3_1 at batches of 25, 100 and 400, against ngspice's transient of the transistor netlist; needs the tables of `ciwave build`, and is not part of `make test` |
+| `ciwave probes --report reports/probes.md` | the probes of the landed model at tt that signoff/pending and doc/ quote, on inv_2 and nand3_1 of both libraries; needs the tables of `ciwave build` |
 
 Corners and cells are read from signoff/hd.limits.toml and signoff/hdll.limits.toml, which are locked copies of the specification.
 
@@ -71,7 +74,7 @@ An arc whose engine run fails, for instance because a solution reads a table off
 
 | Path | Contents |
 |---|---|
-| ciwave/ | kits (models and core cards), spice (runner), decks (ngspice templates), magic (extraction scripts), tcl (OpenSTA script), extract, netlist, logic, stages (a cell's stages and the chain of each arc), branches (a stage split into branches), devices (a stacked stage as a circuit of cores, resistors and junctions), decomposition, check, engine, kernels (every compiled loop), measure, nldm, liberty, build, bench, cli |
+| ciwave/ | kits (models and core cards), spice (runner), decks (ngspice templates), magic (extraction scripts), tcl (OpenSTA script), extract, netlist, logic, stages (a cell's stages and the chain of each arc), branches (a stage split into branches), devices (a stacked stage as a circuit of cores, resistors and junctions), decomposition, check, engine, kernels (every compiled loop), measure, nldm, liberty, build, bench, median (the kit median report), plain (the kit's own netlists against its tables), probes, cli |
 | ciwave/tables/ | grids (grids, splines and pair coordinates), charge (charge fit), stage (stage tables), cores (device cores), junctions, resistors, basis (a bank of tables for the compiled B-spline loops) |
 | ciwave/nets/ | layout, extract, rc (reading and moments), reduce, drive (engine loads), compare, spef, opensta, study |
 | signoff/ | sign-off configurations, locked limits, pending |
