@@ -160,7 +160,7 @@ Two SPEF files per set are written, *D_NET with the full RC and *R_NET with the 
 ## Limits of this release
 
 - A stacked stage off every chain, or a stacked stage with two switching gates that are not an input and its complement, is refused. None of the six cells has one.
-- ss_n40C_1v44 and ff_100C_1v95 are built and checked, but their kit medians exceed 10% in both libraries, so their Liberty is dropped (reports/kit_median.md).
+- ss_n40C_1v44 and ff_100C_1v95 are built and checked, but their kit medians exceed 10% in both libraries, so their Liberty is dropped. The kit's own netlists, run in ngspice by plain.py on a fixed sample, show the kit's tables at those corners shifted from ngspice by more than at tt (reports/kit_median.md).
 - On the kit's fastest input ramp, Miller feed-through carries some outputs and channel ends past the grid at ss_n40C_1v44, and one at ff_100C_1v95. Those arcs are left out, and inv_2 with them at ss_n40C_1v44 (signoff/pending).
 - The stacked engine misses two targets on nand3_1, 5 ms a case at a batch of 400 and 50 times the speed of ngspice's transient of the cell (reports/engine_speed.md, ciwave:engine:speed in signoff/pending).
 - The stage tables' charge grids are still doubled as a whole (ciwave:csm:charge_refinement).
