@@ -166,7 +166,7 @@ The plan was changed so that a branch is built from device cores, linear diffusi
 Found while building
 --------------------
 
-B1 to B3 came up in building the branch tables and the table checks, before the device cores. B2 no longer applies, since cores are simulated past the box as they are. B4 to B6 came up in building a21oi_2 and o21ai_2 at every corner, and B7 to B9 in building mux2_1 and buf_8.
+B1 to B3 came up in building the branch tables and the table checks, before the device cores. B2 no longer applies, since cores are simulated past the box as they are. B4 to B6 came up in building a21oi_2 and o21ai_2 at every corner, B7 to B9 in building mux2_1 and buf_8, and B10 in running the kit's own netlists for the kit median report.
 
 .. list-table::
    :header-rows: 1
@@ -222,3 +222,8 @@ B1 to B3 came up in building the branch tables and the table checks, before the 
      - high
      - A run fails when it reads any table off that table's grid: a core at (v_g, u, m), a junction at its end's volts, a stage table at its input and output.
      - tests/test_stack_engine.py (a core read just past its u grid, and a node past -0.25 VDD whose tables stay on their grids) and tests/test_chain_engine.py (a stage table read past each edge).
+   * - B10
+     - The kit's netlists state different parameters. hd's SPICE gives W and L alone, and hdll's CDL adds m, mult, sa, sb and sd with the layout annotations topography, area and perim. Keeping sa, sb and sd makes hdll inv_2's fall delay at tt 5.8% longer and its rise delay 10.5% shorter, on a 100 ps ramp into 10 fF (a scratch run, not committed).
+     - medium
+     - plain.py keeps every parameter that sky130's FET subcircuits declare, as each netlist states it, drops the three annotations, and fails on any other parameter.
+     - tests/test_plain.py (a CDL line of hdll inv_2, and a line with an unknown parameter).
