@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kits, plain
+from . import kits, liberty, plain
 
 LIMIT = "reference_extracted_pct"
 WITHIN = "within the limit"
@@ -147,7 +147,6 @@ def signed(points):
 
 
 def plain_section(samples):
-    tables = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
     lines = [
         "## Plain netlists",
         "",
@@ -157,7 +156,8 @@ def plain_section(samples):
         f"- The sample is arc {' and '.join(f'{pin} of {cell}' for cell, pin in plain.SAMPLE)}, with the side "
         "state that ngspice's operating points of the netlist sensitise, at the first, middle and last point of "
         "both kit indexes, for both input edges. That gives "
-        f"{len(plain.SAMPLE) * 9 * 4} delays and slews for each library and corner.",
+        f"{len(plain.SAMPLE) * len(plain.POSITIONS) ** 2 * len(liberty.TABLES)} delays and slews for each library "
+        "and corner.",
         "- The netlist is the kit's SPICE or CDL with the parameters that the FET models declare. CDL's layout "
         "annotations are dropped.",
         "- The deck (ciwave/decks/plain_ramp.sp) loads the whole `.lib` section of the corner and keeps ngspice's "
@@ -169,9 +169,9 @@ def plain_section(samples):
         "Signed medians of each table kind (%):",
         "",
     ]
-    lines += table(["Library", "Corner", "Plain netlist median (%)"] + list(tables), [
+    lines += table(["Library", "Corner", "Plain netlist median (%)"] + list(liberty.TABLES), [
         [sample.library, sample.corner, f"{sample.median:.2f}"]
-        + [signed([point for point in sample.points if point.table == name]) for name in tables]
+        + [signed([point for point in sample.points if point.table == name]) for name in liberty.TABLES]
         for sample in samples])
     return lines + [""] + driver_section(samples)
 

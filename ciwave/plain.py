@@ -128,9 +128,12 @@ def kit_arc(kit_library, cell, pin, where):
     missing = [name for name in liberty.TABLES if name not in arc.values]
     if missing:
         raise PlainError(f"{where}: the kit's arc from {pin} of {cell} has no {', '.join(missing)}")
-    shapes = {tuple(len(axis) for axis in arc.indexes[name]) for name in liberty.TABLES}
-    if len(shapes) > 1:
-        raise PlainError(f"{where}: the kit's tables from {pin} of {cell} have indexes of shapes {sorted(shapes)}")
+    # One run fills all four tables at a point, so they must share their indexes
+    slews, loads = arc.indexes["cell_rise"]
+    for name in liberty.TABLES:
+        other_slews, other_loads = arc.indexes[name]
+        if not (np.array_equal(other_slews, slews) and np.array_equal(other_loads, loads)):
+            raise PlainError(f"{where}: the kit's {name} from {pin} of {cell} has other indexes than its cell_rise")
     return arc
 
 

@@ -11,9 +11,9 @@ ROOT = Path(__file__).resolve().parents[1]
 TT = "tt_025C_1v80"
 INV_2 = "sky130_fd_sc_hd__inv_2"
 
-# Arc A of hd's inv_2 at the middle of both kit indexes, written out by hand. hd's slew thresholds are 20% and
-# 80% with no derate, so the full swing takes slew / 0.6.
-HAND_DECK = """* inv_2 of hd by hand
+# Arc A of hd's inv_2 at the middle of both kit indexes, as a literal deck that no code of ours writes. hd's slew
+# thresholds are 20% and 80% with no derate, so the full swing takes slew / 0.6.
+LITERAL_DECK = """* inv_2 of hd, literal deck
 .lib "{models}" tt
 .temp 25
 .options method=gear
@@ -47,29 +47,29 @@ def specification(name="hd"):
     return kits.read_specification(ROOT / "signoff" / f"{name}.limits.toml")
 
 
-def hand_figures(slew, load):
-    deck = HAND_DECK.format(models=kits.model_library(), ramp=f"{slew / 0.6:.9g}", load=f"{load:.9g}")
-    log = spice.run(spice.Job("inv_2 by hand", deck)).log
+def literal_figures(slew, load):
+    deck = LITERAL_DECK.format(models=kits.model_library(), ramp=f"{slew / 0.6:.9g}", load=f"{load:.9g}")
+    log = spice.run(spice.Job("inv_2 literal deck", deck)).log
     found = dict(re.findall(r"^(\w+_(?:delay|slew))\s*=\s*(\S+)", log, re.M))
     assert set(found) == {"fall_delay", "fall_slew", "rise_delay", "rise_slew"}, log
     return {"cell_fall": float(found["fall_delay"]), "fall_transition": float(found["fall_slew"]),
             "cell_rise": float(found["rise_delay"]), "rise_transition": float(found["rise_slew"])}
 
 
-def test_one_point_agrees_with_a_hand_built_deck():
+def test_one_point_agrees_with_a_literal_deck():
     spec = specification()
     [case] = plain.cases(spec, spec.corner(TT), sample=(("inv_2", "A"),), points=((3, 3),))
     [points] = plain.measure_cases([case])
     ours = {point.table: point.plain for point in points}
     slews, loads = case.kit.indexes["cell_rise"]
-    hand = hand_figures(slews[3], loads[3])
+    literal = literal_figures(slews[3], loads[3])
 
-    assert set(ours) == set(hand)
-    for table, value in hand.items():
+    assert set(ours) == set(literal)
+    for table, value in literal.items():
         assert ours[table] == pytest.approx(value, abs=0.5e-12), table
 
     # The two edges differ by far more than the tolerance, so a swapped edge cannot pass
-    assert abs(hand["cell_rise"] - hand["cell_fall"]) > 10e-12
+    assert abs(literal["cell_rise"] - literal["cell_fall"]) > 10e-12
 
 
 # MEDIAN
@@ -97,6 +97,20 @@ def test_kit_liberty_without_the_arc_fails(tmp_path):
     target.write_text(target.read_text().replace('related_pin : "A"', 'related_pin : "B"'))
     cut = replace(spec, kit=replace(spec.kit, liberty=str(tmp_path / "cut__{corner}.lib")))
     with pytest.raises(plain.PlainError, match=f"{INV_2} {TT}: the kit's Liberty has no table for the arc from A"):
+        plain.cases(cut, cut.corner(TT), sample=(("inv_2", "A"),))
+
+
+def test_kit_tables_with_other_indexes_fail(tmp_path):
+    spec = specification()
+    target = tmp_path / f"cut__{TT}.lib"
+    liberty.kit_subset(spec.kit.liberty_path(TT), [INV_2], target)
+    text = target.read_text()
+    start = text.index('cell_fall ("del_1_7_7")')
+    moved = re.sub(r'index_2\("0\.0005', 'index_2("0.0006', text[start:], count=1)
+    assert moved != text[start:]
+    target.write_text(text[:start] + moved)
+    cut = replace(spec, kit=replace(spec.kit, liberty=str(tmp_path / "cut__{corner}.lib")))
+    with pytest.raises(plain.PlainError, match=f"{INV_2} {TT}: the kit's cell_fall from A of {INV_2} has other indexes"):
         plain.cases(cut, cut.corner(TT), sample=(("inv_2", "A"),))
 
 
