@@ -212,12 +212,15 @@ def driver_section(samples):
     if not driven:
         return lines + ["", "No library of this run names a driver other than a ramp."]
     lines += ["", "Growth of the delay error from the first slew to the last, in points:", ""]
+    def growth_of(sample):
+        slews = position_medians(sample, "slew")
+        return slews[-1] - slews[0]
+
     rows = []
     for sample in driven:
-        slews = position_medians(sample, "slew")
-        growth = slews[-1] - slews[0]
+        growth = growth_of(sample)
         others = [other for other in ramps if other.corner == sample.corner]
-        ramp_growth = [position_medians(other, "slew")[-1] - position_medians(other, "slew")[0] for other in others]
+        ramp_growth = [growth_of(other) for other in others]
         exceeds = bool(ramp_growth) and growth > max([0.0] + ramp_growth)
         rows.append([sample.library, sample.corner, f"{growth:+.1f}",
                      ", ".join(f"{other.library} {value:+.1f}" for other, value in zip(others, ramp_growth)) or "none",

@@ -92,8 +92,9 @@ def input_ramp(limits, vdd, slews, input_rising):
     return measure.ramp(slews, vdd, lower, upper, limits.derate, input_rising)
 
 
-def arc_timing(limits, vdd, times, volts, t, output, input_rising, output_rising, label):
-    """Delay and transition of a batch at the library's thresholds, from the ramp corners and the output rows."""
+def arc_timing(limits, vdd, times, volts, t, output, input_rising, output_rising, label, quadratic=True):
+    """Delay and transition of a batch at the library's thresholds, from the ramp corners and the output rows,
+    read by quadratics through the engine's steps or, with quadratic False, by straight lines."""
     lower, upper = (limits.lower_rise, limits.upper_rise) if output_rising else (limits.lower_fall, limits.upper_fall)
     try:
         return measure.delay_and_slew(
@@ -101,7 +102,7 @@ def arc_timing(limits, vdd, times, volts, t, output, input_rising, output_rising
             vdd=vdd, input_rising=input_rising, output_rising=output_rising,
             input_threshold=limits.input_rise if input_rising else limits.input_fall,
             output_threshold=limits.output_rise if output_rising else limits.output_fall,
-            lower=lower, upper=upper, derate=limits.derate,
+            lower=lower, upper=upper, derate=limits.derate, quadratic=quadratic,
         )
     except measure.MeasureError as error:
         raise ArcError(f"{label}: {error}") from None

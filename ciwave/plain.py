@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import devices, kits, liberty, logic, measure, netlist, nldm, spice
+from . import devices, kits, liberty, logic, netlist, nldm, spice
 from .tables import stage
 
 # Arcs and index positions of the sample, the same for every library and corner
@@ -240,17 +240,12 @@ def read(case, result):
         if "time" not in arrays or output not in arrays:
             raise PlainError(f"{case.where}: run {number} wrote no time or {output}")
         times, volts = ramp(case, slew_index, input_rising)
-        lower, upper = ((case.limits.lower_rise, case.limits.upper_rise) if output_rising
-                        else (case.limits.lower_fall, case.limits.upper_fall))
         try:
-            delay, transition = measure.delay_and_slew(
-                times[0], volts[0], arrays["time"], arrays[output], vdd=case.corner.vdd,
-                input_rising=input_rising, output_rising=output_rising,
-                input_threshold=case.limits.input_rise if input_rising else case.limits.input_fall,
-                output_threshold=case.limits.output_rise if output_rising else case.limits.output_fall,
-                lower=lower, upper=upper, derate=case.limits.derate, quadratic=False)
-        except measure.MeasureError as error:
-            raise PlainError(f"{case.where}: slew index {slew_index}, load index {load_index}: {error}") from None
+            delay, transition = nldm.arc_timing(
+                case.limits, case.corner.vdd, times, volts, arrays["time"], arrays[output], input_rising,
+                output_rising, f"{case.where} slew index {slew_index}, load index {load_index}", quadratic=False)
+        except nldm.ArcError as error:
+            raise PlainError(str(error)) from None
         for table, value in ((delay_table, delay), (transition_table, transition)):
             points.append(Point(case.library, case.corner.name, case.cell, case.arc.input, table, slew_index,
                                 load_index, float(case.kit.values[table][slew_index, load_index]), value))

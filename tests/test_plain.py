@@ -2,6 +2,7 @@ import re
 from dataclasses import replace
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from ciwave import kits, liberty, median, plain, spice
@@ -70,6 +71,15 @@ def test_one_point_agrees_with_a_literal_deck():
 
     # The two edges differ by far more than the tolerance, so a swapped edge cannot pass
     assert abs(literal["cell_rise"] - literal["cell_fall"]) > 10e-12
+
+
+def test_output_that_never_switches_fails():
+    spec = specification()
+    [case] = plain.cases(spec, spec.corner(TT), sample=(("inv_2", "A"),), points=((3, 3),))
+    held = {"time": np.linspace(0.0, 1e-9, 101), "v(y)": np.full(101, 1.8)}
+    result = spice.Result("flat", {f"case{number}.raw": held for number in range(len(plain.runs(case)))}, "")
+    with pytest.raises(plain.PlainError, match=f"{INV_2} {TT} slew index 3, load index 3: .*never falls"):
+        plain.read(case, result)
 
 
 # MEDIAN
