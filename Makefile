@@ -6,7 +6,7 @@ LIBRARIES := hd hdll
 # The fault builds run `python -m ciwave` in signoff's copy of the project
 export PATH := $(abspath $(BIN)):$(PATH)
 
-.PHONY: all build check nets plain test unit signoff median clean
+.PHONY: all build check nets proof plain test unit signoff median clean
 
 all: build
 
@@ -25,6 +25,9 @@ check: $(BIN)/ciwave
 nets: $(BIN)/ciwave
 	$(BIN)/ciwave nets
 
+proof: $(BIN)/ciwave
+	$(BIN)/ciwave proof
+
 unit: $(BIN)/ciwave
 	$(BIN)/python -m pytest -q
 
@@ -39,7 +42,12 @@ median: $(BIN)/ciwave
 plain: $(BIN)/ciwave
 	$(BIN)/ciwave median --plain
 
-test: build check nets plain unit signoff
+# The proof, the kit netlists' median and the unit tests share the machine's cores, since the unit tests
+# run in one process
+test: $(BIN)/ciwave
+	$(MAKE) build check nets
+	$(MAKE) -j3 --output-sync=target proof plain unit
+	$(MAKE) signoff
 
 clean:
 	rm -rf build

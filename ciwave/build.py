@@ -2,7 +2,7 @@ import json
 import pickle
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -318,6 +318,11 @@ def nldm_path(build, library, cell, corner):
     return Path(build) / "nldm" / library / f"{cell}__{corner}.pickle"
 
 
+def model_path(build, library, cell, corner):
+    """The cell's request to the NLDM run, which holds every arc's engine model for the proof."""
+    return Path(build) / "models" / library / f"{cell}__{corner}.pickle"
+
+
 @dataclass
 class Outcome:
     """One cell and corner from the NLDM run: the cell or the reason it was left out, the arcs left out of
@@ -328,6 +333,7 @@ class Outcome:
     cases: int
     left_out: dict
     side_gap: float
+    held: dict = field(default_factory=dict)
 
 
 def characterise(request):
@@ -341,7 +347,7 @@ def characterise(request):
         lines = str(error).splitlines()
         more = f" (and {len(lines) - 1} more lines)" if len(lines) > 1 else ""
         cell, miss = None, lines[0] + more
-    return Outcome(cell, miss, time.process_time() - started, tally.cases, tally.left_out, tally.side_gap)
+    return Outcome(cell, miss, time.process_time() - started, tally.cases, tally.left_out, tally.side_gap, tally.held)
 
 
 def run(root, libraries, corners, cells, build="build", log=print, liberty_views=True):
@@ -564,6 +570,9 @@ def run(root, libraries, corners, cells, build="build", log=print, liberty_views
         path = nldm_path(build, request.library, request.cell, request.corner.name)
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_bytes(pickle.dumps(outcome))
+        model = model_path(build, request.library, request.cell, request.corner.name)
+        model.parent.mkdir(parents=True, exist_ok=True)
+        model.write_bytes(pickle.dumps(request))
         if not spice.on_terminal():
             if outcome.cell is None:
                 status = f"left out: {outcome.miss}"
@@ -602,11 +611,13 @@ def built_liberty(build):
     return sorted(found)
 
 
-def write_liberty(root, build, library, specification, corner_name, left_out=(), log=print):
-    """The Liberty of one library and corner from the NLDM results in build/nldm, without the cells left_out.
+def write_liberty(root, build, library, specification, corner_name, left_out=(), log=print, arcs_out=None):
+    """The Liberty of one library and corner from the NLDM results in build/nldm, without the cells left_out
+    and without the timing groups of the related pins in arcs_out, {cell: {pin: reason}}.
 
     Returns a summary row for each cell with results.
     """
+    arcs_out = arcs_out or {}
     corner = specification.corner(corner_name)
     rows, cells_in = [], []
     for name in specification.cells:
@@ -617,6 +628,9 @@ def write_liberty(root, build, library, specification, corner_name, left_out=(),
         cell, miss = outcome.cell, outcome.miss
         if name in left_out:
             cell, miss = None, left_out[name]
+        if cell is not None and arcs_out.get(name):
+            cell, miss = without_arcs(cell, arcs_out[name])
+            outcome.left_out = {**outcome.left_out, **arcs_out[name]}
         if cell is not None:
             cells_in.append(cell)
         row = summary_row(library, corner_name, name, build, cell, miss, outcome.seconds, outcome.cases)
@@ -632,6 +646,17 @@ def write_liberty(root, build, library, specification, corner_name, left_out=(),
                                                   cells_in))
     log(f"wrote {target} with {len(cells_in)} cells")
     return rows
+
+
+def without_arcs(cell, pins):
+    """The cell without the timing groups of the related pins given, {pin: reason}, or None and the first
+    reason where no group is left."""
+    output = next(pin for pin in cell.pins if pin.direction == "output")
+    kept = [arc for arc in output.timing if arc.related_pin not in pins]
+    if not kept:
+        return None, next(iter(pins.values()))
+    pins_kept = [replace(pin, timing=kept) if pin is output else pin for pin in cell.pins]
+    return replace(cell, pins=pins_kept), None
 
 
 LEFT_OUT = "ciwave:left_out:"

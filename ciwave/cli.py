@@ -7,6 +7,9 @@ import time
 from . import (bench, branches, build, check, decomposition, devices, engine, extract, kits, liberty, logic, measure, median,
                nldm, plain, probes, spice, stages)
 from .nets import opensta, rc, study
+from .proof import cases as proof_cases, figures as proof_figures, model as proof_model
+from .proof import reference as proof_reference, report as proof_report, study as proof_study
+from .proof import waveforms as proof_waveforms
 from .tables import cores, junctions, resistors
 from .tables.grids import TableError
 
@@ -14,7 +17,9 @@ ERRORS = (build.BuildError, kits.KitError, extract.ExtractError, spice.SpiceErro
           logic.LogicError, liberty.LibertyError, nldm.ArcError, study.StudyError, rc.NetError,
           opensta.ReadError, engine.EngineError, measure.MeasureError, check.CheckError, branches.BranchError,
           cores.CoreError, junctions.JunctionError, resistors.ResistorError, decomposition.DecompositionError,
-          devices.CircuitError, bench.BenchError, median.MedianError, stages.StageError, plain.PlainError, probes.ProbeError)
+          devices.CircuitError, bench.BenchError, median.MedianError, stages.StageError, plain.PlainError, probes.ProbeError,
+          proof_cases.CaseError, proof_figures.FigureError, proof_model.ModelError, proof_reference.ReferenceError,
+          proof_study.ProofError, proof_waveforms.WaveformError)
 
 
 def main(argv=None):
@@ -66,8 +71,19 @@ def main(argv=None):
     kit_median.add_argument("--build", default="build", help="build folder under the project root")
     kit_median.add_argument("--root", default=".", help="project root holding signoff/")
 
+    proof = commands.add_parser("proof", help="models with their reduced nets against the transistor netlists "
+                                "with the full RC, the CI sample or the whole study")
+    proof.add_argument("--library", nargs="+", default=list(build.DEFAULT_LIBRARIES))
+    proof.add_argument("--whole", action="store_true", help="every net and three draws of each waveform kind")
+    proof.add_argument("--report", help="also write the report to this path and the histograms beside it, "
+                       "as for reports/proof.md")
+    proof.add_argument("--build", default="build", help="build folder under the project root")
+    proof.add_argument("--root", default=".", help="project root holding signoff/ and tests/cases/")
+
     arguments = parser.parse_args(argv)
     try:
+        if arguments.command == "proof":
+            return run_proof(arguments)
         if arguments.command == "bench":
             return run_bench(arguments)
         if arguments.command == "probes":
@@ -193,6 +209,52 @@ def run_nets(arguments):
     for key, figure in sorted(found.items()):
         print(f"listed miss ciwave:nets:{key}: {figure}")
     problems = study.judge(found, pending.read_text())
+    for problem in problems:
+        print(f"ciwave: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
+def run_proof(arguments):
+    root = Path(arguments.root)
+    pending = root / "signoff" / "pending"
+    if not pending.exists():
+        print(f"ciwave: no {pending}", file=sys.stderr)
+        return 1
+    command = f"ciwave proof --library {' '.join(arguments.library)}" + (" --whole" if arguments.whole else "")
+    if arguments.report:
+        command += f" --report {arguments.report}"
+    started = time.time()
+    outcome = proof_study.study(root, arguments.build, not arguments.whole, arguments.library)
+    seconds = time.time() - started
+
+    folder = root / arguments.build / "proof"
+    folder.mkdir(parents=True, exist_ok=True)
+    targets = [(folder / "report.md", {name: folder / f"proof_{name}.png" for name in outcome.records})]
+    if arguments.report:
+        report = Path(arguments.report)
+        targets.append((report, {name: report.parent / f"proof_{name}.png" for name in outcome.records}))
+    for path, pictures in targets:
+        for name, picture in pictures.items():
+            proof_report.histogram(outcome.records[name], picture, name)
+        shown = {name: picture.name for name, picture in pictures.items()}
+        text = proof_report.text(outcome.records, command, study.revision(root), seconds, outcome.seed,
+                                 outcome.draws, shown, outcome.timings)
+        path.write_text(text)
+    print(text)
+
+    found = {key: figure for records in outcome.records.values()
+             for key, figure in proof_report.misses(records).items()}
+
+    # The whole study reports its misses; the CI sample is the gate that takes arcs out of the Liberty
+    if arguments.whole:
+        for key, figure in sorted(found.items()):
+            print(f"study miss ciwave:proof:study:{key}: {figure}")
+        return 0
+    for key, figure in sorted(found.items()):
+        print(f"miss ciwave:proof:{key}: {figure}")
+    proof_study.keep_out(root, arguments.build, found)
+    proven = {key for records in outcome.records.values() for key in proof_report.worst_by_arc(records)}
+    problems = proof_report.judge(found, pending.read_text(), proven)
     for problem in problems:
         print(f"ciwave: {problem}", file=sys.stderr)
     return 1 if problems else 0

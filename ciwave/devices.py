@@ -148,8 +148,8 @@ class Circuit:
             tables += [stacked([element.current]), stacked([element.output_charge, element.miller_charge])]
         self.bank = Bank(tables)
 
-    def outside(self, volts):
-        """The first row of volts (m, columns) at which a table is read off its grid, and what it reads, or None."""
+    def points(self, volts):
+        """The point at which each table in boxes is read, for every row of volts (m, columns)."""
         volts = np.asarray(volts, float)
         found = []
         for n in range(len(self.instance_nodes)):
@@ -157,7 +157,11 @@ class Circuit:
             found.append(np.stack([gate, drain - source, (drain + source) / 2], axis=1))
         found += [volts[:, [node]] for node in self.junction_nodes]
         found += [volts[:, list(nodes)] for nodes in self.stage_nodes]
-        for (what, axes, (low, high)), points in zip(self.boxes, found):
+        return found
+
+    def outside(self, volts):
+        """The first row of volts (m, columns) at which a table is read off its grid, and what it reads, or None."""
+        for (what, axes, (low, high)), points in zip(self.boxes, self.points(volts)):
             off = np.any((points < low) | (points > high), axis=1)
             if off.any():
                 row = int(np.argmax(off))

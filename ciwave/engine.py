@@ -219,7 +219,7 @@ def simulate(
 ):
     """Integrate d/dt q(x, t) = f(x, t) from t = 0 by TR-BDF2 for every case of a batch.
 
-    A case ends at t_stop, or at its first accepted point where until(x, cases)
+    A case ends at t_stop, or at its first accepted point where until(x, cases, t)
     is true if until is given; Result.stopped marks the cases that until ended.
     """
     x = np.array(x0, dtype=float, ndmin=2)
@@ -369,7 +369,7 @@ def simulate(
         f[done] = f_1[accept]
         pointer[done] = (marks[done] <= t[done, None]).sum(axis=1)
         if until is not None:
-            stopped[done] = until(x[done], done)
+            stopped[done] = until(x[done], done, t[done])
         active = active[(t[active] < t_stop[active]) & ~stopped[active]]
 
     end = 2 * steps.max() + 1

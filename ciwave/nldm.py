@@ -240,7 +240,7 @@ class StackCharacteriser:
         stop = SPAN_LIMIT * first
         try:
             result = engine.simulate(system, x0, stop, breakpoints=times, first_step=1e-6 * first,
-                                     until=lambda x, cases: x[:, 0] >= last if output_rising else x[:, 0] <= last)
+                                     until=lambda x, cases, t: x[:, 0] >= last if output_rising else x[:, 0] <= last)
         except engine.EngineError as error:
             raise ArcError(f"{self.label}: {error}") from None
         if not result.stopped.all():
@@ -391,11 +391,13 @@ SENSES = ("positive_unate", "negative_unate")
 @dataclass
 class Tally:
     """Engine transients run for one cell, one per slew, load, side state and input edge; the arcs left
-    out of it with the reason, {related pin: message}; and the most by which a side state not taken is
-    slower than the one taken, at a point of the kit's index, in seconds."""
+    out of it with the reason, {related pin: message}; the most by which a side state not taken is
+    slower than the one taken, at a point of the kit's index, in seconds; and the side state and input edge
+    that each table holds, {(related pin, timing sense, table name): (side, input rising)}."""
     cases: int = 0
     left_out: dict = field(default_factory=dict)
     side_gap: float = 0.0
+    held: dict = field(default_factory=dict)
 
 
 # An arc whose model fails is left out of the cell, and the cell stays in with its other arcs
@@ -485,6 +487,7 @@ def arc_tables(characterisers, kit_arc, pin, sense, tally, label):
         pick, gap = slowest([delay for delay, _ in first])
         tally.side_gap = max(tally.side_gap, gap)
         chosen, input_rising = cases[pick]
+        tally.held[pin, sense, delay_name] = (chosen.arc.side, input_rising)
         known = {point: values for point, values in zip(zip(slews, loads), zip(*first[pick]))}
 
         def evaluate(slews, loads):

@@ -46,12 +46,12 @@ The architecture was reviewed once before any design work, and the review gave t
      - At ff a grid edge at -0.4 VDD forward-biases the drain junctions, and the 2% derivative check refuses every ff table.
      - high
      - The grid runs from -0.25 to 1.25 VDD, and an output that leaves the grid is an error.
-     - tests/test_stage.py::test_output_off_the_grid_fails. The ff corner is not built yet (hd:liberty:ff_100C_1v95/present, hdll:liberty:ff_100C_1v95/present).
+     - tests/test_stage.py::test_output_off_the_grid_fails. The proof records the widest excursion of any solved node past its table's grid in every case, tested in tests/test_proof_model.py, and reports/proof.md gives it per library (WHOLE_RUN). The ff corner is built but its Liberty is dropped (hd:liberty:ff_100C_1v95/present, hdll:liberty:ff_100C_1v95/present).
    * - 8
      - Percent-only criteria do not close: delays cross zero at slow slews, and 0.5% of the current range moves the switching threshold 13 mV.
      - high
      - Index points are added where a midpoint misses by more than 1% or 0.4 ps, up to 24 points. The DC grid is refined until the held-out error referred to the input is below 0.5 mV inside the rails.
-     - tests/test_liberty.py (refinement across a zero crossing, each tolerance just past its edge, the 24-point error) and tests/test_stage.py::test_held_out_limits. The held-out slow-slew transients are part of the proof (ciwave:proof:hd, ciwave:proof:hdll).
+     - tests/test_liberty.py (refinement across a zero crossing, each tolerance just past its edge, the 24-point error) and tests/test_stage.py::test_held_out_limits. The proof holds every arc to 5% or 2 ps on ramps between index points and five other waveform kinds, slow slews among them, in CI (``ciwave proof`` in ``make test``) and in the whole study (WHOLE_RUN).
    * - 9
      - The kit median starts at its limit at tt, and a geometric index makes signoff interpolate the kit's tables.
      - high
@@ -91,7 +91,7 @@ A second reading of the plan gave four cases, and we ran the shortest probe of e
      - The proof allowed a missed bound to be doubled for a class of arcs with a measured reason, so an arc missing by 8% would stay in the Liberty and off the list.
      - high
      - The wider bound is gone. An arc that misses 5% or 2 ps is left out of the Liberty and listed with its error.
-     - Not built yet (ciwave:proof:hd, ciwave:proof:hdll carry the rule).
+     - ``ciwave proof`` takes an arc whose worst case misses out of the tt Liberty and fails unless signoff/pending lists it as ciwave:proof:LIBRARY:CELL/PIN, with no wider bound for any class (tests/test_proof_study.py). The CI sample and the whole study (WHOLE_RUN) found no arc that misses.
    * - 14
      - Nets extracted down to the transistor terminals carry the wiring inside the driver and the receivers, which the cell netlists carry again.
      - medium
@@ -162,6 +162,46 @@ The plan was changed so that a branch is built from device cores, linear diffusi
      - high
      - Every table of a stage is evaluated in one vectorised pass per Newton iteration, and the engine's cost per case is measured beside ngspice's.
      - reports/engine_speed.md from ``ciwave bench`` (engine and ngspice on one core, in one run), and the engine seconds and cases of each cell in build/summary.md. Every table of a stage is now evaluated in one compiled pass per Newton iteration (ciwave/kernels.py). nand3_1 still misses the targets of 5 ms a case and 50 times ngspice's speed, which stand in signoff/pending as ciwave:engine:speed.
+
+Fourth round: proof, playback, timed paths and mapping
+------------------------------------------------------
+
+The proof's plan was filled in before it was built, and its review gave five findings. Numbers follow the architecture's review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 24 6 27 40
+
+   * - #
+     - Failing case
+     - Severity
+     - Change
+     - Covered by
+   * - 25
+     - Receivers as linear pin capacitances fail the proof with an exact driver, since a receiver's Miller charge arrives as its own output switches (8% on hd inv_2 at fanout 3, 20% at fanout 16).
+     - high
+     - Every load pin carries one of our cells in both runs, and the engine solves each receiver from its own tables with the same 5 fF output load. PRIMA takes every load as a port, so the receivers' charge meets the net's impedance. Receivers as their Liberty pin capacitances run beside every case of the whole study, reported and not gated.
+     - tests/test_proof_model.py (a receiver's charge over the swing against ngspice within 1%, inv_2 and nand3_1, both edges) and reports/proof.md (WHOLE_RUN), with the error of pin-capacitance receivers beside ours for each waveform kind and net.
+   * - 26
+     - ``abc -liberty`` cannot map onto our Liberty, since none of the six cells is a two-input gate.
+     - high
+     - Map with ``abc -g`` restricted to the gates our cells make, and a techmap from the Liberty's functions.
+     - Not built yet (ciwave:yosys_mapping).
+   * - 27
+     - Yosys cannot read the kit's user-defined primitives, so it cannot prove a mapped netlist with mux2_1 equal to its source.
+     - high
+     - Icarus Verilog runs the mapped netlist and the source on every input vector.
+     - Not built yet (ciwave:yosys_mapping).
+   * - 28
+     - Playback held only to the engine reads the same tables, so the axis-swap fault passes.
+     - high
+     - Playback is held to the proof's transistor-level reference.
+     - Not built yet (ciwave:playback).
+   * - 29
+     - A table3D at four times a core's grid is 318 MB of text and the table models extrapolate silently.
+     - high
+     - Playback resamples to the least density that holds the bound and fails a case that leaves a table's range.
+     - Not built yet (ciwave:playback).
 
 Found while building
 --------------------

@@ -25,6 +25,7 @@ class Table:
 class Side(nldm.StackCharacteriser):
     def __init__(self, number):
         self.number = number
+        self.arc = Arc("B1", "Y", SIDES[number])
 
     def run(self, slews, loads, input_rising, output_rising):
         a, b, c = LINES[output_rising][self.number]
@@ -50,10 +51,13 @@ def test_slowest_of_three_side_states_in_every_order(kit, order, monkeypatch):
         tables=tables, wiring_nets=[], wiring=np.zeros((0, 0)), kit=kit, function="!((A1&A2) | B1)",
         senses={"B1": ("negative_unate", [table.arc.side for table in tables])}, label=CELL)
 
-    cell = nldm.characterise_cell(request, nldm.Tally())
+    tally = nldm.Tally()
+    cell = nldm.characterise_cell(request, tally)
 
     pin = next(p for p in cell.pins if p.name == "B1")
     assert pin.capacitance == max(PIN_CHARGE)
+    assert tally.held == {("B1", "negative_unate", "cell_rise"): (SIDES[1], False),
+                          ("B1", "negative_unate", "cell_fall"): (SIDES[0], True)}
     arc = next(p for p in cell.pins if p.name == "Y").timing[0]
     for rising, slowest, delay_name, transition_name, factor in ((True, 1, "cell_rise", "rise_transition", 2.0),
                                                                  (False, 0, "cell_fall", "fall_transition", 3.0)):

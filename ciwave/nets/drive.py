@@ -44,18 +44,22 @@ def prima_load(model: Prima):
     )
 
 
-def full_load(matrices: Matrices):
+def full_load(matrices: Matrices, keep_loads=False):
     """The whole RC net, with nodes that carry no capacitance folded into the others.
 
     The engine measures its truncation error against each node's capacitance,
-    so a node without one is removed exactly by its Schur complement.
+    so a node without one is removed exactly by its Schur complement. With
+    keep_loads, load nodes stay as states, for receivers that add charge there.
     """
     if matrices.c_in.any():
         raise NetError("the driver node has capacitance to another node of the net")
     G = matrices.G.toarray()
     capacitance = matrices.C.diagonal()
-    kept = np.flatnonzero(capacitance > 0.0)
-    folded = np.flatnonzero(capacitance <= 0.0)
+    holds = capacitance > 0.0
+    if keep_loads:
+        holds[matrices.loads] = True
+    kept = np.flatnonzero(holds)
+    folded = np.flatnonzero(~holds)
     g_in = matrices.g_in.copy()
     selection = np.zeros((len(matrices.loads), len(capacitance)))
     selection[np.arange(len(matrices.loads)), matrices.loads] = 1.0

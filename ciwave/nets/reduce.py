@@ -76,13 +76,18 @@ def krylov(factor, C, start, order):
     return np.array(basis).T
 
 
-def prima(matrices: Matrices, order):
+def factored(matrices: Matrices):
+    """The sparse LU of the conductance matrix of a net with a grounded driver node."""
     if matrices.c_in.any():
         raise NetError("the driver node has capacitance to another node of the net; PRIMA here takes a grounded driver node")
     try:
-        factor = splu(matrices.G.tocsc())
+        return splu(matrices.G.tocsc())
     except RuntimeError as error:
         raise NetError(f"conductance matrix is singular ({error})") from None
+
+
+def prima(matrices: Matrices, order):
+    factor = factored(matrices)
     V = krylov(factor, matrices.C, matrices.g_in, min(order, matrices.G.shape[0]))
     G = V.T @ (matrices.G @ V)
     C = V.T @ (matrices.C @ V)
@@ -114,3 +119,51 @@ def choose_prima(matrices, full):
         if relative_error(reduced.transfer[:, order], full.transfer[:, order]).max() <= MOMENT_TOLERANCE:
             return model
     return model
+
+
+def block_krylov(factor, C, start, blocks):
+    """Orthonormal basis of span{R, A R, ..., A^(blocks-1) R} with A = G^-1 C and R = G^-1 start.
+
+    Columns that add nothing new are dropped, so a net smaller than the
+    basis is reduced exactly at its own size.
+    """
+    basis = np.zeros((C.shape[0], 0))
+    block = factor.solve(np.asarray(start, float))
+    for _ in range(blocks):
+        kept = []
+        for column in block.T:
+            scale = np.linalg.norm(column)
+            for _ in range(2):
+                column = column - basis @ (basis.T @ column)
+                for previous in kept:
+                    column = column - (previous @ column) * previous
+            norm = np.linalg.norm(column)
+            if scale > 0.0 and norm > 1e-10 * scale and np.isfinite(norm):
+                kept.append(column / norm)
+        if not kept:
+            break
+        block = np.array(kept).T
+        basis = np.hstack([basis, block])
+        block = factor.solve(C @ block)
+    return basis
+
+
+def prima_ports(matrices: Matrices, order):
+    """PRIMA of a net driven at its driver node and loaded by currents at every load node.
+
+    The basis holds order block moments from the driver and from every load,
+    so receivers that draw charge at the loads see the net's impedance there
+    and not only its transfer from the driver.
+    """
+    factor = factored(matrices)
+    size = matrices.G.shape[0]
+    ports = np.zeros((size, 1 + len(matrices.loads)))
+    ports[:, 0] = matrices.g_in
+    ports[matrices.loads, np.arange(1, ports.shape[1])] = 1.0
+    V = block_krylov(factor, matrices.C, ports, order)
+    G = V.T @ (matrices.G @ V)
+    C = V.T @ (matrices.C @ V)
+    return Prima(
+        V.shape[1], 0.5 * (G + G.T), 0.5 * (C + C.T), V.T @ matrices.g_in, V.T @ matrices.c_in,
+        matrices.g_dd, matrices.c_dd, V[matrices.loads],
+    )

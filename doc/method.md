@@ -17,6 +17,7 @@ We model each stage of a cell by what it does quasi-statically: the current it d
 | reduce | nets.rc, nets.reduce | ciwave | moments, pi with Elmore loads, PRIMA |
 | compare | nets.compare, nets.drive, decks/net_ramp.sp | ngspice, ciwave | delay and slew of each reduction against the full RC |
 | SPEF | nets.spef, nets.opensta, tcl/read_nets.tcl | OpenSTA | *D_NET and *R_NET files, read back by OpenSTA |
+| proof | proof.cases, proof.waveforms, proof.reference, proof.model, proof.figures, proof.timer, proof.realise, proof.study, decks/proof.sp, tcl/proof_timing.tcl | ngspice, ciwave, OpenSTA | each arc's model with its reduced net against the transistor netlists with the full RC, build/proof/report.md |
 
 Each ngspice run is a job. It takes the deck as text, runs in a fresh folder whose .spiceinit sets one thread, and returns its raw files as arrays. Jobs run on a process pool with one worker per core, and only the calling process writes under build/.
 
@@ -156,6 +157,30 @@ q is the least order from 6 to 10 at which the first unmatched transfer moment i
 The comparison drives each net with ramps of 20 and 200 ps from 0 to VDD at tt. ngspice runs the full RC and the engine runs PRIMA, the pi and the full RC. Delays run from the driver's 50% to each load's 50%, and slews are each load's 20% to 80%. PRIMA must hold every load within 1% or 0.4 ps, whichever is larger, and a net that misses stands in signoff/pending as ciwave:nets:prima:NET with its figure. The pi is reported and not bounded.
 
 Two SPEF files per set are written, *D_NET with the full RC and *R_NET with the pi and the Elmore delays. OpenSTA reads each with a Verilog module of the set's cells, and a warning or error fails. Against *D_NET we compare OpenSTA's wire capacitance and its Elmore delays, which include the Liberty's pin loads, with ours on the same loaded net. Against *R_NET we compare the pi and Elmore delays it read back. Cells that ciwave has not characterised yet are linked from the kit's Liberty.
+
+## Proof
+
+Each arc of our tt Liberty drives a net in place of the net's own driver, in ngspice and in the engine, on input waveforms that no fit has seen. Every load pin carries one of our six cells as its receiver in both runs, with its other inputs at a side state of one of its arcs and its output on 5 fF.
+
+| Net | CI sample | Receivers |
+|---|---|---|
+| lumped, 10 fF at the driver | yes | inv_2 |
+| generated 1 mm (n1000) | yes | the cells it was laid out with |
+| clknet_2_1__leaf_clk, fanout 10, 176 um | yes | inverters and one nand3_1 |
+| net152, the second longest routed net, 280 um | yes | inverters and one a21oi_2 |
+| the other six generated nets, and net197 (594 um, fanout 16), net242, net277 and _119___011_ | whole study only | as laid out, or the lists in tests/cases/proof/nets.toml |
+
+Routed lengths come from the flow's 6_final.def. CI takes the second longest net for its five receivers. Routed nets take inverters at most pins and at most one stacked cell, since a stacked receiver is solved from its devices in the engine and buf_8 has 22 transistors in ngspice. The generated nets carry most of the stacked receivers.
+
+The waveforms are drawn by proof/waveforms.py from a fixed seed, one or three of each kind in each direction. The upstream waveform is the far end of the generated 2 mm net driven by inv_2 in ngspice, fitted by straight lines within 0.5 mV. Each arc takes, for each of its tables, the side state and input edge that the table holds, which the NLDM run records.
+
+- Reference. ngspice runs the driver's and every receiver's extracted netlist with the net's full RC and the whole `.lib` section, at reltol 1e-4 with steps of at most 3 ps. One deck per driver cell holds a copy of every net, all switching at once, and alters its sources between transients, so the section loads once per cell. A run ends at 1.5 times the time at which the model's run of the same case has every node past its last threshold, plus 100 ps. At ngspice's default tolerances with steps of up to 7.5 ps, the turn between two edges of an hdll buf_8 output lay 20 mV above that of a run at reltol 1e-5 with steps of 0.4 ps.
+- Model. The engine solves the driver's arc model (stage table, device circuit or chain of stages), the PRIMA model of the net and every receiver's arc model in one system. PRIMA here takes the driver and every load as ports, block Arnoldi from each, so that the receivers' charge meets the net's impedance at its load. A one-node net is the driver's own node.
+- Figures. Delays run from the input's last crossing of its threshold to each node's last crossing of the output threshold. A slew runs from the final edge's crossing of its first slew threshold to its last crossing of the other. The final edge starts where the output last turned by more than 1% of the swing. Where it starts inside the slew band, or within 1% of the swing outside it, the edge is timed from 1% of the swing past its start instead. Without that, an input that switches twice moved a slew by 130 ps when the output's turn between edges lay 3 mV above a threshold in one run and below it in the other, and timing the edge from the top of a flat turn moved a slew by 2.7 ps. A case passes when every delay and slew at the driver and at every load is within 5% or 2 ps. Before the input's final edge leaves 10% of the swing, each node's widest excursion toward the other rail must agree within 5% of the swing, and the output threshold must be crossed in both runs or in neither.
+- OpenSTA beside. Each case is timed by every delay calculator that OpenSTA 3.1.0 offers except unit, from our Liberty with the *D_NET and with an *R_NET whose pi holds the receivers' pin capacitance, with the input's slew as its input transition. OpenSTA times an *R_NET pi for rising outputs only.
+- Whole study. It adds receivers as pin capacitances beside every case, and splits each arc's worst case into the full RC in the engine, the transistor netlists with the pi and with PRIMA as SPICE subcircuits (proof/realise.py), and the reference at reltol 1e-5 and 8000 steps.
+
+An arc whose worst case misses is taken out of the tt Liberty by `ciwave proof`, which fails unless signoff/pending lists it as ciwave:proof:LIBRARY:CELL/PIN.
 
 ## Limits of this release
 
