@@ -75,6 +75,8 @@ def main(argv=None):
                                 "with the full RC, the CI sample or the whole study")
     proof.add_argument("--library", nargs="+", default=list(build.DEFAULT_LIBRARIES))
     proof.add_argument("--whole", action="store_true", help="every net and three draws of each waveform kind")
+    proof.add_argument("--draws", type=int, help="draws of each waveform kind in each direction, in place of the "
+                       "sample's one or the whole study's three")
     proof.add_argument("--report", help="also write the report to this path and the histograms beside it, "
                        "as for reports/proof.md")
     proof.add_argument("--build", default="build", help="build folder under the project root")
@@ -221,10 +223,13 @@ def run_proof(arguments):
         print(f"ciwave: no {pending}", file=sys.stderr)
         return 1
     command = f"ciwave proof --library {' '.join(arguments.library)}" + (" --whole" if arguments.whole else "")
+    if arguments.draws is not None:
+        command += f" --draws {arguments.draws}"
     if arguments.report:
         command += f" --report {arguments.report}"
     started = time.time()
-    outcome = proof_study.study(root, arguments.build, not arguments.whole, arguments.library)
+    outcome = proof_study.study(root, arguments.build, not arguments.whole, arguments.library,
+                                draws=arguments.draws)
     seconds = time.time() - started
 
     folder = root / arguments.build / "proof"

@@ -300,10 +300,13 @@ class Outcome:
     draws: int
 
 
-def study(root, build_folder, sample=True, libraries=LIBRARIES, log=print):
-    """The proof of every library, each step run for all libraries on one pool so that the cores stay busy."""
+def study(root, build_folder, sample=True, libraries=LIBRARIES, log=print, draws=None):
+    """The proof of every library, each step run for all libraries on one pool so that the cores stay busy.
+    draws defaults to one of each waveform kind in each direction for the sample and three for the whole."""
     root = Path(root)
-    draws = 1 if sample else 3
+    draws = (1 if sample else 3) if draws is None else draws
+    if draws < 1:
+        raise ProofError(f"{draws} draws of each waveform kind; one or more is needed")
     model_runs = SAMPLE_RUNS if sample else WHOLE_RUNS
     timings = {}
 
@@ -335,7 +338,8 @@ def study(root, build_folder, sample=True, libraries=LIBRARIES, log=print):
     clock = time.time()
     jobs, decks = [], []
     for setup in setups:
-        found_jobs, found_decks = reference_decks(root, build_folder, setup, shapes[setup.name], ends)
+        found_jobs, found_decks = reference_decks(root, build_folder, setup, shapes[setup.name], ends,
+                                                  by_net=not sample)
         jobs += found_jobs
         decks += [(setup, deck) for deck in found_decks]
     traces = {}
@@ -384,9 +388,11 @@ def model_batches(setup, shapes, model_runs):
     return batches, owners
 
 
-def reference_decks(root, build_folder, setup, shapes, ends):
-    """One deck per driver cell with a copy of every net, each run a waveform on one of the cell's edges
-    driving every copy at once."""
+def reference_decks(root, build_folder, setup, shapes, ends, by_net):
+    """Decks of one driver cell, each run a waveform on one of the cell's edges driving every copy at once:
+    one deck with a copy of every net, or with by_net one deck per net. A run lasts as long as its slowest
+    copy needs, so nets that settle at very different times go in decks of their own."""
+    groups = [[net] for net in setup.plan.nets] if by_net else [list(setup.plan.nets)]
     jobs, decks = [], []
     for short, found in setup.edges.items():
         if not found:
@@ -395,19 +401,20 @@ def reference_decks(root, build_folder, setup, shapes, ends):
         for edge in found:
             runs += shapes[edge.input_rising]
             chosen += [edge] * len(shapes[edge.input_rising])
-        copies, cells = [], [short]
-        for proof_net in setup.plan.nets:
-            receivers = receiver_arcs(setup, proof_net)
-            cells += [cell for cell, _, _ in receivers]
-            named = [(full_name(setup, cell), pin, arc) for cell, pin, arc in receivers]
-            copies.append(reference.Copy(full_name(setup, short), chosen, proof_net, named))
-        title = f"proof {setup.name} {short}"
-        netlists = cell_netlists(root, build_folder, setup, cells)
-        stops = [STOP_FACTOR * max(ends[setup.name, net.name, edge.name, id(waveform)] for net in setup.plan.nets)
-                 + STOP_MARGIN for edge, waveform in zip(chosen, runs)]
-        jobs.append(reference.job(title, reference.deck(title, setup.corner, copies, runs, netlists,
-                                                        setup.plan.receiver_load, stops), runs))
-        decks.append((copies, runs, title))
+        for nets in groups:
+            copies, cells = [], [short]
+            for proof_net in nets:
+                receivers = receiver_arcs(setup, proof_net)
+                cells += [cell for cell, _, _ in receivers]
+                named = [(full_name(setup, cell), pin, arc) for cell, pin, arc in receivers]
+                copies.append(reference.Copy(full_name(setup, short), chosen, proof_net, named))
+            title = f"proof {setup.name} {short}" + (f" on {nets[0].name}" if by_net else "")
+            netlists = cell_netlists(root, build_folder, setup, cells)
+            stops = [STOP_FACTOR * max(ends[setup.name, net.name, edge.name, id(waveform)] for net in nets)
+                     + STOP_MARGIN for edge, waveform in zip(chosen, runs)]
+            jobs.append(reference.job(title, reference.deck(title, setup.corner, copies, runs, netlists,
+                                                            setup.plan.receiver_load, stops), runs))
+            decks.append((copies, runs, title))
     return jobs, decks
 
 
