@@ -267,13 +267,14 @@ def run_batch(batch):
     rising = np.array([output_rising for _, output_rising in batch.rows])
     last = np.where(rising, limits.upper_rise, limits.lower_fall)
     outcome = {}
-    for name, load, chosen, capacitance in (
-        ("model", batch.loads["prima"], receivers, None),
-        ("full", batch.loads["full"], receivers, None),
-        ("linear", batch.loads["prima"], [], batch.pin_capacitance),
+    for name, reduction, chosen, capacitance in (
+        ("model", "prima", receivers, None),
+        ("full", "full", receivers, None),
+        ("linear", "prima", [], batch.pin_capacitance),
     ):
         if name not in batch.runs:
             continue
+        load = batch.loads[reduction]
         system = model.ProofSystem(driver, chosen, load, times, volts, capacitance)
         outcome[name] = model.simulate(system, ends, vdd, rising, last, f"{batch.label} ({name})",
                                        starts[:, :system.count])
@@ -575,7 +576,6 @@ def split_runs(root, build_folder, setup, records, log):
         record.split["converged"] = measured(traces[0, 0], "converged reference")
         record.split["engine_full"] = measured(outcome["full"][0], "full RC in the engine")
     log(f"proof {setup.name}: {len(worst)} worst cases split in {time.time() - clock:.0f} s")
-
 
 
 def renamed_receiver(cell, number):
