@@ -17,6 +17,11 @@ DEFAULT_LIBRARIES = ("hd", "hdll")
 DEFAULT_CORNERS = ("tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95")
 DEFAULT_CELLS = ("inv_2", "nand3_1", "a21oi_2", "o21ai_2", "mux2_1", "buf_8")
 
+# The corners whose engine models the build keeps for the proof. A stacked cell's model at ss or ff
+# is up to 176 MB, and with them the project passes 3 GB, past which signoff's copy for a fault
+# build leaves out every built file over 1 MB.
+MODEL_CORNERS = ("tt_025C_1v80",)
+
 # A cell whose engine run fails is left out of the Liberty and listed
 MODEL_FAILURES = (nldm.ArcError, engine.EngineError, measure.MeasureError, liberty.LibertyError,
                   devices.CircuitError)
@@ -570,9 +575,10 @@ def run(root, libraries, corners, cells, build="build", log=print, liberty_views
         path = nldm_path(build, request.library, request.cell, request.corner.name)
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_bytes(pickle.dumps(outcome))
-        model = model_path(build, request.library, request.cell, request.corner.name)
-        model.parent.mkdir(parents=True, exist_ok=True)
-        model.write_bytes(pickle.dumps(request))
+        if request.corner.name in MODEL_CORNERS:
+            model = model_path(build, request.library, request.cell, request.corner.name)
+            model.parent.mkdir(parents=True, exist_ok=True)
+            model.write_bytes(pickle.dumps(request))
         if not spice.on_terminal():
             if outcome.cell is None:
                 status = f"left out: {outcome.miss}"

@@ -46,12 +46,12 @@ The architecture was reviewed once before any design work, and the review gave t
      - At ff a grid edge at -0.4 VDD forward-biases the drain junctions, and the 2% derivative check refuses every ff table.
      - high
      - The grid runs from -0.25 to 1.25 VDD, and an output that leaves the grid is an error.
-     - tests/test_stage.py::test_output_off_the_grid_fails. The proof records the widest excursion of any solved node past its table's grid in every case, tested in tests/test_proof_model.py, and reports/proof.md gives it per library (WHOLE_RUN). The ff corner is built but its Liberty is dropped (hd:liberty:ff_100C_1v95/present, hdll:liberty:ff_100C_1v95/present).
+     - tests/test_stage.py::test_output_off_the_grid_fails. The proof records the widest excursion of any solved node past its table's grid in every case, tested in tests/test_proof_model.py, and reports/proof.md gives it per library (``ciwave proof --whole --draws 1`` at 469ee3e). The ff corner is built but its Liberty is dropped (hd:liberty:ff_100C_1v95/present, hdll:liberty:ff_100C_1v95/present).
    * - 8
      - Percent-only criteria do not close: delays cross zero at slow slews, and 0.5% of the current range moves the switching threshold 13 mV.
      - high
      - Index points are added where a midpoint misses by more than 1% or 0.4 ps, up to 24 points. The DC grid is refined until the held-out error referred to the input is below 0.5 mV inside the rails.
-     - tests/test_liberty.py (refinement across a zero crossing, each tolerance just past its edge, the 24-point error) and tests/test_stage.py::test_held_out_limits. The proof holds every arc to 5% or 2 ps on ramps between index points and five other waveform kinds, slow slews among them, in CI (``ciwave proof`` in ``make test``) and in the whole study (WHOLE_RUN).
+     - tests/test_liberty.py (refinement across a zero crossing, each tolerance just past its edge, the 24-point error) and tests/test_stage.py::test_held_out_limits. The proof holds every arc to 5% or 2 ps on ramps between index points and five other waveform kinds, slow slews among them, in CI (``ciwave proof`` in ``make test``) and in the whole study (``ciwave proof --whole --draws 1`` at 469ee3e).
    * - 9
      - The kit median starts at its limit at tt, and a geometric index makes signoff interpolate the kit's tables.
      - high
@@ -91,7 +91,7 @@ A second reading of the plan gave four cases, and we ran the shortest probe of e
      - The proof allowed a missed bound to be doubled for a class of arcs with a measured reason, so an arc missing by 8% would stay in the Liberty and off the list.
      - high
      - The wider bound is gone. An arc that misses 5% or 2 ps is left out of the Liberty and listed with its error.
-     - ``ciwave proof`` takes an arc whose worst case misses out of the tt Liberty and fails unless signoff/pending lists it as ciwave:proof:LIBRARY:CELL/PIN, with no wider bound for any class (tests/test_proof_study.py). The CI sample and the whole study (WHOLE_RUN) found no arc that misses.
+     - ``ciwave proof`` takes an arc whose worst case misses out of the tt Liberty and fails unless signoff/pending lists it as ciwave:proof:LIBRARY:CELL/PIN, with no wider bound for any class (tests/test_proof_study.py). The CI sample found no arc that misses, and reports/proof.md gives the whole study's worst case of every arc (``ciwave proof --whole --draws 1`` at 469ee3e).
    * - 14
      - Nets extracted down to the transistor terminals carry the wiring inside the driver and the receivers, which the cell netlists carry again.
      - medium
@@ -181,7 +181,7 @@ The proof's plan was filled in before it was built, and its review gave five fin
      - Receivers as linear pin capacitances fail the proof with an exact driver, since a receiver's Miller charge arrives as its own output switches (8% on hd inv_2 at fanout 3, 20% at fanout 16).
      - high
      - Every load pin carries one of our cells in both runs, and the engine solves each receiver from its own tables with the same 5 fF output load. PRIMA takes every load as a port, so the receivers' charge meets the net's impedance. Receivers as their Liberty pin capacitances run beside every case of the whole study, reported and not gated.
-     - tests/test_proof_model.py (a receiver's charge over the swing against ngspice within 1%, inv_2 and nand3_1, both edges) and reports/proof.md (WHOLE_RUN), with the error of pin-capacitance receivers beside ours for each waveform kind and net.
+     - tests/test_proof_model.py (a receiver's charge over the swing against ngspice within 1%, inv_2 and nand3_1, both edges) and reports/proof.md (``ciwave proof --whole --draws 1`` at 469ee3e), with the error of pin-capacitance receivers beside ours for each waveform kind and net.
    * - 26
      - ``abc -liberty`` cannot map onto our Liberty, since none of the six cells is a two-input gate.
      - high

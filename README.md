@@ -2,7 +2,7 @@
 
 ciwave characterises standard cells as current-source models and writes Liberty from them. Each stage of a cell is tabulated in ngspice as a static output current I(v_in, v_out) with its output charge and Miller charge, on cells that Magic extracts from the kit's layout. A batched TR-BDF2 engine drives a lumped load from those tables, and the NLDM delay and transition tables come from the engine. The design is in doc/ and in the architecture notes the project started from.
 
-This release characterises inv_2, nand3_1, a21oi_2, o21ai_2, mux2_1 and buf_8 of sky130_fd_sc_hd and sky130_fd_sc_hdll at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, checks every table against ngspice and writes Liberty at all three corners. Only tt_025C_1v80 is signed off and shipped. At ss and ff the kit median exceeds the specification's 10% in both libraries while every arc that signoff simulates agrees with ngspice, so those corners are dropped. The kit's own netlists of inv_2 and nand3_1, which `ciwave median` runs in ngspice, miss the kit's tables by a median of 13.73% (hd) and 16.60% (hdll) at ss and 14.84% and 10.91% at ff, against 8.66% and 11.66% at tt. At each of those corners the signed error of one table kind moves 13.1 to 22.5 points from its tt value (reports/kit_median.md), so the kit's tables part from ngspice there without any model of ours. The transistors of the stacked cells are built from device cores, the kit's diffusion resistors and a junction table at each channel end, and the engine solves their stack nodes and channel ends. In buf_8 and mux2_1 it solves the nets between stages too, each arc through its chain of stages. Cells share a core wherever model, W, L and fingers agree, in both libraries. It also extracts RC nets with Magic, reduces them to a pi with Elmore loads and to PRIMA models, compares both with the full RC in ngspice, and writes SPEF that OpenSTA reads. The proof drives those nets from every arc of the tt Liberty in the engine, with our cells as receivers, and holds each case to the transistor netlists with the full RC in ngspice within 5% or 2 ps, on six kinds of input waveform, with OpenSTA's figures beside. signoff/pending lists everything else.
+This release characterises inv_2, nand3_1, a21oi_2, o21ai_2, mux2_1 and buf_8 of sky130_fd_sc_hd and sky130_fd_sc_hdll at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, checks every table against ngspice and writes Liberty at all three corners. Only tt_025C_1v80 is signed off and shipped. At ss and ff the kit median exceeds the specification's 10% in both libraries while every arc that signoff simulates agrees with ngspice, so those corners are dropped. The kit's own netlists of inv_2 and nand3_1, which `ciwave median` runs in ngspice, miss the kit's tables by a median of 13.73% (hd) and 16.60% (hdll) at ss and 14.84% and 10.91% at ff, against 8.66% and 11.66% at tt. At each of those corners the signed error of one table kind moves 13.1 to 22.5 points from its tt value (reports/kit_median.md), so the kit's tables part from ngspice there without any model of ours. The transistors of the stacked cells are built from device cores, the kit's diffusion resistors and a junction table at each channel end, and the engine solves their stack nodes and channel ends. In buf_8 and mux2_1 it solves the nets between stages too, each arc through its chain of stages. Cells share a core wherever model, W, L and fingers agree, in both libraries. It also extracts RC nets with Magic, reduces them to a pi with Elmore loads and to PRIMA models, compares both with the full RC in ngspice, and writes SPEF that OpenSTA reads. The proof drives those nets from every arc of the tt Liberty in the engine, with our cells as receivers, and holds each case to the transistor netlists with the full RC in ngspice within 5% or 2 ps, on six kinds of input waveform, with OpenSTA's figures beside (reports/proof.md). signoff/pending lists everything else.
 
 ## Set-up
 
