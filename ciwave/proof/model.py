@@ -45,21 +45,17 @@ def arc_cell(request, arc, name, level, load=0.0, limits=None):
     """The engine's circuit of one arc of a built cell, as the NLDM run solves it, started at an input level."""
     corner = request.corner
     label = f"{request.label} {arc.name}"
+    table = next((t for t in request.tables if t.arc == arc), None)
     if request.chains or arc in request.stacks:
         if request.chains:
             if arc not in request.chains:
                 raise ModelError(f"{label}: the build has no chain of stages for this arc")
             characteriser = nldm.chain_characteriser(request, arc, limits)
         else:
-            table = next((t for t in request.tables if t.arc == arc), None)
-            if table is None:
-                raise ModelError(f"{label}: the build has no table for this arc")
-            nldm.devices_pass(table, label)
-            characteriser = nldm.StackCharacteriser(request.stacks[arc], request.netlist, arc, corner, limits, label)
+            characteriser = nldm.characteriser(request, table, limits)
         return Cell(name, characteriser.parts, list(characteriser.solved), arc.input, arc.output,
                     dict(characteriser.fixed), characteriser.start(level), load)
 
-    table = next((t for t in request.tables if t.arc == arc), None)
     if table is None:
         raise ModelError(f"{label}: the build has no table for this arc")
     element = devices.StageElement.of(table)
