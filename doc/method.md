@@ -127,7 +127,7 @@ Each Newton iteration evaluates the whole stage once for every case still runnin
 
 - The input is a straight ramp whose time between the slew thresholds is the table slew times slew_derate_from_library, as the kit library defines them.
 - Each index starts from the kit's breakpoints for that arc. A round probes every interval midpoint on both axes and every cell centre, and splits an interval where the engine differs from bilinear interpolation by more than 1% or 0.4 ps, whichever is larger. An index that reaches 24 points is an error.
-- Where a side state is free, each table holds the side state whose delays on the kit's index add up to the most, with its transitions. The kit's a21oi_2 and o21ai_2 put no `when` on their arcs, so B1's three side states fold into one group. build/summary.md gives the side-state gap, the most by which a side state not taken is slower at a point of the kit's index.
+- Where a side state is free, each table holds the side state whose delays on the kit's index add up to the most, with its transitions. The kit's hd library puts no `when` on any arc of our six cells. Its hdll library gives each sensitising side state of a21oi_2, o21ai_2, nand3_1 and mux2_1 an arc with a `when`, 19 arcs in all. Our Liberty writes one unconditional arc per pin and sense in both libraries, so the side states of a pin and sense fold into one group, such as B1's three on a21oi_2 and o21ai_2. build/summary.md gives the side-state gap, the most by which a side state not taken is slower at a point of the kit's index.
 - We take one side state a table, not the slowest point by point, because two side states of equal delay can differ in transition by a fifth. Point by point, the transition table jumps where they cross, and no refinement of the index follows a jump (o21ai_2 B1 at ff_100C_1v95).
 - The pin capacitance is the greatest over the side states.
 - Pin capacitance is the change of the input net's charge between the settled states before and after a full swing, divided by the swing. For a single stage the rising and falling figures are equal.
